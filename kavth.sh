@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# Sets up the project's Python environment, then runs the main job or the tests.
+set -euo pipefail
+cd "$(dirname "$0")"
+
+setup() {
+    for tool in ngspice sta yosys magic signoff; do
+        command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
+    done
+    [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "PDK_ROOT has no sky130A" >&2; exit 1; }
+    if ! python3 -m venv --help >/dev/null 2>&1; then
+        apt-get update -q && apt-get install -y -q python3-venv
+    fi
+    [ -x .venv/bin/python ] || python3 -m venv .venv
+    .venv/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
+    export MPLCONFIGDIR="$PWD/build/.matplotlib"
+    mkdir -p "$MPLCONFIGDIR"
+}
+
+case "${1:-}" in
+    main)
+        setup
+        signoff extract signoff/kavth.toml
+        .venv/bin/kavth all
+        ;;
+    test)
+        setup
+        shift
+        .venv/bin/python -m pytest -q "$@"
+        ;;
+    *)
+        echo "usage: ./kavth.sh main | test [pytest arguments]" >&2
+        exit 2
+        ;;
+esac

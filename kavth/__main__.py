@@ -1,0 +1,5 @@
+import sys
+
+from kavth.cli import main
+
+sys.exit(main())

@@ -1,0 +1,308 @@
+"""Stimulus and pass rules for each kind of arc, constraint and pulse of the cells we characterise.
+
+Times are in seconds here and every recipe returns (initial levels, edges, stop, windows, marks),
+where marks name the times the judge needs.
+"""
+
+from dataclasses import dataclass, field
+
+from kavth.cell import measure
+from kavth.cell.bench import Edge, cross
+
+NS = 1e-9
+PF = 1e-12
+
+# a run must settle within this after each edge
+SETTLE_BASE = 0.6 * NS
+SETTLE_PER_FARAD = 6e4
+
+# shape of the edges that are not under test
+QUIET_SLEW = 0.05 * NS
+
+# glitch bound where the right answer is no output transition, as a share of the supply
+RAIL_MARGIN = 0.1
+
+# violation_delay_degrade: a constrained point passes while its output delay grows by at most this
+PUSHOUT = 0.10
+
+
+@dataclass
+class Arc:
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    side: dict = field(default_factory=dict)   # held levels of the other inputs
+    start: int = 0                             # related pin's level at t = 0
+    data: str = ""                             # data pin of an edge arc
+
+
+@dataclass
+class Check:
+    """A setup, hold or pulse width search: `rule` names the recipe below."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    rule: str
+    tables: tuple = ("rise_constraint", "fall_constraint")
+    related_output_pin: str = ""
+
+
+def settle(load, ramp):
+    return SETTLE_BASE + ramp + SETTLE_PER_FARAD * load
+
+
+def ramp_of(slew, thresholds):
+    return max(measure.ramp_duration(slew, thresholds, "rise"), measure.ramp_duration(slew, thresholds, "fall"))
+
+
+# delay arcs
+
+def combinational(arc, inputs, slew, load, thresholds):
+    """Related pin toggles twice with the side pins held."""
+    ramp = ramp_of(slew, thresholds)
+    window = settle(load, ramp)
+    first = ramp + 0.2 * NS
+    second = first + window
+    stop = second + window
+    initial = {pin: arc.side.get(pin, 0) for pin in inputs}
+    initial[arc.related_pin] = arc.start
+    edges = [Edge(arc.related_pin, first, 1 - arc.start, slew), Edge(arc.related_pin, second, arc.start, slew)]
+    windows = [(first - ramp, second - ramp), (second - ramp, stop)]
+    return initial, edges, stop, windows, {"edges": [first, second]}
+
+
+def latch_rising_edge(arc, inputs, slew, load, thresholds):
+    """Data is set while the gate is closed; the gate opening moves the output, once each way."""
+    ramp = ramp_of(slew, thresholds)
+    quiet = ramp_of(QUIET_SLEW, thresholds)
+    window = settle(load, ramp)
+    data = arc.data
+    edges = []
+    time = ramp + 0.2 * NS
+    marks = []
+    windows = []
+    for level in (1, 0):
+        edges.append(Edge(arc.related_pin, time, 0, slew))
+        time += ramp + 0.3 * NS
+        edges.append(Edge(data, time, level, QUIET_SLEW))
+        time += quiet + 0.5 * NS + ramp
+        edges.append(Edge(arc.related_pin, time, 1, slew))
+        marks.append(time)
+        windows.append((time - ramp, time + window - ramp))
+        time += window
+    initial = {pin: 0 for pin in inputs}
+    initial[arc.related_pin] = 1
+    return initial, edges, time, windows, {"edges": marks}
+
+
+# constraint searches; x is the constraint value in seconds
+
+def _frame(clock_slew, data_slew, thresholds, load):
+    clock_ramp = ramp_of(clock_slew, thresholds)
+    data_ramp = ramp_of(data_slew, thresholds)
+    reach = 2 * NS + 2 * (clock_ramp + data_ramp)
+    return clock_ramp, data_ramp, reach, settle(load, max(clock_ramp, data_ramp))
+
+
+def latch_setup(check, inputs, x, level, clock_slew, data_slew, load, thresholds):
+    """D moves to `level` x before GATE falls and returns well after; Q must keep `level`."""
+    clock_ramp, data_ramp, reach, window = _frame(clock_slew, data_slew, thresholds, load)
+    close = reach + clock_ramp + 0.3 * NS
+    back = close + max(-x, 0) + data_ramp + window
+    initial = {pin: 0 for pin in inputs}
+    initial[check.related_pin] = 1
+    initial[check.pin] = 1 - level
+    edges = [Edge(check.pin, close - x, level, data_slew),
+             Edge(check.related_pin, close, 0, clock_slew),
+             Edge(check.pin, back, 1 - level, data_slew)]
+    stop = back + window
+    return initial, edges, stop, [(0, stop)], {"data": close - x, "clock": close, "back": back}
+
+
+def latch_hold(check, inputs, x, level, clock_slew, data_slew, load, thresholds):
+    """D moves to `level` x after GATE falls; Q must keep the old value throughout."""
+    clock_ramp, data_ramp, reach, window = _frame(clock_slew, data_slew, thresholds, load)
+    close = reach + clock_ramp + 0.3 * NS
+    initial = {pin: 0 for pin in inputs}
+    initial[check.related_pin] = 1
+    initial[check.pin] = 1 - level
+    edges = [Edge(check.related_pin, close, 0, clock_slew), Edge(check.pin, close + x, level, data_slew)]
+    stop = close + max(x, 0) + data_ramp + window
+    return initial, edges, stop, [(0, stop)], {"data": close + x, "clock": close}
+
+
+def gate_setup(check, inputs, x, level, clock_slew, data_slew, load, thresholds):
+    """GATE moves to `level` x before CLK rises and back after; GCLK must pulse exactly when level is 1."""
+    clock_ramp, data_ramp, reach, window = _frame(clock_slew, data_slew, thresholds, load)
+    rise = reach + clock_ramp + 0.3 * NS
+    back = rise + max(0.0, -x) + clock_ramp + data_ramp + 0.3 * NS
+    fall = back + window
+    initial = {pin: 0 for pin in inputs}
+    initial[check.pin] = 1 - level
+    edges = [Edge(check.pin, rise - x, level, data_slew),
+             Edge(check.related_pin, rise, 1, clock_slew),
+             Edge(check.pin, back, 1 - level, data_slew),
+             Edge(check.related_pin, fall, 0, clock_slew)]
+    stop = fall + window
+    return initial, edges, stop, [(0, stop)], {"data": rise - x, "clock": rise, "clock_fall": fall}
+
+
+def gate_hold(check, inputs, x, level, clock_slew, data_slew, load, thresholds):
+    """GATE moves to `level` x after CLK rises; GCLK must keep the old GATE's answer for this cycle."""
+    clock_ramp, data_ramp, reach, window = _frame(clock_slew, data_slew, thresholds, load)
+    rise = reach + clock_ramp + 0.3 * NS
+    fall = rise + max(x, 0) + data_ramp + window
+    initial = {pin: 0 for pin in inputs}
+    initial[check.pin] = 1 - level
+    edges = [Edge(check.related_pin, rise, 1, clock_slew),
+             Edge(check.pin, rise + x, level, data_slew),
+             Edge(check.related_pin, fall, 0, clock_slew)]
+    stop = fall + window
+    return initial, edges, stop, [(0, stop)], {"data": rise + x, "clock": rise, "clock_fall": fall}
+
+
+def latch_pulse(check, inputs, width, level, clock_slew, data_slew, load, thresholds):
+    """GATE opens for `width` with D already at `level`; Q must take it and keep it."""
+    clock_ramp, data_ramp, reach, window = _frame(clock_slew, data_slew, thresholds, load)
+    close = reach + clock_ramp
+    data = close + clock_ramp + 0.3 * NS
+    open_ = data + data_ramp + 0.5 * NS + clock_ramp
+    shut = open_ + width
+    back = shut + clock_ramp + window
+    initial = {pin: 0 for pin in inputs}
+    initial[check.related_pin] = 1
+    initial["D"] = 1 - level
+    edges = [Edge(check.related_pin, close, 0, clock_slew),
+             Edge("D", data, level, data_slew),
+             Edge(check.related_pin, open_, 1, clock_slew),
+             Edge(check.related_pin, shut, 0, clock_slew),
+             Edge("D", back, 1 - level, data_slew)]
+    stop = back + window
+    return initial, edges, stop, [(0, stop)], {"clock": open_, "shut": shut, "back": back}
+
+
+def gate_pulse(check, inputs, width, level, clock_slew, data_slew, load, thresholds):
+    """CLK goes low for `width` after GATE moved to `level`; the next CLK high must follow it."""
+    clock_ramp, data_ramp, reach, window = _frame(clock_slew, data_slew, thresholds, load)
+    first = reach + clock_ramp
+    gate = first + clock_ramp + window
+    low = gate + data_ramp + 0.5 * NS + clock_ramp
+    high = low + width
+    fall = high + window
+    initial = {pin: 0 for pin in inputs}
+    initial["GATE"] = 1 - level
+    edges = [Edge(check.related_pin, first, 1, clock_slew),
+             Edge("GATE", gate, level, data_slew),
+             Edge(check.related_pin, low, 0, clock_slew),
+             Edge(check.related_pin, high, 1, clock_slew),
+             Edge(check.related_pin, fall, 0, clock_slew)]
+    stop = fall + window
+    return initial, edges, stop, [(0, stop)], {"clock": high, "low": low, "clock_fall": fall}
+
+
+RECIPES = {
+    "latch_setup": latch_setup,
+    "latch_hold": latch_hold,
+    "gate_setup": gate_setup,
+    "gate_hold": gate_hold,
+    "latch_pulse": latch_pulse,
+    "gate_pulse": gate_pulse,
+}
+
+
+def judge(rule, output, level, summary, marks, vdd, thresholds, relaxed=None):
+    """Pass or fail of one constrained run, and the output delay the pushout rule compares.
+
+    Where the right answer is no output transition (a clock gate closed for the cycle, or a latch
+    that must hold), the output must stay within RAIL_MARGIN of its rail, so a runt pulse fails.
+    """
+    mid = thresholds["output_threshold_pct_rise"] / 100 * vdd
+    edge = "rise" if level else "fall"
+
+    if rule in ("latch_setup", "latch_pulse"):
+        # Q must take the new level and still hold it at the end, after D has gone back
+        if not _settled(summary, output, level, vdd):
+            return False, None
+        start = marks["data"] if rule == "latch_setup" else marks["clock"]
+        try:
+            arrival = cross(summary, output, edge, mid, after=start - 1 * NS)
+        except measure.MeasureError:
+            return False, None
+        return _pushout(arrival - start, relaxed), arrival - start
+
+    if rule == "latch_hold":
+        old = 1 - level
+        return _stays(summary, output, old, vdd, min(marks["data"], marks["clock"]) - 0.1 * NS), None
+
+    if rule in ("gate_setup", "gate_hold"):
+        closed = level == 0 if rule == "gate_setup" else level == 1
+        if closed:
+            return _stays(summary, output, 0, vdd, marks["clock"] - 0.5 * NS), None
+        return _full_pulse(summary, output, marks, mid, vdd, relaxed)
+
+    if rule == "gate_pulse":
+        if level == 0:
+            return _falls_and_stays(summary, output, vdd, marks["low"], marks["clock_fall"]), None
+        return _full_pulse(summary, output, marks, mid, vdd, relaxed)
+
+    raise ValueError(f"no rule {rule}")
+
+
+def settled_at(window, output, edge, vdd):
+    """The output has reached the far slew margin by the end of its window."""
+    last = window["last"][output.lower()]
+    return last > _margin_level(1, vdd) if edge == "rise" else last < _margin_level(0, vdd)
+
+
+def _pushout(delay, relaxed):
+    if relaxed is None:
+        return True
+    return delay <= relaxed * (1 + PUSHOUT)
+
+
+def _margin_level(level, vdd):
+    return (1 - RAIL_MARGIN) * vdd if level else RAIL_MARGIN * vdd
+
+
+def _settled(summary, output, level, vdd):
+    final = summary["final"][output.lower()]
+    return final > _margin_level(1, vdd) if level else final < _margin_level(0, vdd)
+
+
+def _away(summary, output, level, vdd):
+    """Crossing times at which the output leaves the rail `level` by more than the margin."""
+    edge = "fall" if level else "rise"
+    return summary["crossings"][output.lower()][f"{edge}@{_margin_level(level, vdd):.6g}"]
+
+
+def _stays(summary, output, level, vdd, after):
+    """The output leaves its rail by no more than the margin after `after`, and ends there."""
+    if any(t > after for t in _away(summary, output, level, vdd)):
+        return False
+    return _settled(summary, output, level, vdd)
+
+
+def _full_pulse(summary, output, marks, mid, vdd, relaxed):
+    """GCLK rises past the upper margin after CLK rises and stays there until CLK falls."""
+    high = _margin_level(1, vdd)
+    try:
+        arrival = cross(summary, output, "rise", mid, after=marks["clock"] - 0.5 * NS,
+                        before=marks["clock_fall"])
+        top = cross(summary, output, "rise", high, after=marks["clock"] - 0.5 * NS,
+                    before=marks["clock_fall"])
+    except measure.MeasureError:
+        return False, None
+    if any(top < t < marks["clock_fall"] for t in _away(summary, output, 1, vdd)):
+        return False, None
+    delay = arrival - marks["clock"]
+    return _pushout(delay, relaxed), delay
+
+
+def _falls_and_stays(summary, output, vdd, start, end):
+    """GCLK falls below the lower margin after `start` and does not leave it again before `end`."""
+    low = _margin_level(0, vdd)
+    falls = [t for t in summary["crossings"][output.lower()][f"fall@{low:.6g}"] if start < t < end]
+    if not falls:
+        return False
+    return not any(falls[0] < t < end for t in _away(summary, output, 0, vdd))

@@ -1,0 +1,116 @@
+import pytest
+
+from kavth.cell.measure import crossing
+from kavth.spice import kit, pool
+from kavth.spice.cache import Cache
+from kavth.spice.circuit import Circuit
+from kavth.spice.session import NgspiceError
+
+
+def inverter_deck(nfet_size="w=0.65 l=0.15"):
+    return [
+        "* kavth test inverter",
+        f".lib {kit.model_library()} tt",
+        ".temp 25",
+        "vvdd vdd 0 1.8",
+        "vin a 0 pulse(0 1.8 100p 50p 50p 1n 2n)",
+        f"xn y a 0 0 sky130_fd_pr__nfet_01v8 {nfet_size}",
+        "xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+        "cload y 0 2f",
+    ]
+
+
+RC_DECK = ["* kavth test rc", "vin a 0 pulse(0 1.8 100p 50p 50p 1n 2n)", "r1 a y 1k", "c1 y 0 100f"]
+
+MISSING_MODEL_DECK = ["* kavth test missing model", "vg g 0 1.8", "vd d 0 1.8",
+                      "m1 d g 0 0 nokit_nfet w=1 l=1"]
+
+
+# measurements and jobs (module level, so spawned workers can import them)
+
+def fall_delay(session):
+    time = session.vector("time")
+    start = crossing(time, session.vector("a"), 0.9, "rise")
+    return crossing(time, session.vector("y"), 0.9, "fall") - start
+
+
+def final_output(session):
+    return float(session.vector("y")[-1])
+
+
+def meas_five(session):
+    session.command("meas tran t_five when v(y)=5")
+    return final_output(session)
+
+
+def run_once(session, deck, cache_folder, analysis, measurement):
+    circuit = Circuit(session, deck, "failing", Cache(cache_folder))
+    return circuit.run(analysis, measurement)
+
+
+def three_loads(session, cache_folder):
+    circuit = Circuit(session, inverter_deck(), "inverter", Cache(cache_folder))
+    delays = []
+    for load in ("2f", "6f", "18f"):
+        circuit.alter(f"alter cload = {load}")
+        delays.append(circuit.run("tran 1p 1.5n", fall_delay))
+    return delays, session.parses
+
+
+def load_only(session, deck):
+    session.load(deck, "garbled")
+    return session.parses
+
+
+# failed runs
+
+FAILURES = {
+    "missing model": (MISSING_MODEL_DECK, "op", final_output,
+                      ["could not find a valid modelname", "nokit_nfet"]),
+    "no model bin": (inverter_deck("w=0.65 l=0.05"), "op", final_output,
+                     ["could not find a valid modelname", "sky130_fd_pr__nfet_01v8"]),
+    "failed meas": (RC_DECK, "tran 1p 2n", meas_five,
+                    ["meas tran t_five when v(y)=5 failed"]),
+}
+
+
+@pytest.mark.parametrize("case", FAILURES)
+def test_failed_run_raises_and_caches_nothing(case, tmp_path):
+    deck, analysis, measurement, words = FAILURES[case]
+    folder = tmp_path / "cache"
+    with pytest.raises(NgspiceError) as error:
+        pool.run_jobs([(run_once, (deck, str(folder), analysis, measurement))], run_root=tmp_path / "run")
+    for word in words:
+        assert word in str(error.value)
+    assert [path for path in folder.rglob("*") if path.is_file()] == []
+
+
+@pytest.mark.parametrize("deck, words", [
+    (["* kavth test unknown subckt", "v1 a 0 1", "x1 a b nokit_cell", "r1 a 0 1k"], "unknown subckt"),
+    (["* kavth test open subckt", ".subckt nokit_cell a b", "r1 a b 1k", "v1 a 0 1", "r2 a 0 1k"],
+     "Mismatch of .subckt"),
+], ids=["unknown subckt", "unbalanced subckt"])
+def test_garbled_deck(deck, words, tmp_path):
+    with pytest.raises(NgspiceError, match=words):
+        pool.run_jobs([(load_only, (deck,))], run_root=tmp_path / "run")
+
+
+# library parses
+
+def test_one_parse_per_job_and_none_when_cached(tmp_path):
+    folder = str(tmp_path / "cache")
+    [((delays, parses), counted)] = pool.run_jobs([(three_loads, (folder,))], run_root=tmp_path / "run")
+    assert parses == counted == 1
+    assert delays[0] < delays[1] < delays[2]
+
+    [((again, parses), counted)] = pool.run_jobs([(three_loads, (folder,))], run_root=tmp_path / "run")
+    assert parses == counted == 0
+    assert again == delays
+
+
+def test_reset_is_refused():
+    circuit = Circuit(None, RC_DECK, "rc", None)
+    for command in ("reset", " RESET "):
+        with pytest.raises(ValueError, match="reset"):
+            circuit.alter(command)
+    assert circuit.commands == []
