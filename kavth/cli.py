@@ -2,6 +2,8 @@
 
 import argparse
 import json
+import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -9,6 +11,7 @@ from pathlib import Path
 from kavth.cell import characterise as char_module
 from kavth.cell import lef, liberty
 from kavth.cell.header import read_thresholds
+from kavth import report as report_module
 from kavth.spice import kit
 
 RING_CELLS = ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__inv_1"]
@@ -45,6 +48,9 @@ def write_liberty(cells, scenario, char_dir, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kavth")
     sub = parser.add_subparsers(dest="stage", required=True)
+    report = sub.add_parser("report")
+    report.add_argument("cells", nargs="*", default=RING_CELLS)
+    report.add_argument("--out", default="reports/ring_cells.md")
     for name in ("characterise", "liberty", "all"):
         stage = sub.add_parser(name)
         stage.add_argument("cells", nargs="*", default=RING_CELLS)
@@ -52,6 +58,14 @@ def main(argv=None):
         stage.add_argument("--char-dir", default="build/char")
         stage.add_argument("--out", default=f"build/liberty/{LIBRARY}.lib")
     args = parser.parse_args(argv)
+
+    if args.stage == "report":
+        version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=True).stdout
+        found = re.search(r"ngspice-(\S+)", version)
+        if not found:
+            raise RuntimeError("ngspice --version printed no version")
+        print(f"wrote {report_module.ring_cells(args.cells, version=found.group(1), out=args.out)}")
+        return 0
 
     if args.stage in ("characterise", "all"):
         characterise(args.cells, args.scenario, args.char_dir)

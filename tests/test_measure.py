@@ -1,19 +1,13 @@
 import numpy as np
 import pytest
 
+from common import THRESHOLDS
 from kavth.cell.bench import Edge, pwl
 from kavth.cell.measure import MeasureError, best, crossing, delay_and_slew, integrate, worst
 
 VDD = 1.8
 NS = 1e-9
 PS = 1e-12
-THRESHOLDS = {
-    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
-    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
-    "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
-    "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
-    "slew_derate_from_library": 1.0,
-}
 TIME = np.linspace(0, 5 * NS, 5001)
 
 

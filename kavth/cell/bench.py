@@ -109,14 +109,15 @@ def summarise(session, nodes, levels, windows, currents):
 class Bench:
     """One cell's circuit in a worker; each run sets every source and load, then simulates."""
 
-    def __init__(self, session, cache, cell, info, corner, scenario, netlist, thresholds, options=None):
+    def __init__(self, session, cache, cell, info, corner, scenario, netlist, thresholds, options=None,
+                 root=None):
         self.info = info
         self.corner = corner
         self.thresholds = thresholds
         self.vdd = corner["vdd"]
         self.outputs = list(info["outputs"])
         self.deck = render(cell, info, corner, scenario, netlist, self.outputs, options or OPTIONS)
-        self.circuit = Circuit(session, self.deck, f"{cell}@{scenario}", cache)
+        self.circuit = Circuit(session, self.deck, f"{cell}@{scenario}", cache, root)
 
     def levels(self):
         pct = self.thresholds

@@ -93,12 +93,13 @@ def setup_for(cell, scenario, netlist, cache_dir, corner_name="tt"):
     thresholds = read_thresholds(kit.liberty(corner["kit_liberty"]))
     return {"cell": cell, "info": info, "corner": corner, "scenario": scenario,
             "netlist": str(Path(netlist).resolve()), "thresholds": thresholds,
-            "cache": str(Path(cache_dir).resolve())}
+            "cache": str(Path(cache_dir).resolve()), "root": str(Path.cwd().resolve())}
 
 
 def _bench(session, setup, options=None):
     bench = Bench(session, Cache(setup["cache"]), setup["cell"], setup["info"], setup["corner"],
-                  setup["scenario"], setup["netlist"], setup["thresholds"], options=options)
+                  setup["scenario"], setup["netlist"], setup["thresholds"], options=options,
+                  root=setup.get("root"))
     return bench
 
 

@@ -19,9 +19,12 @@ def measure_tag(function):
 class Circuit:
     """Loads lazily: a job whose every analysis is cached parses no library at all."""
 
-    def __init__(self, session, deck_lines, name, cache):
+    def __init__(self, session, deck_lines, name, cache, root=None):
         self.session = session
         self.deck_lines = list(deck_lines)
+        # key on paths below the project root as relative, so that a copy of the project (a fault
+        # build, another clone) finds the same entries; every included netlist's hash is in the deck
+        self.key_lines = [line.replace(str(root), "$ROOT") for line in deck_lines] if root else self.deck_lines
         self.name = name
         self.cache = cache
         self.commands = []
@@ -47,7 +50,7 @@ class Circuit:
     def run(self, analysis, measure, *args):
         """Run `analysis` in the current state and return measure(session, *args), cached."""
         tag = measure_tag(measure) + repr(args)
-        name = cache_module.key(self.deck_lines, self.commands + [analysis], self.session.version,
+        name = cache_module.key(self.key_lines, self.commands + [analysis], self.session.version,
                                 kit.library_hash(), tag)
         found = self.cache.get(name) if self.cache else None
         if found is not None:

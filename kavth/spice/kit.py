@@ -53,11 +53,20 @@ def names_model_library(line):
 
 @lru_cache(maxsize=None)
 def library_hash(name=KIT):
-    """SHA-256 over the combined library and every file it can include."""
+    """SHA-256 over the combined library and the device files it includes from libs.ref.
+
+    The parent computes it once and hands it to worker processes in KAVTH_LIBRARY_HASH.
+    """
+    handed = os.environ.get("KAVTH_LIBRARY_HASH")
+    if handed:
+        return handed
     top = model_library(name).parent
+    devices = kit_dir(name) / "libs.ref" / "sky130_fd_pr" / "spice"
     digest = hashlib.sha256()
-    for path in sorted(top.rglob("*")):
-        if path.is_file():
-            digest.update(str(path.relative_to(top)).encode())
-            digest.update(path.read_bytes())
-    return digest.hexdigest()
+    for folder in (top, devices):
+        for path in sorted(folder.rglob("*")):
+            if path.is_file():
+                digest.update(str(path.relative_to(folder)).encode())
+                digest.update(path.read_bytes())
+    os.environ["KAVTH_LIBRARY_HASH"] = digest.hexdigest()
+    return os.environ["KAVTH_LIBRARY_HASH"]

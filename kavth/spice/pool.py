@@ -5,6 +5,7 @@ import os
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
+from kavth.spice import kit
 from kavth.spice.session import Session
 
 
@@ -32,6 +33,7 @@ def run_jobs(jobs, run_root="build/run", workers=None, executor=None):
     run_root = str(Path(run_root).resolve())
     if not jobs:
         return []
+    kit.library_hash()
     if executor is None:
         count = min(workers or cores(), len(jobs))
         context = multiprocessing.get_context("spawn")

@@ -1,0 +1,443 @@
+"""kavth's figures at one point each against plain ngspice batch decks."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import asdict
+from pathlib import Path
+
+import pytest
+
+from kavth.cell import characterise, recipes
+from kavth.cell.recipes import Arc
+from kavth.spice import pool
+
+CASES = Path(__file__).parent / "cases"
+EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
+
+INVERTER = "sky130_fd_sc_hd__inv_1"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_2"
+
+VDD = 1.8
+PS = 1e-12
+NS = 1e-9
+FF = 1e-15
+
+# 20-80% slew thresholds of the kit's Liberty: a slew s is a full ramp of s / 0.6
+SLEW_SPAN = 0.6
+MAX_STEP = 1 * PS
+# a run goes a little past its last measured time, which ngspice may otherwise round off
+RUN_PAST = 10 * PS
+
+# points
+CHARGE_SLEW, CHARGE_LOAD = 23 * PS, 0.5 * FF
+ENERGY_SLEW, ENERGY_LOAD = 50 * PS, 10 * FF
+CLOCK_SLEW = DATA_SLEW = 10 * PS
+PULSE_DATA_SLEW = 50 * PS
+LATCH_LOAD = 1.3 * FF
+# the kit's second load on GCLK, where characterise takes its constraints
+CLOCK_GATE_LOAD = 1.44863 * FF
+RUNT_OFFSETS = [2 * PS, 5 * PS, 10 * PS, 20 * PS, 40 * PS]
+
+INVERTER_ARC = characterise.ARCS[INVERTER][0]
+INVERTER_STATES = [({"A": 0}, []), ({"A": 1}, [])]
+LATCH_STATES = [({"D": 0, "GATE": 1}, [])]
+
+MEASURED = re.compile(r"^\s*([\w()#.]+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)",
+                      re.MULTILINE | re.IGNORECASE)
+NGSPICE_ERROR = re.compile(r"\berror\b|failed|fatal|singular matrix|timestep too small|aborted|"
+                           r"could not find|unknown (?:subckt|model|device)", re.IGNORECASE)
+
+
+# kavth jobs, module level so that spawned workers can import them
+
+def input_charge(session, setup):
+    return characterise.quiet_job(session, setup, "A", {}, [CHARGE_SLEW], CHARGE_LOAD)["values"][0]
+
+
+def arc_energy(session, setup):
+    return characterise.arc_job(session, setup, asdict(INVERTER_ARC), [(ENERGY_SLEW, ENERGY_LOAD)])["values"][0]
+
+
+def leakage(session, setup, states):
+    return characterise.leakage_job(session, setup, states)["values"]
+
+
+def latch_constraints(session, setup):
+    bench = characterise._bench(session, setup)
+    checks = {check.timing_type: check for check in characterise.CHECKS[LATCH]}
+    return {
+        "setup": characterise.search(bench, checks["setup_falling"], 1, CLOCK_SLEW, DATA_SLEW, LATCH_LOAD),
+        "hold": characterise.search(bench, checks["hold_falling"], 1, CLOCK_SLEW, DATA_SLEW, LATCH_LOAD),
+        "pulse": {level: characterise.search(bench, checks["min_pulse_width"], level, CLOCK_SLEW,
+                                             PULSE_DATA_SLEW, LATCH_LOAD)
+                  for level in (1, 0)},
+    }
+
+
+def clock_gate_setup(session, setup, offsets):
+    """Setup of GATE falling before CLK rises, then kavth's own runs at points below it."""
+    bench = characterise._bench(session, setup)
+    check = [check for check in characterise.CHECKS[CLOCK_GATE] if check.timing_type == "setup_rising"][0]
+    found = characterise.search(bench, check, 0, CLOCK_SLEW, DATA_SLEW, CLOCK_GATE_LOAD)
+    points = []
+    for offset in offsets:
+        x = found["value"] - offset
+        initial, edges, stop, windows, marks = recipes.gate_setup(
+            check, bench.info["inputs"], x, 0, CLOCK_SLEW, DATA_SLEW, CLOCK_GATE_LOAD, bench.thresholds)
+        summary = bench.run(initial, edges, {"GCLK": CLOCK_GATE_LOAD}, stop, windows)
+        points.append({"x": x, "summary": summary, "marks": marks})
+    return {"search": found, "points": points}
+
+
+@pytest.fixture(scope="module")
+def setups(tmp_path_factory):
+    cache = tmp_path_factory.mktemp("kavth_cache")
+    return {cell: characterise.setup_for(cell, "tt", EXTRACTED / f"{cell}.spice", cache)
+            for cell in (INVERTER, LATCH, CLOCK_GATE)}
+
+
+@pytest.fixture(scope="module")
+def kavth(setups, tmp_path_factory):
+    """Every kavth figure the tests compare, one circuit load per job, longest jobs first."""
+    jobs = {
+        "latch": (latch_constraints, (setups[LATCH],)),
+        "clock_gate": (clock_gate_setup, (setups[CLOCK_GATE], RUNT_OFFSETS)),
+        "energy": (arc_energy, (setups[INVERTER],)),
+        "charge": (input_charge, (setups[INVERTER],)),
+        "inverter_leakage": (leakage, (setups[INVERTER], INVERTER_STATES)),
+        "latch_leakage": (leakage, (setups[LATCH], LATCH_STATES)),
+    }
+    results = pool.run_jobs(list(jobs.values()), run_root=str(tmp_path_factory.mktemp("kavth_run")))
+    return {name: result for name, (result, _) in zip(jobs, results)}
+
+
+# batch decks
+
+def ramps(initial, edges):
+    """PWL of straight full-swing ramps, each centred on its edge's 50% time."""
+    points = [(0.0, initial * VDD)]
+    level = initial
+    for time, new, slew in sorted(edges):
+        assert new != level, f"edge at {time:.4g} s does not change the level"
+        half = ramp(slew) / 2
+        assert time - half > points[-1][0], f"edge at {time:.4g} s overlaps the one before"
+        points += [(time - half, level * VDD), (time + half, new * VDD)]
+        level = new
+    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def recipe_ramps(initial, edges, pin):
+    return ramps(initial[pin], [(edge.time, edge.level, edge.slew) for edge in edges if edge.pin == pin])
+
+
+def expected_results(deck):
+    names = re.findall(r"^\s*\.?meas\s+\w+\s+(\w+)", deck, re.MULTILINE | re.IGNORECASE)
+    for line in re.findall(r"^\s*print\s+(.+)$", deck, re.MULTILINE | re.IGNORECASE):
+        names += line.split()
+    return names
+
+
+def batch(folder, template, **fields):
+    """Renders tests/cases/TEMPLATE.sp, runs `ngspice -b` on it and returns every measured value."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "no ngspice executable on PATH"
+    kit_folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech"
+    shutil.copy(kit_folder / "ngspice" / "spinit", folder / ".spiceinit")
+    deck = (CASES / f"{template}.sp").read_text().format(
+        library=kit_folder / "combined" / "sky130.lib.spice", **fields)
+    path = folder / f"{template}.sp"
+    path.write_text(deck)
+    run = subprocess.run([ngspice, "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    output = run.stdout + run.stderr
+    (folder / f"{template}.log").write_text(output)
+    assert run.returncode == 0, f"ngspice exited {run.returncode} on {template}:\n{output[-3000:]}"
+    errors = [line for line in output.splitlines() if NGSPICE_ERROR.search(line)]
+    assert not errors, f"ngspice reported on {template}:\n" + "\n".join(errors[:20])
+    assert "Compatibility modes selected: hs a" in output, "the kit's spinit was not read"
+    values = {name.lower(): float(value) for name, value in MEASURED.findall(output)}
+    missing = [name for name in expected_results(deck) if name.lower() not in values]
+    assert not missing, f"{template} gave no {missing}"
+    return values
+
+
+def bench_lines(cell, name, inputs, output, load, waves):
+    """One instance with its own sources; waves maps each input to (initial level, edges)."""
+    lines = [f"v{pin}_{name} {pin}_{name} 0 {ramps(*waves[pin])}" for pin in inputs]
+    nodes = " ".join(f"{pin}_{name}" for pin in inputs)
+    lines += [f"x{name} {nodes} 0 0 vpb vpwr {output}_{name} {cell}",
+              f"c{output}_{name} {output}_{name} 0 {load:.6g}"]
+    return lines
+
+
+def relative_error(ours, theirs):
+    return abs(ours - theirs) / abs(theirs)
+
+
+def ramp(slew):
+    return slew / SLEW_SPAN
+
+
+# pin capacitance
+
+# a tenth of signoff's 1.35 factor, well inside a factor of 2
+CHARGE_BOUND = 0.03
+
+
+@pytest.fixture(scope="module")
+def inverter_batch(setups, tmp_path_factory):
+    """Input charge and supply energy of inv_1 in one deck, timed by kavth's recipe."""
+    thresholds = setups[INVERTER]["thresholds"]
+    quiet = Arc("Y", "A", "combinational", "non_unate")
+    charge = recipes.combinational(quiet, ["A"], CHARGE_SLEW, CHARGE_LOAD, thresholds)
+    energy = recipes.combinational(INVERTER_ARC, ["A"], ENERGY_SLEW, ENERGY_LOAD, thresholds)
+    fields = {"netlist": EXTRACTED / f"{INVERTER}.spice", "max_step": f"{MAX_STEP:.4g}",
+              "stop": f"{max(charge[2], energy[2]) + RUN_PAST:.9g}",
+              "charge_a": recipe_ramps(charge[0], charge[1], "A"), "charge_load": f"{CHARGE_LOAD:.6g}",
+              "energy_a": recipe_ramps(energy[0], energy[1], "A"), "energy_load": f"{ENERGY_LOAD:.6g}"}
+    for prefix, (_, _, _, windows, _) in (("charge", charge), ("energy", energy)):
+        for edge, (start, end) in zip(("rise", "fall"), windows):
+            fields[f"{prefix}_{edge}_start"] = f"{start:.9g}"
+            fields[f"{prefix}_{edge}_end"] = f"{end:.9g}"
+            fields[f"{prefix}_{edge}_tail"] = f"{end - 0.05 * (end - start):.9g}"
+    values = batch(tmp_path_factory.mktemp("inverter"), "second_inverter", **fields)
+    return values, energy[3]
+
+
+def test_pin_capacitance(kavth, inverter_batch):
+    values, _ = inverter_batch
+    ours = kavth["charge"]
+    assert values["charge_rise"] * values["charge_fall"] < 0, "rise and fall charges share a sign"
+    for edge in ("rise", "fall"):
+        theirs = abs(values[f"charge_{edge}"]) / VDD
+        assert relative_error(ours[f"{edge}_capacitance"], theirs) < CHARGE_BOUND, (
+            f"{edge}: kavth {ours[f'{edge}_capacitance'] / FF:.4f} fF, batch {theirs / FF:.4f} fF")
+
+
+# leakage
+
+# picoampere currents at gmin 1e-15 and abstol 1e-16; the transient has held 200 us
+LEAKAGE_BOUND = 0.05
+
+
+def test_leakage(kavth, tmp_path):
+    values = batch(tmp_path, "second_leakage", inverter=EXTRACTED / f"{INVERTER}.spice",
+                   latch=EXTRACTED / f"{LATCH}.spice")
+
+    def power(name):
+        return -(values[f"i(vvpwr_{name})"] + values[f"i(vvpb_{name})"]) * VDD
+
+    low, high = kavth["inverter_leakage"]
+    [transparent] = kavth["latch_leakage"]
+    assert (low["levels"], high["levels"]) == ({"A": 0}, {"A": 1})
+    assert transparent["levels"] == {"D": 0, "GATE": 1}
+    assert values["v(y_low)"] > 0.9 * VDD and values["v(y_high)"] < 0.1 * VDD
+    assert values["v(q_open)"] < 0.1 * VDD
+    for name, ours in (("low", low), ("high", high), ("open", transparent)):
+        theirs = power(name)
+        assert relative_error(ours["power"], theirs) < LEAKAGE_BOUND, (
+            f"{name}: kavth {ours['power'] * 1e12:.4f} pW, batch {theirs * 1e12:.4f} pW")
+    assert (high["power"] > low["power"]) == (power("high") > power("low")), "inverter states swapped"
+
+
+# internal energy
+
+# a tenth of signoff's factor on the supply energy, or 2 fJ where the difference of large integrals is small
+ENERGY_BOUND = 0.03
+ENERGY_FLOOR = 2 * FF
+
+
+def test_energy(kavth, inverter_batch):
+    values, windows = inverter_batch
+    ours = kavth["energy"]
+    # A rising makes Y fall, and the load's C*V^2 comes out where Y rises
+    for edge, power, (start, end) in zip(("rise", "fall"), ("fall_power", "rise_power"), windows):
+        length = end - start
+        theirs = -VDD * sum(values[f"{supply}_{edge}"] - values[f"{supply}_tail_{edge}"] * length
+                            for supply in ("vpwr", "vpb"))
+        if power == "rise_power":
+            theirs -= ENERGY_LOAD * VDD * VDD
+        bound = max(ENERGY_BOUND * abs(theirs), ENERGY_FLOOR)
+        assert abs(ours[power] - theirs) < bound, (
+            f"{power}: kavth {ours[power] / FF:.4f} fJ, batch {theirs / FF:.4f} fJ")
+
+
+# latch setup, hold and pulse width
+
+# one step past the found value, twice kavth's 0.5 ps search resolution
+PAST = 1 * PS
+# well inside the failing side, as a share of the value
+INSIDE = 0.3
+# a hold value near zero still steps this far in
+HOLD_INSIDE = 20 * PS
+PULSE_INSIDE = 0.7
+# the delay growth kavth's setup and pulse rules allow
+PUSHOUT = 0.10
+# the glitch and settle margin of kavth's rules, a tenth of the supply
+RAIL = 0.1 * VDD
+
+CLOSE = 1.5 * NS
+OPEN = 1.2 * NS
+SETTLE = 1 * NS
+
+
+# Each bench below returns (name, deck lines, start, end): start is the D edge for setup, the
+# GATE opening for a pulse, and where Q's watch begins for hold.
+
+def setup_bench(name, x):
+    """D rises x before GATE falls and goes back well after."""
+    data = CLOSE - x
+    back = CLOSE + max(-x, 0) + ramp(DATA_SLEW) + SETTLE
+    waves = {"d": (0, [(data, 1, DATA_SLEW), (back, 0, DATA_SLEW)]), "gate": (1, [(CLOSE, 0, CLOCK_SLEW)])}
+    return name, bench_lines(LATCH, name, ["d", "gate"], "q", LATCH_LOAD, waves), data, back + SETTLE
+
+
+def hold_bench(name, x):
+    """D rises x after GATE falls and stays."""
+    waves = {"d": (0, [(CLOSE + x, 1, DATA_SLEW)]), "gate": (1, [(CLOSE, 0, CLOCK_SLEW)])}
+    start = min(CLOSE, CLOSE + x) - 0.1 * NS
+    end = CLOSE + max(x, 0) + 2 * SETTLE
+    return name, bench_lines(LATCH, name, ["d", "gate"], "q", LATCH_LOAD, waves), start, end
+
+
+def pulse_bench(name, width, level):
+    """D moves to `level` with GATE closed, then GATE opens for `width`."""
+    shut = OPEN + width
+    waves = {"d": (1 - level, [(0.6 * NS, level, PULSE_DATA_SLEW), (shut + SETTLE, 1 - level, PULSE_DATA_SLEW)]),
+             "gate": (1, [(0.3 * NS, 0, CLOCK_SLEW), (OPEN, 1, CLOCK_SLEW), (shut, 0, CLOCK_SLEW)])}
+    return name, bench_lines(LATCH, name, ["d", "gate"], "q", LATCH_LOAD, waves), OPEN, shut + 2 * SETTLE
+
+
+@pytest.fixture(scope="module")
+def latch_batch(kavth, tmp_path_factory):
+    found = kavth["latch"]
+    setup, hold = found["setup"]["value"], found["hold"]["value"]
+    widths = {level: found["pulse"][level]["value"] for level in (1, 0)}
+    width = max(widths.values())
+    limiting = max(widths, key=widths.get)
+    relaxed_setup = 1 * NS + ramp(CLOCK_SLEW) + ramp(DATA_SLEW)
+    relaxed_width = 3 * NS + 2 * ramp(CLOCK_SLEW)
+
+    made = [setup_bench("setup_relaxed", relaxed_setup),
+            setup_bench("setup_pass", setup + PAST),
+            setup_bench("setup_fail", setup - INSIDE * abs(setup)),
+            hold_bench("hold_pass", hold + PAST),
+            hold_bench("hold_fail", min(hold - INSIDE * abs(hold), hold - HOLD_INSIDE))]
+    for level in (1, 0):
+        made += [pulse_bench(f"pulse{level}_relaxed", relaxed_width, level),
+                 pulse_bench(f"pulse{level}_pass", width + PAST, level)]
+    made.append(pulse_bench("pulse_fail", PULSE_INSIDE * width, limiting))
+    benches = [line for _, lines, _, _ in made for line in lines]
+    starts = {name: start for name, _, start, _ in made}
+    stop = max(end for _, _, _, end in made)
+
+    def arrival(name, level):
+        edge = "rise" if level else "fall"
+        return f"meas tran {name}_arrival when v(q_{name})={VDD / 2} {edge}=1 td={starts[name] - 0.5 * NS:.9g}"
+
+    def at_limit(name, relaxed):
+        delay = f"({relaxed}_arrival - {starts[relaxed]:.9g})"
+        return [f"let {name}_limit = {starts[name]:.9g} + {1 + PUSHOUT} * {delay}",
+                f"meas tran {name}_at_limit find v(q_{name}) at=$&{name}_limit"]
+
+    # arrivals, Q at the pushout limit, Q's peak and Q at the end
+    measures = [arrival("setup_relaxed", 1), arrival("setup_pass", 1)] + at_limit("setup_fail", "setup_relaxed")
+    measures += [f"meas tran {name}_max max v(q_{name}) from={starts[name]:.9g} to={stop:.9g}"
+                 for name in ("hold_pass", "hold_fail")]
+    for level in (1, 0):
+        measures += [arrival(f"pulse{level}_relaxed", level), arrival(f"pulse{level}_pass", level)]
+    measures += at_limit("pulse_fail", f"pulse{limiting}_relaxed")
+    measures += [f"meas tran {name}_end find v(q_{name}) at={stop:.9g}" for name in starts]
+
+    values = batch(tmp_path_factory.mktemp("latch"), "second_latch", netlist=EXTRACTED / f"{LATCH}.spice",
+                   benches="\n".join(benches), measures="\n".join(measures), stop=f"{stop + RUN_PAST:.9g}",
+                   max_step=f"{MAX_STEP:.4g}")
+    delays = {name: values[f"{name}_arrival"] - starts[name] for name in starts if f"{name}_arrival" in values}
+    return {"values": values, "delays": delays, "limiting": limiting}
+
+
+def settled(value, level):
+    return value > VDD - RAIL if level else value < RAIL
+
+
+def test_latch_setup(latch_batch):
+    values, delays = latch_batch["values"], latch_batch["delays"]
+    assert settled(values["setup_relaxed_end"], 1)
+    assert settled(values["setup_pass_end"], 1), "Q lost the new level with D early by S + 1 ps"
+    assert delays["setup_pass"] <= (1 + PUSHOUT) * delays["setup_relaxed"], (
+        f"D->Q {delays['setup_pass'] / PS:.1f} ps against relaxed {delays['setup_relaxed'] / PS:.1f} ps")
+    kept = settled(values["setup_fail_end"], 1)
+    in_time = values["setup_fail_at_limit"] > VDD / 2
+    assert not (kept and in_time), "Q took D in time with D late by 0.3 S"
+
+
+def test_latch_hold(latch_batch):
+    values = latch_batch["values"]
+    assert values["hold_pass_max"] < RAIL and settled(values["hold_pass_end"], 0), (
+        f"Q reached {values['hold_pass_max']:.3f} V with D changing at H + 1 ps")
+    assert values["hold_fail_max"] > RAIL, f"Q stayed at {values['hold_fail_max']:.3f} V inside the hold window"
+
+
+def test_latch_pulse_width(latch_batch):
+    values, delays, limiting = latch_batch["values"], latch_batch["delays"], latch_batch["limiting"]
+    for level in (1, 0):
+        name = f"pulse{level}_pass"
+        assert settled(values[f"pulse{level}_relaxed_end"], level)
+        assert settled(values[f"{name}_end"], level), f"a W + 1 ps pulse did not capture D = {level}"
+        assert delays[name] <= (1 + PUSHOUT) * delays[f"pulse{level}_relaxed"], (
+            f"D = {level}: GATE->Q {delays[name] / PS:.1f} ps against relaxed "
+            f"{delays[f'pulse{level}_relaxed'] / PS:.1f} ps")
+    # Q's mid crossing by the limit, in the direction of the captured level
+    reached = values["pulse_fail_at_limit"] > VDD / 2 if limiting else values["pulse_fail_at_limit"] < VDD / 2
+    assert not (settled(values["pulse_fail_end"], limiting) and reached), (
+        f"a 0.7 W pulse captured D = {limiting}")
+
+
+# the clock gate's runt rule
+
+def low_when_clock_falls(summary, marks):
+    """A rule on GCLK's final value alone: low at the end of the run and when CLK falls."""
+    level = f"{0.1 * VDD:.6g}"
+    crossings = summary["crossings"]["gclk"]
+    rises = [t for t in crossings[f"rise@{level}"] if t < marks["clock_fall"]]
+    falls = [t for t in crossings[f"fall@{level}"] if t < marks["clock_fall"]]
+    return len(rises) == len(falls) and summary["final"]["gclk"] < 0.1 * VDD
+
+
+def test_clock_gate_runt(kavth, setups, tmp_path):
+    found = kavth["clock_gate"]
+    setup = found["search"]["value"]
+    rise = 1 * NS
+    fall = rise + 1.2 * NS
+    stop = fall + SETTLE
+    benches, measures = [], []
+    for index, offset in enumerate(RUNT_OFFSETS):
+        name = f"early{index}"
+        waves = {"clk": (0, [(rise, 1, CLOCK_SLEW), (fall, 0, CLOCK_SLEW)]),
+                 "gate": (1, [(rise - (setup - offset), 0, DATA_SLEW), (rise + 0.6 * NS, 1, DATA_SLEW)])}
+        benches += bench_lines(CLOCK_GATE, name, ["clk", "gate"], "gclk", CLOCK_GATE_LOAD, waves)
+        measures += [f".meas tran {name}_max max v(gclk_{name}) from={rise - 0.5 * NS:.9g} to={fall:.9g}",
+                     f".meas tran {name}_cycle_end find v(gclk_{name}) at={fall - ramp(CLOCK_SLEW):.9g}",
+                     f".meas tran {name}_end find v(gclk_{name}) at={stop:.9g}"]
+    values = batch(tmp_path, "second_clock_gate", netlist=EXTRACTED / f"{CLOCK_GATE}.spice",
+                   benches="\n".join(benches), measures="\n".join(measures), stop=f"{stop + RUN_PAST:.9g}",
+                   max_step=f"{MAX_STEP:.4g}")
+
+    scanned = [(offset, *(values[f"early{index}_{what}"] for what in ("max", "cycle_end", "end")))
+               for index, offset in enumerate(RUNT_OFFSETS)]
+    runts = [index for index, (_, top, cycle_end, end) in enumerate(scanned)
+             if top > RAIL and cycle_end < RAIL and end < RAIL]
+    if not runts:
+        pytest.fail(f"no GCLK runt from S - {RUNT_OFFSETS[0] / PS:.0f} ps to S - {RUNT_OFFSETS[-1] / PS:.0f} ps, "
+                    f"S = {setup / PS:.2f} ps: "
+                    + ", ".join(f"S - {o / PS:.0f} ps peaks {top:.3f} V, ends {c:.3f} V"
+                                for o, top, c, _ in scanned))
+    point = found["points"][runts[0]]
+    assert math.isclose(point["x"], setup - RUNT_OFFSETS[runts[0]])
+    passed, _ = recipes.judge("gate_setup", "GCLK", 0, point["summary"], point["marks"], VDD,
+                              setups[CLOCK_GATE]["thresholds"])
+    assert not passed, f"kavth's judge passed a runt at S - {RUNT_OFFSETS[runts[0]] / PS:.0f} ps"
+    assert low_when_clock_falls(point["summary"], point["marks"]), "a final-value rule would fail it too"

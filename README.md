@@ -1,0 +1,69 @@
+# kavth
+
+kavth fits the threshold-voltage model of the BSIM3v3 chapter (Chapter 3, Threshold Voltage Model) to the sky130 devices in ngspice, and uses it to explain how sequential cells and ring oscillators move when Vth moves. Every number comes from our own ngspice runs on the kit's combined device models (libs.tech/combined/sky130.lib.spice). No table is copied from a shipped Liberty, and a run that fails gives no value.
+
+What is built today is the cell side of the chain on the three cells the rings are made of: sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__dlclkp_2 and sky130_fd_sc_hd__inv_1, at tt, 1.8 V and 25 C. They are characterised on the C-only extracted netlists that `signoff extract` writes and go into liberty/kavth_sc_hd__tt_025C_1v80.lib. The device sweeps, the fit, binning, the Vth bridge, the rings and the other four cells are not built yet, and each stands as a row in signoff/pending.
+
+## Commands
+
+Both commands set up a fresh machine (a virtual environment in .venv with the pinned packages of pyproject.toml) before they run.
+
+| command | what it does |
+|---|---|
+| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml`, characterises the three ring cells and writes build/liberty/kavth_sc_hd__tt_025C_1v80.lib |
+| `./kavth.sh test` | runs the unit tests (pytest) |
+
+After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the library. CI (.ci/run) runs the tests, the main job and signoff in that order, then prints signoff/pending and the time of each step.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 and libngspice | every simulation (libngspice through ctypes) |
+| `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+| OpenSTA (`sta`), Yosys | read the written Liberty (inside signoff and in the Liberty tests) |
+| Magic | extraction of the cells' layout (inside `signoff extract`) |
+| the sky130A kit under $PDK_ROOT | device models, the cells' layout, LEF areas and the thresholds of the tt Liberty header |
+
+kavth.sh checks that these are on the machine and stops when one is missing. The Python packages are NumPy, SciPy, lmfit, pandas, matplotlib, pytest and liberty-parser, pinned in pyproject.toml. InSpice is not used, because the ctypes binding is all kavth needs.
+
+## How a cell is characterised
+
+kavth/spice holds the simulator layer. A job loads one circuit (the deck template kavth/spice/decks/cell_bench.sp with the cell, its supplies, a PWL source per input and a load per output), which parses the model library once, and then runs every transient of the job inside it by `alter`. Each analysis is cached under build/cache by the SHA-256 of the rendered deck (which carries the netlist's own hash), every alter since load, the ngspice version, the model library's hash and the measurement code. Failed runs are never cached. Jobs run in spawned worker processes, one per core, each with its own run folder and `set num_threads=1`.
+
+Delay and slew thresholds are read from the header of the kit's tt Liberty (50% for delay, 20% and 80% for slew, derate 1.0). Input edges are straight ramps, which is also what signoff drives. The tables start from the kit's own index points. Midpoints between index points are then simulated and a point is added where bilinear interpolation misses by more than 2.5% and 1 ps, which is half the arc bound, because signoff's point between grid points can sit where the errors of both axes add.
+
+| figure | bench |
+|---|---|
+| delay and transition | the related pin toggles twice with the other inputs held; dlxtp_1 GATE to Q sets D while GATE is low |
+| setup and hold | bisection (20 steps at most, stopping at 0.5 ps); the relaxed end must pass and the tight end fail before it starts |
+| pulse width | the same search on the pulse's 50% width; a pulse narrower than its ramps is a runt with the same 50% crossings |
+| capacitance | charge from the pin's source over the swing, at the kit's second slew point |
+| leakage | supply current of each state after 200 us with gmin = 1e-15, read twice to show it has settled |
+| internal energy | supply energy over the edge's window, less leakage and, on a rising output, C V^2 |
+
+The pass rules are the part an engineer has to know. A flop-style point passes when the output reaches its new value with its delay at most 10% above the relaxed delay. For dlxtp_1 D against GATE falling, Q must still hold the new value after GATE has closed and D has gone back, and its D to Q delay must stay within 10%. Where the right answer is no output transition (dlclkp_2 with GATE low at the CLK edge, or a latch that must hold), the output must stay within 10% of the supply from its rail for the whole cycle, so a runt pulse on GCLK fails.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, rebuilds with `./kavth.sh main` and must see caught by a value outside its tolerance. The other three faults of the specification come with the parts they test and stand in signoff/pending until then.
+
+| fault | patch | caught by |
+|---|---|---|
+| latch_length | transistor X4 of dlxtp_1 (the D side of the D to Q path) at twice its drawn length in our benches | signoff's arcs check, which simulates signoff's own extraction of the real layout |
+
+## Results
+
+signoff/kavth.toml judges the nominal library at tt on signoff's own extraction. The figures of the last run are in reports/ring_cells.md, with the run that made them.
+
+## Layout
+
+| path | contents |
+|---|---|
+| kavth/spice/ | libngspice session, deck templates, cache, pool |
+| kavth/cell/ | benches, recipes, characterisation, Liberty writer |
+| kavth/plans/cells.toml | the cells, their ports and logic |
+| liberty/ | the committed Liberty sample (generated by `./kavth.sh main`) |
+| signoff/ | configuration, the locked limits, pending |
+| tests/ | tests; tests/cases/ inputs we wrote, tests/fixtures/ files taken from elsewhere |
+| doc/design_review.rst | the design review table |
