@@ -19,47 +19,47 @@ First review (R1 to R12)
      - An 11-stage ring moves about 0.15% per mV, so recovering 30 mV within 5 mV from absolute frequency needs a prediction right within 0.7%.
      - serious
      - The gated inversion solves the predicted ratio f/f0 against the same ring's direct nominal run. The absolute inversion is only reported. Ring runs use a 1 ps maximum step.
-     - Not built yet (pending row kavth-stage:ring).
+     - Not built yet (pending row stage:ring).
    * - R2
      - A PMOS shift of the wrong polarity in the netlist writer reaches the bridge, the shifted Liberty and the rings alike, so they all agree.
      - serious
      - A shift check through the writer on one transistor of every model (+30 mV within 0.5 mV each), and the bridge and rings judged on the change from nominal.
-     - Not built yet (pending rows kavth-liberty:tt_dvth_p30 and kavth-fault:pmos-polarity).
+     - Not built yet (pending rows liberty:tt_dvth_p30 and fault:pmos-polarity).
    * - R3
      - The fit absorbs both planted fit faults (ETA0 scaled by 1000, Vbs sign flipped) with small unseen errors.
      - serious
      - Unseen errors from the fit card as read back, and body-effect and DIBL slopes against two-point extractions.
-     - Not built yet (pending rows kavth-stage:fit, kavth-fault:vbs-sign and kavth-fault:dibl-units).
+     - Not built yet (pending rows stage:fit, fault:vbs-sign and fault:dibl-units).
    * - R4
      - Vbs given as a positive reverse-bias magnitude makes sqrt(Phis - Vbs) NaN at 0.9 V.
      - serious
      - The chapter's convention, PMOS mirrored into the NMOS frame.
-     - Not built yet (pending row kavth-stage:sweep).
+     - Not built yet (pending row stage:sweep).
    * - R5
      - One smooth expression per flavour leaves 35 to 39 mV, and an empty card would pass the gate.
      - serious
      - Three scopes measured on the training points, the simplest within 10 mV published, and an empty card fails.
-     - Not built yet (pending row kavth-stage:fit).
+     - Not built yet (pending row stage:fit).
    * - R6
      - delvto moves short PMOS by 26 to 27.5 mV instead of 30 mV, and an alter or a reset can leave a cached result labelled with the wrong state.
      - serious
      - Every shift is a series gate source. The cache key holds the rendered deck, every alter since load, the ngspice version, the model library's hash and the measurement. A reset is refused by the circuit layer and counts as a library parse in the session.
-     - Cache part: tests/test_cache.py (key changes with deck, alter, library hash, temperature and measurement; an interrupted write leaves no entry) and tests/test_session.py (reset refused; a failed run leaves no entry). Shift part not built yet (pending row kavth-liberty:tt_dvth_p30).
+     - Cache part: tests/test_cache.py (key changes with deck, alter, library hash, temperature and measurement; an interrupted write leaves no entry) and tests/test_session.py (reset refused; a failed run leaves no entry). Shift part not built yet (pending row liberty:tt_dvth_p30).
    * - R7
      - The chapter's binning example gives 0.780 V for its printed inputs, not 0.672 V.
      - serious
      - Test 0.672 V with PVTH0 = 0.003 and 0.780 V for the printed inputs, with both binunit settings.
-     - Not built yet (pending row kavth-stage:binning).
+     - Not built yet (pending row stage:binning).
    * - R8
      - A reduced 4 by 4 grid misses by up to 20% between points.
      - serious
      - The bridge stores changes from nominal and applies them to the full tables, checked off the grid.
-     - Not built yet (pending row kavth-stage:bridge). The same concern for the nominal tables is handled by adding midpoints until bilinear interpolation is within 2.5% and 1 ps, and signoff's point between grid points passes on every arc of the run in reports/ring_cells.md.
+     - Not built yet (pending row stage:bridge). The same concern for the nominal tables is handled by adding midpoints until bilinear interpolation is within 2.5% and 1 ps, and signoff's point between grid points passes on every arc of the run in reports/ring_cells.md.
    * - R9
      - Default reltol moves dgm_peak by 5.5 mV.
      - serious
      - Sweep decks at reltol 1e-5, least-squares peak, and a 1 mV against 0.5 mV step test.
-     - Not built yet (pending row kavth-stage:extract).
+     - Not built yet (pending row stage:extract).
    * - R10
      - dlxtp_1 passes D to Q while GATE is high, so a clock-to-output rule on GATE falling fails every setup below 1.8 ns and the search returns its bracket.
      - serious
@@ -74,7 +74,7 @@ First review (R1 to R12)
      - The shifted configuration reads build/netlists/tt_dvth_p30 while the writer wrote build/netlists/dvth_p30.
      - minor
      - One name for scenario and corner.
-     - Not built yet (pending row kavth-liberty:tt_dvth_p30).
+     - Not built yet (pending row liberty:tt_dvth_p30).
 
 Second review (S1 to S5)
 ------------------------
@@ -94,22 +94,22 @@ These cases were found by reading the plan. None was simulated by the reviewers.
      - Nothing reads the fit card but the report, so a ring under 0.2 V of reverse body bias (about 54 mV on NMOS and a different figure on PMOS) has no prediction, and the bridge shifts both polarities equally.
      - serious
      - The bridge will derive dVn and dVp from the fit card for a stated bias, characterise NMOS and PMOS shifts separately, and one unequal-pair ring prediction will be gated against a direct run.
-     - Not built yet (pending rows kavth-stage:bridge and kavth-stage:ring).
+     - Not built yet (pending rows stage:bridge and stage:ring).
    * - S2
      - A dlclkp_2 ring can power up with stage 1 holding 0 while CLK is high, which is a consistent dead state, and an initial condition in the bench hides it.
      - serious
      - The clock-gate ring will carry a start control that holds stage 1's CLK low until every latch has loaded GATE, with its load in the prediction, and a start-up run from the dead state.
-     - Not built yet (pending row kavth-stage:ring).
+     - Not built yet (pending row stage:ring).
    * - S3
      - Unseen lengths are mid-bin, while the fit misses most at the bin ends (20.6 mV at L = 0.200 um from the line through the ends).
      - serious
      - Unseen lengths will sit near both ends and the middle of each bin, a per-bin curvature term in 1/Leff will be tried, and a flavour that still misses goes on the pending list.
-     - Not built yet (pending row kavth-stage:fit).
+     - Not built yet (pending row stage:fit).
    * - S4
      - With K1 falling from 0.54 to 0.06 under the flipped Vbs sign, the fitted Vth change over 0.2 V is still within about 8% of the device's, inside the slope check's factor of 1.5.
      - serious
      - K1 from the card will also be compared within a factor of 1.5 with a separately coded regression of extracted Vth on sqrt(Phis - Vbs) and Vbs.
-     - Not built yet (pending rows kavth-stage:fit and kavth-fault:vbs-sign).
+     - Not built yet (pending rows stage:fit and fault:vbs-sign).
    * - S5
      - With GATE falling just before CLK rises, dlclkp_2 can put a runt pulse on GCLK that ends low, which a rule judging the final value passes.
      - serious
