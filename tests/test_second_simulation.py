@@ -34,7 +34,8 @@ RUN_PAST = 10 * PS
 
 # points
 CHARGE_SLEW, CHARGE_LOAD = 23 * PS, 0.5 * FF
-ENERGY_SLEW, ENERGY_LOAD = 50 * PS, 10 * FF
+# a slow input, so that the short-circuit energy of the falling output is well above the floor
+ENERGY_SLEW, ENERGY_LOAD = 500 * PS, 10 * FF
 CLOCK_SLEW = DATA_SLEW = 10 * PS
 PULSE_DATA_SLEW = 50 * PS
 LATCH_LOAD = 1.3 * FF
@@ -245,9 +246,10 @@ def test_leakage(kavth, tmp_path):
 
 # internal energy
 
-# a tenth of signoff's factor on the supply energy, or 2 fJ where the difference of large integrals is small
+# 3% of the energy, or 0.2 fJ where it is the small difference of two large integrals; at a 500 ps
+# input the falling output's energy is about 0.9 fJ, so a factor of 2 on it still fails
 ENERGY_BOUND = 0.03
-ENERGY_FLOOR = 2 * FF
+ENERGY_FLOOR = 0.2 * FF
 
 
 def test_energy(kavth, inverter_batch):
