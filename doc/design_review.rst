@@ -24,7 +24,7 @@ First review (R1 to R12)
      - A PMOS shift of the wrong polarity in the netlist writer reaches the bridge, the shifted Liberty and the rings alike, so they all agree.
      - serious
      - A shift check through the writer on one transistor of every model (+30 mV within 0.5 mV each), and the bridge and rings judged on the change from nominal.
-     - Not built yet (pending rows liberty:tt_dvth_p30 and fault:pmos-polarity).
+     - tests/test_shift.py runs kavth.cell.netlist's shifted copy of tests/cases/shift_models.spice in ngspice (every device +30.000 mV), and the pmos_polarity fault of signoff/kavth.toml plants the wrong PMOS orientation, which the test catches at -30 mV. The bridge and ring part is not built yet (pending rows stage:bridge and stage:ring).
    * - R3
      - The fit absorbs both planted fit faults (ETA0 scaled by 1000, Vbs sign flipped) with small unseen errors.
      - serious
@@ -34,7 +34,7 @@ First review (R1 to R12)
      - Vbs given as a positive reverse-bias magnitude makes sqrt(Phis - Vbs) NaN at 0.9 V.
      - serious
      - The chapter's convention, PMOS mirrored into the NMOS frame.
-     - Not built yet (pending row stage:sweep).
+     - tests/test_sweep.py (cc rises by more than 20 mV from Vbs = 0 to -0.8 V on both polarities, from ngspice sweeps) and tests/test_extract.py (a curve mirrored twice is unchanged, and a mirrored PMOS curve gives the same cc magnitude).
    * - R5
      - One smooth expression per flavour leaves 35 to 39 mV, and an empty card would pass the gate.
      - serious
@@ -44,7 +44,7 @@ First review (R1 to R12)
      - delvto moves short PMOS by 26 to 27.5 mV instead of 30 mV, and an alter or a reset can leave a cached result labelled with the wrong state.
      - serious
      - Every shift is a series gate source. The cache key holds the rendered deck, every alter since load, the ngspice version, the model library's hash and the measurement. A reset is refused by the circuit layer and counts as a library parse in the session.
-     - Cache part: tests/test_cache.py (key changes with deck, alter, library hash, temperature and measurement; an interrupted write leaves no entry) and tests/test_session.py (reset refused; a failed run leaves no entry). Shift part not built yet (pending row liberty:tt_dvth_p30).
+     - Cache part: tests/test_cache.py (key changes with deck, alter, library hash, temperature and measurement; an interrupted write leaves no entry) and tests/test_session.py (reset refused; a failed run leaves no entry). Shift part: tests/test_shift.py (series gate source, +30 mV on every model) and the delvto comparison in reports/vth_definitions.md, where delvto moves the cc threshold by 25.97 to 30.20 mV.
    * - R7
      - The chapter's binning example gives 0.780 V for its printed inputs, not 0.672 V.
      - serious
@@ -59,7 +59,7 @@ First review (R1 to R12)
      - Default reltol moves dgm_peak by 5.5 mV.
      - serious
      - Sweep decks at reltol 1e-5, least-squares peak, and a 1 mV against 0.5 mV step test.
-     - Not built yet (pending row stage:extract).
+     - tests/test_sweep.py (dgm_peak on nfet_01v8 at L = 2 um from 1 mV and 0.5 mV sweeps within 1 mV, and against the peak of the device's own gm derivative within 2 mV) and tests/test_extract.py (peak picker with unequal shoulders in both orders and a noisy spike).
    * - R10
      - dlxtp_1 passes D to Q while GATE is high, so a clock-to-output rule on GATE falling fails every setup below 1.8 ns and the search returns its bracket.
      - serious

@@ -38,7 +38,7 @@ class Circuit:
             raise ValueError("reset reloads the circuit and drops every alter; load a new Circuit instead")
         self.commands.append(command)
 
-    def _ensure_loaded(self):
+    def ensure_loaded(self):
         if not self.loaded:
             self.session.load(self.deck_lines, self.name)
             self.loaded = True
@@ -56,7 +56,7 @@ class Circuit:
         if found is not None:
             self.hits += 1
             return found
-        self._ensure_loaded()
+        self.ensure_loaded()
         self.session.command(analysis)
         result = measure(self.session, *args)
         if self.cache:

@@ -52,7 +52,8 @@ _FAILURE = re.compile(
     r"(^|\s)error\b|could not find|unknown (model|subckt|device)|no such vector|"
     r"timestep too small|singular matrix|simulation\(s\) aborted|"
     r"measure .* failed|meas.* failed|gmin stepping failed|source stepping failed|"
-    r"unable to find definition|no circuit loaded|fatal|iteration limit reached",
+    r"unable to find definition|no circuit loaded|fatal|iteration limit reached|"
+    r"too many parameters for subcircuit|aren't any circuits loaded",
     re.IGNORECASE,
 )
 

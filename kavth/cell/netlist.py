@@ -1,0 +1,363 @@
+"""Extracted cell netlists, and copies of them with every transistor's threshold shifted."""
+
+import math
+import os
+import re
+import tempfile
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+# internal gate minus external gate, per mV of the polarity's shift; a positive shift is slower
+GATE_OFFSET = {"n": -1, "p": 1}
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    parameters: tuple   # (key, value) pairs as written
+    line: int = field(default=0, compare=False)
+
+    @property
+    def nets(self):
+        return (self.drain, self.gate, self.source, self.body)
+
+    def text(self):
+        settings = [f"{key}={value}" for key, value in self.parameters]
+        return " ".join([self.name, *self.nets, self.model, *settings])
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    plus: str
+    minus: str
+    value: str
+    line: int = field(default=0, compare=False)
+
+    @property
+    def nets(self):
+        return (self.plus, self.minus)
+
+    def text(self):
+        return f"{self.name} {self.plus} {self.minus} {self.value}"
+
+
+@dataclass(frozen=True)
+class Source:
+    name: str
+    plus: str
+    minus: str
+    volts: float
+    line: int = field(default=0, compare=False)
+
+    @property
+    def nets(self):
+        return (self.plus, self.minus)
+
+    def text(self):
+        return f"{self.name} {self.plus} {self.minus} {self.volts:.12g}"
+
+
+@dataclass
+class Netlist:
+    path: str
+    name: str
+    ports: tuple
+    cards: list
+
+    def of_kind(self, kind):
+        return [card for card in self.cards if isinstance(card, kind)]
+
+    @property
+    def transistors(self):
+        return self.of_kind(Transistor)
+
+    @property
+    def capacitors(self):
+        return self.of_kind(Capacitor)
+
+    @property
+    def sources(self):
+        return self.of_kind(Source)
+
+
+def polarity(model):
+    name = model.lower()
+    found = [kind for kind, word in (("n", "nfet"), ("p", "pfet")) if word in name]
+    if len(found) != 1:
+        raise NetlistError(f"cannot tell the polarity of model {model}")
+    return found[0]
+
+
+def spice_number(text):
+    found = NUMBER.match(text)
+    if not found:
+        raise ValueError(f"not a number: {text}")
+    scale = SCALE[found.group(2).lower()] if found.group(2) else 1.0
+    return float(found.group(1)) * scale
+
+
+# reading
+
+def _logical_lines(path):
+    """(first line number, text) of each card, with + continuations joined and comments dropped."""
+    cards = []
+    with open(path, encoding="utf-8") as handle:
+        for line, raw in enumerate(handle, start=1):
+            text = raw.strip()
+            if not text or text.startswith("*"):
+                continue
+            if text.startswith("+"):
+                if not cards:
+                    raise NetlistError(f"{path}, line {line}: continuation with no card before it")
+                cards[-1][1] += " " + text[1:].strip()
+                continue
+            cards.append([line, text])
+    return cards
+
+
+def _card(path, line, text):
+    def fail(reason):
+        return NetlistError(f"{path}, line {line}: {reason}: {text}")
+
+    tokens = re.sub(r"\s*=\s*", "=", text).split()
+    letter = tokens[0][0].upper()
+    if letter == "X":
+        if len(tokens) < 6 or any("=" in token for token in tokens[:6]):
+            raise fail("a transistor needs drain, gate, source, body and a model")
+        parameters = []
+        for token in tokens[6:]:
+            key, _, value = token.partition("=")
+            if not key or not value or "=" in value:
+                raise fail(f"parameter {token} is not key=value")
+            parameters.append((key, value))
+        keys = [key.lower() for key, _ in parameters]
+        if len(set(keys)) != len(keys):
+            raise fail("a parameter given twice")
+        return Transistor(*tokens[:6], tuple(parameters), line)
+    if letter in "CV":
+        values = tokens[3:]
+        if letter == "V" and len(values) == 2 and values[0].lower() == "dc":
+            values = values[1:]
+        if len(values) != 1 or any("=" in token for token in tokens[:3]):
+            raise fail(f"{'a capacitor' if letter == 'C' else 'a source'} needs two nets and a value")
+        try:
+            value = spice_number(values[0])
+        except ValueError as error:
+            raise fail(str(error)) from None
+        if letter == "C":
+            return Capacitor(*tokens[:3], values[0], line)
+        return Source(*tokens[:3], value, line)
+    raise fail("unknown card")
+
+
+def read_netlist(path):
+    """One .subckt with X transistors, C capacitors and V sources; anything else is an error."""
+    path = str(path)
+    header = None
+    ended = False
+    cards = []
+    names = set()
+    for line, text in _logical_lines(path):
+        tokens = text.split()
+        keyword = tokens[0].lower()
+        if ended:
+            raise NetlistError(f"{path}, line {line}: card after .ends: {text}")
+        if keyword == ".subckt":
+            if header is not None:
+                raise NetlistError(f"{path}, line {line}: a second .subckt: {text}")
+            if len(tokens) < 2 or any("=" in token for token in tokens[1:]):
+                raise NetlistError(f"{path}, line {line}: .subckt needs a name and ports only: {text}")
+            header = (tokens[1], tuple(tokens[2:]))
+        elif keyword == ".ends":
+            if header is None or len(tokens) > 2 or (len(tokens) == 2 and tokens[1].lower() != header[0].lower()):
+                raise NetlistError(f"{path}, line {line}: .ends does not close the .subckt: {text}")
+            ended = True
+        elif header is None:
+            raise NetlistError(f"{path}, line {line}: card before .subckt: {text}")
+        else:
+            card = _card(path, line, text)
+            if card.name.lower() in names:
+                raise NetlistError(f"{path}, line {line}: {card.name} given twice")
+            names.add(card.name.lower())
+            cards.append(card)
+    if header is None:
+        raise NetlistError(f"{path}: no .subckt")
+    if not ended:
+        raise NetlistError(f"{path}, line {line}: no .ends after {header[0]}")
+    return Netlist(path, header[0], header[1], cards)
+
+
+# shifting
+
+def _shift(kind, dvn_mv, dvp_mv):
+    return dvn_mv if kind == "n" else dvp_mv
+
+
+def internal_net(transistor):
+    return f"{transistor.gate}__dvth_{transistor.name}"
+
+
+def shift_source(transistor, dvn_mv, dvp_mv):
+    """The series gate source that moves abs(Vth) of `transistor` by its polarity's shift."""
+    kind = polarity(transistor.model)
+    internal, external = internal_net(transistor), transistor.gate
+    plus, minus = (internal, external) if GATE_OFFSET[kind] > 0 else (external, internal)
+    return Source(f"Vdvth_{transistor.name}", plus, minus, _shift(kind, dvn_mv, dvp_mv) / 1000)
+
+
+def write_shifted(source, target, dvn_mv, dvp_mv):
+    """Write `target`: `source` with a series gate source on every transistor, checked by compare()."""
+    for value in (dvn_mv, dvp_mv):
+        if not math.isfinite(value):
+            raise NetlistError(f"shift of {value} mV")
+    netlist = read_netlist(source)
+    taken = {net.lower() for net in netlist.ports + tuple(net for card in netlist.cards for net in card.nets)}
+    lines = [f"* generated by kavth.cell.netlist from {Path(source).name} with dVn = {dvn_mv:+g} mV, "
+             f"dVp = {dvp_mv:+g} mV",
+             " ".join([".subckt", netlist.name, *netlist.ports])]
+    for card in netlist.cards:
+        if isinstance(card, Source):
+            raise NetlistError(f"{source}, line {card.line}: {card.name}: a source in the netlist to shift")
+        if not isinstance(card, Transistor):
+            lines.append(card.text())
+            continue
+        multiplier = [key for key, _ in card.parameters if key.lower() in ("m", "mult")]
+        if multiplier:
+            raise NetlistError(f"{source}, line {card.line}: {card.name} has {multiplier[0]}=; "
+                               "repeat the instance instead")
+        internal = internal_net(card)
+        if internal.lower() in taken:
+            raise NetlistError(f"{source}, line {card.line}: {card.name}: net {internal} already exists")
+        try:
+            series = shift_source(card, dvn_mv, dvp_mv)
+        except NetlistError as error:
+            raise NetlistError(f"{source}, line {card.line}: {card.name}: {error}") from None
+        lines.append(replace(card, gate=internal).text())
+        lines.append(series.text())
+    lines.append(f".ends {netlist.name}")
+
+    # write then rename, so that a netlist compare() refuses is never left at `target`
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    handle = tempfile.NamedTemporaryFile("w", dir=target.parent, prefix=f"{target.name}.", suffix=".part",
+                                         delete=False, encoding="utf-8")
+    try:
+        with handle:
+            handle.write("\n".join(lines) + "\n")
+        compare(source, handle.name, dvn_mv, dvp_mv)
+        os.replace(handle.name, target)
+    except BaseException:
+        os.unlink(handle.name)
+        raise
+    return target
+
+
+# checking
+
+def _unshifted(shifted, dvn_mv, dvp_mv, problems):
+    """The shifted netlist's cards with each shift source removed and its transistor's gate put back."""
+    sources = {card.name: card for card in shifted.sources}
+    uses = {}
+    for net in [*shifted.ports, *(net for card in shifted.cards for net in card.nets)]:
+        uses[net] = uses.get(net, 0) + 1
+    cards = []
+    for card in shifted.cards:
+        if isinstance(card, Source):
+            continue
+        if isinstance(card, Transistor):
+            found = sources.pop(f"Vdvth_{card.name}", None)
+            if found is None:
+                problems.append(f"{card.name}: no Vdvth_{card.name} on its gate")
+            elif card.gate not in found.nets or found.plus == found.minus:
+                problems.append(f"{card.name}: gate net {card.gate} is not one end of {found.name}")
+            else:
+                external = found.minus if card.gate == found.plus else found.plus
+                offset = found.volts * 1000 if card.gate == found.plus else -found.volts * 1000
+                try:
+                    kind = polarity(card.model)
+                except NetlistError as error:
+                    problems.append(f"{card.name}: {error}")
+                else:
+                    shift = _shift(kind, dvn_mv, dvp_mv)
+                    needed = GATE_OFFSET[kind] * shift
+                    if not math.isclose(offset, needed, rel_tol=1e-9, abs_tol=1e-9):
+                        problems.append(f"{card.name} ({kind.upper()}MOS): {found.name} puts the gate at "
+                                        f"external {offset:+.6g} mV, dV{kind} = {shift:+g} mV needs "
+                                        f"external {needed:+.6g} mV")
+                if uses.get(card.gate) != 2:
+                    problems.append(f"{card.name}: internal gate net {card.gate} is used elsewhere too")
+                card = replace(card, gate=external)
+        cards.append(card)
+    for name in sources:
+        problems.append(f"{name}: a source on no transistor's gate")
+    return cards
+
+
+def _differences(name, original, shifted):
+    if type(original) is not type(shifted):
+        return [f"{name}: a {type(original).__name__.lower()} in the source, a "
+                f"{type(shifted).__name__.lower()} in the target"]
+    found = []
+    if original.nets != shifted.nets:
+        found.append(f"{name}: nets {' '.join(shifted.nets)} in the target, "
+                     f"{' '.join(original.nets)} in the source")
+    if isinstance(original, Capacitor) and original.value != shifted.value:
+        found.append(f"{name}: {shifted.value} in the target, {original.value} in the source")
+    if isinstance(original, Transistor):
+        if original.model != shifted.model:
+            found.append(f"{name}: model {shifted.model} in the target, {original.model} in the source")
+        keys = [key for key, _ in original.parameters]
+        if [key for key, _ in shifted.parameters] != keys:
+            found.append(f"{name}: parameters {' '.join(key for key, _ in shifted.parameters)} in the target, "
+                         f"{' '.join(keys)} in the source")
+        else:
+            for (key, old), (_, new) in zip(original.parameters, shifted.parameters):
+                if old != new:
+                    found.append(f"{name}: {key}={new} in the target, {key}={old} in the source")
+    return found
+
+
+def compare(source, target, dvn_mv, dvp_mv):
+    """Check that `target` is `source` with exactly the shift sources added.
+
+    The orientation checked is GATE_OFFSET's, the one write_shifted writes; that the convention
+    itself moves Vth the right way is tests/test_shift.py's job, in ngspice.
+    """
+    original = read_netlist(source)
+    shifted = read_netlist(target)
+    problems = []
+    if shifted.name != original.name:
+        problems.append(f"subcircuit {shifted.name} in the target, {original.name} in the source")
+    if shifted.ports != original.ports:
+        problems.append(f"ports {' '.join(shifted.ports)} in the target, "
+                        f"{' '.join(original.ports)} in the source")
+    cards = _unshifted(shifted, dvn_mv, dvp_mv, problems)
+
+    by_name = {card.name: card for card in cards}
+    for card in original.cards:
+        if card.name not in by_name:
+            problems.append(f"{card.name}: missing from the target")
+        else:
+            problems += _differences(card.name, card, by_name[card.name])
+    known = {card.name for card in original.cards}
+    problems += [f"{card.name}: not in the source" for card in cards if card.name not in known]
+    order = [card.name for card in cards if card.name in known]
+    if not problems and order != [card.name for card in original.cards]:
+        problems.append("cards in another order than the source's")
+    if problems:
+        raise NetlistError(f"{target} is not {source} shifted by dVn = {dvn_mv:+g} mV, "
+                           f"dVp = {dvp_mv:+g} mV:\n  " + "\n  ".join(problems))

@@ -1,0 +1,81 @@
+"""Series gate source against delvto on one device per flavour."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from kavth.device import extract
+from kavth.device.sweep import load_plan, polarity
+from kavth.spice import decks, kit, pool
+from kavth.spice.cache import Cache
+from kavth.spice.circuit import Circuit
+
+
+class ShiftError(RuntimeError):
+    pass
+
+
+def gate_source_value(model, shift_mv):
+    """Volts on `vshift gate gint`: NMOS inner gate = gate - dVn, PMOS inner gate = gate + dVp."""
+    return (shift_mv if polarity(model) == "n" else -shift_mv) / 1000
+
+
+def delvto_value(model, kit_delvto, shift_mv):
+    """The inner device's delvto for the comparison: the kit's own value moved by the shift."""
+    return kit_delvto + (shift_mv if polarity(model) == "n" else -shift_mv) / 1000
+
+
+def _curve(session, sign):
+    return {"vgs": sign * session.vector("v-sweep"), "id": sign * -session.vector("vd0#branch")}
+
+
+def _read_delvto(session, inner):
+    lines = session.command(f"print @{inner}[delvto]")
+    for line in lines:
+        found = re.search(r"\[delvto\]\s*=\s*([-+0-9.eE]+)", line)
+        if found:
+            return float(found.group(1))
+    raise ShiftError(f"ngspice printed no delvto for {inner}")
+
+
+def compare_job(session, model, l_um, w_um, vds, shift_mv, plan, cache_dir, root):
+    sign = 1 if polarity(model) == "n" else -1
+    settings = plan["sweep"]
+    deck = decks.render("shift_compare", model=model, process=settings["process"], temp=settings["temp"],
+                        library=kit.model_library(), options=settings["options"], w=w_um, l=l_um,
+                        vds=f"{sign * vds:.6g}")
+    circuit = Circuit(session, deck, f"shift {model}", Cache(cache_dir), root)
+    analysis = f"dc vgate 0 {sign * settings['vgs_stop']:.6g} {sign * settings['vgs_step']:.6g}"
+
+    def cc(result):
+        return extract.vth_cc(np.asarray(result["vgs"]), np.asarray(result["id"]), w_um, l_um)
+
+    nominal = cc(circuit.run(analysis, _curve, sign))
+    circuit.alter(f"alter vshift dc = {gate_source_value(model, shift_mv):.6g}")
+    by_source = cc(circuit.run(analysis, _curve, sign))
+    circuit.alter("alter vshift dc = 0")
+
+    # read the kit's own delvto once, before any alter of it, since an alter replaces the value
+    circuit.ensure_loaded()
+    inner = f"m.xm0.m{model}"
+    kit_delvto = _read_delvto(session, inner)
+    circuit.alter(f"alter @{inner}[delvto] = {delvto_value(model, kit_delvto, shift_mv):.6g}")
+    by_delvto = cc(circuit.run(analysis, _curve, sign))
+    return {"model": model, "l_um": l_um, "w_um": w_um, "vds": vds, "kit_delvto": kit_delvto,
+            "nominal": nominal, "by_source": by_source, "by_delvto": by_delvto}
+
+
+def compare(shift_mv=30.0, vds=0.05, w_um=1.0, cache_dir="build/cache", executor=None):
+    plan = load_plan()
+    jobs = []
+    for flavour, entry in plan["flavour"].items():
+        jobs.append((compare_job, (entry["model"], min(entry["l_train"]), w_um, vds, shift_mv, plan,
+                                   str(Path(cache_dir).resolve()), str(Path.cwd()))))
+    rows = []
+    for flavour, (result, parses) in zip(plan["flavour"], pool.run_jobs(jobs, executor=executor)):
+        result.update(flavour=flavour, library_parses=parses, shift_mv=shift_mv,
+                      change_source_mv=(result["by_source"] - result["nominal"]) * 1000,
+                      change_delvto_mv=(result["by_delvto"] - result["nominal"]) * 1000)
+        rows.append(result)
+    return rows

@@ -1,0 +1,161 @@
+"""Id-Vgs curves of every device in a flavour's plan, from one DC sweep of a shared gate."""
+
+import itertools
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from kavth.device import cards
+from kavth.spice import decks, kit, pool
+from kavth.spice.cache import Cache
+from kavth.spice.circuit import Circuit
+
+PLAN = Path(__file__).resolve().parent.parent / "plans" / "sky130.toml"
+
+
+class PlanError(ValueError):
+    pass
+
+
+def load_plan(path=PLAN):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def polarity(model):
+    name = model.lower()
+    if "nfet" in name:
+        return "n"
+    if "pfet" in name:
+        return "p"
+    raise PlanError(f"cannot tell the polarity of {model}")
+
+
+def _reduced(values, count):
+    """An evenly spread subset that keeps both ends."""
+    if count >= len(values):
+        return list(values)
+    if count == 1:
+        return [values[len(values) // 2]]
+    picks = np.linspace(0, len(values) - 1, count).round().astype(int)
+    return [values[i] for i in picks]
+
+
+def points(plan, flavour, reduced=False):
+    """Every (l, w, vds, vbs, split) of a flavour; unseen when any of L, Vds, Vbs is unseen."""
+    if flavour not in plan["flavour"]:
+        raise PlanError(f"plan has no flavour {flavour}")
+    entry = dict(plan["common"], **plan["flavour"][flavour])
+    if reduced:
+        small = plan["reduced"]
+        entry = dict(entry, w=small["w"], vds_train=small["vds_train"], vds_unseen=small["vds_unseen"],
+                     vbs_train=small["vbs_train"], vbs_unseen=small["vbs_unseen"],
+                     l_train=_reduced(entry["l_train"], small["l_train_count"]),
+                     l_unseen=_reduced(entry["l_unseen"], small["l_unseen_count"]))
+    lengths = [(value, False) for value in entry["l_train"]] + [(value, True) for value in entry["l_unseen"]]
+    drains = [(value, False) for value in entry["vds_train"]] + [(value, True) for value in entry["vds_unseen"]]
+    bodies = [(value, False) for value in entry["vbs_train"]] + [(value, True) for value in entry["vbs_unseen"]]
+    found = []
+    for (l_um, l_new), w_um, (vds, d_new), (vbs, b_new) in itertools.product(lengths, entry["w"], drains, bodies):
+        found.append({"l_um": l_um, "w_um": w_um, "vds": vds, "vbs": vbs,
+                      "split": "unseen" if (l_new or d_new or b_new) else "train"})
+    return entry["model"], found
+
+
+def check_plan(plan, flavour):
+    """Every point has a kit model, and every unseen length sits inside a bin, 2% clear of its edges."""
+    model, found = points(plan, flavour)
+    entry = plan["flavour"][flavour]
+    for w_um in plan["common"]["w"]:
+        for l_um in entry["l_train"] + entry["l_unseen"]:
+            cards.card_for(model, l_um, w_um)
+        edges = cards.length_edges(model, w_um)
+        for l_um in entry["l_unseen"]:
+            below = max((edge for edge in edges if edge < l_um), default=None)
+            above = min((edge for edge in edges if edge > l_um), default=None)
+            if below is None or above is None:
+                raise PlanError(f"{flavour}: unseen L = {l_um} um is outside the kit's bins")
+            if min(l_um - below, above - l_um) < 0.02 * (above - below):
+                raise PlanError(f"{flavour}: unseen L = {l_um} um is within 2% of a bin edge")
+    train = set(entry["l_train"])
+    if train & set(entry["l_unseen"]):
+        raise PlanError(f"{flavour}: a length is both training and unseen")
+    return model, found
+
+
+def render(model, devices, plan):
+    sign = 1 if polarity(model) == "n" else -1
+    lines = []
+    for index, device in enumerate(devices):
+        lines += [f"xm{index} d{index} gate 0 b{index} {model} w={device['w_um']} l={device['l_um']}",
+                  f"vd{index} d{index} 0 {sign * device['vds']:.6g}",
+                  f"vb{index} b{index} 0 {sign * device['vbs']:.6g}"]
+    settings = plan["sweep"]
+    return decks.render("id_vgs", model=model, process=settings["process"], temp=settings["temp"],
+                        count=len(devices), library=kit.model_library(), options=settings["options"],
+                        devices="\n".join(lines))
+
+
+def read_curves(session, count, sign):
+    """Gate voltage and every drain current, mirrored into the NMOS frame."""
+    gate = session.vector("v-sweep")
+    currents = np.vstack([-session.vector(f"vd{index}#branch") for index in range(count)])
+    return {"vgs": sign * gate, "id": sign * currents}
+
+
+def sweep_job(session, model, devices, plan, cache_dir, root):
+    deck = render(model, devices, plan)
+    circuit = Circuit(session, deck, f"sweep {model}", Cache(cache_dir), root)
+    sign = 1 if polarity(model) == "n" else -1
+    settings = plan["sweep"]
+    analysis = f"dc vgate 0 {sign * settings['vgs_stop']:.6g} {sign * settings['vgs_step']:.6g}"
+    result = circuit.run(analysis, read_curves, len(devices), sign)
+    return {"vgs": np.asarray(result["vgs"]), "id": np.asarray(result["id"])}
+
+
+def sweep(flavours=None, reduced=False, out_dir="build/sweep", cache_dir="build/cache", executor=None):
+    plan = load_plan()
+    flavours = flavours or list(plan["flavour"])
+    jobs = []
+    tables = []
+    for flavour in flavours:
+        model, devices = check_plan(plan, flavour) if not reduced else points(plan, flavour, reduced=True)
+        jobs.append((sweep_job, (model, devices, plan, str(Path(cache_dir).resolve()), str(Path.cwd()))))
+        tables.append((flavour, model, devices))
+    results = pool.run_jobs(jobs, executor=executor)
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    summary = []
+    for (flavour, model, devices), (result, parses) in zip(tables, results):
+        columns = {key: np.array([device[key] for device in devices]) for key in ("l_um", "w_um", "vds", "vbs")}
+        split = np.array([device["split"] for device in devices])
+        np.savez_compressed(out / f"{flavour}.npz", vgs=result["vgs"], id=result["id"], split=split,
+                            model=np.array(model), **columns)
+        summary.append({"flavour": flavour, "devices": len(devices), "library_parses": parses})
+    return summary
+
+
+def load_curves(path):
+    """A flavour's sweep as written: arrays, checked for shape and finite values."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"no sweep at {path}")
+    try:
+        with np.load(path) as data:
+            found = {key: data[key] for key in data.files}
+    except Exception as error:
+        raise PlanError(f"{path} is not a readable sweep: {error}") from error
+    for key in ("vgs", "id", "split", "l_um", "w_um", "vds", "vbs", "model"):
+        if key not in found:
+            raise PlanError(f"{path} has no {key}")
+    count = found["id"].shape[0]
+    if found["id"].shape != (count, found["vgs"].size):
+        raise PlanError(f"{path}: currents do not match the gate vector")
+    if any(found[key].shape != (count,) for key in ("split", "l_um", "w_um", "vds", "vbs")):
+        raise PlanError(f"{path}: device columns do not match the curves")
+    if not (np.all(np.isfinite(found["vgs"])) and np.all(np.isfinite(found["id"]))):
+        raise PlanError(f"{path}: NaN or inf in the curves")
+    if not np.all(np.diff(found["vgs"]) > 0):
+        raise PlanError(f"{path}: gate voltage is not rising")
+    return found

@@ -2,7 +2,13 @@
 
 kavth fits the threshold-voltage model of the BSIM3v3 chapter (Chapter 3, Threshold Voltage Model) to the sky130 devices in ngspice, and uses it to explain how sequential cells and ring oscillators move when Vth moves. Every number comes from our own ngspice runs on the kit's combined device models (libs.tech/combined/sky130.lib.spice). No table is copied from a shipped Liberty, and a run that fails gives no value.
 
-What is built today is the cell side of the chain on the three cells the rings are made of: sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__dlclkp_2 and sky130_fd_sc_hd__inv_1, at tt, 1.8 V and 25 C. They are characterised on the C-only extracted netlists that `signoff extract` writes and go into liberty/kavth_sc_hd__tt_025C_1v80.lib. The device sweeps, the fit, binning, the Vth bridge, the rings and the other four cells are not built yet, and each stands as a row in signoff/pending.
+What is built today:
+
+- Id-Vgs sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt at tt and 25 C, with Vth extracted by four definitions of the chapter (section 3.5), and the series gate source that moves Vth compared with delvto (reports/vth_definitions.md).
+- The three cells the rings are made of (sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__dlclkp_2 and sky130_fd_sc_hd__inv_1) at tt, 1.8 V and 25 C, characterised on the C-only extracted netlists that `signoff extract` writes, in liberty/kavth_sc_hd__tt_025C_1v80.lib (reports/ring_cells.md).
+- The writer of shifted cell netlists (kavth.cell.netlist), checked in ngspice on one transistor of every model.
+
+The fit, binning, the Vth bridge, the rings, the shifted library and the other four cells are not built yet, and each stands as a row in signoff/pending.
 
 ## Commands
 
@@ -10,10 +16,10 @@ Both commands set up a fresh machine (a virtual environment in .venv with the pi
 
 | command | what it does |
 |---|---|
-| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml`, characterises the three ring cells and writes build/liberty/kavth_sc_hd__tt_025C_1v80.lib |
+| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's reduced plan, Vth extraction, the shift comparison, the three ring cells and build/liberty/kavth_sc_hd__tt_025C_1v80.lib |
 | `./kavth.sh test` | runs the unit tests (pytest) |
 
-After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the library. CI (.ci/run) runs the tests, the main job and signoff in that order, then prints signoff/pending and the time of each step.
+`.venv/bin/kavth all --full` sweeps the whole plan (about 2000 devices a flavour, a few minutes on 8 cores). After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the library. CI (.ci/run) runs the tests, the main job and signoff in that order, then prints signoff/pending and the time of each step.
 
 ## Tools the project needs
 
@@ -26,6 +32,21 @@ After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the library. CI
 | the sky130A kit under $PDK_ROOT | device models, the cells' layout, LEF areas and the thresholds of the tt Liberty header |
 
 kavth.sh checks that these are on the machine and stops when one is missing. The Python packages are NumPy, SciPy, lmfit, pandas, matplotlib, pytest and liberty-parser, pinned in pyproject.toml. InSpice is not used, because the ctypes binding is all kavth needs.
+
+## How the devices are swept
+
+kavth/plans/sky130.toml lists L, W, Vds and Vbs for each flavour, split into training and unseen values. Every size lies in one of the kit's bins, which kavth.device.cards reads from the cards in libs.tech/combined/continuous/models_fet.spice, and every unseen length sits in the middle of a bin, at least 2% from either edge. A point is unseen when any of its L, Vds or Vbs is an unseen value. One circuit holds every device of a flavour, each with its own drain and body source, and one DC sweep of the shared gate from 0 to 1.8 V in 1 mV steps gives all the curves (reltol 1e-5, abstol 1e-14, gmin 1e-15). Voltages follow the chapter: Vbs is body minus source and negative under reverse bias for NMOS, and PMOS curves are mirrored into the NMOS frame before anything else reads them.
+
+| definition | Vth | used at |
+|---|---|---|
+| cc | Vgs where Id = 0.1 uA x W/L (drawn sizes) | every Vds |
+| gm_ext | tangent at the gm peak extrapolated to Id = 0, minus Vds/2 | abs(Vds) <= 0.1 V |
+| dgm_peak | Vgs at the peak of dgm/dVgs | abs(Vds) <= 0.1 V |
+| sqrt_sat | tangent to sqrt(Id) at its steepest, extrapolated to zero | abs(Vds) >= 0.9 V |
+
+Peaks are found by a least-squares parabola over 10 mV either side of the highest sample, because three samples lock onto a single noisy step. A curve that never reaches the cc current, or whose peak cannot be placed, stops the stage with the device named.
+
+Every Vth shift in kavth is a series gate source (the inner gate of an NMOS is its outer gate less dVn, and of a PMOS its outer gate plus dVp), because the kit's transistor subcircuits take no delvto from their instance line. `kavth shift` compares it with an alter of the inner device's delvto on one device per flavour.
 
 ## How a cell is characterised
 
@@ -46,23 +67,25 @@ The pass rules are the part an engineer has to know. A flop-style point passes w
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, rebuilds with `./kavth.sh main` and must see caught by a value outside its tolerance. The other three faults of the specification come with the parts they test and stand in signoff/pending until then.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which must then fail a check through a value outside its tolerance: signoff's own check after `./kavth.sh main`, or a named test of ours. The other two faults of the specification come with the parts they test and stand in signoff/pending until then.
 
 | fault | patch | caught by |
 |---|---|---|
 | latch_length | transistor X4 of dlxtp_1 (the D side of the D to Q path) at twice its drawn length in our benches | signoff's arcs check, which simulates signoff's own extraction of the real layout |
+| pmos_polarity | the shifted netlist writer gives PMOS series gate sources the NMOS orientation | tests/test_shift.py, where each PMOS cc threshold then moves by -30 mV instead of +30 mV |
 
 ## Results
 
-signoff/kavth.toml judges the nominal library at tt on signoff's own extraction. The figures of the last run are in reports/ring_cells.md, with the run that made them.
+signoff/kavth.toml judges the nominal library at tt on signoff's own extraction. The cell figures are in reports/ring_cells.md and the device figures in reports/vth_definitions.md, each with the run that made it.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | kavth/spice/ | libngspice session, deck templates, cache, pool |
-| kavth/cell/ | benches, recipes, characterisation, Liberty writer |
-| kavth/plans/cells.toml | the cells, their ports and logic |
+| kavth/device/ | model cards, sweeps, Vth extraction, shift comparison |
+| kavth/cell/ | benches, recipes, characterisation, shifted netlists, Liberty writer |
+| kavth/plans/ | the sweep plan (sky130.toml) and the cells with their ports and logic (cells.toml) |
 | liberty/ | the committed Liberty sample (generated by `./kavth.sh main`) |
 | signoff/ | configuration, the locked limits, pending |
 | tests/ | tests; tests/cases/ inputs we wrote, tests/fixtures/ files taken from elsewhere |
