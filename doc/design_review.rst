@@ -44,7 +44,7 @@ First review (R1 to R12)
      - delvto moves short PMOS by 26 to 27.5 mV instead of 30 mV, and an alter or a reset can leave a cached result labelled with the wrong state.
      - serious
      - Every shift is a series gate source. The cache key holds the rendered deck, every alter since load, the ngspice version, the model library's hash and the measurement. A reset is refused by the circuit layer and counts as a library parse in the session.
-     - Cache part: tests/test_cache.py (key changes with deck, alter, library hash, temperature and measurement; an interrupted write leaves no entry) and tests/test_session.py (reset refused; a failed run leaves no entry). Shift part: tests/test_shift.py (series gate source, +30 mV on every model) and the delvto comparison in reports/vth_definitions.md, where delvto moves the cc threshold by 25.97 to 30.20 mV.
+     - Cache part: tests/test_cache.py (key changes with deck, alter, library hash, temperature and measurement; an interrupted write leaves no entry) and tests/test_session.py (reset refused; a failed run leaves no entry). Shift part: tests/test_shift.py (series gate source, +30 mV on every model), the delvto comparison in reports/vth_definitions.md, where delvto moves the cc threshold by 25.97 to 30.20 mV, and tests/test_second_simulation.py, which repeats that comparison on pfet_01v8_lvt in a plain ngspice batch deck.
    * - R7
      - The chapter's binning example gives 0.780 V for its printed inputs, not 0.672 V.
      - serious

@@ -12,6 +12,7 @@ import pytest
 
 from kavth.cell import characterise, recipes
 from kavth.cell.recipes import Arc
+from kavth.device import shift, sweep
 from kavth.spice import pool
 
 CASES = Path(__file__).parent / "cases"
@@ -443,3 +444,36 @@ def test_clock_gate_runt(kavth, setups, tmp_path):
                               setups[CLOCK_GATE]["thresholds"])
     assert not passed, f"kavth's judge passed a runt at S - {RUNT_OFFSETS[runts[0]] / PS:.0f} ps"
     assert low_when_clock_falls(point["summary"], point["marks"]), "a final-value rule would fail it too"
+
+
+# shift mechanisms
+
+# both sides interpolate the same 1 mV samples, so they agree far inside this
+SHIFT_AGREEMENT = 0.2e-3
+SHIFT_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+SHIFT_L, SHIFT_W, SHIFT_VDS, SHIFT_MV = 0.35, 1.0, 0.05, 30.0
+
+
+def shift_mechanisms(session, plan, cache, root):
+    return shift.compare_job(session, SHIFT_MODEL, SHIFT_L, SHIFT_W, SHIFT_VDS, SHIFT_MV, plan, cache, root)
+
+
+def test_shift_mechanisms(tmp_path):
+    """kavth's delvto comparison on the PMOS flavour where the two mechanisms differ most."""
+    plan = sweep.load_plan()
+    ours, _ = pool.run_jobs([(shift_mechanisms, (plan, str(tmp_path / "cache"), str(tmp_path)))],
+                            run_root=str(tmp_path / "run"))[0]
+
+    # PMOS: source at 0, so the gate, drain and currents are negative
+    current = 0.1e-6 * SHIFT_W / SHIFT_L
+    theirs = batch(tmp_path, "second_shift", model=SHIFT_MODEL, w=SHIFT_W, l=SHIFT_L, vds=-SHIFT_VDS,
+                   stop=-1.8, step=-0.001, current=f"{current:.6g}",
+                   source=f"{shift.gate_source_value(SHIFT_MODEL, SHIFT_MV):.6g}",
+                   delvto_change=f"{-SHIFT_MV / 1000:.6g}")
+    assert ours["kit_delvto"] == pytest.approx(theirs["kit"], abs=1e-9)
+    for name in ("nominal", "by_source", "by_delvto"):
+        assert ours[name] == pytest.approx(abs(theirs[name]), abs=SHIFT_AGREEMENT), name
+    by_source = (ours["by_source"] - ours["nominal"]) * 1000
+    by_delvto = (ours["by_delvto"] - ours["nominal"]) * 1000
+    assert by_source == pytest.approx(SHIFT_MV, abs=0.5)
+    assert 0 < by_delvto < SHIFT_MV, f"delvto moved the threshold by {by_delvto:.2f} mV"
