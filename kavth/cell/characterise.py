@@ -320,8 +320,8 @@ def characterise_check(setup, check, clock_slews, data_slews, load, executor=Non
         tables[table] = values
     if check.timing_type == "min_pulse_width":
         # one pulse must serve both data levels
-        worst = [max(a, b) for a, b in zip(tables["rise_constraint"], tables["fall_constraint"])]
-        return {check.tables[0]: worst}, [count for _, count in results], results
+        pulses = [measure.worst(pair) for pair in zip(tables["rise_constraint"], tables["fall_constraint"])]
+        return {check.tables[0]: pulses}, [count for _, count in results], results
     shaped = {table: np.reshape(values, (len(clock_slews), len(data_slews))).tolist()
               for table, values in tables.items()}
     return shaped, [count for _, count in results], results
