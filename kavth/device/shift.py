@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from kavth.device import extract
-from kavth.device.sweep import load_plan, polarity
+from kavth.cell.netlist import GATE_OFFSET, polarity
+from kavth.device.sweep import load_plan
 from kavth.spice import decks, kit, pool
 from kavth.spice.cache import Cache
 from kavth.spice.circuit import Circuit
@@ -17,8 +18,9 @@ class ShiftError(RuntimeError):
 
 
 def gate_source_value(model, shift_mv):
-    """Volts on `vshift gate gint`: NMOS inner gate = gate - dVn, PMOS inner gate = gate + dVp."""
-    return (shift_mv if polarity(model) == "n" else -shift_mv) / 1000
+    """Volts on `vshift gate gint`, which puts the inner gate at the gate less that value; the
+    convention is the netlist writer's own."""
+    return -GATE_OFFSET[polarity(model)] * shift_mv / 1000
 
 
 def delvto_value(model, kit_delvto, shift_mv):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from kavth.cell.netlist import polarity
 from kavth.device import cards
 from kavth.spice import decks, kit, pool
 from kavth.spice.cache import Cache
@@ -21,15 +22,6 @@ class PlanError(ValueError):
 def load_plan(path=PLAN):
     with open(path, "rb") as handle:
         return tomllib.load(handle)
-
-
-def polarity(model):
-    name = model.lower()
-    if "nfet" in name:
-        return "n"
-    if "pfet" in name:
-        return "p"
-    raise PlanError(f"cannot tell the polarity of {model}")
 
 
 def _reduced(values, count):
