@@ -6,7 +6,6 @@ import re
 import numpy as np
 import pytest
 
-from kavth.cell.netlist import polarity
 from kavth.device import cards, extract, sweep
 from kavth.spice import pool
 from kavth.spice.cache import Cache
@@ -30,7 +29,7 @@ def _device_job(session, model, devices, step, cache_dir, save_gm):
     plan["sweep"]["vgs_step"] = step
     deck = sweep.render(model, devices, plan)
     circuit = Circuit(session, deck, f"test sweep {model}", Cache(cache_dir))
-    sign = 1 if polarity(model) == "n" else -1
+    sign = sweep.frame_sign(model)
     if save_gm:
         circuit.alter(f"save all @m.xm0.m{model}[gm]")
     analysis = f"dc vgate 0 {sign * 1.8:.6g} {sign * step:.6g}"

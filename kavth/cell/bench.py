@@ -84,10 +84,7 @@ def summarise(session, nodes, levels, windows, currents):
         found = {}
         for level in levels:
             for edge in ("rise", "fall"):
-                below = wave < level if edge == "rise" else wave > level
-                hits = np.nonzero(below[:-1] & ~below[1:])[0]
-                share = (level - wave[hits]) / (wave[hits + 1] - wave[hits])
-                found[f"{edge}@{level:.6g}"] = list(map(float, time[hits] + share * (time[hits + 1] - time[hits])))
+                found[f"{edge}@{level:.6g}"] = measure.crossings(time, wave, level, edge).tolist()
         summary["crossings"][node] = found
     summary["final"] = {node: float(wave[-1]) for node, wave in waves.items()}
     branch = {name: session.vector(f"{name}#branch") for name in currents}

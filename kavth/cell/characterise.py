@@ -415,11 +415,14 @@ def characterise(cell, scenario="tt", netlist=None, out_dir="build/char", cache_
         record["refinement"].append({"arc": f"{arc.related_pin}->{arc.pin}", "rounds": history})
         loads_used[arc.pin] = max(loads_used.get(arc.pin, 0), loads_f[-1] / PF)
 
+    # the first delay arc's kit index serves the constraint load and the input benches
+    first_slews, first_loads = kitindex.index(cell, *_any_delay(cell), "cell_rise")
+
     # constraints
     for check in CHECKS[cell]:
         table = check.tables[0]
         clock_slews, data_slews = kitindex.index(cell, check.pin, check.related_pin, check.timing_type, table)
-        load = kitindex.index(cell, *_any_delay(cell), "cell_rise")[1][1] * PF
+        load = first_loads[1] * PF
         tables, parses, _ = characterise_check(setup, check, [s * NS for s in clock_slews],
                                                [s * NS for s in (data_slews or [])], load, executor=executor)
         record["library_parses"] += parses
@@ -434,8 +437,8 @@ def characterise(cell, scenario="tt", netlist=None, out_dir="build/char", cache_
         record["timing"].append(timing)
 
     # pins, input energy
-    slews = kitindex.index(cell, *_any_delay(cell), "cell_rise")[0]
-    first_load = kitindex.index(cell, *_any_delay(cell), "cell_rise")[1][0] * PF
+    slews = first_slews
+    first_load = first_loads[0] * PF
     jobs = [(quiet_job, (setup, pin, QUIET_STATES[cell][pin], [s * NS for s in slews], first_load))
             for pin in info["inputs"]]
     jobs.append((leakage_job, (setup, LEAKAGE[cell])))

@@ -7,8 +7,7 @@ class MeasureError(ValueError):
     pass
 
 
-def crossing(time, value, level, edge, after=None, before=None):
-    """First time after `after` at which `value` crosses `level` going `edge` ("rise" or "fall")."""
+def _checked(time, value, edge):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.size < 2:
@@ -17,23 +16,29 @@ def crossing(time, value, level, edge, after=None, before=None):
         raise MeasureError("waveform holds NaN or inf")
     if edge not in ("rise", "fall"):
         raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    return time, value
 
+
+def crossings(time, value, level, edge):
+    """Every time at which `value` crosses `level` going `edge`, interpolated between samples."""
+    time, value = _checked(time, value, edge)
     below = value < level if edge == "rise" else value > level
     hits = np.nonzero(below[:-1] & ~below[1:])[0]
+    share = (level - value[hits]) / (value[hits + 1] - value[hits])
+    return time[hits] + share * (time[hits + 1] - time[hits])
+
+
+def crossing(time, value, level, edge, after=None, before=None):
+    """First time after `after` at which `value` crosses `level` going `edge` ("rise" or "fall")."""
+    found = crossings(time, value, level, edge)
     if after is not None:
-        hits = hits[time[hits + 1] > after]
+        found = found[found >= after]
     if before is not None:
-        hits = hits[time[hits] < before]
-    if hits.size == 0:
+        found = found[found < before]
+    if found.size == 0:
         raise MeasureError(f"no {edge} crossing of {level:.4g} V"
                            f"{'' if after is None else f' after {after:.4g} s'}")
-    k = hits[0]
-    span = value[k + 1] - value[k]
-    share = (level - value[k]) / span
-    found = time[k] + share * (time[k + 1] - time[k])
-    if after is not None and found < after:
-        found = after
-    return float(found)
+    return float(found[0])
 
 
 def output_levels(thresholds, vdd, edge):

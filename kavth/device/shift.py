@@ -7,7 +7,7 @@ import numpy as np
 
 from kavth.device import extract
 from kavth.cell.netlist import GATE_OFFSET, polarity
-from kavth.device.sweep import load_plan
+from kavth.device.sweep import frame_sign, load_plan
 from kavth.spice import decks, kit, pool
 from kavth.spice.cache import Cache
 from kavth.spice.circuit import Circuit
@@ -19,13 +19,13 @@ class ShiftError(RuntimeError):
 
 def gate_source_value(model, shift_mv):
     """Volts on `vshift gate gint`, which puts the inner gate at the gate less that value; the
-    convention is the netlist writer's own."""
+    convention is the netlist writer's own. The same signed step moves delvto in the comparison."""
     return -GATE_OFFSET[polarity(model)] * shift_mv / 1000
 
 
 def delvto_value(model, kit_delvto, shift_mv):
     """The inner device's delvto for the comparison: the kit's own value moved by the shift."""
-    return kit_delvto + (shift_mv if polarity(model) == "n" else -shift_mv) / 1000
+    return kit_delvto + gate_source_value(model, shift_mv)
 
 
 def _curve(session, sign):
@@ -42,7 +42,7 @@ def _read_delvto(session, inner):
 
 
 def compare_job(session, model, l_um, w_um, vds, shift_mv, plan, cache_dir, root):
-    sign = 1 if polarity(model) == "n" else -1
+    sign = frame_sign(model)
     settings = plan["sweep"]
     deck = decks.render("shift_compare", model=model, process=settings["process"], temp=settings["temp"],
                         library=kit.model_library(), options=settings["options"], w=w_um, l=l_um,

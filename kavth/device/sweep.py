@@ -24,6 +24,11 @@ def load_plan(path=PLAN):
         return tomllib.load(handle)
 
 
+def frame_sign(model):
+    """+1 for NMOS, -1 for PMOS: real terminal voltages and currents are the frame's times this."""
+    return 1 if polarity(model) == "n" else -1
+
+
 def _reduced(values, count):
     """An evenly spread subset that keeps both ends."""
     if count >= len(values):
@@ -77,7 +82,7 @@ def check_plan(plan, flavour):
 
 
 def render(model, devices, plan):
-    sign = 1 if polarity(model) == "n" else -1
+    sign = frame_sign(model)
     lines = []
     for index, device in enumerate(devices):
         lines += [f"xm{index} d{index} gate 0 b{index} {model} w={device['w_um']} l={device['l_um']}",
@@ -99,7 +104,7 @@ def read_curves(session, count, sign):
 def sweep_job(session, model, devices, plan, cache_dir, root):
     deck = render(model, devices, plan)
     circuit = Circuit(session, deck, f"sweep {model}", Cache(cache_dir), root)
-    sign = 1 if polarity(model) == "n" else -1
+    sign = frame_sign(model)
     settings = plan["sweep"]
     analysis = f"dc vgate 0 {sign * settings['vgs_stop']:.6g} {sign * settings['vgs_step']:.6g}"
     result = circuit.run(analysis, read_curves, len(devices), sign)

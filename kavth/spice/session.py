@@ -162,8 +162,6 @@ class Session:
         if any(kit.names_model_library(line) for line in lines):
             self.parses += 1
         self._check(start, "load")
-        if not any("circuit" in line.lower() for line in self.lines[start:]) and self.current_plot() is None:
-            raise NgspiceError(name, "no circuit loaded", self.lines[start:])
 
     def command(self, text):
         """One control command; a failure printed by ngspice raises."""
