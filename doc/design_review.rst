@@ -24,7 +24,7 @@ First review (R1 to R12)
      - A PMOS shift of the wrong polarity in the netlist writer reaches the bridge, the shifted Liberty and the rings alike, so they all agree.
      - serious
      - A shift check through the writer on one transistor of every model (+30 mV within 0.5 mV each), and the bridge and rings judged on the change from nominal.
-     - tests/test_shift.py runs kavth.cell.netlist's shifted copy of tests/cases/shift_models.spice in ngspice (every device +30.000 mV), and the pmos_polarity fault of signoff/kavth.toml plants the wrong PMOS orientation, which the test catches at -30 mV. The bridge and ring part is not built yet (pending rows stage:bridge and stage:ring).
+     - tests/test_shift.py runs kavth.cell.netlist's shifted copy of tests/cases/shift_models.spice in ngspice and holds every device's signed cc change to +30 mV within 0.5 mV. The pmos_polarity fault of signoff/kavth.toml plants the wrong PMOS orientation, which that test catches because each PMOS then moves by about -30 mV. The bridge and ring part is not built yet (pending rows stage:bridge and stage:ring).
    * - R3
      - The fit absorbs both planted fit faults (ETA0 scaled by 1000, Vbs sign flipped) with small unseen errors.
      - serious
@@ -34,7 +34,7 @@ First review (R1 to R12)
      - Vbs given as a positive reverse-bias magnitude makes sqrt(Phis - Vbs) NaN at 0.9 V.
      - serious
      - The chapter's convention, PMOS mirrored into the NMOS frame.
-     - tests/test_sweep.py (cc rises by more than 20 mV from Vbs = 0 to -0.8 V on both polarities, from ngspice sweeps) and tests/test_extract.py (a curve mirrored twice is unchanged, and a mirrored PMOS curve gives the same cc magnitude).
+     - tests/test_sweep.py: cc rises by more than 20 mV from Vbs = 0 to -0.8 V on both polarities in ngspice sweeps, and a PMOS sweep read back through the product's reader lands in the NMOS frame with its cc magnitude unchanged.
    * - R5
      - One smooth expression per flavour leaves 35 to 39 mV, and an empty card would pass the gate.
      - serious
@@ -79,7 +79,7 @@ First review (R1 to R12)
 Second review (S1 to S5)
 ------------------------
 
-These cases were found by reading the plan. None was simulated by the reviewers.
+These cases were found by reading the plan, and every figure in them (about 54 mV of NMOS shift in S1, 20.6 mV in S3, about 8% in S4) comes from that reading. None was simulated by the reviewers, and the project has not simulated them either, except where the last column names a run.
 
 .. list-table::
    :header-rows: 1

@@ -8,16 +8,24 @@ import sys
 import time
 from pathlib import Path
 
+from kavth import pending
+from kavth import plan as plan_module
 from kavth import report as report_module
+from kavth import scenario as scenario_module
 from kavth.cell import characterise as char_module
 from kavth.cell import lef, liberty
 from kavth.cell.header import read_thresholds
-from kavth.spice import kit
+from kavth.spice import kit, pool
 
 RING_CELLS = ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__inv_1"]
-LIBRARY = "kavth_sc_hd__tt_025C_1v80"
+LIBRARY_PREFIX = "kavth_sc_hd__"
 SWEEP_DIR = Path("build/sweep")
 EXTRACT_DIR = Path("build/extract")
+COST_DIR = Path("build/cost")
+
+
+class StageError(RuntimeError):
+    pass
 
 
 def ngspice_version():
@@ -28,28 +36,51 @@ def ngspice_version():
     return found.group(1)
 
 
+def write_cost(stage, jobs, wall, parent_cpu, **extra):
+    """Parses, analyses and CPU of one stage, for the performance report."""
+    COST_DIR.mkdir(parents=True, exist_ok=True)
+    record = dict(pool.totals(jobs), wall_seconds=wall, parent_cpu_seconds=parent_cpu, cores=pool.cores(),
+                  command="kavth " + " ".join(sys.argv[1:]), date=time.strftime("%Y-%m-%d %H:%M"), **extra)
+    (COST_DIR / f"{stage}.json").write_text(json.dumps(record, indent=1))
+    return record
+
+
 # device stages
 
 def run_sweep(full):
     from kavth.device import sweep
 
-    start = time.time()
+    start, cpu = time.time(), time.process_time()
     summary = sweep.sweep(reduced=not full, out_dir=SWEEP_DIR)
     seconds = time.time() - start
+    jobs = []
     for row in summary:
-        print(f"swept {row['flavour']}: {row['devices']} devices, {row['library_parses']} library parse",
-              flush=True)
-    record = {"plan": "full" if full else "reduced", "seconds": seconds,
-              "library_parses": [row["library_parses"] for row in summary]}
-    (SWEEP_DIR / "run.json").write_text(json.dumps(record))
+        parses = sum(stats["parses"] for stats in row["jobs"])
+        print(f"swept {row['flavour']}: {row['devices']} devices in {len(row['jobs'])} jobs, "
+              f"{parses} library parses", flush=True)
+        jobs += row["jobs"]
+    plan = "full" if full else "reduced"
+    cost = write_cost("sweep", jobs, seconds, time.process_time() - cpu, plan=plan)
+    (SWEEP_DIR / "run.json").write_text(json.dumps({"plan": plan, "seconds": seconds,
+                                                    "library_parses": cost["parses"]}))
     print(f"sweep took {seconds:.0f} s")
 
 
-def run_extract():
+def extraction_misses(values, failures):
+    """{DEFINITION/FLAVOUR: (points without a value, points where the definition applies)}."""
+    found = {}
+    for (flavour, definition), group in failures.groupby(["flavour", "definition"]):
+        taken = ((values["flavour"] == flavour) & (values["definition"] == definition)).sum()
+        found[f"{definition}/{flavour}"] = (len(group), int(taken) + len(group))
+    return found
+
+
+def run_extract(pending_path=pending.PENDING):
     from kavth.device import extract, sweep
 
     import pandas as pd
 
+    run = json.loads((SWEEP_DIR / "run.json").read_text())
     plan = sweep.load_plan()
     found = [extract.extract_sweep(sweep.load_curves(SWEEP_DIR / f"{flavour}.npz"), flavour)
              for flavour in plan["flavour"]]
@@ -59,18 +90,26 @@ def run_extract():
     extract.write_vth(frame, EXTRACT_DIR / "vth.csv")
     failures.to_csv(EXTRACT_DIR / "failures.csv", index=False)
     print(f"wrote {EXTRACT_DIR / 'vth.csv'}: {len(frame)} thresholds")
-    for (flavour, definition), group in failures.groupby(["flavour", "definition"]):
-        print(f"no {definition} on {len(group)} {flavour} points (build/extract/failures.csv): "
-              f"{group['reason'].iloc[0]}")
+    misses = extraction_misses(frame, failures)
+    for item, (count, total) in sorted(misses.items()):
+        print(f"extract:{item}: {count} of {total} points without a value (build/extract/failures.csv)")
+
+    # a point without a value stops the stage unless signoff/pending lists it for this plan
+    try:
+        pending.compare_misses(pending.read(pending_path), "extract", run["plan"], misses)
+    except pending.PendingError as error:
+        raise StageError(f"extract: the misses do not match {pending_path}:\n{error}") from error
 
 
 def run_shift():
     from kavth.device import shift
 
+    start, cpu = time.time(), time.process_time()
     rows = shift.compare()
     for row in rows:
         print(f"{row['flavour']}: series gate source {row['change_source_mv']:+.2f} mV, "
               f"delvto {row['change_delvto_mv']:+.2f} mV")
+    write_cost("shift", [row.pop("job") for row in rows], time.time() - start, time.process_time() - cpu)
     EXTRACT_DIR.mkdir(parents=True, exist_ok=True)
     (EXTRACT_DIR / "shift.json").write_text(json.dumps(rows, indent=1))
 
@@ -92,31 +131,55 @@ def run_device_report(out):
 
 # cell stages
 
+def library_name(scenario):
+    """kavth_sc_hd__tt_025C_1v80 for the nominal scenario, with the scenario's suffix otherwise."""
+    definition = scenario_module.definition(scenario)
+    corner = char_module.load_plan()["corner"][definition["corner"]]
+    name = LIBRARY_PREFIX + corner["kit_liberty"]
+    if definition["form"] != "nominal":
+        name += "_" + scenario.removeprefix(definition["corner"] + "_")
+    return name
+
+
 def characterise(cells, scenario, out_dir):
-    for cell in cells:
-        start = time.time()
-        record = char_module.characterise(cell, scenario, out_dir=out_dir)
-        parses = record["library_parses"]
-        print(f"characterised {cell} at {scenario} in {time.time() - start:.0f} s, "
-              f"{len(parses)} jobs, library parses per job {sorted(set(parses))}", flush=True)
+    if not cells:
+        raise StageError("characterise: no cells named")
+    scenario_module.definition(scenario)
+    for record in char_module.characterise_cells(cells, scenario, out_dir=out_dir):
+        cell = record["cell"]
+        cost = record["cost"]
+        print(f"characterised {cell} at {scenario} in {cost['wall_seconds']:.0f} s: {cost['jobs']} jobs on "
+              f"{cost['workers']} workers, {cost['parses']} library parses, {cost['analyses']} analyses", flush=True)
 
 
 def write_liberty(cells, scenario, char_dir, out):
+    if not cells:
+        raise StageError("liberty: no cells named, and a library without cells is no library")
+    definition = scenario_module.definition(scenario)
     plan = char_module.load_plan()
-    corner = plan["corner"]["tt"]
+    corner = plan["corner"][definition["corner"]]
     pairs = []
     sources = []
     for cell in cells:
+        if cell not in plan["cell"]:
+            raise StageError(f"liberty: {cell} is not in {char_module.PLAN}")
         path = Path(char_dir) / scenario / f"{cell}.json"
-        if not path.is_file():
-            raise FileNotFoundError(f"no characterisation of {cell} at {scenario} ({path})")
+        record = char_module.load_record(path, cell, scenario)
         info = dict(plan["cell"][cell], name=cell, area=lef.cell_area(kit.lef(), cell))
-        pairs.append((info, json.loads(path.read_text())))
+        pairs.append((info, record))
         sources.append(path)
     thresholds = read_thresholds(kit.liberty(corner["kit_liberty"]))
-    condition = {"name": corner["kit_liberty"], "process": 1.0, "vdd": corner["vdd"], "temp": corner["temp"]}
-    liberty.write_library(out, Path(out).stem, condition, thresholds, pairs, sources=sources)
+    condition = {"name": corner["kit_liberty"] if definition["form"] == "nominal" else scenario,
+                 "process": 1.0, "vdd": corner["vdd"], "temp": corner["temp"]}
+    out = Path(out or f"build/liberty/{library_name(scenario)}.lib")
+    liberty.write_library(out, out.stem, condition, thresholds, pairs, sources=sources)
     print(f"wrote {out}")
+
+
+def check_pending(path):
+    rows = pending.read(path)
+    pending.check_keys(rows, pending.configurations(Path(path).parent))
+    print(f"{path}: {len(rows)} rows, every key of a known class")
 
 
 def main(argv=None):
@@ -129,7 +192,7 @@ def main(argv=None):
             stage.add_argument("cells", nargs="*", default=RING_CELLS)
             stage.add_argument("--scenario", default="tt")
             stage.add_argument("--char-dir", default="build/char")
-            stage.add_argument("--out", default=f"build/liberty/{LIBRARY}.lib")
+            stage.add_argument("--out", help="default: build/liberty/LIBRARY.lib, named by the scenario")
     sub.add_parser("extract")
     sub.add_parser("shift")
     for name in ("characterise", "liberty"):
@@ -137,31 +200,53 @@ def main(argv=None):
         stage.add_argument("cells", nargs="*", default=RING_CELLS)
         stage.add_argument("--scenario", default="tt")
         stage.add_argument("--char-dir", default="build/char")
-        stage.add_argument("--out", default=f"build/liberty/{LIBRARY}.lib")
+        if name == "liberty":
+            stage.add_argument("--out", help="default: build/liberty/LIBRARY.lib, named by the scenario")
     report = sub.add_parser("report")
-    report.add_argument("which", choices=("cells", "devices"))
+    report.add_argument("which", choices=("cells", "devices", "performance"))
     report.add_argument("--out")
+    report.add_argument("--cost", action="append", help="cost folder of a run (performance; repeat for more runs)")
+    check = sub.add_parser("pending", help="check the key classes of signoff/pending")
+    check.add_argument("path", nargs="?", default=str(pending.PENDING))
     args = parser.parse_args(argv)
 
-    if args.stage == "report":
-        if args.which == "cells":
-            path = report_module.ring_cells(RING_CELLS, version=ngspice_version(),
-                                            out=args.out or "reports/ring_cells.md")
+    try:
+        if args.stage == "pending":
+            check_pending(args.path)
+            return 0
+        if args.stage == "report":
+            if args.which == "cells":
+                path = report_module.ring_cells(RING_CELLS, version=ngspice_version(),
+                                                out=args.out or "reports/ring_cells.md")
+            elif args.which == "performance":
+                path = report_module.performance(args.cost or [str(COST_DIR)], out=args.out or "reports/performance.md")
+            else:
+                run_device_report(args.out or "reports/vth_definitions.md")
+                return 0
             print(f"wrote {path}")
-        else:
-            run_device_report(args.out or "reports/vth_definitions.md")
-        return 0
+            return 0
 
-    if args.stage in ("sweep", "all"):
-        run_sweep(args.full)
-    if args.stage in ("extract", "all"):
-        run_extract()
-    if args.stage in ("shift", "all"):
-        run_shift()
-    if args.stage in ("characterise", "all"):
-        characterise(args.cells, args.scenario, args.char_dir)
-    if args.stage in ("liberty", "all"):
-        write_liberty(args.cells, args.scenario, args.char_dir, args.out)
+        if args.stage in ("sweep", "all"):
+            run_sweep(args.full)
+        if args.stage in ("extract", "all"):
+            run_extract()
+        if args.stage in ("shift", "all"):
+            run_shift()
+        if args.stage in ("characterise", "all"):
+            start, cpu = time.time(), time.process_time()
+            characterise(args.cells, args.scenario, args.char_dir)
+            jobs = []
+            for cell in args.cells:
+                record = json.loads((Path(args.char_dir) / args.scenario / f"{cell}.json").read_text())
+                jobs += record["jobs"]
+            write_cost(f"characterise-{args.scenario}", jobs, time.time() - start, time.process_time() - cpu,
+                       cells=len(args.cells))
+        if args.stage in ("liberty", "all"):
+            write_liberty(args.cells, args.scenario, args.char_dir, args.out)
+    except (StageError, pending.PendingError, plan_module.PlanError, scenario_module.ScenarioError,
+            char_module.CharacteriseError) as error:
+        print(f"kavth {args.stage}: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -2,13 +2,30 @@
 
 import datetime
 import json
+import math
 from pathlib import Path
 
+from kavth import files
 from kavth.spice import kit
 
 
 def _first(table):
     return table[0][0] if isinstance(table[0], list) else table[0]
+
+
+def _write(out, lines):
+    files.write_text(out, "\n".join(lines))
+    return out
+
+
+def leakage_range(record):
+    """States, least and greatest leakage of a cell record, in pW (the record holds nW)."""
+    values = [state["value"] for state in record["leakage"]]
+    if not values:
+        raise ValueError(f"{record['cell']}: no leakage states")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"{record['cell']}: leakage not finite: {values}")
+    return len(values), min(values) * 1000, max(values) * 1000
 
 
 def ring_cells(cells, scenario="tt", char_dir="build/char", signoff_report="build/signoff/kavth/report.json",
@@ -85,16 +102,11 @@ def ring_cells(cells, scenario="tt", char_dir="build/char", signoff_report="buil
                              f"{data['fall_capacitance'] * 1000:.3f} |")
     lines += ["", "| cell | states | least leakage (pW) | greatest leakage (pW) |", "|---|---|---|---|"]
     for record in records:
-        values = [state["value"] * 1000 for state in record["leakage"]]
-        lines.append(f"| {record['cell']} | {len(values)} | {min(values):.3f} | {max(values):.3f} |")
+        count, least, greatest = leakage_range(record)
+        lines.append(f"| {record['cell']} | {count} | {least:.3f} | {greatest:.3f} |")
 
-    parses = sorted({count for record in records for count in record["library_parses"]})
-    jobs = sum(len(record["library_parses"]) for record in records)
-    lines += ["", f"The run used {jobs} jobs, with library parses per job of {parses} "
-              "(0 where every analysis of a job came from the cache).", ""]
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines))
-    return out
+    lines += ["", "The cost of the run is in reports/performance.md.", ""]
+    return _write(out, lines)
 
 
 def vth_definitions(vth, shifts, plan, version, reduced, sweep_seconds, parses, failures,
@@ -166,6 +178,52 @@ def vth_definitions(vth, shifts, plan, version, reduced, sweep_seconds, parses, 
                      f"{row['kit_delvto'] * 1000:.1f} | {row['shift_mv']:.0f} | {row['change_source_mv']:.2f} | "
                      f"{row['change_delvto_mv']:.2f} | {row['change_delvto_mv'] - row['change_source_mv']:.2f} |")
     lines.append("")
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines))
-    return out
+    return _write(out, lines)
+
+
+STAGES = ("sweep", "shift", "characterise-tt")
+
+
+def _cost_rows(cost_dir, stages):
+    rows = []
+    for stage in stages:
+        path = Path(cost_dir) / f"{stage}.json"
+        if not path.is_file():
+            raise FileNotFoundError(f"no cost record for stage {stage} at {path}")
+        rows.append((stage, json.loads(path.read_text())))
+    return rows
+
+
+def performance(cost_dirs=("build/cost",), out="reports/performance.md", stages=STAGES):
+    """Parses, analyses, solve time, CPU and wall per stage, one table a run, from the records the stages wrote."""
+    runs = [(Path(folder), _cost_rows(folder, stages)) for folder in cost_dirs]
+    lines = [
+        "# Simulation cost",
+        "",
+        "Each table is one `kavth all` from a cold cache on this machine, with ngspice on one thread a "
+        f"worker, kit {kit.KIT}, generated on {datetime.date.today().isoformat()} by `kavth report "
+        "performance` from the cost records the stages wrote.",
+        "",
+        "CPU is the sum over the parent and every job. ngspice solves in the worker's own thread, so its "
+        "time is in the job's CPU. The last column is CPU per analysis over ngspice's solve time per "
+        "analysis, so 1.0 would mean that no time went anywhere but solving. A characterisation worker "
+        "parses the model library once for its cell, and the cells run side by side on shares of the "
+        "workers. The sweep and the shift comparison are one library parse a flavour for very little "
+        "solving on CI's reduced plan, which is why their ratio is high.",
+    ]
+    for folder, rows in runs:
+        first = rows[0][1]
+        lines += ["", f"## {first['cores']} cores", "",
+                  f"`{first.get('command', 'kavth all')}` on {first['cores']} cores, started {first.get('date', 'on an unrecorded date')} "
+                  f"(cost records in {folder}).", "",
+                  "| stage | jobs | workers | library parses | analyses | parse CPU (s) | solve CPU (s) | "
+                  "worker start-up CPU (s) | total CPU (s) | wall (s) | CPU / solve |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for stage, cost in rows:
+            total = cost["cpu_seconds"] + cost["startup_cpu_seconds"] + cost["parent_cpu_seconds"]
+            ratio = f"{total / cost['solve_seconds']:.2f}" if cost["solve_seconds"] > 0 else "no analysis run"
+            lines.append(f"| {stage} | {cost['jobs']} | {cost['workers']} | {cost['parses']} | "
+                         f"{cost['analyses']} | {cost['parse_seconds']:.1f} | {cost['solve_seconds']:.1f} | "
+                         f"{cost['startup_cpu_seconds']:.1f} | {total:.1f} | {cost['wall_seconds']:.0f} | {ratio} |")
+    lines.append("")
+    return _write(out, lines)

@@ -1,7 +1,17 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
 import pytest
 
+import kavth
 from kavth.spice import cache
 from kavth.spice.cache import Cache
+from kavth.spice.circuit import measure_tag
 
 DECK = ["* kavth test rc", ".temp 25", "vin a 0 pulse(0 1.8 100p 50p 50p 1n 2n)", "r1 a y 1k", "c1 y 0 100f"]
 COMMANDS = ["alter c1 = 200f", "tran 1p 2n"]
@@ -55,3 +65,169 @@ def test_interrupted_write_leaves_no_entry(interrupt, tmp_path, monkeypatch):
     assert list(tmp_path.rglob("*.json")) == []
     assert list(tmp_path.rglob("*.part")) == []
     assert store.get(name) is None
+
+
+# measurement code in the key
+
+TAG_SCRIPT = ("import kavth\n"
+              "from kavth.cell.bench import summarise\n"
+              "from kavth.spice.circuit import measure_tag\n"
+              "print(kavth.__file__)\n"
+              "print(measure_tag(summarise))\n")
+
+
+def tag_in(root):
+    """measure_tag of the bench summary in a fresh process that imports kavth from `root`."""
+    environment = dict(os.environ, PYTHONPATH=str(root))
+    lines = subprocess.run([sys.executable, "-c", TAG_SCRIPT], cwd=root, env=environment,
+                           capture_output=True, text=True, check=True).stdout.splitlines()
+    assert Path(lines[0]).resolve() == (Path(root) / "kavth" / "__init__.py").resolve()
+    return lines[1]
+
+
+def project_copy(folder):
+    shutil.copytree(Path(kavth.__file__).parent, folder / "kavth",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    return folder
+
+
+def edit(path, pattern, addition):
+    text = path.read_text()
+    found = re.search(pattern, text, flags=re.MULTILINE)
+    assert found, f"{pattern} not in {path}"
+    path.write_text(text[:found.end()] + addition + text[found.end():])
+
+
+def test_tag_follows_every_reached_module(tmp_path):
+    original = tag_in(Path(kavth.__file__).parents[1])
+    untouched = project_copy(tmp_path / "untouched")
+    helper = project_copy(tmp_path / "helper")
+    edit(helper / "kavth" / "cell" / "measure.py", r"^def integrate\(.*\):\n",
+         "    current = 10 * np.asarray(current)\n")
+    unreached = project_copy(tmp_path / "unreached")
+    edit(unreached / "kavth" / "cell" / "lef.py", r"\Z", "\n\nEXTRA = 1\n")
+
+    assert tag_in(untouched) == original
+    assert tag_in(helper) != original
+    assert tag_in(unreached) == original
+
+
+def test_tag_needs_source():
+    with pytest.raises(ValueError, match="no source file"):
+        measure_tag(len)
+
+
+def test_tag_fails_on_missing_kavth_module(tmp_path):
+    # a function-level import is followed as well
+    source = tmp_path / "missing_import.py"
+    source.write_text("def probe(session):\n    from kavth.cell import no_such_module\n"
+                      "    import kavth.no_such_package.curves\n")
+    namespace = {"__name__": "missing_import"}
+    exec(compile(source.read_text(), str(source), "exec"), namespace)
+    with pytest.raises(ValueError, match="no_such_package"):
+        measure_tag(namespace["probe"])
+
+
+# damaged entries
+
+CURVES = {"vgs": np.linspace(0.0, 1.8, 7), "id": np.arange(14.0).reshape(2, 7) * 1e-6}
+SUMMARY = {"charge": {"vvpwr": 2.71e-15}, "final": {"y": 1.8}, "crossings": [1e-10, 3e-10]}
+
+
+def garbage(path, name, store):
+    path.write_text('{"result": {"charge": {"vvpwr": 2.7')
+
+
+def scaled_json(path, name, store):
+    text = path.read_text()
+    assert "2.71e-15" in text
+    path.write_text(text.replace("2.71e-15", "2.71e-14"))
+
+
+def without_checksum(path, name, store):
+    path.write_text('{"charge": {"vvpwr": 2.71e-15}, "final": {"y": 1.8}, "crossings": [1e-10, 3e-10]}')
+
+
+def truncated(path, name, store):
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2])
+
+
+def flipped(path, name, store):
+    data = bytearray(path.read_bytes())
+    middle = len(data) // 2
+    data[middle:middle + 8] = bytes(byte ^ 0xFF for byte in data[middle:middle + 8])
+    path.write_bytes(bytes(data))
+
+
+def scaled_arrays(path, name, store):
+    with np.load(path) as archive:
+        arrays = {field: archive[field] for field in archive.files}
+    arrays["id"] = arrays["id"] * 10
+    with open(path, "wb") as handle:
+        np.savez_compressed(handle, **arrays)
+
+
+def arrays_without_checksum(path, name, store):
+    with open(path, "wb") as handle:
+        np.savez_compressed(handle, **CURVES)
+
+
+def swapped(path, name, store):
+    other = base_key(commands=COMMANDS + ["alter c1 = 300f"])
+    store.put(other, CURVES if path.suffix == ".npz" else SUMMARY)
+    shutil.copyfile(store._path(other, path.suffix), path)
+
+
+DAMAGES = [(SUMMARY, garbage), (SUMMARY, scaled_json), (SUMMARY, without_checksum), (SUMMARY, swapped),
+           (CURVES, truncated), (CURVES, flipped), (CURVES, scaled_arrays), (CURVES, arrays_without_checksum),
+           (CURVES, swapped)]
+
+
+def same(found, expected):
+    if isinstance(expected, dict) and any(isinstance(value, np.ndarray) for value in expected.values()):
+        return found.keys() == expected.keys() and all(np.array_equal(found[field], expected[field])
+                                                       for field in expected)
+    return found == expected
+
+
+@pytest.mark.parametrize("result, damage", DAMAGES,
+                         ids=[f"{damage.__name__}-{'npz' if result is CURVES else 'json'}"
+                              for result, damage in DAMAGES])
+def test_damaged_entry_is_set_aside(result, damage, tmp_path, capsys):
+    store = Cache(tmp_path)
+    name = base_key()
+    store.put(name, result)
+    path = store._path(name, ".npz" if result is CURVES else ".json")
+    assert path.is_file()
+    assert same(store.get(name), result)
+    damage(path, name, store)
+    damaged = path.read_bytes()
+
+    assert store.get(name) is None
+    assert not path.exists()
+    aside = list((tmp_path / cache.ASIDE).iterdir())
+    assert [item.read_bytes() for item in aside] == [damaged]
+    message = capsys.readouterr().err.strip().splitlines()
+    assert len(message) == 1 and str(path) in message[0] and str(aside[0]) in message[0]
+
+    store.put(name, result)
+    assert same(store.get(name), result)
+    assert capsys.readouterr().err == ""
+
+
+def test_integer_keys_and_tuples_read_back(tmp_path, capsys):
+    store = Cache(tmp_path)
+    store.put(base_key(), {2: (1.0, 2.0), 10: [3.0]})
+    assert store.get(base_key()) == {"2": [1.0, 2.0], "10": [3.0]}
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("result", [dict(CURVES, _sha256=np.zeros(2)),
+                                    dict(CURVES, labels=np.array([{"a": 1}], dtype=object))],
+                         ids=["reserved", "object"])
+def test_put_refuses_what_cannot_be_checked(result, tmp_path):
+    store = Cache(tmp_path)
+    with pytest.raises(ValueError):
+        store.put(base_key(), result)
+    assert list(tmp_path.rglob("*.npz")) == []

@@ -3,9 +3,9 @@ import pandas as pd
 import pytest
 from scipy.stats import norm
 
+from kavth.device import sweep
 from kavth.device.extract import (
-    CurveError, ExtractError, applies, extract, extract_sweep, mirror, peak, read_curves, vth_cc, vth_dgm_peak,
-    vth_gm_ext, vth_sqrt_sat, write_vth,
+    ExtractError, applies, extract_sweep, peak, vth_cc, vth_dgm_peak, vth_gm_ext, vth_sqrt_sat, write_vth,
 )
 
 VGS = np.arange(1801) / 1000
@@ -39,11 +39,6 @@ def linear(vds):
 def subthreshold(i0=1e-9, v1=0.3, swing=0.085):
     """I0 10^((Vgs - V1) / swing), in A."""
     return i0 * 10 ** ((VGS - v1) / swing)
-
-
-def curve_frame(device, current, vds, vbs=0.0, l_um=0.15, w_um=1.0, split="train"):
-    return pd.DataFrame({"flavour": "nfet_01v8", "device": device, "l_um": l_um, "w_um": w_um,
-                         "vds": vds, "vbs": vbs, "split": split, "vgs": VGS, "id": current})
 
 
 # the four definitions
@@ -131,63 +126,23 @@ def test_peak_ignores_a_spike():
 
 # tables
 
-def test_mirror_twice_is_identity():
-    frame = curve_frame(7, linear(0.05), 0.05, vbs=-0.4)
-    pd.testing.assert_frame_equal(mirror(mirror(frame)), frame, check_exact=True)
-    assert (mirror(frame)["id"] == -frame["id"]).all()
-    assert mirror(frame)["l_um"].equals(frame["l_um"])
-
-
-def test_pmos_mirrored_into_nmos_frame():
-    pmos = curve_frame(1, -subthreshold(), -1.8, vbs=0.2)
-    pmos["vgs"] = -VGS
-    nmos = mirror(pmos)
-    assert (nmos["vbs"] == -0.2).all() and (nmos["vds"] == 1.8).all()
-    assert vth_cc(nmos["vgs"], nmos["id"], 1.0, 0.15) == pytest.approx(vth_cc(VGS, subthreshold(), 1.0, 0.15))
-
-
-def short_sweep():
-    frame = pd.concat([curve_frame(device, linear(0.05), 0.05) for device in (1, 2)], ignore_index=True)
-    return frame[frame["vgs"] < 0.06].reset_index(drop=True)
-
-
-def put(frame, column, row, value):
-    frame[column] = frame[column].astype(object)
-    frame.loc[row, column] = value
-    return frame
-
-
-def test_read_back(tmp_path):
-    path = tmp_path / "nfet_01v8.csv.gz"
-    short_sweep().to_csv(path, index=False)
-    curves = read_curves(path)
-    assert len(curves) == 120 and curves["device"].dtype == np.int64 and curves["id"].dtype == float
-
-
-@pytest.mark.parametrize("garble, message", [
-    (lambda frame: frame.drop(columns="vbs"), "missing column vbs"),
-    (lambda frame: put(frame, "id", 5, "abc"), "'abc' in data row 6 is not a number"),
-    (lambda frame: put(frame, "vgs", 70, 0.005), "vgs of nfet_01v8 device 2 is not strictly increasing"),
-    (lambda frame: put(frame, "id", 3, "inf"), "id is empty, NaN or inf in data row 4"),
-    (lambda frame: put(frame, "vds", 3, 0.1), "vds is not constant over nfet_01v8 device 1"),
-    (lambda frame: put(frame, "split", 3, "test"), "split 'test' is neither"),
-    (lambda frame: frame[frame["vgs"] < 0.045], "device 1 has 45 samples, fewer than 50"),
-], ids=["column", "abc", "order", "inf", "vds", "split", "short"])
-def test_garbled_file(tmp_path, garble, message):
-    path = tmp_path / "nfet_01v8.csv.gz"
-    garble(short_sweep()).to_csv(path, index=False)
-    with pytest.raises(CurveError, match=rf"nfet_01v8\.csv\.gz: .*{message}"):
-        read_curves(path)
+def swept(currents, vds, vbs=None, split=None, l_um=0.15, w_um=1.0):
+    """A sweep as kavth.device.sweep writes it, one row of currents a device."""
+    count = len(currents)
+    return {"vgs": VGS, "id": np.vstack(currents), "l_um": np.full(count, l_um), "w_um": np.full(count, w_um),
+            "vds": np.asarray(vds, dtype=float), "vbs": np.asarray(vbs or [0.0] * count, dtype=float),
+            "split": np.array(split or ["train"] * count), "model": np.array("sky130_fd_pr__nfet_01v8")}
 
 
 def test_extract_applicable_definitions(tmp_path):
-    curves = pd.concat([curve_frame(1, linear(0.05), 0.05),
-                        curve_frame(2, saturated(), 1.8, split="unseen")])
-    vth = extract(curves)
+    vth, failures = extract_sweep(swept([linear(0.05), saturated()], [0.05, 1.8], split=["train", "unseen"]),
+                                  "nfet_01v8")
+    assert failures.empty
     assert list(vth.columns) == ["flavour", "device", "l_um", "w_um", "vds", "vbs", "split",
                                  "definition", "vth"]
     found = vth.groupby("device")["definition"].apply(set).to_dict()
-    assert found == {1: {"cc", "gm_ext", "dgm_peak"}, 2: {"cc", "sqrt_sat"}}
+    assert found == {0: {"cc", "gm_ext", "dgm_peak"}, 1: {"cc", "sqrt_sat"}}
+    assert list(vth.groupby("device")["split"].first()) == ["train", "unseen"]
     square_law = vth.set_index("definition").loc[["gm_ext", "sqrt_sat"], "vth"]
     assert square_law.to_numpy() == pytest.approx(VT, abs=1e-3)
 
@@ -196,22 +151,38 @@ def test_extract_applicable_definitions(tmp_path):
     assert list(pd.read_csv(path)["definition"]) == ["cc", "cc", "dgm_peak", "gm_ext", "sqrt_sat"]
 
 
-def test_extract_names_the_device():
-    curves = curve_frame(4, saturated() * 1e-6, 1.8, vbs=-0.2)
-    named = r"nfet_01v8 l 0.15 um, w 1 um, vds 1.8 V, vbs -0.2 V \(device 4\): cc: .*never reaches"
-    with pytest.raises(ExtractError, match=named):
-        extract(curves)
-
-
 def test_extract_sweep_records_a_point_without_value():
     # the second device never reaches the cc current, so it has a failure row and no cc value,
     # while its sqrt_sat, which does not depend on the current's scale, stands
-    sweep = {"vgs": VGS, "id": np.vstack([saturated(), saturated() * 1e-6]),
-             "l_um": np.array([0.15, 0.15]), "w_um": np.array([1.0, 1.0]), "vds": np.array([1.8, 1.8]),
-             "vbs": np.array([0.0, -0.4]), "split": np.array(["train", "unseen"])}
-    vth, failures = extract_sweep(sweep, "nfet_01v8")
+    vth, failures = extract_sweep(swept([saturated(), saturated() * 1e-6], [1.8, 1.8], vbs=[0.0, -0.4],
+                                        split=["train", "unseen"]), "nfet_01v8")
     found = vth.groupby("device")["definition"].apply(set).to_dict()
     assert found == {0: {"cc", "sqrt_sat"}, 1: {"sqrt_sat"}}
     assert list(failures["device"]) == [1]
     assert list(failures["definition"]) == ["cc"]
     assert "never reaches" in failures["reason"].iloc[0]
+
+
+def test_extract_from_a_written_sweep(tmp_path):
+    # the path the extract stage takes: a file as sweep() saves it, read back by load_curves
+    path = tmp_path / "nfet_01v8.npz"
+    np.savez_compressed(path, **swept([linear(0.05), saturated()], [0.05, 1.8], split=["train", "unseen"]))
+    vth, failures = extract_sweep(sweep.load_curves(path), "nfet_01v8")
+    assert failures.empty
+    assert len(vth) == 5 and set(vth["split"]) == {"train", "unseen"}
+
+
+@pytest.mark.parametrize("key", ["vgs", "id", "l_um", "w_um", "vds", "vbs", "split"])
+def test_extract_sweep_without_a_column(key):
+    curves = swept([saturated()], [1.8])
+    del curves[key]
+    with pytest.raises(KeyError):
+        extract_sweep(curves, "nfet_01v8")
+
+
+def test_extract_sweep_of_a_curve_that_is_not_a_number():
+    # a NaN is a broken sweep, not a point where a definition does not apply
+    current = saturated()
+    current[900] = np.nan
+    with pytest.raises(ExtractError):
+        extract_sweep(swept([current], [1.8]), "nfet_01v8")

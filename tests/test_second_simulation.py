@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from kavth.cell import characterise, recipes
+from kavth.cell import characterise, kitindex, recipes
 from kavth.cell.recipes import Arc
 from kavth.device import shift, sweep
 from kavth.spice import pool
@@ -35,8 +35,13 @@ RUN_PAST = 10 * PS
 
 # points
 CHARGE_SLEW, CHARGE_LOAD = 23 * PS, 0.5 * FF
-# a slow input, so that the short-circuit energy of the falling output is well above the floor
+# a slow input, so that the short-circuit energy of the falling output is well above the floor, and
+# the kit's largest slew at its smallest load, where a window that closed inside the ramp would take
+# short-circuit current for leakage
 ENERGY_SLEW, ENERGY_LOAD = 500 * PS, 10 * FF
+KIT_SLEWS, KIT_LOADS = kitindex.index(INVERTER, "Y", "A", "combinational", "cell_rise")
+SLOW_SLEW, SLOW_LOAD = KIT_SLEWS[-1] * NS, KIT_LOADS[0] * 1e-12
+ENERGY_POINTS = {"mid": (ENERGY_SLEW, ENERGY_LOAD), "slow": (SLOW_SLEW, SLOW_LOAD)}
 CLOCK_SLEW = DATA_SLEW = 10 * PS
 PULSE_DATA_SLEW = 50 * PS
 LATCH_LOAD = 1.3 * FF
@@ -61,7 +66,8 @@ def input_charge(session, setup):
 
 
 def arc_energy(session, setup):
-    return characterise.arc_job(session, setup, asdict(INVERTER_ARC), [(ENERGY_SLEW, ENERGY_LOAD)])["values"][0]
+    values = characterise.arc_job(session, setup, asdict(INVERTER_ARC), list(ENERGY_POINTS.values()))["values"]
+    return dict(zip(ENERGY_POINTS, values))
 
 
 def leakage(session, setup, states):
@@ -191,26 +197,21 @@ CHARGE_BOUND = 0.03
 
 @pytest.fixture(scope="module")
 def inverter_batch(setups, tmp_path_factory):
-    """Input charge and supply energy of inv_1 in one deck, timed by kavth's recipe."""
+    """Input charge of inv_1, timed by kavth's recipe."""
     thresholds = setups[INVERTER]["thresholds"]
     quiet = Arc("Y", "A", "combinational", "non_unate")
-    charge = recipes.combinational(quiet, ["A"], CHARGE_SLEW, CHARGE_LOAD, thresholds)
-    energy = recipes.combinational(INVERTER_ARC, ["A"], ENERGY_SLEW, ENERGY_LOAD, thresholds)
+    initial, edges, stop, windows, _ = recipes.combinational(quiet, ["A"], CHARGE_SLEW, CHARGE_LOAD, thresholds)
     fields = {"netlist": EXTRACTED / f"{INVERTER}.spice", "max_step": f"{MAX_STEP:.4g}",
-              "stop": f"{max(charge[2], energy[2]) + RUN_PAST:.9g}",
-              "charge_a": recipe_ramps(charge[0], charge[1], "A"), "charge_load": f"{CHARGE_LOAD:.6g}",
-              "energy_a": recipe_ramps(energy[0], energy[1], "A"), "energy_load": f"{ENERGY_LOAD:.6g}"}
-    for prefix, (_, _, _, windows, _) in (("charge", charge), ("energy", energy)):
-        for edge, (start, end) in zip(("rise", "fall"), windows):
-            fields[f"{prefix}_{edge}_start"] = f"{start:.9g}"
-            fields[f"{prefix}_{edge}_end"] = f"{end:.9g}"
-            fields[f"{prefix}_{edge}_tail"] = f"{end - 0.05 * (end - start):.9g}"
-    values = batch(tmp_path_factory.mktemp("inverter"), "second_inverter", **fields)
-    return values, energy[3]
+              "stop": f"{stop + RUN_PAST:.9g}",
+              "charge_a": recipe_ramps(initial, edges, "A"), "charge_load": f"{CHARGE_LOAD:.6g}"}
+    for edge, (start, end) in zip(("rise", "fall"), windows):
+        fields[f"charge_{edge}_start"] = f"{start:.9g}"
+        fields[f"charge_{edge}_end"] = f"{end:.9g}"
+    return batch(tmp_path_factory.mktemp("inverter"), "second_inverter", **fields)
 
 
 def test_pin_capacitance(kavth, inverter_batch):
-    values, _ = inverter_batch
+    values = inverter_batch
     ours = kavth["charge"]
     assert values["charge_rise"] * values["charge_fall"] < 0, "rise and fall charges share a sign"
     for edge in ("rise", "fall"):
@@ -248,24 +249,71 @@ def test_leakage(kavth, tmp_path):
 # internal energy
 
 # 3% of the energy, or 0.2 fJ where it is the small difference of two large integrals; at a 500 ps
-# input the falling output's energy is about 0.9 fJ, so a factor of 2 on it still fails
+# input the falling output's energy is about 0.9 fJ and at 1.5 ns about 1 fJ, so a factor of 2 on
+# either still fails
 ENERGY_BOUND = 0.03
 ENERGY_FLOOR = 0.2 * FF
 
+# The deck's own timing: full-swing ramps centred on their 50% times, each window open from its
+# ramp's start until 4 ns after its end, far longer than either point needs.
+DECK_LEAD = 0.5 * NS
+DECK_SETTLE = 4 * NS
+# what the inverter may still draw where a window closes, next to the tens of uA of its edges
+DECK_SETTLED = 1e-9
 
-def test_energy(kavth, inverter_batch):
-    values, windows = inverter_batch
-    ours = kavth["energy"]
-    # A rising makes Y fall, and the load's C*V^2 comes out where Y rises
-    for edge, power, (start, end) in zip(("rise", "fall"), ("fall_power", "rise_power"), windows):
-        length = end - start
-        theirs = -VDD * sum(values[f"{supply}_{edge}"] - values[f"{supply}_tail_{edge}"] * length
-                            for supply in ("vpwr", "vpb"))
+
+def energy_timing(slew):
+    """PWL of A rising then falling, and each edge's window (start, end)."""
+    full = ramp(slew)
+    rise = (DECK_LEAD, DECK_LEAD + full + DECK_SETTLE)
+    fall = (rise[1], rise[1] + full + DECK_SETTLE)
+    wave = ramps(0, [(rise[0] + full / 2, 1, slew), (fall[0] + full / 2, 0, slew)])
+    return wave, {"rise": rise, "fall": fall}
+
+
+@pytest.fixture(scope="module")
+def energy_batch(tmp_path_factory):
+    fields = {"netlist": EXTRACTED / f"{INVERTER}.spice", "max_step": f"{MAX_STEP:.4g}"}
+    windows = {}
+    for name, (slew, load) in ENERGY_POINTS.items():
+        wave, windows[name] = energy_timing(slew)
+        fields[f"{name}_a"] = wave
+        fields[f"{name}_load"] = f"{load:.6g}"
+        for edge, (start, end) in windows[name].items():
+            fields[f"{name}_{edge}_start"] = f"{start:.9g}"
+            fields[f"{name}_{edge}_end"] = f"{end:.9g}"
+    fields["stop"] = f"{max(window['fall'][1] for window in windows.values()) + RUN_PAST:.9g}"
+    values = batch(tmp_path_factory.mktemp("energy"), "second_energy", **fields)
+    return values, windows
+
+
+def test_energy_leakage_states(energy_batch):
+    values, _ = energy_batch
+    assert values["v(y_high)"] < 0.1 * VDD and values["v(y_low)"] > 0.9 * VDD
+
+
+@pytest.mark.parametrize("point", list(ENERGY_POINTS))
+def test_energy(kavth, energy_batch, point):
+    values, windows = energy_batch
+    _, load = ENERGY_POINTS[point]
+    leakage = {name: -(values[f"i(vvpwr_{name})"] + values[f"i(vvpb_{name})"]) * VDD for name in ("high", "low")}
+    states = {characterise._when(value["levels"], value["outputs"], ["A"]): value["power"]
+              for value in kavth["inverter_leakage"]}
+    ours = {f"{edge}_power": characterise._energy(kavth["energy"][point][f"{edge}_energy"], states, edge)
+            for edge in ("rise", "fall")}
+
+    # A rising makes Y fall and leaves A high; the load's C*V^2 comes out where Y rises
+    for edge, power, state in (("rise", "fall_power", "high"), ("fall", "rise_power", "low")):
+        start, end = windows[point][edge]
+        assert abs(values[f"{point}_{edge}_last"]) < DECK_SETTLED, (
+            f"{point} {edge}: the deck's window closes with {values[f'{point}_{edge}_last'] * 1e9:.3f} nA flowing")
+        supply = -VDD * (values[f"{point}_{edge}_vpwr"] + values[f"{point}_{edge}_vpb"])
+        theirs = supply - leakage[state] * (end - start)
         if power == "rise_power":
-            theirs -= ENERGY_LOAD * VDD * VDD
+            theirs -= load * VDD * VDD
         bound = max(ENERGY_BOUND * abs(theirs), ENERGY_FLOOR)
         assert abs(ours[power] - theirs) < bound, (
-            f"{power}: kavth {ours[power] / FF:.4f} fJ, batch {theirs / FF:.4f} fJ")
+            f"{point} {power}: kavth {ours[power] / FF:.4f} fJ, batch {theirs / FF:.4f} fJ")
 
 
 # latch setup, hold and pulse width

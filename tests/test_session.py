@@ -1,6 +1,6 @@
 import pytest
 
-from kavth.cell.measure import crossing
+from kavth.cell.measure import crossings
 from kavth.spice import kit, pool
 from kavth.spice.cache import Cache
 from kavth.spice.circuit import Circuit
@@ -30,8 +30,8 @@ MISSING_MODEL_DECK = ["* kavth test missing model", "vg g 0 1.8", "vd d 0 1.8",
 
 def fall_delay(session):
     time = session.vector("time")
-    start = crossing(time, session.vector("a"), 0.9, "rise")
-    return crossing(time, session.vector("y"), 0.9, "fall") - start
+    start = crossings(time, session.vector("a"), 0.9, "rise")[0]
+    return float(crossings(time, session.vector("y"), 0.9, "fall")[0] - start)
 
 
 def final_output(session):
@@ -99,12 +99,12 @@ def test_garbled_deck(deck, words, tmp_path):
 
 def test_one_parse_per_job_and_none_when_cached(tmp_path):
     folder = str(tmp_path / "cache")
-    [((delays, parses), counted)] = pool.run_jobs([(three_loads, (folder,))], run_root=tmp_path / "run")
-    assert parses == counted == 1
+    [((delays, parses), stats)] = pool.run_jobs([(three_loads, (folder,))], run_root=tmp_path / "run")
+    assert parses == stats["parses"] == 1
     assert delays[0] < delays[1] < delays[2]
 
-    [((again, parses), counted)] = pool.run_jobs([(three_loads, (folder,))], run_root=tmp_path / "run")
-    assert parses == counted == 0
+    [((again, parses), stats)] = pool.run_jobs([(three_loads, (folder,))], run_root=tmp_path / "run")
+    assert parses == stats["parses"] == 0
     assert again == delays
 
 
@@ -114,3 +114,41 @@ def test_reset_is_refused():
         with pytest.raises(ValueError, match="reset"):
             circuit.alter(command)
     assert circuit.commands == []
+
+
+def test_loaded_circuit_serves_the_next_job(tmp_path):
+    # one long-lived worker, and a second cache, so the second job must simulate on the circuit
+    # that the first one loaded
+    first = str(tmp_path / "cache_first")
+    second = str(tmp_path / "cache_second")
+    with pool.Workers(tmp_path / "run", workers=1) as workers:
+        [((delays, _), stats)] = workers.run([(three_loads, (first,))])
+        [((again, _), again_stats)] = workers.run([(three_loads, (second,))])
+    assert stats["worker"] == again_stats["worker"]
+    assert (stats["parses"], again_stats["parses"]) == (1, 0)
+    assert (stats["analyses"], again_stats["analyses"]) == (3, 3)
+    assert again == delays
+
+
+def test_separate_jobs_get_fresh_workers(tmp_path):
+    found = pool.run_jobs([(three_loads, (str(tmp_path / "cache_first"),)),
+                           (three_loads, (str(tmp_path / "cache_second"),))], run_root=tmp_path / "run", workers=1)
+    assert found[0][1]["worker"] != found[1][1]["worker"]
+    assert [stats["parses"] for _, stats in found] == [1, 1]
+
+
+def test_state_is_the_last_command_per_target():
+    walked = Circuit(None, RC_DECK, "rc", None)
+    for command in ("alter c1 = 200f", "option reltol=1e-4 gmin=1e-15", "alter c1 = 300f", "option reltol=1e-3"):
+        walked.alter(command)
+    direct = Circuit(None, RC_DECK, "rc", None)
+    for command in ("option gmin=1e-15", "option reltol=1e-3", "alter c1 = 300f"):
+        direct.alter(command)
+    assert walked.effective_state() == direct.effective_state()
+    assert sorted(walked.commands) == sorted(["alter c1 = 300f", "option reltol=1e-3", "option gmin=1e-15"])
+
+
+@pytest.mark.parametrize("command", ["option", "option reltol"])
+def test_option_without_value_is_refused(command):
+    with pytest.raises(ValueError, match="name=value"):
+        Circuit(None, RC_DECK, "rc", None).alter(command)

@@ -89,9 +89,9 @@ def thresholds(tmp_path_factory):
     subcircuits = {"original": (netlist.name, MODELS),
                    "shifted": (name, renamed(shifted, folder / f"{name}.spice", name))}
     sources = [drain_source(instance, device) for instance in subcircuits for device in netlist.transistors]
-    [(result, parses)] = pool.run_jobs([(sweep, (deck(netlist, subcircuits), sources))],
-                                       run_root=str(folder / "run"))
-    assert parses == 1
+    [(result, stats)] = pool.run_jobs([(sweep, (deck(netlist, subcircuits), sources))],
+                                      run_root=str(folder / "run"))
+    assert stats["parses"] == 1
     volts = np.asarray(result["sweep"])
     found = {}
     for device in netlist.transistors:

@@ -60,7 +60,7 @@ def runs(tmp_path_factory):
     ]
     found = pool.run_jobs(jobs, run_root=root)
     return {"n": found[0][0], "n_fine": found[1][0], "p": found[2][0],
-            "parses": [parses for _, parses in found]}
+            "parses": [stats["parses"] for _, stats in found]}
 
 
 def _curve(run, index=0):
@@ -138,24 +138,95 @@ def test_split_marks_unseen_on_any_axis():
         assert (point["split"] == "unseen") is fresh
 
 
-def test_garbled_sweep_file_fails(tmp_path):
-    good = {"vgs": np.linspace(0, 1.8, 100), "id": np.ones((2, 100)), "split": np.array(["train", "unseen"]),
+def good_sweep():
+    return {"vgs": np.linspace(0, 1.8, 100), "id": np.ones((2, 100)), "split": np.array(["train", "unseen"]),
             "l_um": np.ones(2), "w_um": np.ones(2), "vds": np.ones(2), "vbs": np.zeros(2),
             "model": np.array(NFET)}
-    np.savez(tmp_path / "good.npz", **good)
-    sweep.load_curves(tmp_path / "good.npz")
 
-    missing = dict(good)
-    missing.pop("vbs")
-    np.savez(tmp_path / "missing.npz", **missing)
-    with pytest.raises(sweep.PlanError, match="no vbs"):
-        sweep.load_curves(tmp_path / "missing.npz")
 
-    broken = dict(good, id=np.full((2, 100), np.nan))
-    np.savez(tmp_path / "nan.npz", **broken)
-    with pytest.raises(sweep.PlanError, match="NaN"):
-        sweep.load_curves(tmp_path / "nan.npz")
+def without(key):
+    def edit(found):
+        found.pop(key)
+        return found
+    return edit
 
+
+def replaced(key, value):
+    def edit(found):
+        found[key] = value
+        return found
+    return edit
+
+
+def test_sweep_file_reads_back(tmp_path):
+    np.savez_compressed(tmp_path / "good.npz", **good_sweep())
+    found = sweep.load_curves(tmp_path / "good.npz")
+    assert found["id"].shape == (2, 100) and list(found["split"]) == ["train", "unseen"]
+
+
+GARBLED = {
+    "no vbs": (without("vbs"), "has no vbs"),
+    "no model": (without("model"), "has no model"),
+    "nan current": (replaced("id", np.full((2, 100), np.nan)), "id holds NaN"),
+    "inf gate": (replaced("vgs", np.append(np.linspace(0, 1.8, 99), np.inf)), "vgs holds NaN"),
+    "gate not rising": (replaced("vgs", np.linspace(1.8, 0, 100)), "gate voltage is not rising"),
+    "short gate": (replaced("vgs", np.linspace(0, 1.8, 99)), "currents do not match the gate vector"),
+    "one device": (replaced("id", np.ones(100)), "currents do not match the gate vector"),
+    "no devices": (replaced("id", np.ones((0, 100))), "holds no devices"),
+    "short column": (replaced("vds", np.ones(1)), "device columns do not match"),
+    "split word": (replaced("split", np.array(["train", "test"])), "split 'test' is neither train nor unseen"),
+    "split empty": (replaced("split", np.array(["train", ""])), "split '' is neither train nor unseen"),
+    "split number": (replaced("split", np.array([0, 1])), "split '0' is neither train nor unseen"),
+    "length word": (replaced("l_um", np.array(["0.15", "abc"])), "l_um holds NaN"),
+    "nan bias": (replaced("vbs", np.array([0.0, np.nan])), "vbs holds NaN"),
+    "zero width": (replaced("w_um", np.array([1.0, 0.0])), "length or width that is not positive"),
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_sweep_file_fails(tmp_path, name):
+    edit, message = GARBLED[name]
+    np.savez(tmp_path / "garbled.npz", **edit(good_sweep()))
+    with pytest.raises(sweep.PlanError, match=message):
+        sweep.load_curves(tmp_path / "garbled.npz")
+
+
+def test_unreadable_sweep_file_fails(tmp_path):
     (tmp_path / "text.npz").write_text("not a sweep")
     with pytest.raises(sweep.PlanError, match="not a readable sweep"):
         sweep.load_curves(tmp_path / "text.npz")
+    with pytest.raises(sweep.PlanError, match="no sweep at"):
+        sweep.load_curves(tmp_path / "absent.npz")
+
+
+class _SweptSession:
+    """What a PMOS DC sweep leaves in ngspice: the gate falls and drain current flows into the drain source."""
+
+    def __init__(self, gate, currents):
+        self.vectors = {"v-sweep": gate, **{f"vd{index}#branch": current for index, current in enumerate(currents)}}
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+def test_pmos_curves_are_mirrored_into_the_nmos_frame():
+    gate = -np.linspace(0, 1.8, 1801)
+    # ngspice's branch current of a PMOS drain source at Vds = -1.8 V is positive
+    magnitude = 1e-7 * np.exp((np.abs(gate) - 0.5) / 0.04)
+    found = sweep.read_curves(_SweptSession(gate, [magnitude]), 1, sweep.frame_sign("sky130_fd_pr__pfet_01v8"))
+    assert np.all(found["vgs"] >= 0) and np.all(np.diff(found["vgs"]) > 0)
+    assert np.all(found["id"][0] > 0)
+    assert extract.vth_cc(found["vgs"], found["id"][0], 1.0, 1.0) == pytest.approx(0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("devices, workers, counts", [
+    (36, 8, [36]),
+    (2 * sweep.LEAST_DEVICES_PER_JOB - 1, 8, [2 * sweep.LEAST_DEVICES_PER_JOB - 1]),
+    (2 * sweep.LEAST_DEVICES_PER_JOB, 8, [sweep.LEAST_DEVICES_PER_JOB] * 2),
+    (2016, 8, [252] * 8),
+    (2016, 2, [1008, 1008]),
+])
+def test_flavour_split_over_workers(devices, workers, counts):
+    shares = sweep._shares(list(range(devices)), workers)
+    assert [len(share) for share in shares] == counts
+    assert [item for share in shares for item in share] == list(range(devices))

@@ -10,8 +10,12 @@ from kavth.cell import measure
 from kavth.spice import decks, kit
 from kavth.spice.circuit import Circuit
 
-# signoff's own transient options, so that both simulate alike
-OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
+# Solver and integration method are fixed in the deck. The tolerances are set by `option` before
+# every run, so that the leakage runs share the loaded circuit and every run sets the same names.
+DECK_OPTIONS = "klu method=gear"
+RUN_OPTION_NAMES = ("reltol", "abstol", "chgtol", "trtol", "gmin")
+# signoff's own transient options, with gmin at ngspice's default, so that both simulate alike
+OPTIONS = "reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12 gmin=1e-12"
 SUPPLIES = ("vvpwr", "vvpb")
 
 
@@ -60,7 +64,15 @@ def pwl(initial, edges, thresholds, vdd):
     return points
 
 
-def render(cell, info, corner, scenario, netlist, outputs, options=OPTIONS):
+def run_options(text):
+    """`option` command of a run; every run must name exactly RUN_OPTION_NAMES."""
+    pairs = dict(pair.split("=", 1) for pair in text.split())
+    if sorted(pairs) != sorted(RUN_OPTION_NAMES):
+        raise ValueError(f"run options must set exactly {RUN_OPTION_NAMES}, not {text!r}")
+    return "option " + " ".join(f"{name}={pairs[name]}" for name in RUN_OPTION_NAMES)
+
+
+def render(cell, info, corner, scenario, netlist, outputs, options=DECK_OPTIONS):
     # the netlist's own hash goes into the deck, so an edited netlist never hits an old cache entry
     netlist_hash = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
     inputs = info["inputs"]
@@ -76,7 +88,8 @@ def render(cell, info, corner, scenario, netlist, outputs, options=OPTIONS):
 
 def summarise(session, nodes, levels, windows, currents):
     """Everything a bench needs from one run, small enough to cache: crossing times of each
-    node at each level, extremes and supply charge in each window, and source charge."""
+    node at each level, and in each window the node extremes, each source's charge, its
+    largest current and its mean current over the window's last 5%."""
     time = session.vector("time")
     summary = {"crossings": {}, "windows": [], "end": float(time[-1])}
     waves = {node: session.vector(node) for node in nodes}
@@ -90,15 +103,17 @@ def summarise(session, nodes, levels, windows, currents):
     branch = {name: session.vector(f"{name}#branch") for name in currents}
     for start, end in windows:
         inside = (time >= start) & (time <= end)
-        tail = (time >= end - 0.05 * (end - start)) & (time <= end)
-        record = {"start": start, "end": end, "min": {}, "max": {}, "last": {}, "charge": {}, "settled": {}}
+        tail = end - 0.05 * (end - start)
+        record = {"start": start, "end": end, "min": {}, "max": {}, "last": {}, "charge": {}, "settled": {},
+                  "peak": {}}
         for node, wave in waves.items():
             record["min"][node] = float(wave[inside].min())
             record["max"][node] = float(wave[inside].max())
             record["last"][node] = float(np.interp(end, time, wave))
         for name, current in branch.items():
             record["charge"][name] = measure.integrate(time, current, start, end)
-            record["settled"][name] = float(current[tail].mean())
+            record["settled"][name] = measure.integrate(time, current, tail, end) / (end - tail)
+            record["peak"][name] = float(np.abs(current[inside]).max())
         summary["windows"].append(record)
     return summary
 
@@ -113,7 +128,8 @@ class Bench:
         self.thresholds = thresholds
         self.vdd = corner["vdd"]
         self.outputs = list(info["outputs"])
-        self.deck = render(cell, info, corner, scenario, netlist, self.outputs, options or OPTIONS)
+        self.options = run_options(options or OPTIONS)
+        self.deck = render(cell, info, corner, scenario, netlist, self.outputs)
         self.circuit = Circuit(session, self.deck, f"{cell}@{scenario}", cache, root)
 
     def levels(self):
@@ -126,6 +142,7 @@ class Bench:
 
     def run(self, initial, edges, loads, stop, windows=(), step=None):
         """initial: level of every input at t = 0; edges: Edge list; loads: F per output."""
+        self.circuit.alter(self.options)
         for pin in self.info["inputs"]:
             points = pwl(initial[pin], [edge for edge in edges if edge.pin == pin], self.thresholds, self.vdd)
             points += [stop * 2 + 1e-9, points[-1]]

@@ -1,14 +1,19 @@
 """Delay, slew, constraint, capacitance, leakage and energy tables of a cell from ngspice."""
 
+import hashlib
 import json
-import tomllib
+import math
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
+from kavth import files, plan
+from kavth import scenario as scenario_module
 from kavth.cell import kitindex, measure, recipes
-from kavth.cell.bench import Bench, Edge, cross
+from kavth.cell.bench import SUPPLIES, Bench, Edge, cross
 from kavth.cell.header import read_thresholds
 from kavth.cell.recipes import NS, PF, Arc, Check
 from kavth.spice import kit, pool
@@ -28,9 +33,23 @@ SEARCH_RESOLUTION = 0.5e-12
 # Leakage currents are picoamperes: the runs take a far smaller abstol, and gmin = 1e-15 because
 # the default 1e-12 S on every node adds about as much current as the cell leaks. Stored nodes
 # relax over microseconds, so each state is held that long before its current is read.
-LEAKAGE_OPTIONS = "klu method=gear reltol=1e-4 abstol=1e-16 chgtol=1e-18 gmin=1e-15"
+LEAKAGE_OPTIONS = "reltol=1e-4 abstol=1e-16 chgtol=1e-18 trtol=7 gmin=1e-15"
 LEAKAGE_HOLD = 200e-6
 LEAKAGE_SETTLED = 0.02
+
+# An energy window has settled when the supply current over its last 5% is below this share
+# of the window's peak plus the floor. The fast part of what still flows decays within about
+# 100 ps, so at 300 uA of peak it carries under 0.1 fJ.
+SUPPLY_SETTLED_SHARE = 1e-3
+SUPPLY_SETTLED_FLOOR = 1e-9
+
+# Energy moves with slew through the short-circuit current, which grows about in step with the
+# input ramp, so a step between neighbouring slew rows may be at most ROW_JUMP_SLOPE times the
+# steepest slope of the two intervals on either side, over its own slew step. Steps below the
+# floor always pass, because at fast slews the energy turns over by a few tenths of a fJ.
+ROW_JUMP_SLOPE = 2.0
+ROW_JUMP_FLOOR = 0.5e-15
+ROW_JUMP_REACH = 2
 
 ARCS = {
     "sky130_fd_sc_hd__inv_1": [Arc("Y", "A", "combinational", "negative_unate")],
@@ -81,15 +100,42 @@ class CharacteriseError(RuntimeError):
     pass
 
 
+PLAN_SCHEMA = {
+    "corner": {"*": {"process": "str", "vdd": "number", "temp": "number", "kit_liberty": "str"}},
+    "cell": {"*": {
+        "ports": "list[str]", "inputs": "list[str]", "clocks?": "list[str]",
+        "outputs": {"*": {"function?": "str", "state_function?": "str"}},
+        "latch?": {"state": "list[str]", "enable": "str", "data_in": "str"},
+        "ff?": {"state": "list[str]", "clocked_on": "str", "next_state": "str", "clear?": "str", "preset?": "str"},
+        "statetable?": {"inputs": "list[str]", "internal": "str", "table": "str"},
+        "clock_gating_integrated_cell?": "str",
+        "clock_gate_pins?": {"*": "str"},
+    }},
+}
+
+
 def load_plan(path=PLAN):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+    found = plan.load(path, PLAN_SCHEMA)
+    for name, entry in found["cell"].items():
+        pins = set(entry["inputs"]) | set(entry["outputs"])
+        missing = sorted(pins - set(entry["ports"]))
+        if missing:
+            raise plan.PlanError(f"{path}: [cell.{name}] pins {missing} are not among its ports")
+    return found
+
+
+def netlist_hash(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def setup_for(cell, scenario, netlist, cache_dir, corner_name="tt"):
-    plan = load_plan()
-    corner = plan["corner"][corner_name]
-    info = dict(plan["cell"][cell], name=cell)
+    cells = load_plan()
+    if corner_name not in cells["corner"]:
+        raise CharacteriseError(f"{PLAN}: no corner {corner_name}")
+    if cell not in cells["cell"]:
+        raise CharacteriseError(f"{PLAN}: no cell {cell}")
+    corner = cells["corner"][corner_name]
+    info = dict(cells["cell"][cell], name=cell)
     thresholds = read_thresholds(kit.liberty(corner["kit_liberty"]))
     return {"cell": cell, "info": info, "corner": corner, "scenario": scenario,
             "netlist": str(Path(netlist).resolve()), "thresholds": thresholds,
@@ -103,13 +149,90 @@ def _bench(session, setup, options=None):
     return bench
 
 
-def _energy(window, vdd):
-    """Supply energy over a window less the settled (leakage) current over the same time, J."""
-    length = window["end"] - window["start"]
-    total = 0.0
-    for supply in ("vvpwr", "vvpb"):
-        total += -vdd * (window["charge"][supply] - window["settled"][supply] * length)
-    return total
+def _window_energy(bench, initial, edges, window, label):
+    """Supply energy drawn over a window, its length and the state it ends in.
+
+    Leakage is taken off later with the end state's own leakage run, because the current at the
+    window's end is only checked to have settled, never subtracted.
+    """
+    peak = sum(window["peak"][supply] for supply in SUPPLIES)
+    tail = sum(window["settled"][supply] for supply in SUPPLIES)
+    if not abs(tail) <= SUPPLY_SETTLED_SHARE * peak + SUPPLY_SETTLED_FLOOR:
+        raise CharacteriseError(f"{bench.info['name']} {label}: supply current is still {abs(tail) * 1e9:.4g} nA "
+                                f"at the end of its window (peak {peak * 1e6:.4g} uA)")
+    supply = -bench.vdd * sum(window["charge"][supply] for supply in SUPPLIES)
+    return {"supply": supply, "length": window["end"] - window["start"],
+            "when": _end_state(bench, initial, edges, window, label)}
+
+
+def _end_state(bench, initial, edges, window, label):
+    levels = dict(initial)
+    for edge in sorted(edges, key=lambda item: item.time):
+        if edge.time < window["end"]:
+            levels[edge.pin] = edge.level
+    outputs = {}
+    for pin in bench.outputs:
+        value = window["last"][pin.lower()]
+        if not (value <= 0.1 * bench.vdd or value >= 0.9 * bench.vdd):
+            raise CharacteriseError(f"{bench.info['name']} {label}: {pin} sits at {value:.3f} V "
+                                    f"at the end of its window")
+        outputs[pin] = int(value > bench.vdd / 2)
+    return _when(levels, outputs, bench.info["inputs"])
+
+
+def _energy(raw, leakage, label):
+    """Internal energy of one window, J: supply energy less the end state's leakage power over it."""
+    if raw["when"] not in leakage:
+        raise CharacteriseError(f"{label}: no leakage run for the end state {raw['when']}")
+    return raw["supply"] - leakage[raw["when"]] * raw["length"]
+
+
+def check_energy_rows(label, slews, rows):
+    """Fails an energy table (J, a row per slew) with a step out of line with the steps around it."""
+    table = np.asarray(rows, dtype=float)
+    slews = np.asarray(slews, dtype=float)
+    if table.ndim == 1:
+        table = table[:, None]
+    if table.ndim != 2 or slews.ndim != 1 or table.shape[0] != slews.size:
+        raise CharacteriseError(f"{label}: table of shape {table.shape} does not match {slews.size} slews")
+    if slews.size < 3:
+        raise CharacteriseError(f"{label}: {slews.size} slew rows are too few to judge its steps")
+    if not (np.all(np.isfinite(table)) and np.all(np.isfinite(slews)) and np.all(np.diff(slews) > 0)):
+        raise CharacteriseError(f"{label}: slews or energies are not finite, or slews do not rise")
+    widths = np.diff(slews)
+    for column in range(table.shape[1]):
+        steps = np.diff(table[:, column])
+        slopes = np.abs(steps) / widths
+        for row, step in enumerate(steps):
+            around = np.concatenate((slopes[max(row - ROW_JUMP_REACH, 0):row],
+                                     slopes[row + 1:row + 1 + ROW_JUMP_REACH]))
+            bound = ROW_JUMP_SLOPE * around.max() * widths[row] + ROW_JUMP_FLOOR
+            if not abs(step) <= bound:
+                raise CharacteriseError(
+                    f"{label}: energy steps {step / 1e-15:+.3f} fJ from the {slews[row] / NS:.4g} ns row to "
+                    f"the {slews[row + 1] / NS:.4g} ns row in load column {column}, more than "
+                    f"{bound / 1e-15:.3f} fJ")
+
+
+def internal_power(cell, energies, leakage):
+    """The record's internal_power groups, pJ.
+
+    energies holds (group, slews in s, rise table, fall table) with each entry as
+    _window_energy returns it, and leakage the record's own leakage entries (nW).
+    """
+    power = {entry["when"]: entry["value"] * 1e-9 for entry in leakage}
+    groups = []
+    for group, slews, *raw_tables in energies:
+        group = dict(group)
+        arc = f"{group['related_pin']}->{group['pin']}" if "related_pin" in group else f"pin {group['pin']}"
+        for name, raw in zip(("rise_power", "fall_power"), raw_tables):
+            label = f"{cell} {arc} {name}"
+            rows = [[_energy(item, power, label) for item in row] if isinstance(row, list)
+                    else _energy(row, power, label) for row in raw]
+            check_energy_rows(label, slews, rows)
+            group[name] = (np.asarray(rows) / PF).tolist()
+        groups.append(group)
+    return groups
 
 
 # delay arcs
@@ -136,18 +259,19 @@ def measure_arc(bench, arc, slew, load):
         first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
         t_first = cross(summary, arc.pin, out_edge, first, after=window["start"], before=window["end"])
         t_second = cross(summary, arc.pin, out_edge, second, after=t_first, before=window["end"])
+        label = f"{arc.related_pin}->{arc.pin} {out_edge} at slew {slew:.4g} s, load {load:.4g} F"
         if not recipes.settled_at(window, arc.pin, out_edge, vdd):
-            raise CharacteriseError(f"{arc.related_pin}->{arc.pin} {out_edge} has not settled "
-                                    f"by the end of its window at slew {slew:.3g} s, load {load:.3g} F")
-        energy = _energy(window, vdd)
+            raise CharacteriseError(f"{bench.info['name']} {label}: output has not settled by the end of "
+                                    f"its window")
+        energy = _window_energy(bench, initial, edges, window, label)
         if out_edge == "rise":
-            energy -= load * vdd * vdd
+            # the load's own charge is not the cell's
+            energy["supply"] -= load * vdd * vdd
         table = "cell_rise" if out_edge == "rise" else "cell_fall"
         transition = "rise_transition" if out_edge == "rise" else "fall_transition"
-        power = "rise_power" if out_edge == "rise" else "fall_power"
         result[table] = t_out - t_in
         result[transition] = (t_second - t_first) / thresholds["slew_derate_from_library"]
-        result[power] = energy
+        result[f"{out_edge}_energy"] = energy
     return result
 
 
@@ -170,15 +294,24 @@ def _chunks(points, size):
     return [points[start:start + size] for start in range(0, len(points), size)]
 
 
-def _run_points(setup, arc, points, chunk=16, executor=None):
-    jobs = [(arc_job, (setup, asdict(arc), part)) for part in _chunks(points, chunk)]
+# points a job: small, since a job on a loaded circuit costs no parse and small jobs keep every worker busy
+ARC_CHUNK = 4
+
+
+def _runner(workers):
+    """Jobs on the cell's long-lived workers, or on fresh processes where none are given."""
+    return workers.run if workers is not None else pool.run_jobs
+
+
+def _run_points(setup, arc, points, workers=None):
+    jobs = [(arc_job, (setup, asdict(arc), part)) for part in _chunks(points, ARC_CHUNK)]
     found = {}
-    parses = []
-    for (result, count), (_, (_, _, part)) in zip(pool.run_jobs(jobs, executor=executor), jobs):
-        parses.append(count)
+    costs = []
+    for (result, stats), (_, (_, _, part)) in zip(_runner(workers)(jobs), jobs):
+        costs.append(stats)
         for point, value in zip(part, result["values"]):
             found[tuple(point)] = value
-    return found, parses
+    return found, costs
 
 
 def bilinear(x_index, y_index, table, x, y):
@@ -188,6 +321,11 @@ def bilinear(x_index, y_index, table, x, y):
     table = np.asarray(table, dtype=float)
     if table.shape != (x_index.size, y_index.size):
         raise ValueError("table does not match its indices")
+    for name, index in (("index_1", x_index), ("index_2", y_index)):
+        if index.size < 2 or not np.all(np.isfinite(index)) or np.any(np.diff(index) <= 0):
+            raise ValueError(f"{name} must hold two or more finite, rising values: {index.tolist()}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("table holds a value that is not finite")
     if not (x_index[0] <= x <= x_index[-1] and y_index[0] <= y <= y_index[-1]):
         raise ValueError(f"point ({x}, {y}) lies outside the table")
     i = min(max(np.searchsorted(x_index, x) - 1, 0), x_index.size - 2)
@@ -210,6 +348,8 @@ def _misses_between(found, probes, slews, loads):
     for (slew, load), value in probes.items():
         for name, table in tables.items():
             guess = bilinear(slews, loads, table, slew, load)
+            if not math.isfinite(value[name]):
+                raise CharacteriseError(f"{name} at slew {slew:.4g} s, load {load:.4g} F is not finite")
             error = abs(guess - value[name])
             share = error / abs(value[name]) * 100
             if error > REFINE_PS * 1e-12:
@@ -222,18 +362,18 @@ def _misses_between(found, probes, slews, loads):
     return add_slews, add_loads, worst
 
 
-def characterise_arc(setup, arc, slews, loads, executor=None):
+def characterise_arc(setup, arc, slews, loads, workers=None):
     """Grid from the kit's index points, then midpoints added where interpolation would miss."""
     slews = sorted(slews)
     loads = sorted(loads)
-    found, parses = _run_points(setup, arc, [(s, c) for s in slews for c in loads], executor=executor)
+    found, costs = _run_points(setup, arc, [(s, c) for s in slews for c in loads], workers)
     history = []
     for _round in range(REFINE_ROUNDS):
         probes_points = [((a + b) / 2, c) for a, b in zip(slews, slews[1:]) for c in loads]
         probes_points += [(s, (a + b) / 2) for s in slews for a, b in zip(loads, loads[1:])]
         probes_points = [p for p in probes_points if p not in found]
-        probed, more = _run_points(setup, arc, probes_points, executor=executor)
-        parses += more
+        probed, more = _run_points(setup, arc, probes_points, workers)
+        costs += more
         found.update(probed)
         probes = {p: found[p] for p in probes_points}
         add_slews, add_loads, worst = _misses_between(found, probes, slews, loads)
@@ -244,13 +384,13 @@ def characterise_arc(setup, arc, slews, loads, executor=None):
         slews = sorted(set(slews) | add_slews)
         loads = sorted(set(loads) | add_loads)
         missing = [(s, c) for s in slews for c in loads if (s, c) not in found]
-        more_found, more = _run_points(setup, arc, missing, executor=executor)
-        parses += more
+        more_found, more = _run_points(setup, arc, missing, workers)
+        costs += more
         found.update(more_found)
     else:
         raise CharacteriseError(f"{setup['cell']} {arc.related_pin}->{arc.pin}: interpolation still "
                                 f"misses by {worst:.2f}% after {REFINE_ROUNDS} rounds")
-    return slews, loads, found, history, parses
+    return slews, loads, found, history, costs
 
 
 # constraints
@@ -299,32 +439,36 @@ def search(bench, check, level, clock_slew, data_slew, load):
     return {"value": high, "fail": low, "steps": steps, "reference_delay": reference}
 
 
-def check_job(session, setup, check, level, entries, load):
+def check_job(session, setup, check, level, clock_slew, data_slew, load):
     bench = _bench(session, setup)
-    check = Check(**check)
-    values = [search(bench, check, level, clock_slew, data_slew, load) for clock_slew, data_slew in entries]
-    return {"values": values, "hits": bench.circuit.hits, "misses": bench.circuit.misses}
+    return search(bench, Check(**check), level, clock_slew, data_slew, load)
 
 
-def characterise_check(setup, check, clock_slews, data_slews, load, executor=None):
+LEVELS = {"rise_constraint": 1, "fall_constraint": 0}
+
+
+def check_entries(check, clock_slews, data_slews):
     if check.timing_type == "min_pulse_width":
-        entries = [(s, 0.05 * NS) for s in clock_slews]
-    else:
-        entries = [(c, d) for c in clock_slews for d in data_slews]
-    levels = {"rise_constraint": 1, "fall_constraint": 0}
-    jobs = [(check_job, (setup, asdict(check), levels[table], entries, load)) for table in levels]
-    results = pool.run_jobs(jobs, executor=executor)
-    tables = {}
-    for (result, _), table in zip(results, levels):
-        values = [item["value"] for item in result["values"]]
-        tables[table] = values
+        return [(s, 0.05 * NS) for s in clock_slews]
+    return [(c, d) for c in clock_slews for d in data_slews]
+
+
+def check_jobs(setup, check, clock_slews, data_slews, load):
+    """One search a job: each level at each table entry."""
+    return [(check_job, (setup, asdict(check), level, clock_slew, data_slew, load))
+            for level in LEVELS.values() for clock_slew, data_slew in check_entries(check, clock_slews, data_slews)]
+
+
+def check_tables(check, clock_slews, data_slews, results):
+    """The constraint tables from check_jobs' results, in their order."""
+    count = len(check_entries(check, clock_slews, data_slews))
+    tables = {table: [result["value"] for result, _ in results[index * count:(index + 1) * count]]
+              for index, table in enumerate(LEVELS)}
     if check.timing_type == "min_pulse_width":
         # one pulse must serve both data levels
-        pulses = [measure.worst(pair) for pair in zip(tables["rise_constraint"], tables["fall_constraint"])]
-        return {check.tables[0]: pulses}, [count for _, count in results], results
-    shaped = {table: np.reshape(values, (len(clock_slews), len(data_slews))).tolist()
-              for table, values in tables.items()}
-    return shaped, [count for _, count in results], results
+        return {check.tables[0]: [measure.worst(pair) for pair in zip(*tables.values())]}
+    return {table: np.reshape(values, (len(clock_slews), len(data_slews))).tolist()
+            for table, values in tables.items()}
 
 
 # capacitance, input energy and leakage
@@ -344,11 +488,24 @@ def quiet_job(session, setup, pin, side, slews, load):
             window = summary["windows"][index]
             charge = window["charge"][f"vpin_{pin.lower()}"]
             record[f"{name}_capacitance"] = abs(charge) / bench.vdd
-            record[f"{name}_power"] = _energy(window, bench.vdd)
+            label = f"pin {pin} {name} at slew {slew:.4g} s, load {load:.4g} F"
+            record[f"{name}_energy"] = _window_energy(bench, initial, edges, window, label)
             node = bench.outputs[0].lower()
             record[f"{name}_output_swing"] = window["max"][node] - window["min"][node]
         values.append(record)
     return {"values": values}
+
+
+def _check_output_at_rail(pin, value, vdd, levels):
+    # written as a pass test so that a NaN fails
+    if not (value <= 0.1 * vdd or value >= 0.9 * vdd):
+        raise CharacteriseError(f"{pin} sits at {value:.3f} V in leakage state {levels}")
+
+
+def _check_leakage_settled(earlier, current, levels):
+    if not abs(current - earlier) <= LEAKAGE_SETTLED * abs(current) + 0.05e-12:
+        raise CharacteriseError(f"leakage in state {levels} is still moving: {-earlier * 1e12:.3f} "
+                                f"then {-current * 1e12:.3f} pA")
 
 
 def leakage_job(session, setup, states):
@@ -364,14 +521,10 @@ def leakage_job(session, setup, states):
             levels[pin] = level
         outputs = {pin: int(summary["final"][pin.lower()] > bench.vdd / 2) for pin in bench.outputs}
         for pin in bench.outputs:
-            value = summary["final"][pin.lower()]
-            if 0.1 * bench.vdd < value < 0.9 * bench.vdd:
-                raise CharacteriseError(f"{pin} sits at {value:.3f} V in leakage state {levels}")
+            _check_output_at_rail(pin, summary["final"][pin.lower()], bench.vdd, levels)
         earlier, current = (sum(window["settled"][supply] for supply in ("vvpwr", "vvpb"))
                             for window in summary["windows"])
-        if abs(current - earlier) > LEAKAGE_SETTLED * abs(current) + 0.05e-12:
-            raise CharacteriseError(f"leakage in state {levels} is still moving: {-earlier * 1e12:.3f} "
-                                    f"then {-current * 1e12:.3f} pA")
+        _check_leakage_settled(earlier, current, levels)
         values.append({"levels": levels, "outputs": outputs, "power": -current * bench.vdd})
     return {"values": values}
 
@@ -383,49 +536,89 @@ def _when(levels, outputs, inputs):
 
 
 def characterise(cell, scenario="tt", netlist=None, out_dir="build/char", cache_dir="build/cache",
-                 executor=None):
-    netlist = netlist or f"build/extracted/{cell}.spice"
+                 executor=None, workers=None):
+    """Every table of one cell at one scenario, on workers that each load the cell's circuit once."""
+    with pool.Workers(workers=workers, executor=executor) as running:
+        return _characterise(cell, scenario, netlist, out_dir, cache_dir, running)
+
+
+def worker_shares(cells, cores):
+    """Workers for each cell when the cells run side by side: the cores split between them, one at least.
+
+    Every worker parses the model library once for its cell (about 4 s), so three small cells on
+    eight workers each would parse 24 times where 8 do.
+    """
+    if not cells:
+        raise CharacteriseError("no cells to characterise")
+    base, extra = divmod(cores, len(cells))
+    return {cell: max(1, base + (index < extra)) for index, cell in enumerate(cells)}
+
+
+def characterise_cells(cells, scenario="tt", out_dir="build/char", cache_dir="build/cache"):
+    """Cells side by side, at most one cell a core at once, each on its own share of the workers."""
+    cores = pool.cores()
+    shares = worker_shares(cells, cores)
+    with ThreadPoolExecutor(max_workers=min(len(cells), cores)) as threads:
+        futures = [threads.submit(characterise, cell, scenario, None, out_dir, cache_dir, None, shares[cell])
+                   for cell in cells]
+        return [future.result() for future in futures]
+
+
+def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
+    started, parent_cpu = time.time(), time.process_time()
+    definition = scenario_module.definition(scenario)
+    netlist = netlist or scenario_module.netlist(scenario, cell)
     if not Path(netlist).is_file():
         raise CharacteriseError(f"no netlist for {cell} at {netlist}; run signoff extract first")
-    setup = setup_for(cell, scenario, netlist, cache_dir)
+    setup = setup_for(cell, scenario, netlist, cache_dir, definition["corner"])
     info = setup["info"]
-    record = {"cell": cell, "scenario": scenario, "netlist": str(netlist), "pins": {}, "timing": [],
-              "internal_power": [], "leakage": [], "refinement": [], "library_parses": []}
+    record = {"cell": cell, "scenario": scenario, "netlist": str(netlist), "netlist_sha256": netlist_hash(netlist),
+              "pins": {}, "timing": [],
+              "internal_power": [], "leakage": [], "refinement": [], "jobs": []}
+
+    # The constraint searches and the input benches are the long jobs, so they go to the workers
+    # first and run while the delay arcs refine.
+    first_slews, first_loads = kitindex.index(cell, *_any_delay(cell), "cell_rise")
+    searches = []
+    for check in CHECKS[cell]:
+        clock_slews, data_slews = kitindex.index(cell, check.pin, check.related_pin, check.timing_type,
+                                                 check.tables[0])
+        clock_s, data_s = [v * NS for v in clock_slews], [v * NS for v in (data_slews or [])]
+        batch = workers.submit(check_jobs(setup, check, clock_s, data_s, first_loads[1] * PF))
+        searches.append((check, clock_slews, data_slews, clock_s, data_s, batch))
+    slews = first_slews
+    first_load = first_loads[0] * PF
+    jobs = [(quiet_job, (setup, pin, QUIET_STATES[cell][pin], [s * NS for s in slews], first_load))
+            for pin in info["inputs"]]
+    jobs += [(leakage_job, (setup, [state])) for state in LEAKAGE[cell]]
+    benches = workers.submit(jobs)
 
     # delay arcs
     loads_used = {}
+    energies = []
     for arc in ARCS[cell]:
         slews, loads = kitindex.index(cell, arc.pin, arc.related_pin, arc.timing_type, "cell_rise")
-        slews_s, loads_f, found, history, parses = characterise_arc(
-            setup, arc, [s * NS for s in slews], [c * PF for c in loads], executor=executor)
-        record["library_parses"] += parses
+        slews_s, loads_f, found, history, costs = characterise_arc(
+            setup, arc, [s * NS for s in slews], [c * PF for c in loads], workers)
+        record["jobs"] += costs
         tables = _tables(found, slews_s, loads_f,
-                         ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"))
+                         ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"))
         timing = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                   "timing_sense": arc.timing_sense, "index_1": [s / NS for s in slews_s],
                   "index_2": [c / PF for c in loads_f]}
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             timing[name] = (np.asarray(tables[name]) / NS).tolist()
         record["timing"].append(timing)
-        record["internal_power"].append({
-            "pin": arc.pin, "related_pin": arc.related_pin, "index_1": timing["index_1"],
-            "index_2": timing["index_2"],
-            "rise_power": (np.asarray(tables["rise_power"]) / PF).tolist(),
-            "fall_power": (np.asarray(tables["fall_power"]) / PF).tolist()})
+        energies.append(({"pin": arc.pin, "related_pin": arc.related_pin, "index_1": timing["index_1"],
+                          "index_2": timing["index_2"]}, slews_s, tables["rise_energy"], tables["fall_energy"]))
         record["refinement"].append({"arc": f"{arc.related_pin}->{arc.pin}", "rounds": history})
-        loads_used[arc.pin] = max(loads_used.get(arc.pin, 0), loads_f[-1] / PF)
-
-    # the first delay arc's kit index serves the constraint load and the input benches
-    first_slews, first_loads = kitindex.index(cell, *_any_delay(cell), "cell_rise")
+        loads_used[arc.pin] = _largest_load(loads_used, arc.pin, loads_f)
 
     # constraints
-    for check in CHECKS[cell]:
-        table = check.tables[0]
-        clock_slews, data_slews = kitindex.index(cell, check.pin, check.related_pin, check.timing_type, table)
-        load = first_loads[1] * PF
-        tables, parses, _ = characterise_check(setup, check, [s * NS for s in clock_slews],
-                                               [s * NS for s in (data_slews or [])], load, executor=executor)
-        record["library_parses"] += parses
+    for check, clock_slews, data_slews, clock_s, data_s, batch in searches:
+        results = batch.results()
+        record["jobs"] += [stats for _, stats in results]
+        tables = check_tables(check, clock_s, data_s, results)
         timing = {"pin": check.pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
                   "index_1": clock_slews}
         if check.timing_type == "min_pulse_width":
@@ -438,13 +631,10 @@ def characterise(cell, scenario="tt", netlist=None, out_dir="build/char", cache_
 
     # pins, input energy
     slews = first_slews
-    first_load = first_loads[0] * PF
-    jobs = [(quiet_job, (setup, pin, QUIET_STATES[cell][pin], [s * NS for s in slews], first_load))
-            for pin in info["inputs"]]
-    jobs.append((leakage_job, (setup, LEAKAGE[cell])))
-    results = pool.run_jobs(jobs, executor=executor)
-    record["library_parses"] += [count for _, count in results]
-    for pin, (result, _) in zip(info["inputs"], results[:-1]):
+    results = benches.results()
+    record["jobs"] += [stats for _, stats in results]
+    count = len(info["inputs"])
+    for pin, (result, _) in zip(info["inputs"], results[:count]):
         values = result["values"]
         # capacitance at the kit's second slew point, a sharp but realistic edge
         at = values[1]
@@ -454,25 +644,58 @@ def characterise(cell, scenario="tt", netlist=None, out_dir="build/char", cache_
         quiet = all(v["rise_output_swing"] < 0.1 * setup["corner"]["vdd"]
                     and v["fall_output_swing"] < 0.1 * setup["corner"]["vdd"] for v in values)
         if quiet:
-            record["internal_power"].append({
-                "pin": pin, "index_1": slews,
-                "rise_power": [v["rise_power"] / PF for v in values],
-                "fall_power": [v["fall_power"] / PF for v in values]})
+            energies.append(({"pin": pin, "index_1": slews}, [s * NS for s in slews],
+                             [v["rise_energy"] for v in values], [v["fall_energy"] for v in values]))
     for pin in info["outputs"]:
         record["pins"][pin] = {"direction": "output", "max_capacitance": loads_used[pin]}
-    leakage, _ = results[-1]
     seen = set()
-    for value in leakage["values"]:
+    for value in [value for result, _ in results[count:] for value in result["values"]]:
         when = _when(value["levels"], value["outputs"], info["inputs"])
         if when in seen:
             continue
         seen.add(when)
         record["leakage"].append({"when": when, "value": value["power"] * 1e9})
 
+    # internal energy, less each window's own end-state leakage
+    record["internal_power"] = internal_power(cell, energies, record["leakage"])
+
+    record["cost"] = dict(pool.totals(record["jobs"]), wall_seconds=time.time() - started,
+                          parent_cpu_seconds=time.process_time() - parent_cpu)
     out = Path(out_dir) / scenario / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(record, indent=1))
+    files.write_text(out, json.dumps(record, indent=1))
     return record
+
+
+def load_record(path, cell, scenario):
+    """A characterisation record, refused when its netlist has changed since it was made."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no characterisation of {cell} at {scenario} ({path})")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacteriseError(f"{path} is not a characterisation record: {error}") from error
+    for key in ("cell", "scenario", "netlist", "netlist_sha256"):
+        if key not in record:
+            raise CharacteriseError(f"{path} has no {key}")
+    if (record["cell"], record["scenario"]) != (cell, scenario):
+        raise CharacteriseError(f"{path} holds {record['cell']} at {record['scenario']}, not {cell} at {scenario}")
+    netlist = Path(record["netlist"])
+    if not netlist.is_file():
+        raise CharacteriseError(f"{path}: its netlist {netlist} no longer exists")
+    if netlist_hash(netlist) != record["netlist_sha256"]:
+        raise CharacteriseError(f"{path}: netlist {netlist} has changed since the record was made; "
+                                f"characterise {cell} again")
+    return record
+
+
+def _largest_load(loads_used, pin, loads):
+    """Greatest load of an output over its arcs so far, pF (the pin's max_capacitance)."""
+    loads = np.asarray(loads, dtype=float)
+    if loads.size == 0 or not np.all(np.isfinite(loads) & (loads > 0)):
+        raise CharacteriseError(f"{pin}: loads {loads.tolist()} are not positive numbers")
+    return max(loads_used.get(pin, 0.0), float(loads.max()) / PF)
 
 
 def _any_delay(cell):

@@ -1,8 +1,7 @@
 """Delay and slew thresholds from the header of the kit's Liberty (the header only)."""
 
 import re
-
-from liberty.parser import parse_liberty
+from pathlib import Path
 
 FIELDS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -19,6 +18,8 @@ class HeaderError(ValueError):
 
 def header_text(path):
     """Library text up to the first cell group, closed so that it parses alone."""
+    if not Path(path).is_file():
+        raise HeaderError(f"{path}: no such file")
     with open(path, encoding="utf-8", errors="replace") as handle:
         text = handle.read()
     found = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
@@ -28,6 +29,9 @@ def header_text(path):
 
 
 def read_thresholds(path):
+    # imported here: liberty-parser brings sympy, which worker processes never need
+    from liberty.parser import parse_liberty
+
     try:
         library = parse_liberty(header_text(path))
     except HeaderError:

@@ -1,15 +1,17 @@
 """Index points of the kit's own tables for a cell (indices only, never values)."""
 
+import math
 import re
 from functools import lru_cache
-
-from liberty.parser import parse_liberty
 
 from kavth.spice import kit
 
 
 @lru_cache(maxsize=None)
 def _cell_group(cell, corner):
+    # imported here: liberty-parser brings sympy, which worker processes never need
+    from liberty.parser import parse_liberty
+
     text = kit.liberty(corner).read_text(errors="replace")
     start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.MULTILINE)
     if not start:
@@ -28,7 +30,11 @@ def _cell_group(cell, corner):
 def _floats(table, name):
     if not table.get_attributes(name):
         return None
-    return [float(value) for value in table.get_array(name).ravel()]
+    values = [float(value) for value in table.get_array(name).ravel()]
+    if not values or not all(math.isfinite(value) for value in values) or any(
+            b <= a for a, b in zip(values, values[1:])):
+        raise ValueError(f"kit {name} is not a list of finite, rising values: {values}")
+    return values
 
 
 def index(cell, pin, related_pin, timing_type, table, corner="tt_025C_1v80"):
@@ -44,14 +50,3 @@ def index(cell, pin, related_pin, timing_type, table, corner="tt_025C_1v80"):
                 if found:
                     return _floats(found[0], "index_1"), _floats(found[0], "index_2")
     raise KeyError(f"kit has no {table} for {cell} {related_pin}->{pin} {timing_type}")
-
-
-def max_capacitance(cell, pin, corner="tt_025C_1v80"):
-    library = _cell_group(cell, corner)
-    for group in library.get_groups("cell")[0].get_groups("pin"):
-        if str(group.args[0]).strip('"') == pin:
-            value = group["max_capacitance"]
-            if value is None:
-                raise KeyError(f"kit gives no max_capacitance for {cell}/{pin}")
-            return float(value)
-    raise KeyError(f"kit has no pin {cell}/{pin}")

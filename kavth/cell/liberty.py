@@ -7,6 +7,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from kavth import files
+
 THRESHOLDS = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
@@ -443,6 +445,9 @@ def _cell(out, info, char):
 
 
 def write_library(path, name, corner, thresholds, cells, sources=()):
+    cells = list(cells)
+    if not cells:
+        raise ValueError(f"{name}: no cells to write")
     sources = [str(s) for s in sources]
     head = _Writer()
     _header(head, name, corner, thresholds, sources)
@@ -454,10 +459,7 @@ def write_library(path, name, corner, thresholds, cells, sources=()):
         _cell(body, info, char)
 
     lines = head.lines + [""] + _templates(body) + body.lines + ["}", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    return files.write_text(path, "\n".join(lines))
 
 
 def read_library(path):

@@ -28,19 +28,6 @@ def crossings(time, value, level, edge):
     return time[hits] + share * (time[hits + 1] - time[hits])
 
 
-def crossing(time, value, level, edge, after=None, before=None):
-    """First time after `after` at which `value` crosses `level` going `edge` ("rise" or "fall")."""
-    found = crossings(time, value, level, edge)
-    if after is not None:
-        found = found[found >= after]
-    if before is not None:
-        found = found[found < before]
-    if found.size == 0:
-        raise MeasureError(f"no {edge} crossing of {level:.4g} V"
-                           f"{'' if after is None else f' after {after:.4g} s'}")
-    return float(found[0])
-
-
 def output_levels(thresholds, vdd, edge):
     """Delay level and the two slew levels for an edge, as fractions of the supply from the kit header."""
     pct = thresholds
@@ -48,21 +35,6 @@ def output_levels(thresholds, vdd, edge):
     lower = pct[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
     upper = pct[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
     return delay, lower, upper
-
-
-def delay_and_slew(time, stimulus, response, in_edge, out_edge, thresholds, vdd, after):
-    """Delay from the stimulus' input threshold to the response's output threshold, and the response's slew."""
-    in_level = thresholds[f"input_threshold_pct_{in_edge}"] / 100 * vdd
-    start = crossing(time, stimulus, in_level, in_edge, after=after)
-    delay_level, lower, upper = output_levels(thresholds, vdd, out_edge)
-    end = crossing(time, response, delay_level, out_edge, after=after)
-
-    # slew levels in the order the edge meets them
-    first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
-    t_first = crossing(time, response, first, out_edge, after=after)
-    t_second = crossing(time, response, second, out_edge, after=t_first)
-    slew = (t_second - t_first) / thresholds["slew_derate_from_library"]
-    return end - start, slew
 
 
 def ramp_duration(slew, thresholds, edge):
@@ -90,27 +62,12 @@ def integrate(time, current, start, end):
     return float(np.trapezoid(values, points))
 
 
-def stays_near(time, value, rail, margin, start, end):
-    """True when the waveform stays within `margin` volts of `rail` from start to end."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    inside = (time >= start) & (time <= end)
-    if not inside.any():
-        raise MeasureError("window holds no sample")
-    return bool(np.max(np.abs(value[inside] - rail)) <= margin)
-
-
 def worst(values, key=lambda item: item):
     """Largest by key; ties keep the first."""
     values = list(values)
     if not values:
         raise MeasureError("nothing to pick from")
-    return max(values, key=key)
-
-
-def best(values, key=lambda item: item):
-    """Smallest by key; ties keep the first."""
-    values = list(values)
-    if not values:
-        raise MeasureError("nothing to pick from")
-    return min(values, key=key)
+    keys = [key(value) for value in values]
+    if not all(np.isfinite(item) for item in keys):
+        raise MeasureError(f"cannot pick the largest of {keys}")
+    return values[keys.index(max(keys))]

@@ -16,6 +16,12 @@ PF = 1e-12
 SETTLE_BASE = 0.6 * NS
 SETTLE_PER_FARAD = 6e4
 
+# An energy window stays open this long after its input ramp has ended. The latches still draw
+# up to 0.4% of their peak supply current 0.6 ns after the ramp and under 0.03% after 1.5 ns.
+# The load term covers the output's own tail.
+ENERGY_HOLD = 1.5 * NS
+ENERGY_HOLD_PER_FARAD = 6e4
+
 # shape of the edges that are not under test
 QUIET_SLEW = 0.05 * NS
 
@@ -56,27 +62,48 @@ def ramp_of(slew, thresholds):
     return max(measure.ramp_duration(slew, thresholds, "rise"), measure.ramp_duration(slew, thresholds, "fall"))
 
 
+def ramp_lead(level, slew, thresholds):
+    """Time from the start of an input ramp to its threshold crossing, and the whole ramp, s.
+
+    This is where bench.pwl places the ramp of an edge to `level`.
+    """
+    direction = "rise" if level else "fall"
+    duration = measure.ramp_duration(slew, thresholds, direction)
+    share = thresholds[f"input_threshold_pct_{direction}"] / 100
+    return (share if level else 1 - share) * duration, duration
+
+
+def energy_hold(load):
+    return ENERGY_HOLD + ENERGY_HOLD_PER_FARAD * load
+
+
+def energy_window(start, level, slew, load, thresholds):
+    """Edge to `level` whose ramp starts at `start`, and its energy window (start, end)."""
+    lead, duration = ramp_lead(level, slew, thresholds)
+    return start + lead, (start, start + duration + energy_hold(load))
+
+
 # delay arcs
 
 def combinational(arc, inputs, slew, load, thresholds):
-    """Related pin toggles twice with the side pins held."""
-    ramp = ramp_of(slew, thresholds)
-    window = settle(load, ramp)
-    first = ramp + 0.2 * NS
-    second = first + window
-    stop = second + window
+    """Related pin toggles twice with the side pins held; each edge's ramp starts as the window
+    before it closes."""
+    start = 0.2 * NS
+    edges, windows = [], []
+    for level in (1 - arc.start, arc.start):
+        time, window = energy_window(start, level, slew, load, thresholds)
+        edges.append(Edge(arc.related_pin, time, level, slew))
+        windows.append(window)
+        start = window[1]
     initial = {pin: arc.side.get(pin, 0) for pin in inputs}
     initial[arc.related_pin] = arc.start
-    edges = [Edge(arc.related_pin, first, 1 - arc.start, slew), Edge(arc.related_pin, second, arc.start, slew)]
-    windows = [(first - ramp, second - ramp), (second - ramp, stop)]
-    return initial, edges, stop, windows, {"edges": [first, second]}
+    return initial, edges, start, windows, {"edges": [edge.time for edge in edges]}
 
 
 def latch_rising_edge(arc, inputs, slew, load, thresholds):
     """Data is set while the gate is closed; the gate opening moves the output, once each way."""
     ramp = ramp_of(slew, thresholds)
     quiet = ramp_of(QUIET_SLEW, thresholds)
-    window = settle(load, ramp)
     data = arc.data
     edges = []
     time = ramp + 0.2 * NS
@@ -89,11 +116,14 @@ def latch_rising_edge(arc, inputs, slew, load, thresholds):
         time += quiet + 0.5 * NS + ramp
         edges.append(Edge(arc.related_pin, time, 1, slew))
         marks.append(time)
-        windows.append((time - ramp, time + window - ramp))
-        time += window
+        lead, duration = ramp_lead(1, slew, thresholds)
+        windows.append((time - lead, time - lead + duration + energy_hold(load)))
+
+        # the next closing ramp starts as this window closes
+        time = windows[-1][1] + ramp_lead(0, slew, thresholds)[0]
     initial = {pin: 0 for pin in inputs}
     initial[arc.related_pin] = 1
-    return initial, edges, time, windows, {"edges": marks}
+    return initial, edges, windows[-1][1], windows, {"edges": marks}
 
 
 # constraint searches; x is the constraint value in seconds

@@ -1,13 +1,9 @@
 """Threshold voltage of sampled Id-Vgs curves by four definitions of the BSIM3v3 chapter."""
 
-import gzip
-import os
-import tempfile
-import zlib
-from pathlib import Path
-
 import numpy as np
 import pandas as pd
+
+from kavth import files
 
 DEFINITIONS = ("cc", "gm_ext", "dgm_peak", "sqrt_sat")
 LINEAR_VDS_MAX = 0.1
@@ -15,23 +11,13 @@ SATURATION_VDS_MIN = 0.9
 LIMIT_SLACK = 1e-9
 CC_CURRENT = 0.1e-6         # A, times W/L
 PEAK_HALF_WIDTH = 0.010     # V
-MIN_SAMPLES = 50
-SPLITS = ("train", "unseen")
 
 # table columns
-BIAS = ("vgs", "vds", "vbs", "id")
-CURVE_COLUMNS = ("flavour", "device", "l_um", "w_um", "vds", "vbs", "split", "vgs", "id")
-NUMBERS = ("device", "l_um", "w_um", "vds", "vbs", "vgs", "id")
-PER_DEVICE = ("l_um", "w_um", "vds", "vbs", "split")
 VTH_COLUMNS = ("flavour", "device", "l_um", "w_um", "vds", "vbs", "split", "definition", "vth")
 VTH_ORDER = ("flavour", "definition", "l_um", "w_um", "vds", "vbs")
 
 
 class ExtractError(ValueError):
-    pass
-
-
-class CurveError(ValueError):
     pass
 
 
@@ -153,80 +139,8 @@ VTH = {"gm_ext": vth_gm_ext, "dgm_peak": vth_dgm_peak, "sqrt_sat": vth_sqrt_sat}
 
 # tables
 
-def mirror(frame):
-    """PMOS data into the NMOS frame: every terminal voltage and the current change sign."""
-    _check_columns(frame, BIAS, "frame")
-    mirrored = frame.copy()
-    for column in BIAS:
-        mirrored[column] = -frame[column]
-    return mirrored
-
-
-def _check_columns(frame, columns, source):
-    missing = [column for column in columns if column not in frame.columns]
-    if missing:
-        raise CurveError(f"{source}: missing column{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
-
-
-def _numbers(values, column, path):
-    numbers = pd.to_numeric(values, errors="coerce")
-    garbled = numbers.isna() & values.notna()
-    if garbled.any():
-        row = garbled.idxmax()
-        raise CurveError(f"{path}: {column} {values[row]!r} in data row {row + 1} is not a number")
-    finite = np.isfinite(numbers.to_numpy(dtype=float))
-    if not finite.all():
-        row = int(np.argmin(finite))
-        raise CurveError(f"{path}: {column} is empty, NaN or inf in data row {row + 1}")
-    return numbers
-
-
-def read_curves(path):
-    """The long table of one flavour's sweeps, checked device by device."""
-    path = Path(path)
-    try:
-        frame = pd.read_csv(path, dtype={"flavour": str, "split": str})
-    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError,
-            EOFError, gzip.BadGzipFile, zlib.error) as error:
-        raise CurveError(f"{path}: unreadable: {error}") from error
-    _check_columns(frame, CURVE_COLUMNS, path)
-    if frame.empty:
-        raise CurveError(f"{path}: holds no samples")
-
-    # numbers and labels
-    for column in NUMBERS:
-        frame[column] = _numbers(frame[column], column, path)
-    device = frame["device"].to_numpy(dtype=float)
-    if np.any(device != np.round(device)):
-        raise CurveError(f"{path}: device ids must be integers")
-    frame["device"] = device.astype(np.int64)
-    for column in ("flavour", "split"):
-        if frame[column].isna().any():
-            raise CurveError(f"{path}: {column} is empty in data row {frame[column].isna().idxmax() + 1}")
-    odd = sorted(set(frame["split"]) - set(SPLITS))
-    if odd:
-        raise CurveError(f"{path}: split {odd[0]!r} is neither train nor unseen")
-
-    # each device
-    groups = frame.groupby(["flavour", "device"], sort=False)
-    sizes = groups.size()
-    for (flavour, number), size in sizes[sizes < MIN_SAMPLES].items():
-        raise CurveError(f"{path}: {flavour} device {number} has {size} samples, fewer than {MIN_SAMPLES}")
-    counts = groups[list(PER_DEVICE)].nunique(dropna=False)
-    for column in PER_DEVICE:
-        for flavour, number in counts.index[counts[column] > 1]:
-            raise CurveError(f"{path}: {column} is not constant over {flavour} device {number}")
-    falling = groups["vgs"].diff() <= 0
-    if falling.any():
-        row = falling.idxmax()
-        raise CurveError(f"{path}: vgs of {frame.at[row, 'flavour']} device {frame.at[row, 'device']} "
-                         f"is not strictly increasing (data row {row + 1})")
-    return frame
-
-
-def _device_rows(flavour, device, l_um, w_um, vds, vbs, split, vgs, current, failures=None):
-    """Rows of one device; with a failures list, a definition that cannot be taken is recorded
-    there and gets no row, else it raises."""
+def _device_rows(flavour, device, l_um, w_um, vds, vbs, split, vgs, current, failures):
+    """Rows of one device; a definition that cannot be taken is recorded in failures and gets no row."""
     rows = []
     for definition in DEFINITIONS:
         if not applies(definition, vds):
@@ -237,25 +151,10 @@ def _device_rows(flavour, device, l_um, w_um, vds, vbs, split, vgs, current, fai
             else:
                 vth = VTH[definition](vgs, current, vds)
         except ExtractError as error:
-            if failures is None:
-                raise ExtractError(f"{flavour} l {l_um:g} um, w {w_um:g} um, vds {vds:g} V, "
-                                   f"vbs {vbs:g} V (device {device}): {error}") from error
             failures.append((flavour, device, l_um, w_um, vds, vbs, split, definition, str(error)))
             continue
         rows.append((flavour, device, l_um, w_um, vds, vbs, split, definition, vth))
     return rows
-
-
-def extract(curves):
-    """One row for every device and every definition that applies at its vds."""
-    _check_columns(curves, CURVE_COLUMNS, "curves")
-    rows = []
-    for (flavour, device), curve in curves.groupby(["flavour", "device"], sort=False):
-        first = curve.iloc[0]
-        l_um, w_um, vds, vbs = (float(first[column]) for column in ("l_um", "w_um", "vds", "vbs"))
-        rows += _device_rows(flavour, device, l_um, w_um, vds, vbs, first["split"],
-                             curve["vgs"].to_numpy(dtype=float), curve["id"].to_numpy(dtype=float))
-    return pd.DataFrame(rows, columns=list(VTH_COLUMNS))
 
 
 FAILURE_COLUMNS = ("flavour", "device", "l_um", "w_um", "vds", "vbs", "split", "definition", "reason")
@@ -267,6 +166,8 @@ def extract_sweep(sweep, flavour):
     rows = []
     failures = []
     vgs = np.asarray(sweep["vgs"], dtype=float)
+    if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(np.asarray(sweep["id"], dtype=float)))):
+        raise ExtractError(f"{flavour}: the sweep holds NaN or inf, so it is broken rather than a point to skip")
     for device in range(sweep["id"].shape[0]):
         rows += _device_rows(flavour, device, float(sweep["l_um"][device]), float(sweep["w_um"][device]),
                              float(sweep["vds"][device]), float(sweep["vbs"][device]),
@@ -276,17 +177,5 @@ def extract_sweep(sweep, flavour):
 
 
 def write_vth(frame, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     ordered = frame.sort_values([*VTH_ORDER, "device"], kind="mergesort")
-
-    # write then rename, so that a stopped run leaves no half table
-    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, suffix=".part", delete=False,
-                                         encoding="utf-8", newline="")
-    try:
-        with handle:
-            ordered.to_csv(handle, index=False, columns=list(VTH_COLUMNS))
-        os.replace(handle.name, path)
-    except BaseException:
-        os.unlink(handle.name)
-        raise
+    files.write_text(path, ordered.to_csv(index=False, columns=list(VTH_COLUMNS)))

@@ -61,6 +61,8 @@ def compare_job(session, model, l_um, w_um, vds, shift_mv, plan, cache_dir, root
     # read the kit's own delvto once, before any alter of it, since an alter replaces the value
     circuit.ensure_loaded()
     inner = f"m.xm0.m{model}"
+    if any("delvto" in target for target in session.state):
+        raise RuntimeError(f"{model}: delvto was altered on this circuit before the kit's value was read")
     kit_delvto = _read_delvto(session, inner)
     circuit.alter(f"alter @{inner}[delvto] = {delvto_value(model, kit_delvto, shift_mv):.6g}")
     by_delvto = cc(circuit.run(analysis, _curve, sign))
@@ -75,8 +77,8 @@ def compare(shift_mv=30.0, vds=0.05, w_um=1.0, cache_dir="build/cache", executor
         jobs.append((compare_job, (entry["model"], min(entry["l_train"]), w_um, vds, shift_mv, plan,
                                    str(Path(cache_dir).resolve()), str(Path.cwd()))))
     rows = []
-    for flavour, (result, parses) in zip(plan["flavour"], pool.run_jobs(jobs, executor=executor)):
-        result.update(flavour=flavour, library_parses=parses, shift_mv=shift_mv,
+    for flavour, (result, stats) in zip(plan["flavour"], pool.run_jobs(jobs, executor=executor)):
+        result.update(flavour=flavour, job=stats, shift_mv=shift_mv,
                       change_source_mv=(result["by_source"] - result["nominal"]) * 1000,
                       change_delvto_mv=(result["by_delvto"] - result["nominal"]) * 1000)
         rows.append(result)

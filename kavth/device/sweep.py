@@ -1,11 +1,11 @@
 """Id-Vgs curves of every device in a flavour's plan, from one DC sweep of a shared gate."""
 
 import itertools
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from kavth import plan as plan_module
 from kavth.cell.netlist import polarity
 from kavth.device import cards
 from kavth.spice import decks, kit, pool
@@ -15,13 +15,24 @@ from kavth.spice.circuit import Circuit
 PLAN = Path(__file__).resolve().parent.parent / "plans" / "sky130.toml"
 
 
-class PlanError(ValueError):
+class PlanError(plan_module.PlanError):
     pass
 
 
+SCHEMA = {
+    "sweep": {"process": "str", "temp": "number", "vgs_stop": "number", "vgs_step": "number", "options": "str"},
+    "common": {"w": "list[number]", "vds_train": "list[number]", "vds_unseen": "list[number]",
+               "vbs_train": "list[number]", "vbs_unseen": "list[number]"},
+    "flavour": {"*": {"model": "str", "l_train": "list[number]", "l_unseen": "list[number]"}},
+    "reduced": {"w": "list[number]", "l_train_count": "int", "l_unseen_count": "int",
+                "vds_train": "list[number]", "vds_unseen": "list[number]",
+                "vbs_train": "list[number]", "vbs_unseen": "list[number]"},
+    "report": {"w": "number", "vbs": "number", "vds_linear": "number", "vds_saturation": "number"},
+}
+
+
 def load_plan(path=PLAN):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+    return plan_module.load(path, SCHEMA)
 
 
 def frame_sign(model):
@@ -111,25 +122,45 @@ def sweep_job(session, model, devices, plan, cache_dir, root):
     return {"vgs": np.asarray(result["vgs"]), "id": np.asarray(result["id"])}
 
 
+# A job parses the model library (about 4 s) and then sweeps its devices at about 0.07 s each,
+# so a flavour is split over the workers only in runs of at least this many devices.
+LEAST_DEVICES_PER_JOB = 250
+
+
+def _shares(devices, workers):
+    """A flavour's devices in nearly equal runs, in plan order: one a worker, none below the least."""
+    count = max(1, min(workers, len(devices) // LEAST_DEVICES_PER_JOB))
+    edges = np.linspace(0, len(devices), count + 1).round().astype(int)
+    return [devices[start:end] for start, end in zip(edges, edges[1:])]
+
+
 def sweep(flavours=None, reduced=False, out_dir="build/sweep", cache_dir="build/cache", executor=None):
+    """Each flavour is split over the workers, each job one circuit and one DC sweep."""
     plan = load_plan()
     flavours = flavours or list(plan["flavour"])
     jobs = []
     tables = []
     for flavour in flavours:
         model, devices = check_plan(plan, flavour) if not reduced else points(plan, flavour, reduced=True)
-        jobs.append((sweep_job, (model, devices, plan, str(Path(cache_dir).resolve()), str(Path.cwd()))))
-        tables.append((flavour, model, devices))
-    results = pool.run_jobs(jobs, executor=executor)
+        shares = _shares(devices, pool.cores())
+        for share in shares:
+            jobs.append((sweep_job, (model, share, plan, str(Path(cache_dir).resolve()), str(Path.cwd()))))
+        tables.append((flavour, model, devices, len(shares)))
+    results = iter(pool.run_jobs(jobs, executor=executor))
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     summary = []
-    for (flavour, model, devices), (result, parses) in zip(tables, results):
+    for flavour, model, devices, count in tables:
+        found = [next(results) for _ in range(count)]
+        vgs = found[0][0]["vgs"]
+        if any(not np.array_equal(vgs, result["vgs"]) for result, _ in found):
+            raise PlanError(f"{flavour}: the jobs' gate vectors differ")
+        current = np.vstack([result["id"] for result, _ in found])
         columns = {key: np.array([device[key] for device in devices]) for key in ("l_um", "w_um", "vds", "vbs")}
         split = np.array([device["split"] for device in devices])
-        np.savez_compressed(out / f"{flavour}.npz", vgs=result["vgs"], id=result["id"], split=split,
+        np.savez_compressed(out / f"{flavour}.npz", vgs=vgs, id=current, split=split,
                             model=np.array(model), **columns)
-        summary.append({"flavour": flavour, "devices": len(devices), "library_parses": parses})
+        summary.append({"flavour": flavour, "devices": len(devices), "jobs": [stats for _, stats in found]})
     return summary
 
 
@@ -146,13 +177,21 @@ def load_curves(path):
     for key in ("vgs", "id", "split", "l_um", "w_um", "vds", "vbs", "model"):
         if key not in found:
             raise PlanError(f"{path} has no {key}")
-    count = found["id"].shape[0]
-    if found["id"].shape != (count, found["vgs"].size):
+    count = found["id"].shape[0] if found["id"].ndim else 0
+    if count == 0:
+        raise PlanError(f"{path}: holds no devices")
+    if found["vgs"].ndim != 1 or found["id"].shape != (count, found["vgs"].size):
         raise PlanError(f"{path}: currents do not match the gate vector")
     if any(found[key].shape != (count,) for key in ("split", "l_um", "w_um", "vds", "vbs")):
         raise PlanError(f"{path}: device columns do not match the curves")
-    if not (np.all(np.isfinite(found["vgs"])) and np.all(np.isfinite(found["id"]))):
-        raise PlanError(f"{path}: NaN or inf in the curves")
+    for key in ("vgs", "id", "l_um", "w_um", "vds", "vbs"):
+        if found[key].dtype.kind not in "iuf" or not np.all(np.isfinite(found[key])):
+            raise PlanError(f"{path}: {key} holds NaN, inf or a value that is not a number")
+    if not (np.all(found["l_um"] > 0) and np.all(found["w_um"] > 0)):
+        raise PlanError(f"{path}: a device has a length or width that is not positive")
+    odd = sorted({str(value) for value in found["split"]} - {"train", "unseen"})
+    if odd:
+        raise PlanError(f"{path}: split {odd[0]!r} is neither train nor unseen")
     if not np.all(np.diff(found["vgs"]) > 0):
         raise PlanError(f"{path}: gate voltage is not rising")
     return found

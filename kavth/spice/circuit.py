@@ -1,23 +1,43 @@
 """A loaded circuit whose analyses are cached by the deck and every command since load."""
 
-import hashlib
-import inspect
-
 from kavth.spice import cache as cache_module
 from kavth.spice import kit
 
 
 def measure_tag(function):
-    """Names a measurement and hashes its source, so that a changed measurement misses the cache."""
-    try:
-        source = inspect.getsource(function)
-    except (OSError, TypeError):
-        source = repr(function)
-    return f"{function.__module__}.{function.__qualname__}:" + hashlib.sha256(source.encode()).hexdigest()[:16]
+    """Names a measurement and hashes every kavth module it reaches, so that a change in a shared
+    helper misses the cache as well as a change in the measurement itself."""
+    return f"{function.__module__}.{function.__qualname__}:" + cache_module.code_digest(function)[:16]
+
+
+def _settings(command):
+    """(target, command) pairs a command sets; a later command on the same target replaces it.
+
+    `option a=1 b=2` sets two targets, `alter x = 1` one, and anything else (a `save`, say) is
+    its own target.
+    """
+    words = command.split()
+    if not words:
+        raise ValueError("empty command")
+    head = words[0].lower()
+    if head in ("option", "options"):
+        pairs = [word for word in words[1:]]
+        if not pairs or any("=" not in pair for pair in pairs):
+            raise ValueError(f"option command without name=value pairs: {command!r}")
+        return [(f"option {pair.split('=')[0].lower()}", f"option {pair}") for pair in pairs]
+    if head in ("alter", "altermod", "alterparam") and "=" in command:
+        return [(" ".join(command.split("=")[0].lower().split()), command)]
+    return [(" ".join(words).lower(), command)]
 
 
 class Circuit:
-    """Loads lazily: a job whose every analysis is cached parses no library at all."""
+    """Loads lazily: a job whose every analysis is cached parses no library at all.
+
+    The cache key holds the deck and the circuit's state when the analysis runs, which is the
+    last command sent to each target since the deck was loaded. A worker keeps its loaded
+    deck from job to job, so a new Circuit on the same deck carries on from the state that the
+    session already holds, and nothing is parsed again.
+    """
 
     def __init__(self, session, deck_lines, name, cache, root=None):
         self.session = session
@@ -27,30 +47,42 @@ class Circuit:
         self.key_lines = [line.replace(str(root), "$ROOT") for line in deck_lines] if root else self.deck_lines
         self.name = name
         self.cache = cache
-        self.commands = []
-        self.applied = 0
-        self.loaded = False
+        self.state = {}
         self.misses = 0
         self.hits = 0
+
+    @property
+    def commands(self):
+        return list(self.state.values())
 
     def alter(self, command):
         if command.strip().lower() == "reset":
             raise ValueError("reset reloads the circuit and drops every alter; load a new Circuit instead")
-        self.commands.append(command)
+        for target, text in _settings(command):
+            self.state[target] = text
+
+    def _is_loaded(self):
+        return self.session is not None and self.session.loaded == tuple(self.deck_lines)
+
+    def effective_state(self):
+        """The state the next analysis will see: the loaded circuit's, with this one's commands on top."""
+        base = self.session.state if self._is_loaded() else {}
+        return dict(base, **self.state)
 
     def ensure_loaded(self):
-        if not self.loaded:
+        if not self._is_loaded():
             self.session.load(self.deck_lines, self.name)
-            self.loaded = True
-            self.applied = 0
-        for command in self.commands[self.applied:]:
-            self.session.command(command)
-        self.applied = len(self.commands)
+        for target, text in self.state.items():
+            if self.session.state.get(target) != text:
+                self.session.command(text)
+                self.session.state[target] = text
 
     def run(self, analysis, measure, *args):
         """Run `analysis` in the current state and return measure(session, *args), cached."""
         tag = measure_tag(measure) + repr(args)
-        name = cache_module.key(self.key_lines, self.commands + [analysis], self.session.version,
+        state = self.effective_state()
+        commands = [state[target] for target in sorted(state)]
+        name = cache_module.key(self.key_lines, commands + [analysis], self.session.version,
                                 kit.library_hash(), tag)
         found = self.cache.get(name) if self.cache else None
         if found is not None:
@@ -58,7 +90,11 @@ class Circuit:
             return found
         self.ensure_loaded()
         self.session.command(analysis)
-        result = measure(self.session, *args)
+        try:
+            result = measure(self.session, *args)
+        finally:
+            # plots pile up in a long-lived worker
+            self.session.command("destroy all")
         if self.cache:
             self.cache.put(name, result)
         self.misses += 1

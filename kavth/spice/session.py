@@ -5,6 +5,7 @@ import ctypes.util
 import os
 import re
 import threading
+import time
 
 import numpy as np
 
@@ -65,6 +66,9 @@ _BENIGN = re.compile(
     re.IGNORECASE,
 )
 
+# commands that run an analysis, for the solve-time count
+_ANALYSES = ("tran", "dc", "op", "ac", "noise", "tf", "sens", "pz", "disto")
+
 _library_lock = threading.Lock()
 _instance = None
 
@@ -80,7 +84,9 @@ class Session:
     """One libngspice per process, since the library keeps global state and is not reentrant.
 
     Every printed line is kept. A load of a deck that names the model library counts as one
-    library parse, and so does a `reset`, which reloads the circuit from its deck.
+    library parse, and so does a `reset`, which reloads the circuit from its deck. The session
+    remembers which deck is loaded and the state set on it since (`state`, kept by Circuit),
+    so that a worker can run many jobs on one loaded circuit.
     """
 
     def __init__(self, workdir=None):
@@ -90,8 +96,10 @@ class Session:
                 raise RuntimeError("one ngspice session per process")
             _instance = self
         self.lines = []
-        self.parses = 0
         self.deck_name = "(none)"
+        self.loaded = None
+        self.state = {}
+        self.begin_job()
         self.exited = False
         self.workdir = workdir
         if workdir:
@@ -118,6 +126,17 @@ class Session:
             self._send(line)
         self._send("set num_threads=1")
         self.version = self._read_version()
+
+    def begin_job(self):
+        """Zero the per-job counters: library parses, analyses, and CPU seconds of each."""
+        self.parses = 0
+        self.analyses = 0
+        self.parse_seconds = 0.0
+        self.solve_seconds = 0.0
+
+    def counters(self):
+        return {"parses": self.parses, "analyses": self.analyses,
+                "parse_seconds": self.parse_seconds, "solve_seconds": self.solve_seconds}
 
     def _on_char(self, text, _ident, _user):
         line = text.decode(errors="replace")
@@ -151,25 +170,41 @@ class Session:
                                self.lines[start:])
 
     def load(self, lines, name="deck"):
-        """Send a circuit; ngspice parses every included library now."""
+        """Send a circuit in place of the loaded one; ngspice parses every included library now."""
+        given = tuple(lines)
+        if self.loaded is not None:
+            # drop the old circuit, so a long-lived worker does not keep every cell it has seen
+            self.loaded = None
+            self.state = {}
+            self._send("remcirc")
         self.deck_name = name
         if not lines or not lines[-1].strip().lower() == ".end":
             lines = list(lines) + [".end"]
         start = len(self.lines)
         encoded = [line.encode() for line in lines] + [None]
         array = (ctypes.c_char_p * len(encoded))(*encoded)
+        cpu = time.process_time()
         self._lib.ngSpice_Circ(array)
         if any(kit.names_model_library(line) for line in lines):
             self.parses += 1
+            self.parse_seconds += time.process_time() - cpu
         self._check(start, "load")
+        self.loaded = given
 
     def command(self, text):
         """One control command; a failure printed by ngspice raises."""
         start = len(self.lines)
-        if text.strip().lower() == "reset":
+        words = text.split()
+        head = words[0].lower() if words else ""
+        if head == "reset":
             self.parses += 1
+            self.state = {}
+        cpu = time.process_time()
         self._send(text)
-        self._check(start, text.split()[0] if text.split() else "command")
+        if head in _ANALYSES:
+            self.analyses += 1
+            self.solve_seconds += time.process_time() - cpu
+        self._check(start, head or "command")
         return self.lines[start:]
 
     def current_plot(self):

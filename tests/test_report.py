@@ -1,0 +1,41 @@
+import json
+
+import pytest
+
+from kavth import report
+from kavth.spice import pool
+
+
+def job(worker, parses=0, analyses=10, parse=0.0, solve=1.0, cpu=1.2, startup=0.0):
+    return {"parses": parses, "analyses": analyses, "parse_seconds": parse, "solve_seconds": solve,
+            "cpu_seconds": cpu, "startup_cpu_seconds": startup, "worker": worker}
+
+
+def test_totals_count_workers_once():
+    found = pool.totals([job(11, parses=1, parse=4.0, cpu=5.2, startup=0.5), job(11), job(12, parses=1)])
+    assert found["jobs"] == 3 and found["workers"] == 2 and found["parses"] == 2
+    assert found["cpu_seconds"] == pytest.approx(7.6)
+    assert found["solve_seconds"] == pytest.approx(3.0)
+
+
+def write_cost(folder, stage, **figures):
+    record = dict(pool.totals([job(1)]), wall_seconds=2.0, parent_cpu_seconds=0.1, cores=2)
+    record.update(figures)
+    (folder / f"{stage}.json").write_text(json.dumps(record))
+
+
+def test_performance_ratio_by_hand(tmp_path):
+    # 3 s of jobs, 0.5 s of start-up and 0.5 s in the parent over 2 s of solving is 2.00
+    for stage in report.STAGES:
+        write_cost(tmp_path, stage, cpu_seconds=3.0, startup_cpu_seconds=0.5, parent_cpu_seconds=0.5,
+                   solve_seconds=2.0)
+    out = tmp_path / "performance.md"
+    report.performance([tmp_path], out=out)
+    text = out.read_text()
+    assert text.count("| 4.0 | 2 | 2.00 |") == len(report.STAGES)
+
+
+def test_performance_without_a_stage_fails(tmp_path):
+    write_cost(tmp_path, "sweep")
+    with pytest.raises(FileNotFoundError, match="shift"):
+        report.performance([tmp_path], out=str(tmp_path / "performance.md"))

@@ -7,6 +7,7 @@ What is built today:
 - Id-Vgs sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt at tt and 25 C, with Vth extracted by four definitions of the chapter (section 3.5), and the series gate source that moves Vth compared with delvto (reports/vth_definitions.md).
 - The three cells the rings are made of (sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__dlclkp_2 and sky130_fd_sc_hd__inv_1) at tt, 1.8 V and 25 C, characterised on the C-only extracted netlists that `signoff extract` writes, in liberty/kavth_sc_hd__tt_025C_1v80.lib (reports/ring_cells.md).
 - The writer of shifted cell netlists (kavth.cell.netlist), checked in ngspice on one transistor of every model.
+- The cost of each stage in library parses, analyses, CPU and wall time (reports/performance.md).
 
 The fit, binning, the Vth bridge, the rings, the shifted library and the other four cells are not built yet, and each stands as a row in signoff/pending.
 
@@ -14,12 +15,49 @@ The fit, binning, the Vth bridge, the rings, the shifted library and the other f
 
 Both commands set up a fresh machine (a virtual environment in .venv with the pinned packages of pyproject.toml) before they run.
 
-| command | what it does |
-|---|---|
-| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's reduced plan, Vth extraction, the shift comparison, the three ring cells and build/liberty/kavth_sc_hd__tt_025C_1v80.lib |
-| `./kavth.sh test` | runs the unit tests (pytest) |
+| command | what it does | time on this 8-core machine, 2 cores in brackets |
+|---|---|---|
+| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's reduced plan, Vth extraction, the shift comparison, the three ring cells and build/liberty/kavth_sc_hd__tt_025C_1v80.lib | TIME_MAIN |
+| `./kavth.sh test` | runs the unit tests (pytest); arguments go to pytest | TIME_TEST |
 
-`.venv/bin/kavth all --full` sweeps the whole plan (about 2000 devices a flavour, a few minutes on 8 cores). After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the library. CI (.ci/run) runs the tests, the main job and signoff in that order, then prints signoff/pending and the time of each step.
+After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. CI (.ci/run) runs the tests, checks the key classes of signoff/pending, runs the main job and signoff, and then prints signoff/pending and the time of each step.
+
+### Stages
+
+Each stage is a subcommand of `.venv/bin/kavth`, reads what earlier stages wrote under build/ and can be run alone.
+
+| subcommand | what it does |
+|---|---|
+| `sweep [--full]` | Id-Vgs curves of every flavour (CI's reduced plan, or the whole plan) into build/sweep |
+| `extract` | the four Vth definitions into build/extract/vth.csv; fails unless its points without a value match the extract rows of signoff/pending for the plan just swept |
+| `shift` | the series gate source against delvto, one device per flavour |
+| `characterise [CELLS] [--scenario NAME]` | tables of the cells (the ring cells by default) into build/char/SCENARIO |
+| `liberty [CELLS] [--scenario NAME] [--out FILE]` | the Liberty of those cells, refusing a record whose netlist has changed |
+| `all [--full]` | the stages above in order |
+| `report cells`, `report devices`, `report performance` | regenerate reports/ring_cells.md (after `signoff run signoff/kavth.toml`), reports/vth_definitions.md (after `sweep --full`, `extract` and `shift`) and reports/performance.md (from build/cost) |
+| `pending` | fails when a row of signoff/pending has a key of no known class |
+
+A scenario is a name from kavth/plans/scenarios.toml, and a name that is not there stops the stage. To characterise one cell and write it alone:
+
+```
+.venv/bin/kavth characterise sky130_fd_sc_hd__inv_1
+.venv/bin/kavth liberty sky130_fd_sc_hd__inv_1 --out build/liberty/inv_1.lib
+```
+
+Two environment variables change how kavth runs. KAVTH_CORES sets the number of worker processes (by default the cores the process may run on), and KAVTH_LIBNGSPICE gives the path of libngspice.so where ctypes does not find it.
+
+### What build/ holds
+
+| folder | contents |
+|---|---|
+| build/extracted | C-only extracted cell netlists from `signoff extract` |
+| build/sweep, build/extract | Id-Vgs curves, thresholds, the points without a value and the shift comparison |
+| build/char/SCENARIO | one characterisation record a cell, with the hash of the netlist it was made from |
+| build/liberty | the written libraries |
+| build/cache | every ngspice result, keyed by deck and circuit state, each entry with its own checksum; damaged entries are moved to build/cache/quarantine |
+| build/cost | parses, analyses and CPU of each stage |
+| build/run | one folder a worker process |
+| build/signoff | signoff's report.json and logs |
 
 ## Tools the project needs
 
@@ -35,7 +73,7 @@ kavth.sh checks that these are on the machine and stops when one is missing. The
 
 ## How the devices are swept
 
-kavth/plans/sky130.toml lists L, W, Vds and Vbs for each flavour, split into training and unseen values. Every size lies in one of the kit's bins, which kavth.device.cards reads from the cards in libs.tech/combined/continuous/models_fet.spice, and every unseen length sits in the middle of a bin, at least 2% from either edge. A point is unseen when any of its L, Vds or Vbs is an unseen value. One circuit holds every device of a flavour, each with its own drain and body source, and one DC sweep of the shared gate from 0 to 1.8 V in 1 mV steps gives all the curves (reltol 1e-5, abstol 1e-14, gmin 1e-15). Voltages follow the chapter: Vbs is body minus source and negative under reverse bias for NMOS, and PMOS curves are mirrored into the NMOS frame before anything else reads them.
+kavth/plans/sky130.toml lists L, W, Vds and Vbs for each flavour, split into training and unseen values. Every size lies in one of the kit's bins, which kavth.device.cards reads from the cards in libs.tech/combined/continuous/models_fet.spice, and every unseen length sits in the middle of a bin, at least 2% from either edge. A point is unseen when any of its L, Vds or Vbs is an unseen value. A flavour's devices are split over the workers in runs of at least 250 devices, because each job parses the model library once (about 4 s). One circuit holds every device of a job, each with its own drain and body source, and one DC sweep of the shared gate from 0 to 1.8 V in 1 mV steps gives all their curves (reltol 1e-5, abstol 1e-14, gmin 1e-15). Voltages follow the chapter: Vbs is body minus source and negative under reverse bias for NMOS, and PMOS curves are mirrored into the NMOS frame before anything else reads them.
 
 | definition | Vth | used at |
 |---|---|---|
@@ -44,13 +82,15 @@ kavth/plans/sky130.toml lists L, W, Vds and Vbs for each flavour, split into tra
 | dgm_peak | Vgs at the peak of dgm/dVgs | abs(Vds) <= 0.1 V |
 | sqrt_sat | tangent to sqrt(Id) at its steepest, extrapolated to zero | abs(Vds) >= 0.9 V |
 
-Peaks are found by a least-squares parabola over 10 mV either side of the highest sample, because three samples lock onto a single noisy step. A curve that never reaches the cc current, or whose peak cannot be placed, stops the stage with the device named.
+Peaks are found by a least-squares parabola over 10 mV either side of the highest sample, because three samples lock onto a single noisy step. A curve that never reaches the cc current, or whose peak cannot be placed, gives that point no value and is listed in build/extract/failures.csv. The stage then fails unless the count of such points, by flavour and definition, equals a row of signoff/pending measured on the same plan (for example extract:sqrt_sat/pfet_01v8 on the full plan). A sweep that holds NaN stops the stage.
 
 Every Vth shift in kavth is a series gate source (the inner gate of an NMOS is its outer gate less dVn, and of a PMOS its outer gate plus dVp), because the kit's transistor subcircuits take no delvto from their instance line. `kavth shift` compares it with an alter of the inner device's delvto on one device per flavour.
 
 ## How a cell is characterised
 
-kavth/spice holds the simulator layer. A job loads one circuit (the deck template kavth/spice/decks/cell_bench.sp with the cell, its supplies, a PWL source per input and a load per output), which parses the model library once, and then runs every transient of the job inside it by `alter`. Each analysis is cached under build/cache by the SHA-256 of the rendered deck (which carries the netlist's own hash), every alter since load, the ngspice version, the model library's hash and the measurement code. Failed runs are never cached. Jobs run in spawned worker processes, one per core, each with its own run folder and `set num_threads=1`.
+kavth/spice holds the simulator layer. A cell's circuit is the deck template kavth/spice/decks/cell_bench.sp with the cell, its supplies, a PWL source per input and a load per output. Each cell gets its own long-lived worker processes, and each worker loads the circuit once (one parse of the model library) and then runs its share of the cell's transients and searches by `alter` and `option`. The cells run side by side on shares of the cores, so a build of three cells on 8 cores parses the library 8 times. A worker never moves on to another circuit, because ngspice parses every further library load in one process more slowly than the last.
+
+Each analysis is cached under build/cache. The key holds the rendered deck (which carries the netlist's own hash), the circuit's state when the analysis ran (the last command sent to each source, load and option since the deck was loaded), the ngspice version, the model library's hash and the source of every kavth module the measurement reaches. Every entry carries the SHA-256 of its content, and an entry that does not parse or does not match is named on the console, moved aside and simulated again. Failed runs are never cached.
 
 Delay and slew thresholds are read from the header of the kit's tt Liberty (50% for delay, 20% and 80% for slew, derate 1.0). Input edges are straight ramps, which is also what signoff drives. The tables start from the kit's own index points. Midpoints between index points are then simulated and a point is added where bilinear interpolation misses by more than 2.5% and 1 ps, which is half the arc bound, because signoff's point between grid points can sit where the errors of both axes add.
 
@@ -61,7 +101,9 @@ Delay and slew thresholds are read from the header of the kit's tt Liberty (50% 
 | pulse width | the same search on the pulse's 50% width; a pulse narrower than its ramps is a runt with the same 50% crossings |
 | capacitance | charge from the pin's source over the swing, at the kit's second slew point |
 | leakage | supply current of each state after 200 us with gmin = 1e-15, read twice to show it has settled |
-| internal energy | supply energy over the edge's window, less leakage and, on a rising output, C V^2 |
+| internal energy | supply energy over the edge's window, less the leakage of the state the window ends in and, on a rising output, C V^2 |
+
+An energy window opens where the input ramp starts and closes 1.5 ns plus 6e4 s/F times the load after the ramp has ended. At its end the supply current must have fallen to 1e-3 of its peak plus 1 nA and the output must sit within 10% of a rail, or the point fails. Neighbouring slew rows of an energy table may differ by at most twice the steeper neighbouring slope times the slew step, plus 0.5 fJ, so a window that closes inside a slow ramp fails the build.
 
 The pass rules are the part an engineer has to know. A flop-style point passes when the output reaches its new value with its delay at most 10% above the relaxed delay. For dlxtp_1 D against GATE falling, Q must still hold the new value after GATE has closed and D has gone back, and its D to Q delay must stay within 10%. Where the right answer is no output transition (dlclkp_2 with GATE low at the CLK edge, or a latch that must hold), the output must stay within 10% of the supply from its rail for the whole cycle, so a runt pulse on GCLK fails.
 
@@ -72,11 +114,13 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | fault | patch | caught by |
 |---|---|---|
 | latch_length | transistor X4 of dlxtp_1 (the D side of the D to Q path) at twice its drawn length in our benches | signoff's arcs check, which simulates signoff's own extraction of the real layout |
-| pmos_polarity | the shifted netlist writer gives PMOS series gate sources the NMOS orientation | tests/test_shift.py, where each PMOS cc threshold then moves by -30 mV instead of +30 mV |
+| pmos_polarity | the shifted netlist writer gives PMOS series gate sources the NMOS orientation | tests/test_shift.py, where each PMOS cc threshold then moves by about -30 mV instead of +30 mV |
 
 ## Results
 
-signoff/kavth.toml judges the nominal library at tt on signoff's own extraction. The cell figures are in reports/ring_cells.md and the device figures in reports/vth_definitions.md, each with the run that made it.
+signoff/kavth.toml judges the nominal library at tt on signoff's own extraction. The cell figures are in reports/ring_cells.md, the device figures in reports/vth_definitions.md, the cost of each stage in reports/performance.md and CI's step times on two cores in reports/ci.md, each with the run that made it.
+
+The written Liberty uses ns for time, pF for capacitance, V, mA, kohm, and nW for leakage power. Internal energy tables hold pJ (the energy in J divided by the capacitive unit, as Liberty expects with these units).
 
 ## Layout
 
@@ -85,7 +129,7 @@ signoff/kavth.toml judges the nominal library at tt on signoff's own extraction.
 | kavth/spice/ | libngspice session, deck templates, cache, pool |
 | kavth/device/ | model cards, sweeps, Vth extraction, shift comparison |
 | kavth/cell/ | benches, recipes, characterisation, shifted netlists, Liberty writer |
-| kavth/plans/ | the sweep plan (sky130.toml) and the cells with their ports and logic (cells.toml) |
+| kavth/plans/ | the sweep plan (sky130.toml), the cells with their ports and logic (cells.toml) and the Vth scenarios (scenarios.toml) |
 | liberty/ | the committed Liberty sample (generated by `./kavth.sh main`) |
 | signoff/ | configuration, the locked limits, pending |
 | tests/ | tests; tests/cases/ inputs we wrote, tests/fixtures/ files taken from elsewhere |

@@ -6,7 +6,7 @@ Made by `./kavth.sh main` and `signoff run signoff/kavth.toml` (signoff 1.6c, ve
 
 | figure | value |
 |---|---|
-| median error of delays and slews (signoff reference, extracted) | 4.82% |
+| median error of delays and slews (signoff reference, extracted) | 4.83% |
 | median error of constraints (noted by signoff, not judged) | 19.1% |
 
 ## Delay tables
@@ -18,7 +18,7 @@ Index points start from the kit's and gain midpoints where interpolation missed 
 | sky130_fd_sc_hd__dlxtp_1 | D->Q | combinational | 7 | 7 | 1.28% |
 | sky130_fd_sc_hd__dlxtp_1 | GATE->Q | rising_edge | 7 | 7 | 1.58% |
 | sky130_fd_sc_hd__dlclkp_2 | CLK->GCLK | combinational | 8 | 7 | 1.30% |
-| sky130_fd_sc_hd__inv_1 | A->Y | combinational | 12 | 12 | 1.36% |
+| sky130_fd_sc_hd__inv_1 | A->Y | combinational | 12 | 12 | 1.46% |
 
 ## Constraints at the sharpest slews (ps)
 
@@ -37,14 +37,14 @@ Index points start from the kit's and gain midpoints where interpolation missed 
 |---|---|---|---|
 | sky130_fd_sc_hd__dlxtp_1 | D | 2.044 | 2.044 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE | 1.983 | 1.982 |
-| sky130_fd_sc_hd__dlclkp_2 | CLK | 4.341 | 4.323 |
-| sky130_fd_sc_hd__dlclkp_2 | GATE | 1.912 | 1.891 |
+| sky130_fd_sc_hd__dlclkp_2 | CLK | 4.341 | 4.324 |
+| sky130_fd_sc_hd__dlclkp_2 | GATE | 1.913 | 1.896 |
 | sky130_fd_sc_hd__inv_1 | A | 2.423 | 2.422 |
 
 | cell | states | least leakage (pW) | greatest leakage (pW) |
 |---|---|---|---|
 | sky130_fd_sc_hd__dlxtp_1 | 6 | 5.809 | 12.373 |
-| sky130_fd_sc_hd__dlclkp_2 | 6 | 10.845 | 12.657 |
+| sky130_fd_sc_hd__dlclkp_2 | 6 | 10.845 | 12.658 |
 | sky130_fd_sc_hd__inv_1 | 2 | 0.208 | 2.711 |
 
-The run used 80 jobs, with library parses per job of [1] (0 where every analysis of a job came from the cache).
+The cost of the run is in reports/performance.md.
