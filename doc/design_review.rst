@@ -69,7 +69,7 @@ First review (R1 to R12)
      - Six cells at two corners on two cores need about 19 minutes for constraint searches alone.
      - moderate
      - CI characterises the ring cells only, and prints each step's time.
-     - .ci/run step times (the closing note of each landing gives them).
+     - .ci/run prints each step's time, and reports/ci.md holds the step times of a two-core run on a clean clone.
    * - R12
      - The shifted configuration reads build/netlists/tt_dvth_p30 while the writer wrote build/netlists/dvth_p30.
      - minor

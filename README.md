@@ -15,10 +15,10 @@ The fit, binning, the Vth bridge, the rings, the shifted library and the other f
 
 Both commands set up a fresh machine (a virtual environment in .venv with the pinned packages of pyproject.toml) before they run.
 
-| command | what it does | time on this 8-core machine, 2 cores in brackets |
+| command | what it does | time on 2 cores (reports/ci.md) |
 |---|---|---|
-| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's reduced plan, Vth extraction, the shift comparison, the three ring cells and build/liberty/kavth_sc_hd__tt_025C_1v80.lib | TIME_MAIN |
-| `./kavth.sh test` | runs the unit tests (pytest); arguments go to pytest | TIME_TEST |
+| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's reduced plan, Vth extraction, the shift comparison, the three ring cells and build/liberty/kavth_sc_hd__tt_025C_1v80.lib | 129 s |
+| `./kavth.sh test` | runs the unit tests (pytest); arguments go to pytest | 140 s, with the install |
 
 After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. CI (.ci/run) runs the tests, checks the key classes of signoff/pending, runs the main job and signoff, and then prints signoff/pending and the time of each step.
 
