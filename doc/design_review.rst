@@ -48,8 +48,8 @@ First review (R1 to R12)
    * - R7
      - The chapter's binning example gives 0.780 V for its printed inputs, not 0.672 V.
      - serious
-     - Test 0.672 V with PVTH0 = 0.003 and 0.780 V for the printed inputs, with both binunit settings.
-     - Not built yet (pending row stage:binning).
+     - Test 0.672 V with PVTH0 = 0.003 and 0.780 V for the printed inputs, with both binunit settings. kavth.device.binning evaluates Eq. 3.5.5 with binunit 1 (um) or 2 (m) and refuses any other setting.
+     - tests/test_binning.py: test_worked_value (0.672 V with PVTH0 = 0.003, the reason in one line) and test_printed_inputs (0.780 V), each with binunit 1 and 2, the same worked value through a card, a case read in the wrong unit that misses, and binunit 0, 1.5, 3 and -1 refused. The checker applies the equation to every shared edge of the six models in reports/binning.md.
    * - R8
      - A reduced 4 by 4 grid misses by up to 20% between points.
      - serious

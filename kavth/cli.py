@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from kavth import pending
+from kavth import files, pending
 from kavth import plan as plan_module
 from kavth import report as report_module
 from kavth import scenario as scenario_module
@@ -47,11 +47,25 @@ def write_cost(stage, jobs, wall, parent_cpu, **extra):
 
 # device stages
 
+def write_plan(out):
+    from kavth.device import sweep_plan
+
+    text = sweep_plan.make_plan()
+    files.write_text(out, text)
+    found = sweep_plan.load_plan(out)
+    for flavour in found["flavour"]:
+        model, devices = sweep_plan.check_plan(found, flavour)
+        print(f"{flavour}: {len(devices)} devices in the full plan, "
+              f"{len(sweep_plan.points(found, flavour, 'ci')[1])} in CI's")
+    print(f"wrote {out}")
+
+
 def run_sweep(full):
     from kavth.device import sweep
 
     start, cpu = time.time(), time.process_time()
-    summary = sweep.sweep(reduced=not full, out_dir=SWEEP_DIR)
+    plan = "full" if full else "ci"
+    summary = sweep.sweep(name=plan, out_dir=SWEEP_DIR)
     seconds = time.time() - start
     jobs = []
     for row in summary:
@@ -59,7 +73,6 @@ def run_sweep(full):
         print(f"swept {row['flavour']}: {row['devices']} devices in {len(row['jobs'])} jobs, "
               f"{parses} library parses", flush=True)
         jobs += row["jobs"]
-    plan = "full" if full else "reduced"
     cost = write_cost("sweep", jobs, seconds, time.process_time() - cpu, plan=plan)
     (SWEEP_DIR / "run.json").write_text(json.dumps({"plan": plan, "seconds": seconds,
                                                     "library_parses": cost["parses"]}))
@@ -114,6 +127,32 @@ def run_shift():
     (EXTRACT_DIR / "shift.json").write_text(json.dumps(rows, indent=1))
 
 
+def run_binning(out=None, pending_path=pending.PENDING):
+    from kavth.device import binning, cards
+
+    start, cpu = time.time(), time.process_time()
+    try:
+        result = binning.run()
+        seconds = time.time() - start
+        for item in result["summary"]:
+            print(f"binning {item['model']}: {item['l_edges']} L edges, {item['w_edges']} W edges, "
+                  f"{item['bins']} bins, {item['devices']} devices, {item['parses']} library parses", flush=True)
+        write_cost("binning", result["stats"], seconds, time.process_time() - cpu)
+        findings = binning.write_findings(result["findings"])
+        binning.write_failures(result["failures"])
+        binning.write_run(result["summary"], seconds, result["version"], "kavth " + " ".join(sys.argv[1:]),
+                          measured=result["misses"], left_out=result["left_out"])
+        for item, (count, total) in sorted(result["misses"].items()):
+            print(f"extract:{item}: {count} of {total} thresholds without a value (build/binning/failures.csv)")
+        binning.check_misses(result["misses"], pending_path)
+        report = binning.write_report(out=out or binning.OUT / "binning.md")
+    except (binning.BinningError, cards.CardError) as error:
+        raise StageError(f"binning: {error}") from error
+    except pending.PendingError as error:
+        raise StageError(f"binning: the thresholds without a value do not match {pending_path}:\n{error}") from error
+    print(f"wrote {findings} ({len(result['findings'])} findings) and {report}; binning took {seconds:.0f} s")
+
+
 def run_device_report(out):
     import pandas as pd
 
@@ -124,7 +163,7 @@ def run_device_report(out):
     failures = pd.read_csv(EXTRACT_DIR / "failures.csv")
     shifts = json.loads((EXTRACT_DIR / "shift.json").read_text())
     path = report_module.vth_definitions(vth, shifts, sweep.load_plan(), ngspice_version(),
-                                         run["plan"] == "reduced", run["seconds"], run["library_parses"],
+                                         run["plan"], run["seconds"], run["library_parses"],
                                          failures, out)
     print(f"wrote {path}")
 
@@ -187,14 +226,18 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="stage", required=True)
     for name in ("sweep", "all"):
         stage = sub.add_parser(name)
-        stage.add_argument("--full", action="store_true", help="the whole sweep plan, not CI's sample")
+        stage.add_argument("--full", action="store_true", help="the whole sweep plan, not CI's (the least L bins)")
         if name == "all":
             stage.add_argument("cells", nargs="*", default=RING_CELLS)
             stage.add_argument("--scenario", default="tt")
             stage.add_argument("--char-dir", default="build/char")
             stage.add_argument("--out", help="default: build/liberty/LIBRARY.lib, named by the scenario")
+    make = sub.add_parser("plan", help="write the sweep plan from the kit's bins and the cells' sizes")
+    make.add_argument("--out", default="kavth/plans/sky130.toml")
     sub.add_parser("extract")
     sub.add_parser("shift")
+    binning_stage = sub.add_parser("binning", help="threshold steps at the kit's bin edges and the shape inside bins")
+    binning_stage.add_argument("--out", help="the report; default build/binning/binning.md")
     for name in ("characterise", "liberty"):
         stage = sub.add_parser(name)
         stage.add_argument("cells", nargs="*", default=RING_CELLS)
@@ -214,6 +257,9 @@ def main(argv=None):
         if args.stage == "pending":
             check_pending(args.path)
             return 0
+        if args.stage == "plan":
+            write_plan(args.out)
+            return 0
         if args.stage == "report":
             if args.which == "cells":
                 path = report_module.ring_cells(RING_CELLS, version=ngspice_version(),
@@ -232,6 +278,8 @@ def main(argv=None):
             run_extract()
         if args.stage in ("shift", "all"):
             run_shift()
+        if args.stage in ("binning", "all"):
+            run_binning(args.out if args.stage == "binning" else None)
         if args.stage in ("characterise", "all"):
             start, cpu = time.time(), time.process_time()
             characterise(args.cells, args.scenario, args.char_dir)

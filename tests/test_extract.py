@@ -135,14 +135,14 @@ def swept(currents, vds, vbs=None, split=None, l_um=0.15, w_um=1.0):
 
 
 def test_extract_applicable_definitions(tmp_path):
-    vth, failures = extract_sweep(swept([linear(0.05), saturated()], [0.05, 1.8], split=["train", "unseen"]),
+    vth, failures = extract_sweep(swept([linear(0.05), saturated()], [0.05, 1.8], split=["train", "selection"]),
                                   "nfet_01v8")
     assert failures.empty
     assert list(vth.columns) == ["flavour", "device", "l_um", "w_um", "vds", "vbs", "split",
                                  "definition", "vth"]
     found = vth.groupby("device")["definition"].apply(set).to_dict()
     assert found == {0: {"cc", "gm_ext", "dgm_peak"}, 1: {"cc", "sqrt_sat"}}
-    assert list(vth.groupby("device")["split"].first()) == ["train", "unseen"]
+    assert list(vth.groupby("device")["split"].first()) == ["train", "selection"]
     square_law = vth.set_index("definition").loc[["gm_ext", "sqrt_sat"], "vth"]
     assert square_law.to_numpy() == pytest.approx(VT, abs=1e-3)
 
@@ -155,7 +155,7 @@ def test_extract_sweep_records_a_point_without_value():
     # the second device never reaches the cc current, so it has a failure row and no cc value,
     # while its sqrt_sat, which does not depend on the current's scale, stands
     vth, failures = extract_sweep(swept([saturated(), saturated() * 1e-6], [1.8, 1.8], vbs=[0.0, -0.4],
-                                        split=["train", "unseen"]), "nfet_01v8")
+                                        split=["train", "selection"]), "nfet_01v8")
     found = vth.groupby("device")["definition"].apply(set).to_dict()
     assert found == {0: {"cc", "sqrt_sat"}, 1: {"sqrt_sat"}}
     assert list(failures["device"]) == [1]
@@ -166,10 +166,10 @@ def test_extract_sweep_records_a_point_without_value():
 def test_extract_from_a_written_sweep(tmp_path):
     # the path the extract stage takes: a file as sweep() saves it, read back by load_curves
     path = tmp_path / "nfet_01v8.npz"
-    np.savez_compressed(path, **swept([linear(0.05), saturated()], [0.05, 1.8], split=["train", "unseen"]))
+    np.savez_compressed(path, **swept([linear(0.05), saturated()], [0.05, 1.8], split=["train", "selection"]))
     vth, failures = extract_sweep(sweep.load_curves(path), "nfet_01v8")
     assert failures.empty
-    assert len(vth) == 5 and set(vth["split"]) == {"train", "unseen"}
+    assert len(vth) == 5 and set(vth["split"]) == {"train", "selection"}
 
 
 @pytest.mark.parametrize("key", ["vgs", "id", "l_um", "w_um", "vds", "vbs", "split"])
@@ -186,3 +186,12 @@ def test_extract_sweep_of_a_curve_that_is_not_a_number():
     current[900] = np.nan
     with pytest.raises(ExtractError):
         extract_sweep(swept([current], [1.8]), "nfet_01v8")
+
+
+@pytest.mark.parametrize("definition, vds", [("gm_ext", 0.05), ("sqrt_sat", 1.8)])
+def test_flat_curve_has_no_extrapolated_threshold(definition, vds):
+    # a tiny step on a large current peaks mid-sweep, with its tangent's zero far outside the sweep
+    current = 1e-3 + 1e-12 * np.tanh((VGS - 0.9) / 0.05)
+    function = {"gm_ext": vth_gm_ext, "sqrt_sat": vth_sqrt_sat}[definition]
+    with pytest.raises(ExtractError, match="outside the sweep"):
+        function(VGS, current, vds)

@@ -7,7 +7,7 @@ import pytest
 from kavth import cli, plan, scenario
 from kavth.cell import characterise, liberty
 from kavth.cell.header import HeaderError, read_thresholds
-from kavth.device import sweep
+from kavth.device import sweep, sweep_plan
 
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
@@ -62,11 +62,11 @@ def test_garbled_cell_plan(tmp_path, old, new, says):
 
 @pytest.mark.parametrize("old, new, says", [
     ("vgs_step = 0.001", "vgs_step = \"1m\"", r"\[sweep\] vgs_step must be number"),
-    ("vds_train =", "vds_trian =", r"\[common\] has an unknown key 'vds_trian'"),
-    ("l_train_count = 3\n", "", r"\[reduced\] has no l_train_count"),
+    ("vds_train =", "vds_trian =", r"\[bias\] has an unknown key 'vds_trian'"),
+    ('ci_w = [0.65]\n', "", r"\[flavour.nfet_01v8_lvt\] has no ci_w"),
 ], ids=["not a number", "misspelt key", "missing key"])
 def test_garbled_sweep_plan(tmp_path, old, new, says):
-    text = sweep.PLAN.read_text()
+    text = sweep_plan.PLAN.read_text()
     assert old in text
     path = tmp_path / "sky130.toml"
     path.write_text(text.replace(old, new, 1))

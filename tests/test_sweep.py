@@ -103,43 +103,8 @@ def test_vth_rises_with_reverse_bias(runs):
         assert reverse > zero + 0.02, f"{key}: {zero * 1000:.1f} mV at Vbs = 0, {reverse * 1000:.1f} mV at -0.8 V"
 
 
-def test_plan_points_have_models():
-    plan = sweep.load_plan()
-    for flavour in plan["flavour"]:
-        sweep.check_plan(plan, flavour)
-
-
-def test_plan_point_without_model_fails():
-    plan = copy.deepcopy(sweep.load_plan())
-    plan["flavour"]["pfet_01v8_lvt"]["l_train"].append(0.15)
-    with pytest.raises(cards.CardError, match="no model for L = 0.15"):
-        sweep.check_plan(plan, "pfet_01v8_lvt")
-
-
-@pytest.mark.parametrize("length, passes", [(0.3755, True), (0.2548, False)])
-def test_unseen_length_edge_limit(length, passes):
-    # the bin is 0.25 to 0.5 um, so 2% of it is 5 um-thousandths: 0.2548 is inside that margin
-    plan = copy.deepcopy(sweep.load_plan())
-    plan["flavour"]["nfet_01v8"]["l_unseen"] = [length]
-    if passes:
-        sweep.check_plan(plan, "nfet_01v8")
-    else:
-        with pytest.raises(sweep.PlanError, match="within 2%"):
-            sweep.check_plan(plan, "nfet_01v8")
-
-
-def test_split_marks_unseen_on_any_axis():
-    plan = sweep.load_plan()
-    _, found = sweep.points(plan, "nfet_01v8", reduced=True)
-    entry = plan["reduced"]
-    for point in found:
-        fresh = point["vds"] in entry["vds_unseen"] or point["vbs"] in entry["vbs_unseen"] \
-            or point["l_um"] in plan["flavour"]["nfet_01v8"]["l_unseen"]
-        assert (point["split"] == "unseen") is fresh
-
-
 def good_sweep():
-    return {"vgs": np.linspace(0, 1.8, 100), "id": np.ones((2, 100)), "split": np.array(["train", "unseen"]),
+    return {"vgs": np.linspace(0, 1.8, 100), "id": np.ones((2, 100)), "split": np.array(["train", "selection"]),
             "l_um": np.ones(2), "w_um": np.ones(2), "vds": np.ones(2), "vbs": np.zeros(2),
             "model": np.array(NFET)}
 
@@ -161,7 +126,7 @@ def replaced(key, value):
 def test_sweep_file_reads_back(tmp_path):
     np.savez_compressed(tmp_path / "good.npz", **good_sweep())
     found = sweep.load_curves(tmp_path / "good.npz")
-    assert found["id"].shape == (2, 100) and list(found["split"]) == ["train", "unseen"]
+    assert found["id"].shape == (2, 100) and list(found["split"]) == ["train", "selection"]
 
 
 GARBLED = {
@@ -174,9 +139,9 @@ GARBLED = {
     "one device": (replaced("id", np.ones(100)), "currents do not match the gate vector"),
     "no devices": (replaced("id", np.ones((0, 100))), "holds no devices"),
     "short column": (replaced("vds", np.ones(1)), "device columns do not match"),
-    "split word": (replaced("split", np.array(["train", "test"])), "split 'test' is neither train nor unseen"),
-    "split empty": (replaced("split", np.array(["train", ""])), "split '' is neither train nor unseen"),
-    "split number": (replaced("split", np.array([0, 1])), "split '0' is neither train nor unseen"),
+    "split word": (replaced("split", np.array(["train", "test"])), "split 'test' is none of train, selection, gate"),
+    "split empty": (replaced("split", np.array(["train", ""])), "split '' is none of train, selection, gate"),
+    "split number": (replaced("split", np.array([0, 1])), "split '0' is none of train, selection, gate"),
     "length word": (replaced("l_um", np.array(["0.15", "abc"])), "l_um holds NaN"),
     "nan bias": (replaced("vbs", np.array([0.0, np.nan])), "vbs holds NaN"),
     "zero width": (replaced("w_um", np.array([1.0, 0.0])), "length or width that is not positive"),

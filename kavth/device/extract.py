@@ -106,6 +106,14 @@ def vth_cc(vgs, id, w_um, l_um):
     return float(vgs[k - 1] + share * (vgs[k] - vgs[k - 1]))
 
 
+def _within(definition, vth, vgs):
+    """An extrapolated threshold outside the sweep comes from a curve too flat to extrapolate."""
+    if not vgs[0] <= vth <= vgs[-1]:
+        raise ExtractError(f"{definition}: the tangent meets zero at {vth:.4g} V, outside the sweep "
+                           f"({vgs[0]:.4g} to {vgs[-1]:.4g} V)")
+    return vth
+
+
 def vth_gm_ext(vgs, id, vds, half_width=PEAK_HALF_WIDTH):
     _require("gm_ext", vds)
     vgs, current = _samples(vgs, id, "vgs", "id")
@@ -113,7 +121,7 @@ def vth_gm_ext(vgs, id, vds, half_width=PEAK_HALF_WIDTH):
     top, slope = _peak("gm_ext", "gm", vgs, gm, half_width)
     if slope <= 0:
         raise ExtractError(f"gm_ext: the gm peak at {top:.6g} V is not positive ({slope:.4g} S)")
-    return float(top - np.interp(top, vgs, current) / slope - vds / 2)
+    return _within("gm_ext", float(top - np.interp(top, vgs, current) / slope - vds / 2), vgs)
 
 
 def vth_dgm_peak(vgs, id, vds, half_width=PEAK_HALF_WIDTH):
@@ -131,7 +139,7 @@ def vth_sqrt_sat(vgs, id, vds, half_width=PEAK_HALF_WIDTH):
     top, slope = _peak("sqrt_sat", "d sqrt(Id)/dVgs", vgs, np.gradient(root, vgs), half_width)
     if slope <= 0:
         raise ExtractError(f"sqrt_sat: the slope peak at {top:.6g} V is not positive")
-    return float(top - np.interp(top, vgs, root) / slope)
+    return _within("sqrt_sat", float(top - np.interp(top, vgs, root) / slope), vgs)
 
 
 VTH = {"gm_ext": vth_gm_ext, "dgm_peak": vth_dgm_peak, "sqrt_sat": vth_sqrt_sat}

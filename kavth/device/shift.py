@@ -7,6 +7,7 @@ import numpy as np
 
 from kavth.device import extract
 from kavth.cell.netlist import GATE_OFFSET, polarity
+from kavth.device import sweep_plan
 from kavth.device.sweep import frame_sign, load_plan
 from kavth.spice import decks, kit, pool
 from kavth.spice.cache import Cache
@@ -70,11 +71,13 @@ def compare_job(session, model, l_um, w_um, vds, shift_mv, plan, cache_dir, root
             "nominal": nominal, "by_source": by_source, "by_delvto": by_delvto}
 
 
-def compare(shift_mv=30.0, vds=0.05, w_um=1.0, cache_dir="build/cache", executor=None):
+def compare(shift_mv=30.0, vds=0.05, cache_dir="build/cache", executor=None):
+    """One device a flavour: its least length, at the plan's width nearest the report's."""
     plan = load_plan()
     jobs = []
     for flavour, entry in plan["flavour"].items():
-        jobs.append((compare_job, (entry["model"], min(entry["l_train"]), w_um, vds, shift_mv, plan,
+        w_um = sweep_plan.nearest_width(entry, plan["report"]["w"])
+        jobs.append((compare_job, (entry["model"], entry["bins"][0][0], w_um, vds, shift_mv, plan,
                                    str(Path(cache_dir).resolve()), str(Path.cwd()))))
     rows = []
     for flavour, (result, stats) in zip(plan["flavour"], pool.run_jobs(jobs, executor=executor)):

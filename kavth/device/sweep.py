@@ -1,95 +1,31 @@
 """Id-Vgs curves of every device in a flavour's plan, from one DC sweep of a shared gate."""
 
-import itertools
 from pathlib import Path
 
 import numpy as np
 
 from kavth import plan as plan_module
 from kavth.cell.netlist import polarity
-from kavth.device import cards
+from kavth.device import sweep_plan
 from kavth.spice import decks, kit, pool
 from kavth.spice.cache import Cache
 from kavth.spice.circuit import Circuit
-
-PLAN = Path(__file__).resolve().parent.parent / "plans" / "sky130.toml"
 
 
 class PlanError(plan_module.PlanError):
     pass
 
 
-SCHEMA = {
-    "sweep": {"process": "str", "temp": "number", "vgs_stop": "number", "vgs_step": "number", "options": "str"},
-    "common": {"w": "list[number]", "vds_train": "list[number]", "vds_unseen": "list[number]",
-               "vbs_train": "list[number]", "vbs_unseen": "list[number]"},
-    "flavour": {"*": {"model": "str", "l_train": "list[number]", "l_unseen": "list[number]"}},
-    "reduced": {"w": "list[number]", "l_train_count": "int", "l_unseen_count": "int",
-                "vds_train": "list[number]", "vds_unseen": "list[number]",
-                "vbs_train": "list[number]", "vbs_unseen": "list[number]"},
-    "report": {"w": "number", "vbs": "number", "vds_linear": "number", "vds_saturation": "number"},
-}
+SPLITS = ("train", "selection", "gate")
 
 
-def load_plan(path=PLAN):
-    return plan_module.load(path, SCHEMA)
+def load_plan(path=sweep_plan.PLAN):
+    return sweep_plan.load_plan(path)
 
 
 def frame_sign(model):
     """+1 for NMOS, -1 for PMOS: real terminal voltages and currents are the frame's times this."""
     return 1 if polarity(model) == "n" else -1
-
-
-def _reduced(values, count):
-    """An evenly spread subset that keeps both ends."""
-    if count >= len(values):
-        return list(values)
-    if count == 1:
-        return [values[len(values) // 2]]
-    picks = np.linspace(0, len(values) - 1, count).round().astype(int)
-    return [values[i] for i in picks]
-
-
-def points(plan, flavour, reduced=False):
-    """Every (l, w, vds, vbs, split) of a flavour; unseen when any of L, Vds, Vbs is unseen."""
-    if flavour not in plan["flavour"]:
-        raise PlanError(f"plan has no flavour {flavour}")
-    entry = dict(plan["common"], **plan["flavour"][flavour])
-    if reduced:
-        small = plan["reduced"]
-        entry = dict(entry, w=small["w"], vds_train=small["vds_train"], vds_unseen=small["vds_unseen"],
-                     vbs_train=small["vbs_train"], vbs_unseen=small["vbs_unseen"],
-                     l_train=_reduced(entry["l_train"], small["l_train_count"]),
-                     l_unseen=_reduced(entry["l_unseen"], small["l_unseen_count"]))
-    lengths = [(value, False) for value in entry["l_train"]] + [(value, True) for value in entry["l_unseen"]]
-    drains = [(value, False) for value in entry["vds_train"]] + [(value, True) for value in entry["vds_unseen"]]
-    bodies = [(value, False) for value in entry["vbs_train"]] + [(value, True) for value in entry["vbs_unseen"]]
-    found = []
-    for (l_um, l_new), w_um, (vds, d_new), (vbs, b_new) in itertools.product(lengths, entry["w"], drains, bodies):
-        found.append({"l_um": l_um, "w_um": w_um, "vds": vds, "vbs": vbs,
-                      "split": "unseen" if (l_new or d_new or b_new) else "train"})
-    return entry["model"], found
-
-
-def check_plan(plan, flavour):
-    """Every point has a kit model, and every unseen length sits inside a bin, 2% clear of its edges."""
-    model, found = points(plan, flavour)
-    entry = plan["flavour"][flavour]
-    for w_um in plan["common"]["w"]:
-        for l_um in entry["l_train"] + entry["l_unseen"]:
-            cards.card_for(model, l_um, w_um)
-        edges = cards.length_edges(model, w_um)
-        for l_um in entry["l_unseen"]:
-            below = max((edge for edge in edges if edge < l_um), default=None)
-            above = min((edge for edge in edges if edge > l_um), default=None)
-            if below is None or above is None:
-                raise PlanError(f"{flavour}: unseen L = {l_um} um is outside the kit's bins")
-            if min(l_um - below, above - l_um) < 0.02 * (above - below):
-                raise PlanError(f"{flavour}: unseen L = {l_um} um is within 2% of a bin edge")
-    train = set(entry["l_train"])
-    if train & set(entry["l_unseen"]):
-        raise PlanError(f"{flavour}: a length is both training and unseen")
-    return model, found
 
 
 def render(model, devices, plan):
@@ -134,14 +70,15 @@ def _shares(devices, workers):
     return [devices[start:end] for start, end in zip(edges, edges[1:])]
 
 
-def sweep(flavours=None, reduced=False, out_dir="build/sweep", cache_dir="build/cache", executor=None):
-    """Each flavour is split over the workers, each job one circuit and one DC sweep."""
+def sweep(flavours=None, name="ci", out_dir="build/sweep", cache_dir="build/cache", executor=None):
+    """Each flavour of the named plan is split over the workers, each job one circuit and one DC sweep."""
     plan = load_plan()
     flavours = flavours or list(plan["flavour"])
     jobs = []
     tables = []
     for flavour in flavours:
-        model, devices = check_plan(plan, flavour) if not reduced else points(plan, flavour, reduced=True)
+        sweep_plan.check_plan(plan, flavour)
+        model, devices = sweep_plan.points(plan, flavour, name)
         shares = _shares(devices, pool.cores())
         for share in shares:
             jobs.append((sweep_job, (model, share, plan, str(Path(cache_dir).resolve()), str(Path.cwd()))))
@@ -189,9 +126,9 @@ def load_curves(path):
             raise PlanError(f"{path}: {key} holds NaN, inf or a value that is not a number")
     if not (np.all(found["l_um"] > 0) and np.all(found["w_um"] > 0)):
         raise PlanError(f"{path}: a device has a length or width that is not positive")
-    odd = sorted({str(value) for value in found["split"]} - {"train", "unseen"})
+    odd = sorted({str(value) for value in found["split"]} - set(SPLITS))
     if odd:
-        raise PlanError(f"{path}: split {odd[0]!r} is neither train nor unseen")
+        raise PlanError(f"{path}: split {odd[0]!r} is none of {', '.join(SPLITS)}")
     if not np.all(np.diff(found["vgs"]) > 0):
         raise PlanError(f"{path}: gate voltage is not rising")
     return found

@@ -4,12 +4,14 @@ kavth fits the threshold-voltage model of the BSIM3v3 chapter (Chapter 3, Thresh
 
 What is built today:
 
-- Id-Vgs sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt at tt and 25 C, with Vth extracted by four definitions of the chapter (section 3.5), and the series gate source that moves Vth compared with delvto (reports/vth_definitions.md).
+- Id-Vgs sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt and special_nfet_01v8 at tt and 25 C, with Vth extracted by four definitions of the chapter (section 3.5), and the series gate source that moves Vth compared with delvto (reports/vth_definitions.md).
 - The three cells the rings are made of (sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__dlclkp_2 and sky130_fd_sc_hd__inv_1) at tt, 1.8 V and 25 C, characterised on the C-only extracted netlists that `signoff extract` writes, in liberty/kavth_sc_hd__tt_025C_1v80.lib (reports/ring_cells.md).
 - The writer of shifted cell netlists (kavth.cell.netlist), checked in ngspice on one transistor of every model.
 - The cost of each stage in library parses, analyses, CPU and wall time (reports/performance.md).
 
-The fit, binning, the Vth bridge, the rings, the shifted library and the other four cells are not built yet, and each stands as a row in signoff/pending.
+- The binning checker: Eq. 3.5.5, the Vth steps at every shared edge of the kit's bins and the curvature inside each bin, for the six models (reports/binning.md).
+
+The fit, the Vth bridge, the rings, the shifted library and the other four cells are not built yet, and each stands as a row in signoff/pending.
 
 ## Commands
 
@@ -17,7 +19,7 @@ Both commands set up a fresh machine (a virtual environment in .venv with the pi
 
 | command | what it does | time on 2 cores (reports/ci.md) |
 |---|---|---|
-| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's reduced plan, Vth extraction, the shift comparison, the three ring cells and build/liberty/kavth_sc_hd__tt_025C_1v80.lib | 129 s |
+| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's plan, Vth extraction, the shift comparison, the binning checker, the three ring cells and build/liberty/kavth_sc_hd__tt_025C_1v80.lib | 129 s |
 | `./kavth.sh test` | runs the unit tests (pytest); arguments go to pytest | 140 s, with the install |
 
 After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. CI (.ci/run) runs the tests, checks the key classes of signoff/pending, runs the main job and signoff, and then prints signoff/pending and the time of each step.
@@ -28,9 +30,11 @@ Each stage is a subcommand of `.venv/bin/kavth`, reads what earlier stages wrote
 
 | subcommand | what it does |
 |---|---|
-| `sweep [--full]` | Id-Vgs curves of every flavour (CI's reduced plan, or the whole plan) into build/sweep |
+| `sweep [--full]` | Id-Vgs curves of every model (CI's plan, or the whole plan) into build/sweep |
 | `extract` | the four Vth definitions into build/extract/vth.csv; fails unless its points without a value match the extract rows of signoff/pending for the plan just swept |
+| `plan` | writes kavth/plans/sky130.toml from the kit's bins and the cells' transistor sizes |
 | `shift` | the series gate source against delvto, one device per flavour |
+| `binning [--out FILE]` | Vth steps at the kit's bin edges and the curvature inside each bin |
 | `characterise [CELLS] [--scenario NAME]` | tables of the cells (the ring cells by default) into build/char/SCENARIO |
 | `liberty [CELLS] [--scenario NAME] [--out FILE]` | the Liberty of those cells, refusing a record whose netlist has changed |
 | `all [--full]` | the stages above in order |
@@ -52,6 +56,7 @@ Two environment variables change how kavth runs. KAVTH_CORES sets the number of 
 |---|---|
 | build/extracted | C-only extracted cell netlists from `signoff extract` |
 | build/sweep, build/extract | Id-Vgs curves, thresholds, the points without a value and the shift comparison |
+| build/binning | edge steps, in-bin departures and the binning report |
 | build/char/SCENARIO | one characterisation record a cell, with the hash of the netlist it was made from |
 | build/liberty | the written libraries |
 | build/cache | every ngspice result, keyed by deck and circuit state, each entry with its own checksum; damaged entries are moved to build/cache/quarantine |
@@ -73,7 +78,15 @@ kavth.sh checks that these are on the machine and stops when one is missing. The
 
 ## How the devices are swept
 
-kavth/plans/sky130.toml lists L, W, Vds and Vbs for each flavour, split into training and unseen values. Every size lies in one of the kit's bins, which kavth.device.cards reads from the cards in libs.tech/combined/continuous/models_fet.spice, and every unseen length sits in the middle of a bin, at least 2% from either edge. A point is unseen when any of its L, Vds or Vbs is an unseen value. A flavour's devices are split over the workers in runs of at least 250 devices, because each job parses the model library once (about 4 s). One circuit holds every device of a job, each with its own drain and body source, and one DC sweep of the shared gate from 0 to 1.8 V in 1 mV steps gives all their curves (reltol 1e-5, abstol 1e-14, gmin 1e-15). Voltages follow the chapter: Vbs is body minus source and negative under reverse bias for NMOS, and PMOS curves are mirrored into the NMOS frame before anything else reads them.
+kavth/plans/sky130.toml lists L, W, Vds and Vbs for six models (the five flavours and sky130_fd_pr__special_nfet_01v8, which the cells use) and is written by `kavth plan` from the kit's bins (kavth.device.cards reads every card the combined tt corner includes) and from the transistor sizes of the eight cells in the kit's cell netlist. Every kit L bin from the least length to 8 um holds training lengths at 10, 50 and 90% of the bin in 1/L, selection lengths at 30 and 70% and gate lengths at 2 and 98%, so no length sits on a bin edge. Each W bin of the cells' range, and each bin that holds a cell's width, gets a training width at its geometric middle, and one wide device sits in the 3 to 5 um bin. A point's split is what the fit may use it for:
+
+| split | points |
+|---|---|
+| train | training lengths at a training Vds and Vbs |
+| selection | selection lengths at every bias, used only to choose the fit's scope |
+| gate | gate lengths, training lengths at an unseen Vds or Vbs, and every transistor size of the eight cells at every bias |
+
+CI's plan (`ci`) is the least L bin of every model at the widths of the cells' W bins, with the cells' own sizes and every bias of the full plan. A flavour's devices are split over the workers in runs of at least 250 devices, because each job parses the model library once (about 4 s). One circuit holds every device of a job, each with its own drain and body source, and one DC sweep of the shared gate from 0 to 1.8 V in 1 mV steps gives all their curves (reltol 1e-5, abstol 1e-14, gmin 1e-15). Voltages follow the chapter: Vbs is body minus source and negative under reverse bias for NMOS, and PMOS curves are mirrored into the NMOS frame before anything else reads them.
 
 | definition | Vth | used at |
 |---|---|---|
@@ -85,6 +98,19 @@ kavth/plans/sky130.toml lists L, W, Vds and Vbs for each flavour, split into tra
 Peaks are found by a least-squares parabola over 10 mV either side of the highest sample, because three samples lock onto a single noisy step. A curve that never reaches the cc current, or whose peak cannot be placed, gives that point no value and is listed in build/extract/failures.csv. The stage then fails unless the count of such points, by flavour and definition, equals a row of signoff/pending measured on the same plan (for example extract:sqrt_sat/pfet_01v8 on the full plan). A sweep that holds NaN stops the stage.
 
 Every Vth shift in kavth is a series gate source (the inner gate of an NMOS is its outer gate less dVn, and of a PMOS its outer gate plus dVp), because the kit's transistor subcircuits take no delvto from their instance line. `kavth shift` compares it with an alter of the inner device's delvto on one device per flavour.
+
+## Bin edges
+
+`.venv/bin/kavth binning` checks the kit's bins, and `kavth all` runs it after `shift`. For the five flavours and special_nfet_01v8 it places two devices at every edge that two bins share, 0.05% of the edge size below and above it, with the other size at the geometric middle of the range both bins cover. It takes cc and gm_ext at Vds = 0.05 and 1.8 V and Vbs = 0 and -1.2 V, and puts each step beside the one that Eq. 3.5.5 predicts from the two cards' VTH0, LVTH0, WVTH0 and PVTH0 with each card's own Leff and Weff. Inside every bin it simulates seven more lengths, evenly spread in 1/L, and reports the largest departure of the threshold from the straight line in 1/Leff between the two edge values. Each model is one circuit with one library parse, so the stage is six jobs, and it took 262 s on two cores (`taskset -c 0,1`, KAVTH_CORES=2, cold cache, with the other six cores busy).
+
+| file | contents |
+|---|---|
+| build/binning/findings.csv | every edge step and in-bin departure, largest first |
+| build/binning/failures.csv | every threshold that could not be taken, with its device and the reason |
+| build/binning/run.json | command, date, ngspice version, kit, and the edges, bins and devices of each model |
+| build/binning/binning.md | the report, or the file given with `--out` |
+
+Steps and departures are findings, not failures. The stage fails when a card's size range or VTH0 terms are missing or do not evaluate, or when the thresholds it cannot take differ from the extract rows of plan binning in signoff/pending. `kavth binning --out reports/binning.md` refreshes the committed report.
 
 ## How a cell is characterised
 
