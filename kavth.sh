@@ -28,8 +28,13 @@ case "${1:-}" in
         shift
         .venv/bin/python -m pytest -q "$@"
         ;;
+    run)
+        setup
+        shift
+        .venv/bin/kavth "$@"
+        ;;
     *)
-        echo "usage: ./kavth.sh main | test [pytest arguments]" >&2
+        echo "usage: ./kavth.sh main | test [pytest arguments] | run STAGE [arguments]" >&2
         exit 2
         ;;
 esac

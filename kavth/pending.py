@@ -9,8 +9,9 @@ PENDING = Path("signoff/pending")
 CLASSES = ("stage", "cell", "arc", "ring", "scenario", "output", "fault", "corner", "kit", "review", "model",
            "definition", "extract")
 
-# a measured-miss row's reason starts with the plan it was measured on and its count
+# a measured-miss row's reason starts with the plan it was measured on and its count, or its error
 MISS = re.compile(r"^plan (?P<plan>[\w-]+): (?P<count>\d+) of (?P<total>\d+)\b")
+ERROR = re.compile(r"^plan (?P<plan>[\w-]+): worst (?P<set>gate|selection) error (?P<mv>\d+\.\d) mV\b")
 
 
 class PendingError(ValueError):
@@ -87,5 +88,38 @@ def compare_misses(rows, klass, plan, measured):
         elif listed[item] != measured[item]:
             problems.append(f"{klass}:{item} is listed as {listed[item][0]} of {listed[item][1]} on plan {plan}, "
                             f"the run found {measured[item][0]} of {measured[item][1]}")
+    if problems:
+        raise PendingError("\n".join(problems))
+
+
+def errors(rows, klass, plan):
+    """{item: (set, mV)} of the rows of one class that give a worst error measured on `plan`."""
+    found = {}
+    for row in rows:
+        head, _, item = row.key.partition(":")
+        if head != klass:
+            continue
+        match = ERROR.match(row.reason)
+        if not match:
+            raise PendingError(f"line {row.line}: {row.key} must start its reason with "
+                               "'plan NAME: worst gate error N.N mV' (or selection)")
+        if match["plan"] == plan:
+            found[item] = (match["set"], float(match["mv"]))
+    return found
+
+
+def compare_errors(rows, klass, plan, measured):
+    """The misses a run of `plan` found (item: (set, mV)) must be exactly the rows listed for it, to 0.1 mV."""
+    listed = errors(rows, klass, plan)
+    problems = []
+    for item in sorted(set(listed) | set(measured)):
+        if item not in listed:
+            problems.append(f"{klass}:{item} misses with worst {measured[item][0]} error {measured[item][1]:.1f} mV "
+                            f"on plan {plan} and has no pending row")
+        elif item not in measured:
+            problems.append(f"{klass}:{item} is listed for plan {plan} but the run found no miss")
+        elif listed[item][0] != measured[item][0] or abs(listed[item][1] - round(measured[item][1], 1)) > 1e-9:
+            problems.append(f"{klass}:{item} is listed as worst {listed[item][0]} error {listed[item][1]:.1f} mV on "
+                            f"plan {plan}, the run found {measured[item][0]} error {measured[item][1]:.1f} mV")
     if problems:
         raise PendingError("\n".join(problems))

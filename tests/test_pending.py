@@ -96,3 +96,35 @@ def test_extraction_misses_count_every_applicable_point():
     failures = pd.DataFrame({"flavour": ["pfet_01v8", "pfet_01v8", "nfet_01v8"],
                              "definition": ["sqrt_sat", "sqrt_sat", "cc"]})
     assert extraction_misses(values, failures) == {"sqrt_sat/pfet_01v8": (2, 4), "cc/nfet_01v8": (1, 2)}
+
+
+FIT_ROWS = rows(("definition:cc/nfet_01v8", "plan full: worst gate error 17.5 mV at scope D (selection 9.5 mV)"),
+                ("definition:gm_ext/pfet_01v8", "plan full: worst gate error 12.1 mV at scope B"),
+                ("definition:cc/special_nfet_01v8", "plan ci: worst selection error 11.0 mV at scope F"))
+
+
+def test_errors_of_one_plan():
+    assert pending.errors(FIT_ROWS, "definition", "full") == {"cc/nfet_01v8": ("gate", 17.5),
+                                                              "gm_ext/pfet_01v8": ("gate", 12.1)}
+
+
+def test_matching_errors_pass():
+    pending.compare_errors(FIT_ROWS, "definition", "full", {"cc/nfet_01v8": ("gate", 17.5469),
+                                                            "gm_ext/pfet_01v8": ("gate", 12.0501)})
+
+
+@pytest.mark.parametrize("measured, says", [
+    ({"cc/nfet_01v8": ("gate", 17.56), "gm_ext/pfet_01v8": ("gate", 12.1)}, "the run found gate error 17.6 mV"),
+    ({"cc/nfet_01v8": ("selection", 17.5), "gm_ext/pfet_01v8": ("gate", 12.1)}, "found selection error 17.5"),
+    ({"cc/nfet_01v8": ("gate", 17.5)}, "gm_ext/pfet_01v8 is listed for plan full but the run found no miss"),
+    ({"cc/nfet_01v8": ("gate", 17.5), "gm_ext/pfet_01v8": ("gate", 12.1), "cc/pfet_01v8": ("gate", 10.04)},
+     "cc/pfet_01v8 misses with worst gate error 10.0 mV on plan full and has no pending row"),
+], ids=["value", "set", "listed but not found", "found but not listed"])
+def test_disagreeing_errors_fail(measured, says):
+    with pytest.raises(PendingError, match=says):
+        pending.compare_errors(FIT_ROWS, "definition", "full", measured)
+
+
+def test_error_row_without_its_figure_fails():
+    with pytest.raises(PendingError, match="worst gate error N.N mV"):
+        pending.errors(rows(("definition:cc/nfet_01v8", "plan full: misses the gate")), "definition", "full")

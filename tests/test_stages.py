@@ -17,13 +17,13 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 # scenarios
 
 def test_unknown_scenario_is_named():
-    with pytest.raises(scenario.ScenarioError, match="tt_dvth_p30"):
-        scenario.definition("tt_dvth_p30")
+    with pytest.raises(scenario.ScenarioError, match="tt_dvth_p03"):
+        scenario.definition("tt_dvth_p03")
 
 
 def test_unknown_scenario_stops_the_stage(capsys):
-    assert cli.main(["characterise", INVERTER, "--scenario", "tt_dvth_p30"]) == 1
-    assert "no scenario named 'tt_dvth_p30'" in capsys.readouterr().err
+    assert cli.main(["characterise", INVERTER, "--scenario", "tt_dvth_p03"]) == 1
+    assert "no scenario named 'tt_dvth_p03'" in capsys.readouterr().err
 
 
 def test_nominal_scenario_uses_the_extracted_netlist():
@@ -63,7 +63,7 @@ def test_garbled_cell_plan(tmp_path, old, new, says):
 @pytest.mark.parametrize("old, new, says", [
     ("vgs_step = 0.001", "vgs_step = \"1m\"", r"\[sweep\] vgs_step must be number"),
     ("vds_train =", "vds_trian =", r"\[bias\] has an unknown key 'vds_trian'"),
-    ('ci_w = [0.65]\n', "", r"\[flavour.nfet_01v8_lvt\] has no ci_w"),
+    ('ci_w = [0.446, 0.879]\n', "", r"\[flavour.nfet_01v8_lvt\] has no ci_w"),
 ], ids=["not a number", "misspelt key", "missing key"])
 def test_garbled_sweep_plan(tmp_path, old, new, says):
     text = sweep_plan.PLAN.read_text()
@@ -108,7 +108,7 @@ def test_record_of_a_changed_netlist_is_refused(tmp_path):
 
 @pytest.mark.parametrize("change, says", [
     (lambda record: record.pop("netlist_sha256"), "has no netlist_sha256"),
-    (lambda record: record.update(scenario="tt_dvth_p30"), "not sky130_fd_sc_hd__inv_1 at tt"),
+    (lambda record: record.update(scenario="tt_dvth_p03"), "not sky130_fd_sc_hd__inv_1 at tt"),
     (lambda record: record.update(netlist="nokit/missing.spice"), "no longer exists"),
 ], ids=["no hash", "other scenario", "netlist gone"])
 def test_record_that_does_not_fit_is_refused(tmp_path, change, says):

@@ -28,8 +28,10 @@ SHARES = {"train": (0.10, 0.50, 0.90), "selection": (0.30, 0.70), "gate": (0.02,
 SPLIT_WORDS = {"train": "training", "selection": "selection", "gate": "gate"}
 LEAST_TRAINING_LENGTHS = 3
 L_TOP = 8.0
-# widths below this are the cells' range; every W bin there gets a training width
+# widths below this are the cells' range; every W bin there gets two training widths, near its ends,
+# because the threshold curves in W there and the cells sit on bin edges (W = 0.42 um)
 CELL_RANGE_UM = 1.0
+W_SHARES = (0.10, 0.90)
 # the wide device sits in the first bin that starts at or above this
 WIDE_UM = 3.0
 
@@ -115,8 +117,8 @@ def flavour_entry(model, sizes):
             raise PlanError(f"{model}: no card serves the cells' L = {l_um} um, W = {w_um} um")
         chosen.add((item["wmin"], item["wmax"]))
     wide = [bin_ for bin_ in w_bins if bin_[0] >= WIDE_UM - cards.EDGE]
-    widths = sorted({_middle(*bin_) for bin_ in chosen} | ({_middle(*wide[0])} if wide else set()))
-    ci_widths = sorted(_middle(*bin_) for bin_ in chosen)
+    ci_widths = sorted(round(length_at(share, low, high), 3) for low, high in chosen for share in W_SHARES)
+    widths = sorted(set(ci_widths) | ({_middle(*wide[0])} if wide else set()))
 
     lengths = {name: [round(length_at(share, lmin, lmax), 4) for lmin, lmax in l_bins for share in shares]
                for name, shares in SHARES.items()}
@@ -146,7 +148,8 @@ def make_plan():
         "# Sizes in um; voltages in the NMOS frame of the chapter (Vbs is body minus source, negative under",
         "# reverse bias); PMOS runs mirrored. Lengths sit at 10, 50 and 90% of each L bin in 1/L (training),",
         "# 30 and 70% (selection) and 2 and 98% (gate). A training length at an unseen Vds or Vbs, and",
-        "# every transistor size of the cells, is a gate point too.",
+        "# every transistor size of the cells, is a gate point too. Each W bin of the cells' range has",
+        "# training widths at 10 and 90% of the bin in 1/W, and one wide device sits in the 3 to 5 um bin.",
         "",
         "[sweep]",
         'process = "tt"',

@@ -1,0 +1,402 @@
+import itertools
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from kavth.device import card as card_module
+from kavth import pending
+from kavth.device import fit, sweep, sweep_plan
+from kavth.device.card import CardError
+from kavth.pending import Row
+
+CONSTANTS = {"tox": 4.148, "ndep": 1.7e17}
+BINS = [{"card": "short", "l_um": (0.15, 0.5), "w_um": (0.4, 10.0)},
+        {"card": "long", "l_um": (0.5, 8.0), "w_um": (0.4, 10.0)}]
+NONLINEAR = {"phis": 0.85, "nlx": 0.02, "dvt1": 0.6, "dvt2": -0.05, "dsub": 0.7, "dl": 0.015, "w0": 0.8}
+LINEAR = {"vth0": 0.5, "k1": 0.55, "k2": -0.03, "k3": 2.0, "k3b": 0.5, "dvt0_vbi": 0.3, "eta0": 0.08, "etab": -0.05}
+RUN = {"plan": "test"}
+
+
+def synthetic(flavour="made_up", linear=LINEAR, nonlinear=NONLINEAR):
+    """Thresholds of the scope A expression at known parameters, in the NMOS frame, every fifth point
+    a selection point and every fifth a gate point."""
+    rows = [{"flavour": flavour, "device": index, "l_um": l_um, "w_um": w_um, "vds": vds, "vbs": vbs,
+             "definition": "cc", "split": ("selection", "gate", "train", "train", "train")[index % 5]}
+            for index, (l_um, w_um, vds, vbs) in enumerate(itertools.product(
+                [0.16, 0.2, 0.3, 0.45, 0.6, 1.0, 3.0, 7.0], [0.5, 1.0, 5.0], [0.05, 0.1, 0.9, 1.8],
+                [0.0, -0.4, -0.8, -1.2]))]
+    frame = pd.DataFrame(rows)
+    points = {key: frame[key].to_numpy() for key in ("l_um", "w_um", "vds", "vbs")}
+    basis = fit.families(points, nonlinear, CONSTANTS)
+    frame["vth"] = sum(value * basis[name] for name, value in linear.items())
+    return frame
+
+
+def fitted(frame, flavour="made_up"):
+    result = fit.fit_scopes(flavour, "cc", frame, scopes=("A",), constants=CONSTANTS, bins=BINS, run=RUN)
+    return result["scopes"][0]
+
+
+def card_of(records):
+    return card_module.read_text(card_module.card_text(records, RUN))
+
+
+@pytest.fixture(scope="module")
+def nmos():
+    return fitted(synthetic())
+
+
+def value(record, name):
+    return record["global"][card_module.parameter_name(name)]["value"]
+
+
+# recovery of known parameters
+
+def test_known_parameters_come_back(nmos):
+    record = nmos["record"]
+    for name in ("k1", "k2", "eta0"):
+        assert value(record, name) == pytest.approx(LINEAR[name], rel=0.01), name
+
+
+def pmos_tables():
+    """The synthetic table as a PMOS gives it in real terminal voltages (Vth and Vds negative, reverse
+    bias positive), and the same mirrored into the chapter's frame by the sweep's own sign."""
+    frame = synthetic("pmos")
+    real = frame.assign(vds=-frame["vds"], vbs=-frame["vbs"], vth=-frame["vth"])
+    sign = sweep.frame_sign("sky130_fd_pr__pfet_01v8")
+    return real, real.assign(vds=sign * real["vds"], vbs=sign * real["vbs"], vth=sign * real["vth"])
+
+
+def test_pmos_through_the_mirror():
+    real, mirrored = pmos_tables()
+    assert (real["vth"] < 0).all() and (real["vbs"] >= 0).all()
+    record = fitted(mirrored, "pmos")["record"]
+    for name in ("k1", "k2", "eta0"):
+        assert value(record, name) == pytest.approx(LINEAR[name], rel=0.01), name
+
+
+@pytest.mark.parametrize("flavour", ["made_up", "pmos"])
+def test_vth_rises_with_reverse_bias(flavour):
+    frame = synthetic() if flavour == "made_up" else pmos_tables()[1]
+    record = card_of([fitted(frame, flavour)["record"]])["records"][0]
+    bias = pd.DataFrame({"l_um": [0.2] * 4, "w_um": [1.0] * 4, "vds": [0.05] * 4, "vbs": [0.0, -0.4, -0.8, -1.2]})
+    assert np.all(np.diff(fit.predict(record, bias)) > 0)
+
+
+def test_committed_card_rises_with_reverse_bias():
+    card = card_module.read_card(fit.CARD)
+    polarities = {record["model"].split("_")[0] for record in card["records"]}
+    assert {"nfet", "pfet"} <= polarities
+    for record in card["records"]:
+        item = record["bins"][0]
+        size = {"l_um": item["l_um"][0] * 1.01, "w_um": item["w_um"][0] * 1.01}
+        bias = pd.DataFrame([dict(size, vds=0.05 if record["definition"] != "sqrt_sat" else 1.8, vbs=vbs)
+                             for vbs in (0.0, -0.6, -1.2)])
+        assert np.all(np.diff(fit.predict(record, bias)) > 0), f"{record['model']}/{record['definition']}"
+
+
+def test_body_term_stays_finite_past_phis():
+    points = {"l_um": np.array([0.2]), "w_um": np.array([1.0]), "vds": np.array([0.05]), "vbs": np.array([2.0])}
+    basis = fit.families(points, NONLINEAR, CONSTANTS)
+    assert all(np.all(np.isfinite(values)) for values in basis.values())
+
+
+# errors, worst and gate
+
+@pytest.mark.parametrize("errors, position", [([0.003, -0.007], 1), ([-0.007, 0.003], 0)])
+def test_worst_in_both_orders(errors, position):
+    assert fit.worst(errors) == (position, pytest.approx(0.007))
+
+
+@pytest.mark.parametrize("errors", [[], [0.001, float("nan")]])
+def test_worst_refuses_nothing_or_nan(errors):
+    with pytest.raises(fit.FitError):
+        fit.worst(errors)
+
+
+def perturbed(changes):
+    """The synthetic table with gate points moved by {gate position: volts}."""
+    frame = synthetic()
+    gates = frame.index[frame["split"] == "gate"]
+    for position, shift in changes.items():
+        frame.loc[gates[position], "vth"] += shift
+    return frame, gates
+
+
+@pytest.mark.parametrize("shift_mv, published", [(10.01, False), (9.99, True)])
+def test_gate_at_the_limit(shift_mv, published):
+    frame, _ = perturbed({3: shift_mv * 1e-3})
+    entry = fitted(frame)
+    assert entry["record"]["errors"]["gate_worst_mV"] == pytest.approx(shift_mv, abs=1e-3)
+    chosen, reason = fit.select([entry])
+    assert (chosen is not None) == published
+    card = card_of([entry["record"]])
+    if published:
+        assert fit.gate(card, [("made_up", "cc")]) == 1
+    else:
+        assert reason == "gate"
+        with pytest.raises(fit.FitError, match="worst gate error 10.01 mV"):
+            fit.gate(card, [("made_up", "cc")])
+
+
+@pytest.mark.parametrize("order", [(4e-3, 7e-3), (7e-3, 4e-3)])
+def test_worst_gate_point_in_both_orders(order):
+    frame, gates = perturbed({2: order[0], 9: order[1]})
+    record = fitted(frame)["record"]
+    larger = gates[2] if order[0] > order[1] else gates[9]
+    assert record["errors"]["gate_worst_mV"] == pytest.approx(7.0, abs=1e-3)
+    assert record["worst_gate_point"]["l_um"] == frame.loc[larger, "l_um"]
+    assert record["worst_gate_point"]["vbs"] == frame.loc[larger, "vbs"]
+
+
+def test_selection_picks_the_simplest_scope_within_the_limit(nmos):
+    def entry(scope, selection, gate):
+        return {"record": {"scope": scope, "errors": {"selection_worst_mV": selection, "gate_worst_mV": gate}}}
+
+    scopes = [entry("A", 30.0, 31.0), entry("B", 10.4, 9.0), entry("C", 9.6, 9.9), entry("D", 2.0, 2.0)]
+    assert fit.select(scopes)[0]["record"]["scope"] == "C"
+    assert fit.select(scopes[:2]) == (None, "selection")
+    assert fit.select([entry("C", 9.6, 10.2), entry("D", 2.0, 2.0)]) == (None, "gate")
+
+
+def test_empty_card_fails(nmos):
+    with pytest.raises(CardError, match="no record"):
+        card_module.read_text(json.dumps({"generated": "x", "run": RUN, "records": []}))
+    with pytest.raises(fit.FitError, match="no record"):
+        fit.gate({"run": RUN, "records": []}, [])
+    with pytest.raises(CardError):
+        card_module.write_card("unused.json", [], RUN)
+
+
+def test_missing_model_needs_a_pending_row(nmos):
+    card = card_of([nmos["record"]])
+    expected = [("made_up", "cc"), ("other", "cc"), ("other", "gm_ext")]
+    with pytest.raises(fit.FitError, match="other/cc is neither in the card nor on the pending list"):
+        fit.gate(card, expected)
+    rows = [Row("definition:cc/other", "plan full: worst gate error 14.2 mV at scope F", 1)]
+    with pytest.raises(fit.FitError, match="other/gm_ext"):
+        fit.gate(card, expected, rows)
+    rows.append(Row("definition:gm_ext/other", "plan full: no scope within 10 mV on the selection set", 2))
+    with pytest.raises(fit.FitError, match="without its measured error"):
+        fit.gate(card, expected, rows)
+    rows = [Row("model:other", "plan full: worst gate error 12.5 mV", 1)]
+    assert fit.gate(card, expected, rows) == 1
+
+
+# card reader
+
+def written(record):
+    return json.loads(card_module.card_text([record], RUN))
+
+
+def test_card_round_trip_keeps_predictions(nmos):
+    frame = synthetic()
+    record = card_of([nmos["record"]])["records"][0]
+    assert np.max(np.abs(fit.predict(record, frame) - frame["vth"])) < 1e-6
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["records"][0]["global"].update(eta0=data["records"][0]["global"].pop("eta0_V_per_V")),
+     "eta0 carries no unit"),
+    (lambda data: data["records"][0]["global"].update(eta0_mV=data["records"][0]["global"].pop("eta0_V_per_V")),
+     "eta0_mV carries no unit"),
+    (lambda data: data["records"][0]["global"].update(k1_V=data["records"][0]["global"].pop("k1_sqrt_V")),
+     "k1_V is in V, but k1 must be in sqrt_V"),
+    (lambda data: data["records"][0]["global"]["k1_sqrt_V"].update(value="0.55"), "k1_sqrt_V value: '0.55'"),
+    (lambda data: data["records"][0]["global"]["k1_sqrt_V"].update(value=float("nan")), "k1_sqrt_V value: nan"),
+    (lambda data: data["records"][0]["global"]["phis_V"].update(error=True), "phis_V error: True"),
+    (lambda data: data["records"][0]["global"]["k2_V_per_V"].pop("error"), "k2_V_per_V has no error"),
+    (lambda data: data["records"][0].update(scope="G"), "scope 'G'"),
+    (lambda data: data["records"][0]["constants"].pop("tox_nm"), "has no tox_nm"),
+    (lambda data: data["records"][0]["bins"][0].update(l_um=[0.5, 0.15]), "is no range"),
+    (lambda data: data.pop("generated"), "does not begin with the key 'generated'"),
+    (lambda data: data["left_out"].append({"model": "other", "definition": "cc", "scope": "F", "missed": "maybe",
+                                           "gate_worst_mV": 12.0, "selection_worst_mV": 9.0}),
+     "missed 'maybe'"),
+    (lambda data: data["left_out"].append({"model": "other", "definition": "cc", "scope": "F", "missed": "gate",
+                                           "gate_worst_mV": "12 mV", "selection_worst_mV": 9.0}),
+     "gate_worst_mV: '12 mV' is not a finite number"),
+])
+def test_garbled_card_fails_to_load(nmos, change, message):
+    data = written(nmos["record"])
+    change(data)
+    with pytest.raises(CardError, match=message.replace("(", r"\(").replace("'", "'")):
+        card_module.read_text(json.dumps(data))
+
+
+def test_card_lacking_a_scope_parameter_fails(nmos):
+    data = written(nmos["record"])
+    del data["records"][0]["global"]["etab_per_V"]
+    record = card_module.read_text(json.dumps(data))["records"][0]
+    with pytest.raises(CardError, match="needs etab_per_V"):
+        fit.predict(record, synthetic())
+
+
+def test_card_with_a_stray_parameter_fails(nmos):
+    data = written(nmos["record"])
+    data["records"][0]["global"]["lvth0_um_V"] = {"value": 0.01, "error": 0.0}
+    record = card_module.read_text(json.dumps(data))["records"][0]
+    with pytest.raises(CardError, match="lvth0 is not a parameter of scope A"):
+        fit.predict(record, synthetic())
+
+
+def test_table_with_a_garbled_value_fails(tmp_path):
+    frame = synthetic()
+    frame["vth"] = frame["vth"].astype(object)
+    frame.loc[7, "vth"] = "abc"
+    path = tmp_path / "vth.csv"
+    frame.to_csv(path, index=False)
+    with pytest.raises(fit.FitError, match="vth = 'abc' is not a finite number"):
+        fit.load_table(path)
+    frame = synthetic().assign(split="unseen")
+    frame.to_csv(path, index=False)
+    with pytest.raises(fit.FitError, match="split 'unseen'"):
+        fit.load_table(path)
+    with pytest.raises(fit.FitError, match="no threshold table"):
+        fit.load_table(tmp_path / "missing.csv")
+
+
+# binned scopes
+
+def test_binned_scope_has_a_term_per_bin_and_leans_on_the_ridge_for_one_width():
+    frame = synthetic()
+    frame = frame[(frame["w_um"] == 1.0) | (frame["split"] != "train")]
+    result = fit.fit_scopes("made_up", "cc", frame, scopes=("B",), constants=CONSTANTS, bins=BINS, run=RUN)
+    record = result["scopes"][0]["record"]
+    assert all("wvth0_um_V" in item["parameters"] for item in record["bins"])
+    assert all("ridged" in item for item in record["bins"])
+    assert "vth0_V" not in record["global"]
+
+
+def test_sizes_on_a_shared_edge_take_the_bin_that_starts_there():
+    index = fit.bin_index(BINS, np.array([0.15, 0.5, 7.99, 8.0]), np.array([1.0, 1.0, 1.0, 1.0]))
+    assert index.tolist() == [0, 1, 1, -1]
+
+
+def test_scope_layout_adds_terms_in_order():
+    counts = [len(fit.layout(scope, "cc", 2)) for scope in card_module.SCOPES]
+    assert counts == sorted(counts) and len(set(counts)) == len(counts)
+    with pytest.raises(fit.FitError):
+        fit.scope_layout("D", "gm_ext")
+    assert fit.scope_order("sqrt_sat") == ("A", "B", "C", "E", "F")
+    assert [term.split(":")[0] for term in fit.beyond_chapter("F", "cc")] == [
+        "vth0_l2", "k1_l2", "k2_l2", "eta0_l2", "cc_vds", "eta2"]
+
+
+# parameter checks
+
+@pytest.mark.parametrize("card_value, reference, passed", [
+    (1.49, 1.0, True), (1.51, 1.0, False), (1.0, 1.49, True), (1.0, 1.51, False),
+    (-1.0, 1.0, False), (-0.3, -0.25, True), (0.3, 0.0, False)])
+def test_ratio_check_at_its_limits(card_value, reference, passed):
+    assert fit.ratio_check("k1", "made_up", (0.15, 0.42), card_value, reference)["passed"] is passed
+
+
+def test_regression_returns_k1_of_an_exact_body_curve():
+    vbs = np.array([0.0, -0.2, -0.4, -0.6, -0.8, -1.0, -1.2])
+    vth = 0.45 + 0.6 * (np.sqrt(0.8 - vbs) - math.sqrt(0.8)) + 0.02 * vbs
+    assert fit.k1_regression(vbs, vth, 0.8) == pytest.approx(0.6, rel=1e-9)
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.k1_regression(vbs[:3], vth[:3], 0.8)
+    with pytest.raises(fit.FitError, match="not above every Vbs"):
+        fit.k1_regression(vbs + 1.0, vth, 0.8)
+
+
+def synthetic_checks_frame():
+    frame = synthetic()
+    named = pd.DataFrame([{"flavour": "made_up", "device": 0, "l_um": 0.25, "w_um": 0.7, "vds": vds, "vbs": vbs,
+                           "definition": "cc", "split": "gate"}
+                          for vds in (0.05, 1.8) for vbs in (0.0, -0.2, -0.4, -0.6, -0.8, -1.0, -1.2)])
+    points = {key: named[key].to_numpy() for key in ("l_um", "w_um", "vds", "vbs")}
+    basis = fit.families(points, NONLINEAR, CONSTANTS)
+    named["vth"] = sum(LINEAR[name] * basis[name] for name in LINEAR)
+    return pd.concat([frame, named], ignore_index=True)
+
+
+def test_parameter_checks_pass_on_a_true_card(nmos):
+    card = card_of([nmos["record"]])
+    checks = fit.parameter_checks(card, synthetic_checks_frame(), {"made_up": (0.25, 0.7)})
+    assert [item["check"] for item in checks] == ["body_slope", "dibl_slope", "k1"]
+    assert all(item["passed"] for item in checks), checks
+    # the regression also takes up the Vbs dependence of the roll-off term, about 8% at L = 0.25 um
+    assert checks[2]["ratio"] == pytest.approx(1.0, abs=0.1)
+
+
+@pytest.mark.parametrize("name, factor, check", [("k1", 0.5, "k1"), ("eta0", 1000.0, "dibl_slope")])
+def test_parameter_checks_catch_a_wrong_card(nmos, name, factor, check):
+    data = written(nmos["record"])
+    data["records"][0]["global"][card_module.parameter_name(name)]["value"] *= factor
+    card = card_module.read_text(json.dumps(data))
+    checks = {item["check"]: item for item in
+              fit.parameter_checks(card, synthetic_checks_frame(), {"made_up": (0.25, 0.7)})}
+    assert not checks[check]["passed"]
+
+
+def test_parameter_checks_need_the_named_device(nmos):
+    card = card_of([nmos["record"]])
+    with pytest.raises(fit.FitError, match="no cc threshold at the named device"):
+        fit.parameter_checks(card, synthetic(), {"made_up": (0.25, 0.7)})
+    with pytest.raises(fit.FitError, match="no named device"):
+        fit.parameter_checks(card, synthetic_checks_frame(), {"other": (0.25, 0.7)})
+
+
+# committed card and CI's refit
+
+CI_THRESHOLDS = Path(__file__).parent / "cases" / "fit_ci_vth.csv"
+
+
+def test_committed_card_passes_the_gate():
+    plan = sweep_plan.load_plan()
+    expected = [(flavour, definition) for flavour in plan["flavour"] for definition in fit.DEFINITIONS]
+    assert fit.gate(card_module.read_card(fit.CARD), expected, pending.read()) > 0
+
+
+def test_refit_of_ci_bins_holds_the_card(tmp_path):
+    # cc thresholds of CI's plan (least L bin at the CI widths, and the cells' sizes), taken from the
+    # full run that wrote the card, so the refit sees exactly the points CI sweeps
+    report = fit.refit_check(CI_THRESHOLDS, fit.CARD, out_card=tmp_path / "refit.json", workers=2)
+    assert report["records"]
+    assert {item["model"] for item in report["checks"]} == set(fit.NAMED_DEVICES)
+    assert all(item["passed"] for item in report["checks"])
+
+
+# the whole stage on a made-up model
+
+@pytest.fixture
+def made_up_kit(monkeypatch):
+    monkeypatch.setattr(fit, "kit_constants", lambda flavour: CONSTANTS)
+    monkeypatch.setattr(fit, "kit_bins", lambda flavour: BINS)
+    monkeypatch.setattr(fit, "run_info", lambda plan, path: {"plan": plan})
+    monkeypatch.setitem(fit.NAMED_DEVICES, "made_up", (0.25, 0.7))
+
+
+def test_fit_all_writes_card_misses_and_checks(tmp_path, made_up_kit):
+    frame = pd.concat([synthetic_checks_frame(), synthetic().assign(definition="gm_ext").query("vds <= 0.1")],
+                      ignore_index=True)
+    gm_ext = (frame["definition"] == "gm_ext") & (frame["split"] == "gate")
+    frame.loc[frame.index[gm_ext][0], "vth"] += 0.012
+    frame.to_csv(tmp_path / "vth.csv", index=False)
+    result = fit.fit_all(tmp_path / "vth.csv", "test", tmp_path / "card.json", tmp_path, workers=1)
+    card = card_module.read_card(tmp_path / "card.json")
+    assert [(record["model"], record["definition"], record["scope"]) for record in card["records"]] == [
+        ("made_up", "cc", "A")]
+    assert [(item["definition"], item["missed"]) for item in card["left_out"]] == [("gm_ext", "gate")]
+    misses = pd.read_csv(tmp_path / "misses.csv")
+    assert misses["gate_worst_mV"].iloc[0] == pytest.approx(12.0, abs=0.01)
+    assert len(pd.read_csv(tmp_path / "floor.csv")) == 6 + 5
+    assert all(item["passed"] for item in result["checks"])
+
+
+def test_fit_all_with_nothing_within_the_limit_writes_no_card(tmp_path, made_up_kit):
+    frame = synthetic_checks_frame()
+    frame.loc[frame.index[frame["split"] == "gate"][0], "vth"] += 0.012
+    frame.to_csv(tmp_path / "vth.csv", index=False)
+    (tmp_path / "card.json").write_text("an old card")
+    with pytest.raises(fit.FitError, match="no card is written"):
+        fit.fit_all(tmp_path / "vth.csv", "test", tmp_path / "card.json", tmp_path, workers=1)
+    assert (tmp_path / "card.json").read_text() == "an old card"
+    assert pd.read_csv(tmp_path / "misses.csv")["missed"].tolist() == ["gate"]
