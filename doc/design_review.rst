@@ -24,12 +24,12 @@ First review (R1 to R12)
      - A PMOS shift of the wrong polarity in the netlist writer reaches the bridge, the shifted Liberty and the rings alike, so they all agree.
      - serious
      - A shift check through the writer on one transistor of every model (+30 mV within 0.5 mV each), and the bridge and rings judged on the change from nominal.
-     - tests/test_shift.py runs kavth.cell.netlist's shifted copy of tests/cases/shift_models.spice in ngspice and holds every device's signed cc change to +30 mV within 0.5 mV. The pmos_polarity fault of signoff/kavth.toml plants the wrong PMOS orientation, which that test catches because each PMOS then moves by about -30 mV. The bridge and ring part is not built yet (pending rows stage:bridge and stage:ring).
+     - tests/test_shift.py runs kavth.cell.netlist's shifted copy of tests/cases/shift_models.spice in ngspice and holds every device's signed cc change to +30 mV within 0.5 mV. The pmos_polarity fault of signoff/kavth.toml plants the wrong PMOS orientation, which that test catches because each PMOS then moves by about -30 mV. On a patched copy of the tree the bridge's direction check (tests/test_bridge.py::test_directions_of_inv_1, where the PMOS axis speeds the rise up) and its change against a plain ngspice deck (test_against_batch_deck) fail as well, with five more tests named in the patch. The ring part is not built yet (pending row stage:ring).
    * - R3
      - The fit absorbs both planted fit faults (ETA0 scaled by 1000, Vbs sign flipped) with small unseen errors.
      - serious
      - Unseen errors from the fit card as read back, and body-effect and DIBL slopes against two-point extractions.
-     - Not built yet (pending rows stage:fit, fault:vbs-sign and fault:dibl-units).
+     - The vbs_sign and dibl_units faults of signoff/kavth.toml, caught by tests/test_fit.py::test_refit_of_ci_bins_holds_the_card: under vbs_sign K1 of every model's card falls to a ratio of -0.20 to 0.28 of the regression, and under dibl_units the read-back gate error reaches 144 to 453 V and the DIBL slope check fails by a factor of 756 to 3610 (runs on patched copies of the tree; the clean figures are in reports/fit.md).
    * - R4
      - Vbs given as a positive reverse-bias magnitude makes sqrt(Phis - Vbs) NaN at 0.9 V.
      - serious
@@ -38,13 +38,13 @@ First review (R1 to R12)
    * - R5
      - One smooth expression per flavour leaves 35 to 39 mV, and an empty card would pass the gate.
      - serious
-     - Three scopes measured on the training points, the simplest within 10 mV published, and an empty card fails.
-     - Not built yet (pending row stage:fit).
+     - Six scopes (A to F) fitted on the training points, the simplest within 10 mV on the selection set published and judged on the gate set, and an empty card fails.
+     - reports/fit.md gives the floor of every scope for six models and four definitions (scope A leaves 23 to 96 mV on the gate set). The card publishes 17 fits within 10 mV, and the 7 that miss stand on signoff/pending with their measured error. tests/test_fit.py fails an empty card and a model that is neither in the card nor on the list.
    * - R6
      - delvto moves short PMOS by 26 to 27.5 mV instead of 30 mV, and an alter or a reset can leave a cached result labelled with the wrong state.
      - serious
-     - Every shift is a series gate source. The cache key holds the rendered deck, every alter since load, the ngspice version, the model library's hash and the measurement. A reset is refused by the circuit layer and counts as a library parse in the session.
-     - Cache part: tests/test_cache.py (key changes with deck, alter, library hash, temperature and measurement; an interrupted write leaves no entry) and tests/test_session.py (reset refused; a failed run leaves no entry). Shift part: tests/test_shift.py (series gate source, +30 mV on every model), the delvto comparison in reports/vth_definitions.md, where delvto moves the cc threshold by 25.97 to 30.20 mV, and tests/test_second_simulation.py, which repeats that comparison on pfet_01v8_lvt in a plain ngspice batch deck.
+     - Every shift is a gate shift on the transistor's own gate: at first a series voltage source, now its Norton form (a 1 ohm resistor with a dV/1 ohm current source across it), because ngspice holds a voltage source's branch current to the leakage runs' abstol of 1e-16 A and a shifted dlxtp_1 leakage state took about 20 minutes. The cache key holds the rendered deck, every alter since load, the ngspice version, the model library's hash and the measurement. A reset is refused by the circuit layer and counts as a library parse in the session.
+     - Cache part: tests/test_cache.py (key changes with deck, alter, library hash, temperature and measurement; an interrupted write leaves no entry) and tests/test_session.py (reset refused; a failed run leaves no entry). Shift part: tests/test_shift.py (the written gate shift, +30 mV within 0.5 mV on every model), the delvto comparison in reports/vth_definitions.md, where delvto moves the cc threshold by 25.97 to 30.20 mV, and tests/test_second_simulation.py, which repeats that comparison on pfet_01v8_lvt in a plain ngspice batch deck.
    * - R7
      - The chapter's binning example gives 0.780 V for its printed inputs, not 0.672 V.
      - serious
@@ -54,7 +54,7 @@ First review (R1 to R12)
      - A reduced 4 by 4 grid misses by up to 20% between points.
      - serious
      - The bridge stores changes from nominal and applies them to the full tables, checked off the grid.
-     - Not built yet (pending row stage:bridge). The same concern for the nominal tables is handled by adding midpoints until bilinear interpolation is within 2.5% and 1 ps, and signoff's point between grid points passes on every arc of the run in reports/ring_cells.md.
+     - kavth.cell.bridge stores changes from nominal on a reduced grid (the kit's first, third, fifth and last index points), adds midpoints where the bilinear change at the +60 mV knots misses half the change gate's bound (2.5% and 0.25 ps, at most 5 rounds), and applies the change to the full nominal tables. Its gates, which fail the stage when missed, compare the interpolated delay and change with direct runs at two points off both grids for eight shifts, and the +30/+30 mV model with the shifted library at every grid point (reports/bridge.md, all eight cells). With the refinement at the gate's own bound and 3 rounds, dfrtp_1 RESET_B->Q and edfxtp_1 CLK->Q missed the change gate by up to 6% of the change; at half the bound they pass. tests/test_bridge.py interpolates a table whose corners all differ off the grid in both axes and in the last shift interval, in closed form. The same concern for the nominal tables is handled by adding midpoints until bilinear interpolation is within 2.5% and 1 ps, and signoff's point between grid points passes on every arc of both libraries (reports/cells.md).
    * - R9
      - Default reltol moves dgm_peak by 5.5 mV.
      - serious
@@ -68,13 +68,13 @@ First review (R1 to R12)
    * - R11
      - Six cells at two corners on two cores need about 19 minutes for constraint searches alone.
      - moderate
-     - CI characterises the ring cells only, and prints each step's time.
-     - .ci/run prints each step's time, and reports/ci.md holds the step times of a two-core run on a clean clone.
+     - CI characterises the ring cells only, and prints each step's time. At a shifted scenario every constraint search starts from the nominal result of the same table entry, 20 ps either side. Each end moves out by 20 ps until the relaxed end passes and the tight end fails (20 moves at most, then the full bracket), and regula falsi on the pushout margin narrows the bracket to 0.5 ps within 20 runs, halving wherever a run gives no margin. Bisection stays at the nominal scenario.
+     - .ci/run prints each step's time, and reports/ci.md holds the step times of a two-core run on a clean clone. tests/test_search.py runs the shifted search on made-up rules with a known threshold: the first runs at the start plus and minus 20 ps, each end just inside and just past the first bracket and the widening count, convergence with no margin, a linear margin and a margin that is flat where it passes and steep where it fails, the narrowing count just inside and just past, and a rule that passes at both ends and one that fails at both ends. Its ngspice case takes one dlxtp_1 setup at +30 mV in 9 runs, within 0.5 ps of a full bisection of the same netlist in 15 runs. In the characterisation of the four ring cells at tt_dvth_p30 the 84 searches took 799 runs (9.5 a search), where the bisections of the same searches at tt took 1340 (16.0 a search). The four flops are not recharacterised in CI: both libraries carry them from liberty/, and signoff judges their committed tables against its own runs at both corners. From a cold cache they took 1068 s at tt on 2 cores and 455 s at tt and 313 s at tt_dvth_p30 on 8 cores (reports/performance.md).
    * - R12
      - The shifted configuration reads build/netlists/tt_dvth_p30 while the writer wrote build/netlists/dvth_p30.
      - minor
-     - One name for scenario and corner.
-     - Not built yet (pending row liberty:tt_dvth_p30).
+     - One name for scenario and corner. The netlists stage writes build/netlists/SCENARIO/CELL.sp under the scenario's own name, signoff/kavth-shift.toml names its corner tt_dvth_p30, and the shifted library's operating conditions carry the same name.
+     - tests/test_scenario.py (test_shifted_scenario_of_the_project) and `signoff run signoff/kavth-shift.toml`, which simulates build/netlists/{corner}/{cell}.sp at corner tt_dvth_p30 for all eight cells.
 
 Second review (S1 to S5)
 ------------------------
@@ -94,7 +94,7 @@ These cases were found by reading the plan, and every figure in them (about 54 m
      - Nothing reads the fit card but the report, so a ring under 0.2 V of reverse body bias (about 54 mV on NMOS and a different figure on PMOS) has no prediction, and the bridge shifts both polarities equally.
      - serious
      - The bridge will derive dVn and dVp from the fit card for a stated bias, characterise NMOS and PMOS shifts separately, and one unequal-pair ring prediction will be gated against a direct run.
-     - Not built yet (pending rows stage:bridge and stage:ring).
+     - Partly built. kavth.cell.bridge runs an NMOS axis, a PMOS axis and their diagonal, and models a pair as the two axes plus the interaction on the shared part; its gates include the unequal pair +30/+10 mV against a direct run of every bridged arc (reports/bridge.md). dV from the fit card for a stated bias and the ring prediction stand on signoff/pending (review:S1, scenario:tt_vnb_m300, stage:ring).
    * - S2
      - A dlclkp_2 ring can power up with stage 1 holding 0 while CLK is high, which is a consistent dead state, and an initial condition in the bench hides it.
      - serious
@@ -103,15 +103,55 @@ These cases were found by reading the plan, and every figure in them (about 54 m
    * - S3
      - Unseen lengths are mid-bin, while the fit misses most at the bin ends (20.6 mV at L = 0.200 um from the line through the ends).
      - serious
-     - Unseen lengths will sit near both ends and the middle of each bin, a per-bin curvature term in 1/Leff will be tried, and a flavour that still misses goes on the pending list.
-     - Not built yet (pending row stage:fit).
+     - Unseen lengths sit at 2, 30, 70 and 98% of each bin in 1/L, scope C adds a per-bin 1/Leff^2 term on VTH0, and a definition that still misses goes on the pending list.
+     - kavth/plans/sky130.toml (tests/test_sweep_plan.py holds every length to its place) and the full-plan run of reports/fit.md.
    * - S4
      - With K1 falling from 0.54 to 0.06 under the flipped Vbs sign, the fitted Vth change over 0.2 V is still within about 8% of the device's, inside the slope check's factor of 1.5.
      - serious
      - K1 from the card will also be compared within a factor of 1.5 with a separately coded regression of extracted Vth on sqrt(Phis - Vbs) and Vbs.
-     - Not built yet (pending rows stage:fit and fault:vbs-sign).
+     - tests/test_fit.py (the K1 check just past 1.5 in both directions and with the wrong sign) and the vbs_sign fault of signoff/kavth.toml (K1 ratios of -0.20 to 0.28 on the patched copy).
    * - S5
      - With GATE falling just before CLK rises, dlclkp_2 can put a runt pulse on GCLK that ends low, which a rule judging the final value passes.
      - serious
-     - Where the right answer is no output transition, the output must stay within 10% of the supply from its rail for the whole cycle (recipes.judge). This applies to dlclkp_2 GATE setup and hold now, and will apply to edfxtp_1 DE and dfrtp_1 removal when they are built.
-     - tests/test_second_simulation.py scans points below the characterised setup in independent batch decks, finds a runt, and checks that our rule fails it while a final-value rule would pass it.
+     - Where the right answer is no output transition, the output must stay within 10% of the supply from its rail for the whole cycle (recipes.judge). This applies to dlclkp_2 GATE setup and hold, dfrtp_1 RESET_B removal, and edfxtp_1 DE setup and hold with DE low, where the output must keep its stored level.
+     - tests/test_second_simulation.py scans points below the characterised dlclkp_2 setup in independent batch decks, finds a runt, and checks that our rule fails it while a final-value rule would pass it; its flop decks hold Q within 10% of its rail with RESET_B released 1 ps past kavth's removal and with DE falling 1 ps earlier than kavth's DE setup asks, and find Q moved inside each. tests/test_rules.py holds the no-transition rule just inside and just past its rail margin on recorded waveforms.
+
+Review of the changed plan (T1 to T5)
+-------------------------------------
+
+These cases came from a review of the plan after the first cells landed. Their figures come from that review's reading and from the kit's cards, not from a run of this project, except where the last column names one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The planted fit faults never run in CI, which only reads the committed card.
+     - serious
+     - CI refits the least L bin of every model at the card's scopes, writes and reads back the refit, gates it, runs the three parameter checks on it and compares it with the committed card (kavth fit, in kavth all).
+     - The vbs_sign and dibl_units faults of signoff/kavth.toml run the refit test on patched copies, and .ci/run runs the refit in its main job.
+   * - T2
+     - The unequal-pair ring row takes dV from the card on both sides, so a card whose body effect is wrong at the cells' sizes passes.
+     - serious
+     - The scenario stage holds the card's dV to a direct extraction, and the ring's direct run uses the direct dV.
+     - Not built yet (pending rows scenario:tt_vnb_m300 and stage:ring).
+   * - T3
+     - Miss rows measured on the full plan cannot be compared by CI's plan.
+     - moderate
+     - A miss row starts with the plan it was measured on, and only runs of that plan compare it.
+     - tests/test_pending.py (rows of another plan are left alone, and a count or error that differs fails). kavth extract and kavth fit --full compare their rows on every full run, and kavth binning on every run.
+   * - T4
+     - The pending key classes reject ring, arc and signoff's own rows.
+     - moderate
+     - Ring and arc classes, and rows in signoff's own form, are allowed. gate: and check: rows fail.
+     - tests/test_pending.py, and the pending key classes step of .ci/run.
+   * - T5
+     - The fit's scope is chosen on the points that gate it.
+     - moderate
+     - The selection set (lengths at 30 and 70% of each bin) chooses the scope, and the gate set (every other unseen point and the cells' own sizes) judges it.
+     - tests/test_sweep_plan.py::test_split_of_every_point and tests/test_fit.py. reports/fit.md gives both sets' errors for every scope.

@@ -17,7 +17,15 @@ from kavth.cell import lef, liberty
 from kavth.cell.header import read_thresholds
 from kavth.spice import kit, pool
 
-RING_CELLS = ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__inv_1"]
+RING_CELLS = ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__inv_1",
+              "sky130_fd_sc_hd__and2_1"]
+FLOP_CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__sdfxtp_4", "sky130_fd_sc_hd__dfxbp_1",
+              "sky130_fd_sc_hd__edfxtp_1"]
+# every cell of both libraries, in their order; CI recharacterises the ring cells and carries the rest
+ALL_CELLS = RING_CELLS + FLOP_CELLS
+COMMITTED = Path("liberty")
+# the scenarios `kavth all` builds; nominal first, because the shifted searches start from its results
+SCENARIOS = ["tt", "tt_dvth_p30"]
 LIBRARY_PREFIX = "kavth_sc_hd__"
 SWEEP_DIR = Path("build/sweep")
 EXTRACT_DIR = Path("build/extract")
@@ -114,6 +122,38 @@ def run_extract(pending_path=pending.PENDING):
         raise StageError(f"extract: the misses do not match {pending_path}:\n{error}") from error
 
 
+def run_fit(full, pending_path=pending.PENDING):
+    """CI: refit the least bins at the committed card's scopes and gate them. --full: fit every scope of the
+    full plan, write the card, and hold its misses to the definition rows of signoff/pending."""
+    from kavth.device import fit
+
+    start, cpu = time.time(), time.process_time()
+    run = json.loads((SWEEP_DIR / "run.json").read_text())
+    vth = EXTRACT_DIR / "vth.csv"
+    rows = pending.read(pending_path)
+    try:
+        expected = fit.expected_pairs(vth)
+        if full:
+            if run["plan"] != "full":
+                raise StageError(f"fit --full needs the full sweep, and build/sweep holds plan {run['plan']}")
+            result = fit.fit_all(vth, run["plan"])
+            found = {f"{miss['definition']}/{miss['model']}": (miss["missed"], miss[f"{miss['missed']}_worst_mV"])
+                     for miss in result["misses"]}
+            pending.compare_errors(rows, "definition", run["plan"], found)
+            fit.write_ci_case(vth)
+            print(f"fit: {len(result['published'])} fits published in {fit.CARD}, {len(found)} on signoff/pending")
+        else:
+            report = fit.refit_check(vth, plan=run["plan"])
+            print(f"fit: CI refit of {len(report['records'])} fits within the gate and the committed card, "
+                  f"{len(report['checks'])} parameter checks passed")
+        count = fit.gate(fit.CARD, expected, rows)
+        print(f"fit: the committed card's {count} fits are within {1e3 * fit.LIMIT_V:g} mV, and every other model "
+              "and definition stands on signoff/pending with its error")
+    except (fit.FitError, fit.CardError) as error:
+        raise StageError(f"fit: {error}") from error
+    write_cost("fit", [], time.time() - start, time.process_time() - cpu, plan=run["plan"])
+
+
 def run_shift():
     from kavth.device import shift
 
@@ -180,6 +220,17 @@ def library_name(scenario):
     return name
 
 
+def write_netlists(cells, scenario=None):
+    """Shifted netlists of the named scenario, or of every shifted scenario `kavth all` builds."""
+    names = [scenario] if scenario else [name for name in SCENARIOS
+                                         if scenario_module.definition(name)["form"] != "nominal"]
+    for name in names:
+        if scenario_module.definition(name)["form"] == "nominal":
+            raise StageError(f"netlists: scenario {name} is nominal and characterises the extracted netlists")
+        record = scenario_module.write_netlists(name, cells)
+        print(f"wrote {len(cells)} netlists into {scenario_module.NETLISTS / name} and {record}")
+
+
 def characterise(cells, scenario, out_dir):
     if not cells:
         raise StageError("characterise: no cells named")
@@ -191,12 +242,70 @@ def characterise(cells, scenario, out_dir):
               f"{cost['workers']} workers, {cost['parses']} library parses, {cost['analyses']} analyses", flush=True)
 
 
-def write_liberty(cells, scenario, char_dir, out):
+def characterise_with_cost(cells, scenario, char_dir):
+    start, cpu = time.time(), time.process_time()
+    characterise(cells, scenario, char_dir)
+    jobs = []
+    for cell in cells:
+        record = json.loads((Path(char_dir) / scenario / f"{cell}.json").read_text())
+        jobs += record["jobs"]
+    cost = write_cost(f"characterise-{scenario}", jobs, time.time() - start, time.process_time() - cpu,
+                      cells=len(cells))
+    print(f"characterised {len(cells)} cells at {scenario} in {cost['wall_seconds']:.0f} s on "
+          f"{cost['cores']} cores", flush=True)
+
+
+def run_bridge(cells, char_dir, out):
+    """The bridge of the cells, its report, and a failure naming every gate it missed."""
+    from kavth.cell import bridge
+
+    start, cpu = time.time(), time.process_time()
+    try:
+        result = bridge.run(cells, char_dir=char_dir, command="kavth " + " ".join(sys.argv[1:]),
+                            version=ngspice_version())
+        report = bridge.write_report(out or bridge.OUT / "bridge.md")
+    except bridge.BridgeError as error:
+        raise StageError(f"bridge: {error}") from error
+    jobs = [stats for entry in result["entries"].values() for stats in entry["jobs"]]
+    cost = write_cost("bridge", jobs, time.time() - start, time.process_time() - cpu, cells=len(cells))
+    print(f"bridged {len(cells)} cells in {cost['wall_seconds']:.0f} s: {cost['parses']} library parses, "
+          f"{cost['analyses']} transients; wrote {report}", flush=True)
+    if result["problems"]:
+        shown = "\n  ".join(result["problems"][:20])
+        more = len(result["problems"]) - 20
+        raise StageError(f"bridge: {len(result['problems'])} failures (build/bridge/run.json):\n  {shown}"
+                         + (f"\n  and {more} more" if more > 0 else ""))
+
+
+def cell_names(names):
+    """The cells a stage was given; the single name `all` stands for ALL_CELLS."""
+    if names == ["all"]:
+        return list(ALL_CELLS)
+    if "all" in names:
+        raise StageError("`all` stands alone, not among other cell names")
+    return names
+
+
+def write_liberty(cells, scenario, char_dir, out, carry=False, committed_dir=COMMITTED):
+    """The library of `cells` from their records. With `carry`, every other cell of ALL_CELLS is copied
+    as it stands from the committed library of the scenario."""
     if not cells:
         raise StageError("liberty: no cells named, and a library without cells is no library")
     definition = scenario_module.definition(scenario)
     plan = char_module.load_plan()
     corner = plan["corner"][definition["corner"]]
+    unknown = [cell for cell in cells if cell not in ALL_CELLS]
+    if carry and unknown:
+        raise StageError(f"liberty: {unknown} are not library cells, so the carried library has no place for them")
+    carried, order = None, None
+    if carry:
+        committed = Path(committed_dir) / f"{library_name(scenario)}.lib"
+        others = [cell for cell in ALL_CELLS if cell not in cells]
+        try:
+            carried = liberty.carry(committed, others)
+        except ValueError as error:
+            raise StageError(f"liberty: {error}") from error
+        order = [cell for cell in ALL_CELLS if cell in cells or cell in others]
     pairs = []
     sources = []
     for cell in cells:
@@ -211,8 +320,14 @@ def write_liberty(cells, scenario, char_dir, out):
     condition = {"name": corner["kit_liberty"] if definition["form"] == "nominal" else scenario,
                  "process": 1.0, "vdd": corner["vdd"], "temp": corner["temp"]}
     out = Path(out or f"build/liberty/{library_name(scenario)}.lib")
-    liberty.write_library(out, out.stem, condition, thresholds, pairs, sources=sources)
-    print(f"wrote {out}")
+    if carried:
+        sources += [f"{committed}: {cell} (carried)" for cell in carried[0]]
+    try:
+        liberty.write_library(out, out.stem, condition, thresholds, pairs, sources=sources,
+                              carried=carried, order=order)
+    except ValueError as error:
+        raise StageError(f"liberty: {error}") from error
+    print(f"wrote {out}" + (f", carrying {len(carried[0])} cells from {committed}" if carried else ""))
 
 
 def check_pending(path):
@@ -228,32 +343,47 @@ def main(argv=None):
         stage = sub.add_parser(name)
         stage.add_argument("--full", action="store_true", help="the whole sweep plan, not CI's (the least L bins)")
         if name == "all":
-            stage.add_argument("cells", nargs="*", default=RING_CELLS)
-            stage.add_argument("--scenario", default="tt")
+            stage.add_argument("cells", nargs="*", default=RING_CELLS,
+                               help="the cells to characterise (default: the ring cells; `all`: every cell); "
+                                    "the libraries carry the others from liberty/")
             stage.add_argument("--char-dir", default="build/char")
-            stage.add_argument("--out", help="default: build/liberty/LIBRARY.lib, named by the scenario")
     make = sub.add_parser("plan", help="write the sweep plan from the kit's bins and the cells' sizes")
     make.add_argument("--out", default="kavth/plans/sky130.toml")
     sub.add_parser("extract")
+    fitting = sub.add_parser("fit", help="CI's refit and gate, or with --full the whole card")
+    fitting.add_argument("--full", action="store_true")
     sub.add_parser("shift")
     binning_stage = sub.add_parser("binning", help="threshold steps at the kit's bin edges and the shape inside bins")
     binning_stage.add_argument("--out", help="the report; default build/binning/binning.md")
+    shifted = sub.add_parser("netlists", help="shifted cell netlists and the shift of every transistor")
+    shifted.add_argument("cells", nargs="*", default=RING_CELLS)
+    shifted.add_argument("--scenario", help="default: every shifted scenario that `kavth all` builds")
+    bridged = sub.add_parser("bridge", help="delay and slew over an NMOS and a PMOS shift axis, and its gates")
+    bridged.add_argument("cells", nargs="*", default=RING_CELLS)
+    bridged.add_argument("--char-dir", default="build/char")
+    bridged.add_argument("--out", help="the report; default build/bridge/bridge.md")
     for name in ("characterise", "liberty"):
         stage = sub.add_parser(name)
-        stage.add_argument("cells", nargs="*", default=RING_CELLS)
+        stage.add_argument("cells", nargs="*", default=RING_CELLS, help="default: the ring cells; `all`: every cell")
         stage.add_argument("--scenario", default="tt")
         stage.add_argument("--char-dir", default="build/char")
         if name == "liberty":
             stage.add_argument("--out", help="default: build/liberty/LIBRARY.lib, named by the scenario")
+            stage.add_argument("--carry", action="store_true",
+                               help="copy every other library cell from the committed liberty/LIBRARY.lib")
     report = sub.add_parser("report")
-    report.add_argument("which", choices=("cells", "devices", "performance"))
+    report.add_argument("which", choices=("cells", "devices", "performance", "fit"))
     report.add_argument("--out")
     report.add_argument("--cost", action="append", help="cost folder of a run (performance; repeat for more runs)")
+    report.add_argument("--cells", action="append", dest="cell_runs",
+                        help="build folder of a cold characterisation, with char/ and cost/ (performance; repeatable)")
     check = sub.add_parser("pending", help="check the key classes of signoff/pending")
     check.add_argument("path", nargs="?", default=str(pending.PENDING))
     args = parser.parse_args(argv)
 
     try:
+        if hasattr(args, "cells"):
+            args.cells = cell_names(args.cells)
         if args.stage == "pending":
             check_pending(args.path)
             return 0
@@ -262,10 +392,15 @@ def main(argv=None):
             return 0
         if args.stage == "report":
             if args.which == "cells":
-                path = report_module.ring_cells(RING_CELLS, version=ngspice_version(),
-                                                out=args.out or "reports/ring_cells.md")
+                path = report_module.cells_report(ALL_CELLS, version=ngspice_version(),
+                                                  out=args.out or "reports/cells.md")
+            elif args.which == "fit":
+                path = report_module.fit(out=args.out or "reports/fit.md")
+                for plot in report_module.fit_histograms():
+                    print(f"wrote {plot}")
             elif args.which == "performance":
-                path = report_module.performance(args.cost or [str(COST_DIR)], out=args.out or "reports/performance.md")
+                path = report_module.performance(args.cost or [str(COST_DIR)], out=args.out or "reports/performance.md",
+                                                 cell_runs=args.cell_runs or ())
             else:
                 run_device_report(args.out or "reports/vth_definitions.md")
                 return 0
@@ -276,21 +411,29 @@ def main(argv=None):
             run_sweep(args.full)
         if args.stage in ("extract", "all"):
             run_extract()
+        if args.stage in ("fit", "all"):
+            run_fit(args.full)
         if args.stage in ("shift", "all"):
             run_shift()
         if args.stage in ("binning", "all"):
             run_binning(args.out if args.stage == "binning" else None)
-        if args.stage in ("characterise", "all"):
-            start, cpu = time.time(), time.process_time()
-            characterise(args.cells, args.scenario, args.char_dir)
-            jobs = []
-            for cell in args.cells:
-                record = json.loads((Path(args.char_dir) / args.scenario / f"{cell}.json").read_text())
-                jobs += record["jobs"]
-            write_cost(f"characterise-{args.scenario}", jobs, time.time() - start, time.process_time() - cpu,
-                       cells=len(args.cells))
-        if args.stage in ("liberty", "all"):
-            write_liberty(args.cells, args.scenario, args.char_dir, args.out)
+        if args.stage == "netlists":
+            write_netlists(args.cells, args.scenario)
+        if args.stage == "characterise":
+            characterise_with_cost(args.cells, args.scenario, args.char_dir)
+        if args.stage == "liberty":
+            write_liberty(args.cells, args.scenario, args.char_dir, args.out, args.carry)
+        if args.stage == "all":
+            # every cell's shifted netlist, because signoff simulates the carried cells on them too
+            carry = sorted(args.cells) != sorted(ALL_CELLS)
+            for scenario in SCENARIOS:
+                if scenario_module.definition(scenario)["form"] != "nominal":
+                    write_netlists(ALL_CELLS, scenario)
+                characterise_with_cost(args.cells, scenario, args.char_dir)
+                write_liberty(args.cells, scenario, args.char_dir, None, carry)
+            run_bridge(args.cells, args.char_dir, None)
+        if args.stage == "bridge":
+            run_bridge(args.cells, args.char_dir, args.out)
     except (StageError, pending.PendingError, plan_module.PlanError, scenario_module.ScenarioError,
             char_module.CharacteriseError) as error:
         print(f"kavth {args.stage}: {error}", file=sys.stderr)

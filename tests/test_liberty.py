@@ -18,6 +18,10 @@ CELLS = {
     "sky130_fd_sc_hd__inv_1": "char_inv_1.json",
     "sky130_fd_sc_hd__dlxtp_1": "char_dlxtp_1.json",
     "sky130_fd_sc_hd__dlclkp_2": "char_dlclkp_2.json",
+    "sky130_fd_sc_hd__dfrtp_1": "char_dfrtp_1.json",
+    "sky130_fd_sc_hd__sdfxtp_4": "char_sdfxtp_4.json",
+    "sky130_fd_sc_hd__dfxbp_1": "char_dfxbp_1.json",
+    "sky130_fd_sc_hd__edfxtp_1": "char_edfxtp_1.json",
 }
 CORNER = {"name": "tt_025C_1v80", "process": 1.0, "vdd": 1.8, "temp": 25}
 THRESHOLDS = {
@@ -120,6 +124,122 @@ def test_clock_gate(library):
     assert statetable.args == ["CLK GATE", "M0"]
     assert statetable["table"] == "L L : - : L, L H : - : H, H - : - : N"
     assert pin_group(cell, "M0")["direction"] == "internal"
+
+
+# flops
+
+def timing_of(cell, pin, kind):
+    return [t for t in pin_group(cell, pin).get_groups("timing") if t["timing_type"] == kind]
+
+
+def test_flop_with_clear(library):
+    cell = cell_group(liberty.read_library(library), "sky130_fd_sc_hd__dfrtp_1")
+    ff = cell.get_group("ff")
+    assert ff.args == ["IQ", "IQ_N"]
+    assert (ff["clocked_on"], ff["next_state"], ff["clear"]) == ("CLK", "D", "!RESET_B")
+    assert pin_group(cell, "CLK")["clock"] == "true"
+
+    [clear] = timing_of(cell, "Q", "clear")
+    assert clear["related_pin"] == "RESET_B" and clear["timing_sense"] == "positive_unate"
+    assert clear.get_groups("cell_rise") == [] and clear.get_group("cell_fall") is not None
+    [edge] = timing_of(cell, "Q", "rising_edge")
+    assert edge["related_pin"] == "CLK" and edge["timing_sense"] == "non_unate"
+    for kind in ("recovery_rising", "removal_rising"):
+        [found] = timing_of(cell, "RESET_B", kind)
+        assert found["related_pin"] == "CLK"
+        assert found.get_groups("fall_constraint") == []
+    [pulse] = timing_of(cell, "CLK", "min_pulse_width")
+    assert pulse.get_group("rise_constraint").get_array("values").ravel().tolist() == [0.16, 0.8, 2.5]
+    assert pulse.get_group("fall_constraint").get_array("values").ravel().tolist() == [0.24, 0.8, 2.5]
+    [reset] = timing_of(cell, "RESET_B", "min_pulse_width")
+    assert reset.get_groups("rise_constraint") == []
+
+    # every signal pin names its supplies
+    for pin in ("CLK", "D", "RESET_B", "Q"):
+        group = pin_group(cell, pin)
+        assert (group["related_power_pin"], group["related_ground_pin"]) == ("VPWR", "VGND")
+    assert {g.args[0] for g in cell.get_groups("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}
+
+
+def test_scan_flop(library):
+    cell = cell_group(liberty.read_library(library), "sky130_fd_sc_hd__sdfxtp_4")
+    assert cell.get_group("ff")["next_state"] == "(D&!SCE) | (SCD&SCE)"
+    test = cell.get_group("test_cell")
+    assert test.get_group("ff")["next_state"] == "D"
+    types = {g.args[0]: g["signal_type"] for g in test.get_groups("pin")}
+    assert types == {"CLK": None, "D": None, "SCD": "test_scan_in", "SCE": "test_scan_enable",
+                     "Q": "test_scan_out"}
+    assert pin_group(test, "Q")["function"] == "IQ"
+    # the scan attributes sit in the test cell only
+    assert pin_group(cell, "SCD")["signal_type"] is None
+    for pin in ("D", "SCD", "SCE"):
+        assert {t["timing_type"] for t in pin_group(cell, pin).get_groups("timing")} == {"setup_rising",
+                                                                                         "hold_rising"}
+
+
+def test_flop_with_both_outputs(library):
+    cell = cell_group(liberty.read_library(library), "sky130_fd_sc_hd__dfxbp_1")
+    assert pin_group(cell, "Q")["function"] == "IQ"
+    assert pin_group(cell, "Q_N")["function"] == "IQ_N"
+    [edge] = timing_of(cell, "Q_N", "rising_edge")
+    assert edge["related_pin"] == "CLK"
+
+
+def test_flop_with_enable(library):
+    cell = cell_group(liberty.read_library(library), "sky130_fd_sc_hd__edfxtp_1")
+    assert cell.get_group("ff")["next_state"] == "(D&DE) | (IQ&!DE)"
+    assert len(timing_of(cell, "DE", "setup_rising")) == 1 and len(timing_of(cell, "DE", "hold_rising")) == 1
+
+
+# cells carried from a committed library
+
+def test_carry_copies_cells_and_templates(library, cells, tmp_path):
+    rings = [(info, char) for info, char in cells if info["name"] in ("sky130_fd_sc_hd__inv_1",
+                                                                      "sky130_fd_sc_hd__dlxtp_1")]
+    carried = liberty.carry(library, ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__sdfxtp_4"])
+    assert "delay_template_3x4" in carried[1] and "constraint_template_3x3" in carried[1]
+    order = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dlxtp_1",
+             "sky130_fd_sc_hd__sdfxtp_4"]
+    out = liberty.write_library(tmp_path / "carried.lib", "kavth_sc_hd__tt_025C_1v80", CORNER, THRESHOLDS,
+                                rings, carried=carried, order=order)
+    text = out.read_text()
+    for name, group in carried[0].items():
+        assert group in text, f"{name} was not copied verbatim"
+    parsed = liberty.read_library(out)
+    assert [g.args[0] for g in parsed.get_groups("cell")] == order
+    assert cell_group(parsed, "sky130_fd_sc_hd__dfrtp_1").get_group("ff")["clear"] == "!RESET_B"
+
+
+def test_carry_of_a_missing_cell_fails(library):
+    with pytest.raises(ValueError, match="no cell sky130_fd_sc_hd__nokit_1 to carry"):
+        liberty.carry(library, ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nokit_1"])
+
+
+def test_carry_from_no_library_fails(tmp_path):
+    with pytest.raises(ValueError, match="no committed library"):
+        liberty.carry(tmp_path / "nokit.lib", ["sky130_fd_sc_hd__dfrtp_1"])
+
+
+def test_carry_of_a_template_the_library_lacks_fails(library, tmp_path):
+    text = library.read_text()
+    start = text.index('  lu_table_template ("constraint_template_3x3")')
+    damaged = tmp_path / "damaged.lib"
+    damaged.write_text(text[:start] + text[text.index("\n  }\n", start) + len("\n  }\n"):])
+    with pytest.raises(ValueError, match="names template constraint_template_3x3"):
+        liberty.carry(damaged, ["sky130_fd_sc_hd__dfrtp_1"])
+
+
+def test_carried_template_that_differs_fails(library, cells, tmp_path):
+    names, templates = liberty.carry(library, ["sky130_fd_sc_hd__dfrtp_1"])
+    templates = dict(templates, delay_template_3x4=templates["delay_template_3x4"].replace("1, 2, 3", "1, 2, 4"))
+    with pytest.raises(ValueError, match="carried template delay_template_3x4 differs"):
+        liberty.write_library(tmp_path / "x.lib", "x", CORNER, THRESHOLDS, cells[:1], carried=(names, templates))
+
+
+def test_cell_both_written_and_carried_fails(library, cells, tmp_path):
+    carried = liberty.carry(library, ["sky130_fd_sc_hd__inv_1"])
+    with pytest.raises(ValueError, match="both characterised and carried"):
+        liberty.write_library(tmp_path / "x.lib", "x", CORNER, THRESHOLDS, cells[:1], carried=carried)
 
 
 def fault(cells, cell, change):

@@ -37,5 +37,27 @@ def test_performance_ratio_by_hand(tmp_path):
 
 def test_performance_without_a_stage_fails(tmp_path):
     write_cost(tmp_path, "sweep")
-    with pytest.raises(FileNotFoundError, match="shift"):
+    with pytest.raises(FileNotFoundError, match="stage fit"):
         report.performance([tmp_path], out=str(tmp_path / "performance.md"))
+
+
+def test_cell_cost_rows_by_hand(tmp_path):
+    # 18 + 9 searches of 288 + 144 runs
+    for scenario in ("tt", "tt_dvth_p30"):
+        (tmp_path / "cost").mkdir(exist_ok=True)
+        write_cost(tmp_path / "cost", f"characterise-{scenario}", cores=8)
+        (tmp_path / "char" / scenario).mkdir(parents=True)
+        record = {"cell": "sky130_fd_sc_hd__dfrtp_1",
+                  "searches": [{"searches": 18, "trials": 288}, {"searches": 9, "trials": 144}],
+                  "cost": dict(pool.totals([job(1, analyses=500)]), wall_seconds=12.5)}
+        (tmp_path / "char" / scenario / "sky130_fd_sc_hd__dfrtp_1.json").write_text(json.dumps(record))
+    rows = report.cell_cost_rows(tmp_path)
+    assert [(row["scenario"], row["searches"], row["trials"], row["analyses"], row["cores"]) for row in rows] == [
+        ("tt", 27, 432, 500, 8), ("tt_dvth_p30", 27, 432, 500, 8)]
+
+
+def test_cell_cost_rows_without_a_scenario_fail(tmp_path):
+    (tmp_path / "cost").mkdir()
+    write_cost(tmp_path / "cost", "characterise-tt")
+    with pytest.raises(FileNotFoundError, match="no characterisation of tt "):
+        report.cell_cost_rows(tmp_path)

@@ -398,3 +398,310 @@ def test_worker_shares(cells, cores, shares):
 def test_worker_shares_of_no_cells():
     with pytest.raises(characterise.CharacteriseError, match="no cells"):
         characterise.worker_shares([], 8)
+
+
+# flops: the output must reach its target rail and stay, or stay where no transition is right
+
+FLOP_MARKS = {"watch": 1 * NS, "clock": 2 * NS, "data": 1.9 * NS}
+
+
+def flop_marks(target, moves):
+    return dict(FLOP_MARKS, target=target, moves=moves)
+
+
+def moving_output(level, at):
+    return rising_output(at) if level else falling_output(at)
+
+
+FLOP_CAPTURES = [("flop_setup", 1), ("flop_setup", 0), ("flop_hold", 1), ("flop_hold", 0), ("recovery", 1),
+                 ("select_setup", 1), ("select_hold", 0), ("clock_high", 1), ("clock_low", 0), ("reset_low", 0)]
+
+
+@pytest.mark.parametrize("rule, target", FLOP_CAPTURES)
+@pytest.mark.parametrize("share, passes", [(0.099, True), (0.101, False)])
+def test_flop_pushout_limit(rule, target, share, passes):
+    relaxed = 300e-12
+    arrival = FLOP_MARKS["clock"] + relaxed * (1 + share)
+    run = summary("q", moving_output(target, arrival), VDD if target else 0.0)
+    passed, delay = recipes.judge(rule, "Q", 1, run, flop_marks(target, True), VDD, THRESHOLDS, relaxed)
+    assert passed is passes
+    assert delay == pytest.approx(relaxed * (1 + share))
+
+
+@pytest.mark.parametrize("rule, target", FLOP_CAPTURES)
+@pytest.mark.parametrize("final, passes", [(0.001, True), (-0.001, False)], ids=["at rail", "short of rail"])
+def test_flop_final_level_limit(rule, target, final, passes):
+    # final is the distance inside the target's rail margin
+    level = HIGH + final if target else LOW - final
+    run = summary("q", moving_output(target, 2.3 * NS), level)
+    passed, _ = recipes.judge(rule, "Q", 1, run, flop_marks(target, True), VDD, THRESHOLDS, None)
+    assert passed is passes
+
+
+@pytest.mark.parametrize("target", [1, 0])
+@pytest.mark.parametrize("dip, passes", [(False, True), (True, False)], ids=["clean", "dips"])
+def test_flop_output_must_keep_its_level(target, dip, passes):
+    crossings = moving_output(target, 2.3 * NS)
+    if dip:
+        far = HIGH if target else LOW
+        crossings += [("fall" if target else "rise", far, 3 * NS), ("rise" if target else "fall", far, 3.1 * NS)]
+    run = summary("q", crossings, VDD if target else 0.0)
+    passed, _ = recipes.judge("flop_setup", "Q", 1, run, flop_marks(target, True), VDD, THRESHOLDS, None)
+    assert passed is passes
+
+
+def test_flop_delay_from_the_last_mid_crossing():
+    # a runt across mid, then the real edge: the delay is the real edge's, so pushout fails
+    runt = [("rise", MID, 2.05 * NS), ("fall", MID, 2.08 * NS)]
+    run = summary("q", runt + rising_output(2.4 * NS), VDD)
+    passed, delay = recipes.judge("flop_setup", "Q", 1, run, flop_marks(1, True), VDD, THRESHOLDS, 300e-12)
+    assert delay == pytest.approx(0.4 * NS)
+    assert not passed
+
+
+def test_flop_that_never_moves_fails():
+    passed, delay = recipes.judge("flop_setup", "Q", 1, summary("q", [], 0.0), flop_marks(1, True), VDD,
+                                  THRESHOLDS, 300e-12)
+    assert not passed and delay is None
+
+
+# removal, DE low: no output transition is right, so the output stays within 10% of its rail
+
+@pytest.mark.parametrize("rule", ["removal", "select_setup", "select_hold"])
+@pytest.mark.parametrize("target", [0, 1])
+@pytest.mark.parametrize("runt, passes", [(False, True), (True, False)], ids=["quiet", "runt"])
+def test_no_transition_rail_margin(rule, target, runt, passes):
+    away = ("rise", LOW) if target == 0 else ("fall", HIGH)
+    crossings = [(*away, 2.2 * NS), ("fall" if target == 0 else "rise", away[1], 2.3 * NS)] if runt else []
+    run = summary("q", crossings, 0.0 if target == 0 else VDD)
+    passed, delay = recipes.judge(rule, "Q", 1, run, flop_marks(target, False), VDD, THRESHOLDS)
+    assert passed is passes and delay is None
+
+
+@pytest.mark.parametrize("time, passes", [(FLOP_MARKS["watch"] - 1e-12, True), (FLOP_MARKS["watch"] + 1e-12, False)])
+def test_no_transition_watch_starts_once_the_flop_is_stored(time, passes):
+    # the clock pulse that stores the prior value may move the output before the watch
+    run = summary("q", [("rise", LOW, time), ("fall", LOW, time + 50e-12)], 0.0)
+    passed, _ = recipes.judge("removal", "Q", 1, run, flop_marks(0, False), VDD, THRESHOLDS)
+    assert passed is passes
+
+
+@pytest.mark.parametrize("final, passes", [(LOW * 0.99, True), (LOW * 1.01, False)])
+def test_no_transition_final_level_limit(final, passes):
+    passed, _ = recipes.judge("removal", "Q", 1, summary("q", [], final), flop_marks(0, False), VDD, THRESHOLDS)
+    assert passed is passes
+
+
+# what each flop recipe asks of the output
+
+FLOP = {"inputs": ["CLK", "D", "RESET_B"], "load": 2e-15, "slew": 0.01 * NS}
+
+
+def run_recipe(check, x, level, **extra):
+    inputs = ["CLK", "D", "DE", "RESET_B", "SCD", "SCE"]
+    return recipes.RECIPES[check.rule](check, inputs, x, level, FLOP["slew"], FLOP["slew"], FLOP["load"],
+                                       THRESHOLDS, **extra)
+
+
+def edges_of(edges, pin):
+    return [(edge.time, edge.level) for edge in edges if edge.pin == pin]
+
+
+def test_recovery_recipe():
+    check = recipes.Check("RESET_B", "CLK", "recovery_rising", "recovery", ("rise_constraint",), side={"D": 1})
+    initial, edges, stop, _, marks = run_recipe(check, 100e-12, 1)
+    assert (initial["RESET_B"], initial["D"], initial["CLK"]) == (0, 1, 0)
+    assert edges_of(edges, "RESET_B") == [(marks["clock"] - 100e-12, 1)]
+    assert edges_of(edges, "CLK") == [(marks["clock"], 1)]
+    assert (marks["target"], marks["moves"]) == (1, True)
+
+
+def test_removal_recipe():
+    check = recipes.Check("RESET_B", "CLK", "removal_rising", "removal", ("rise_constraint",), side={"D": 1})
+    initial, edges, stop, _, marks = run_recipe(check, 100e-12, 1)
+    assert edges_of(edges, "RESET_B") == [(marks["clock"] + 100e-12, 1)]
+    assert (marks["target"], marks["moves"]) == (0, False)
+    assert stop > marks["clock"] + 100e-12
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_flop_setup_and_hold_recipes(level):
+    setup = recipes.Check("D", "CLK", "setup_rising", "flop_setup", side={"RESET_B": 1})
+    initial, edges, _, _, marks = run_recipe(setup, 80e-12, level)
+    assert initial["D"] == 1 - level and initial["RESET_B"] == 1
+    assert edges_of(edges, "D") == [(marks["clock"] - 80e-12, level)]
+    # a clock pulse stores the old level, then the constrained edge
+    assert [lvl for _, lvl in edges_of(edges, "CLK")] == [1, 0, 1]
+    assert marks["target"] == level and marks["watch"] < marks["data"]
+
+    hold = recipes.Check("D", "CLK", "hold_rising", "flop_hold", side={"RESET_B": 1})
+    initial, edges, _, _, marks = run_recipe(hold, -30e-12, level)
+    assert initial["D"] == level
+    assert edges_of(edges, "D")[-1] == (marks["clock"] - 30e-12, level)
+    assert edges_of(edges, "D")[0][1] == 1 - level
+    assert marks["target"] == 1 - level
+
+
+SCE = recipes.Check("SCE", "CLK", "setup_rising", "select_setup", selects={0: "D", 1: "SCD"}, stores=(1, 0))
+DE = recipes.Check("DE", "CLK", "setup_rising", "select_setup", selects={1: "D", 0: ""}, stores=(1, 0))
+
+
+@pytest.mark.parametrize("check, level, stored, data, prior, moves", [
+    (SCE, 1, 1, {"SCD": 1, "D": 0}, 0, True),
+    (SCE, 1, 0, {"SCD": 0, "D": 1}, 1, True),
+    (SCE, 0, 1, {"D": 1, "SCD": 0}, 0, True),
+    (DE, 1, 1, {"D": 1}, 0, True),
+    (DE, 0, 1, {"D": 0}, 1, False),
+    (DE, 0, 0, {"D": 1}, 0, False),
+], ids=["SCE on, storing 1", "SCE on, storing 0", "SCE off, storing 1", "DE on", "DE off, holding 1",
+        "DE off, holding 0"])
+def test_select_cases(check, level, stored, data, prior, moves):
+    assert recipes.select_case(check, level, stored) == (data, prior, moves)
+    initial, edges, _, _, marks = run_recipe(check, 90e-12, level, stored=stored)
+    assert (marks["target"], marks["moves"]) == (stored, moves)
+    assert edges_of(edges, check.pin)[-1] == (marks["clock"] - 90e-12, level)
+    # the prior value is stored through a level that passes an input, and the inputs are set after
+    assert all(initial[pin] == prior for pin in data)
+    for pin, value in data.items():
+        assert ([] if value == prior else [value]) == [lvl for _, lvl in edges_of(edges, pin)]
+
+
+def test_select_hold_passes_the_level_before_the_edge():
+    hold = recipes.Check("SCE", "CLK", "hold_rising", "select_hold", selects={0: "D", 1: "SCD"}, stores=(1, 0))
+    initial, edges, _, _, marks = run_recipe(hold, -20e-12, 1, stored=1)
+    # SCE is low at the edge, so D carries the stored level and SCD the other
+    assert marks["target"] == 1 and marks["moves"]
+    assert edges_of(edges, "D") == [(marks["watch"], 1)] and edges_of(edges, "SCD") == []
+    assert edges_of(edges, "SCE")[-1] == (marks["clock"] - 20e-12, 1)
+
+
+@pytest.mark.parametrize("rule, table", [("clock_high", "rise_constraint"), ("clock_low", "fall_constraint")])
+def test_clock_pulse_recipes(rule, table):
+    check = recipes.Check("CLK", "CLK", "min_pulse_width", rule, (table,), "Q", data=("D",))
+    initial, edges, _, _, marks = run_recipe(check, 150e-12, 1)
+    clock = edges_of(edges, "CLK")
+    high = [(b[0] - a[0]) for a, b in zip(clock, clock[1:]) if a[1] == 1]
+    low = [(b[0] - a[0]) for a, b in zip(clock, clock[1:]) if a[1] == 0]
+    assert (high if rule == "clock_high" else low)[-1] == pytest.approx(150e-12)
+    assert initial["D"] == 0 and edges_of(edges, "D")[0][1] == 1 and marks["target"] == 1
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_reset_pulse_recipe(level):
+    check = recipes.Check("RESET_B", "RESET_B", "min_pulse_width", "reset_low", ("fall_constraint",), "Q",
+                          side={"D": 1}, clock="CLK")
+    initial, edges, _, _, marks = run_recipe(check, 200e-12, level)
+    assert edges_of(edges, "RESET_B") == [(marks["clock"], 0), (marks["clock"] + 200e-12, 1)]
+    assert [lvl for _, lvl in edges_of(edges, "CLK")] == [1, 0] + ([1] if level else [])
+    assert (marks["target"], marks["moves"]) == (0, True)
+
+
+def test_select_search_without_a_stored_level_fails():
+    bench = _FakeBench(0.0)
+    with pytest.raises(characterise.CharacteriseError, match="needs the level it stores"):
+        characterise.search(bench, SCE, 1, 1e-11, 1e-11, 1e-15)
+
+
+# the slowest side state an arc allows
+
+def state(rise, fall=None, tag=""):
+    """A side state's figures, with an energy that grows with its delay."""
+    found = {"cell_rise": rise, "rise_transition": rise / 4, "rise_energy": {"supply": rise * 1e-4, "tag": tag}}
+    if fall is not None:
+        found.update(cell_fall=fall, fall_transition=fall / 5, fall_energy={"supply": fall * 1e-4, "tag": tag})
+    return found
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_slowest_side_state(order):
+    states = [state(300e-12, 420e-12, "a"), state(350e-12, 400e-12, "b")]
+    if order == "reversed":
+        states.reverse()
+    picked = characterise.slowest(states)
+    assert picked["cell_rise"] == 350e-12 and picked["rise_transition"] == 350e-12 / 4
+    assert picked["rise_energy"]["tag"] == "b"
+    assert picked["cell_fall"] == 420e-12 and picked["fall_energy"]["tag"] == "a"
+    assert states[picked["rise_state"]]["rise_energy"]["tag"] == "b"
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_slowest_side_state_slew_and_energy_are_their_own_greatest(order):
+    # the slower state has the faster edge and draws less: each table takes its own greatest
+    states = [dict(state(300e-12, tag="a"), rise_transition=90e-12),
+              dict(state(320e-12, tag="b"), rise_transition=80e-12, rise_energy={"supply": 1e-15, "tag": "b"})]
+    if order == "reversed":
+        states.reverse()
+    picked = characterise.slowest(states)
+    assert (picked["cell_rise"], picked["rise_transition"], picked["rise_energy"]["tag"]) == (320e-12, 90e-12, "a")
+    assert states[picked["rise_state"]]["cell_rise"] == 320e-12
+
+
+def test_slowest_side_state_tie_keeps_the_first():
+    picked = characterise.slowest([state(300e-12, tag="a"), state(300e-12, tag="b")])
+    assert picked["rise_energy"]["tag"] == "a" and "cell_fall" not in picked
+
+
+@pytest.mark.parametrize("states, says", [
+    ([], "no side state"),
+    ([state(300e-12, 400e-12), state(300e-12)], "different output edges"),
+    ([state(300e-12), state(float("nan"))], "rise delays, slews and energies of the side states"),
+    ([state(300e-12), dict(state(200e-12), rise_transition=float("nan"))], "rise delays, slews"),
+    ([state(300e-12), dict(state(200e-12), rise_energy={"supply": float("nan")})], "rise delays, slews"),
+    ([{"rise_transition": 1e-12}], "different output edges"),
+], ids=["none", "edges differ", "nan", "nan slew", "nan energy", "no delay"])
+def test_slowest_side_state_of_garbled_states(states, says):
+    with pytest.raises(characterise.CharacteriseError, match=says):
+        characterise.slowest(states)
+
+
+# constraint tables: a select pin's entry is the worse of its two stored levels
+
+def select_results(first, second):
+    """Results in search_entries' order for a 1 by 1 table: rise storing 1 and 0, then fall."""
+    return [({"value": value}, {}) for value in (first, second, 0.5 * NS, 0.2 * NS)]
+
+
+@pytest.mark.parametrize("first, second", [(0.3 * NS, 0.1 * NS), (0.1 * NS, 0.3 * NS)])
+def test_select_table_takes_the_worse_stored_level(first, second):
+    tables = characterise.check_tables(SCE, [0.01 * NS], [0.01 * NS], select_results(first, second))
+    assert tables == {"rise_constraint": [[0.3 * NS]], "fall_constraint": [[0.5 * NS]]}
+
+
+def test_select_table_with_a_missing_result_fails():
+    with pytest.raises(characterise.CharacteriseError, match="3 results for 4 searches"):
+        characterise.check_tables(SCE, [0.01 * NS], [0.01 * NS], select_results(1e-10, 1e-10)[:3])
+
+
+def test_search_entries_of_a_select_pin_and_a_recovery():
+    entries = characterise.search_entries(SCE, [1e-11, 2e-11], [3e-11])
+    assert [(table, level, stored) for table, level, stored, _, _ in entries] == [
+        ("rise_constraint", 1, 1), ("rise_constraint", 1, 1), ("rise_constraint", 1, 0), ("rise_constraint", 1, 0),
+        ("fall_constraint", 0, 1), ("fall_constraint", 0, 1), ("fall_constraint", 0, 0), ("fall_constraint", 0, 0)]
+    recovery = recipes.Check("RESET_B", "CLK", "recovery_rising", "recovery", ("rise_constraint",))
+    assert len(characterise.search_entries(recovery, [1e-11, 2e-11], [3e-11])) == 2
+
+
+def test_pulse_tables_of_one_clock_merge():
+    timings = []
+    base = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "related_output_pin": "Q",
+            "index_1": [0.01, 0.5]}
+    characterise._add_timing(timings, dict(base, rise_constraint=[0.1, 0.2]))
+    characterise._add_timing(timings, dict(base, fall_constraint=[0.3, 0.4]))
+    assert timings == [dict(base, rise_constraint=[0.1, 0.2], fall_constraint=[0.3, 0.4])]
+    with pytest.raises(characterise.CharacteriseError, match="found twice"):
+        characterise._add_timing(timings, dict(base, fall_constraint=[0.3, 0.4]))
+
+
+# flop leakage states
+
+def test_flop_leakage_states_store_before_they_move():
+    states = characterise.flop_states(["CLK", "D", "RESET_B"], "CLK", ("D",), {"RESET_B": 1}, "RESET_B")
+    assert len(states) == 12
+    for initial, steps in states:
+        assert initial["RESET_B"] == 1 and initial["CLK"] == 0
+        assert steps[0] == ("CLK", 1)
+        # the clock settles before any data moves, and a clear moves last
+        moved = [pin for pin, _ in steps[1:]]
+        assert moved == sorted(moved, key=lambda pin: (pin != "CLK", pin == "RESET_B"))
+    cleared_and_stored = [s for s in states if s[0]["D"] == 1 and ("RESET_B", 0) in s[1]]
+    assert not cleared_and_stored

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from kavth.cell import characterise, kitindex, recipes
+from kavth.cell import characterise, kitindex, netlist, recipes
 from kavth.cell.recipes import Arc
 from kavth.device import shift, sweep
 from kavth.spice import pool
@@ -525,3 +525,265 @@ def test_shift_mechanisms(tmp_path):
     by_delvto = (ours["by_delvto"] - ours["nominal"]) * 1000
     assert by_source == pytest.approx(SHIFT_MV, abs=0.5)
     assert 0 < by_delvto < SHIFT_MV, f"delvto moved the threshold by {by_delvto:.2f} mV"
+
+
+# flops: recovery, removal, DE setup, SCE setup and the Q_N delay
+
+RESET_FLOP = "sky130_fd_sc_hd__dfrtp_1"
+SCAN_FLOP = "sky130_fd_sc_hd__sdfxtp_4"
+BOTH_FLOP = "sky130_fd_sc_hd__dfxbp_1"
+ENABLE_FLOP = "sky130_fd_sc_hd__edfxtp_1"
+FLOP_LOAD = 1.32 * FF
+# a CLK to Q_N point off the kit's grid, where its rise and fall differ by far more than the bound
+QN_SLEW, QN_LOAD = 80 * PS, 12 * FF
+# both sides run the same netlist and models, so the delays differ only by time step
+QN_BOUND = 0.02
+QN_FLOOR = 1 * PS
+
+
+def flop_checks(cell):
+    return {(check.pin, check.timing_type): check for check in characterise.CHECKS[cell]}
+
+
+def flop_constraints(session, setups):
+    """kavth's searches at one point: recovery and removal of dfrtp_1, DE falling and SCE rising setup
+    at both stored levels, and the CLK to Q_N delay of dfxbp_1."""
+    found = {}
+    bench = characterise._bench(session, setups[RESET_FLOP])
+    for kind in ("recovery_rising", "removal_rising"):
+        found[kind] = characterise.search(bench, flop_checks(RESET_FLOP)[("RESET_B", kind)], 1, CLOCK_SLEW,
+                                          DATA_SLEW, FLOP_LOAD)
+    bench = characterise._bench(session, setups[ENABLE_FLOP])
+    check = flop_checks(ENABLE_FLOP)[("DE", "setup_rising")]
+    found["de_setup"] = {stored: characterise.search(bench, check, 0, CLOCK_SLEW, DATA_SLEW, FLOP_LOAD,
+                                                     stored=stored) for stored in (1, 0)}
+    bench = characterise._bench(session, setups[SCAN_FLOP])
+    check = flop_checks(SCAN_FLOP)[("SCE", "setup_rising")]
+    found["sce_setup"] = {stored: characterise.search(bench, check, 1, CLOCK_SLEW, DATA_SLEW, FLOP_LOAD,
+                                                      stored=stored) for stored in (1, 0)}
+    bench = characterise._bench(session, setups[BOTH_FLOP])
+    found["q_n"] = characterise.measure_arc(bench, characterise.ARCS[BOTH_FLOP][1], QN_SLEW, QN_LOAD)
+    return found
+
+
+@pytest.fixture(scope="module")
+def flop_kavth(tmp_path_factory):
+    cache = tmp_path_factory.mktemp("flop_cache")
+    setups = {cell: characterise.setup_for(cell, "tt", EXTRACTED / f"{cell}.spice", cache)
+              for cell in (RESET_FLOP, SCAN_FLOP, BOTH_FLOP, ENABLE_FLOP)}
+    [(found, _)] = pool.run_jobs([(flop_constraints, (setups,))],
+                                 run_root=str(tmp_path_factory.mktemp("flop_run")))
+    return found
+
+
+# The deck's own timing: a clock pulse at 0.5 ns stores the prior value, the inputs move at 2 ns, and the
+# constrained clock edge is at 4 ns.
+PRIME = 0.5 * NS
+MOVE = 2 * NS
+EDGE = 4 * NS
+FLOP_END = EDGE + 3 * NS
+RELAXED = 1 * NS
+FLOP_PORTS = {RESET_FLOP: (["clk", "d", "reset_b"], ["q"]), SCAN_FLOP: (["clk", "d", "scd", "sce"], ["q"]),
+              BOTH_FLOP: (["clk", "d"], ["q", "q_n"]), ENABLE_FLOP: (["clk", "d", "de"], ["q"])}
+
+
+def flop_lines(cell, name, waves, load=FLOP_LOAD, loaded="q"):
+    """One instance with its own sources; waves maps each input to (initial level, edges)."""
+    inputs, outputs = FLOP_PORTS[cell]
+    lines = [f"v{pin}_{name} {pin}_{name} 0 {ramps(*waves[pin])}" for pin in inputs]
+    nodes = " ".join(f"{pin}_{name}" for pin in inputs)
+    outs = " ".join(f"{pin}_{name}" for pin in outputs)
+    lines.append(f"x{name} {nodes} 0 0 vpb vpwr {outs} {cell}")
+    lines += [f"c{pin}_{name} {pin}_{name} 0 {load if pin == loaded else 1 * FF:.6g}" for pin in outputs]
+    return lines
+
+
+def primed_clock(*edges):
+    """CLK: the storing pulse, then the given (time, level) edges."""
+    return (0, [(PRIME, 1, CLOCK_SLEW), (PRIME + 0.5 * NS, 0, CLOCK_SLEW)]
+            + [(time, level, CLOCK_SLEW) for time, level in edges])
+
+
+def step(level, time=None, slew=DATA_SLEW):
+    """An input that starts at `level` and moves once, at `time`, or never."""
+    return (level, [] if time is None else [(time, 1 - level, slew)])
+
+
+def fail_offset(value):
+    """How far inside a constraint the failing bench sits: 0.3 of it, and at least 20 ps."""
+    return max(INSIDE * abs(value), 20 * PS)
+
+
+@pytest.fixture(scope="module")
+def flop_batch(flop_kavth, tmp_path_factory):
+    found = flop_kavth
+    recovery = found["recovery_rising"]["value"]
+    removal = found["removal_rising"]["value"]
+    de = {stored: result["value"] for stored, result in found["de_setup"].items()}
+    sce = {stored: result["value"] for stored, result in found["sce_setup"].items()}
+    de_limit, sce_limit = max(de, key=de.get), max(sce, key=sce.get)
+    benches, watch = [], {}
+
+    # recovery and removal: D = 1, RESET_B low from the start and released around the edge
+    for name, release in (("recovery_relaxed", EDGE - RELAXED), ("recovery_pass", EDGE - recovery - PAST),
+                          ("recovery_fail", EDGE - recovery + fail_offset(recovery)),
+                          ("removal_pass", EDGE + removal + PAST),
+                          ("removal_fail", EDGE + removal - fail_offset(removal))):
+        waves = {"clk": (0, [(EDGE, 1, CLOCK_SLEW)]), "d": step(1), "reset_b": step(0, release)}
+        benches += flop_lines(RESET_FLOP, name, waves)
+        watch[name] = 0.5 * NS
+
+    # DE falls before the edge: the flop must keep the stored level while D carries the other
+    for stored in (1, 0):
+        for name, x in ((f"de{stored}_pass", de[stored] + PAST),):
+            waves = {"clk": primed_clock((EDGE, 1)), "d": step(stored, MOVE), "de": step(1, EDGE - x)}
+            benches += flop_lines(ENABLE_FLOP, name, waves)
+            watch[name] = MOVE - 0.5 * NS
+    waves = {"clk": primed_clock((EDGE, 1)), "d": step(de_limit, MOVE),
+             "de": step(1, EDGE - de[de_limit] + fail_offset(de[de_limit]))}
+    benches += flop_lines(ENABLE_FLOP, "de_fail", waves)
+    watch["de_fail"] = MOVE - 0.5 * NS
+
+    # SCE rises before the edge: SCD carries the stored level, D and the prior value the other
+    def scan(name, stored, x):
+        waves = {"clk": primed_clock((EDGE, 1)), "d": step(1 - stored), "scd": step(1 - stored, MOVE),
+                 "sce": step(0, EDGE - x)}
+        watch[name] = EDGE
+        return flop_lines(SCAN_FLOP, name, waves)
+
+    for stored in (1, 0):
+        benches += scan(f"sce{stored}_relaxed", stored, RELAXED) + scan(f"sce{stored}_pass", stored, sce[stored] + PAST)
+    benches += scan("sce_fail", sce_limit, sce[sce_limit] - fail_offset(sce[sce_limit]))
+
+    # CLK to Q_N: D rises for the first edge and falls for the second
+    second = EDGE + 2 * NS
+    waves = {"clk": primed_clock((EDGE, 1), (EDGE + 1 * NS, 0), (second, 1)),
+             "d": (0, [(MOVE, 1, DATA_SLEW), (EDGE + 1.5 * NS, 0, DATA_SLEW)])}
+    waves["clk"] = (0, [(t, lvl, QN_SLEW if t in (EDGE, second) else s) for t, lvl, s in waves["clk"][1]])
+    benches += flop_lines(BOTH_FLOP, "qn", waves, load=QN_LOAD, loaded="q_n")
+
+    stop = FLOP_END + 2 * NS
+
+    def arrival(name, level, after):
+        edge = "rise" if level else "fall"
+        return f"meas tran {name}_arrival when v(q_{name})={VDD / 2} {edge}=1 td={after:.9g}"
+
+    measures = [arrival("recovery_relaxed", 1, EDGE - 0.5 * NS), arrival("recovery_pass", 1, EDGE - 0.5 * NS),
+                "let recovery_limit = {:.9g} + {} * (recovery_relaxed_arrival - {:.9g})".format(EDGE, 1 + PUSHOUT, EDGE),
+                "meas tran recovery_fail_at_limit find v(q_recovery_fail) at=$&recovery_limit"]
+    for stored in (1, 0):
+        for kind in ("relaxed", "pass"):
+            measures.append(arrival(f"sce{stored}_{kind}", stored, EDGE - 0.5 * NS))
+    measures += [f"let sce_limit = {EDGE:.9g} + {1 + PUSHOUT} * (sce{sce_limit}_relaxed_arrival - {EDGE:.9g})",
+                 "meas tran sce_fail_at_limit find v(q_sce_fail) at=$&sce_limit"]
+    for name in watch:
+        measures += [f"meas tran {name}_max max v(q_{name}) from={watch[name]:.9g} to={stop:.9g}",
+                     f"meas tran {name}_min min v(q_{name}) from={watch[name]:.9g} to={stop:.9g}",
+                     f"meas tran {name}_end find v(q_{name}) at={stop:.9g}"]
+    measures += [f"meas tran qn_clk_rise when v(clk_qn)={VDD / 2} rise=2",
+                 f"meas tran qn_fall when v(q_n_qn)={VDD / 2} fall=1 td={EDGE - 0.5 * NS:.9g}",
+                 f"meas tran qn_clk_second when v(clk_qn)={VDD / 2} rise=3",
+                 f"meas tran qn_rise when v(q_n_qn)={VDD / 2} rise=1 td={second - 0.5 * NS:.9g}"]
+    netlists = "\n".join(f".include {EXTRACTED / f'{cell}.spice'}"
+                         for cell in (RESET_FLOP, SCAN_FLOP, BOTH_FLOP, ENABLE_FLOP))
+    values = batch(tmp_path_factory.mktemp("flops"), "second_flops", netlists=netlists,
+                   benches="\n".join(benches), measures="\n".join(measures), stop=f"{stop + RUN_PAST:.9g}",
+                   max_step=f"{MAX_STEP:.4g}")
+    return {"values": values, "limits": {"de": de_limit, "sce": sce_limit}}
+
+
+def test_recovery(flop_batch):
+    values = flop_batch["values"]
+    relaxed = values["recovery_relaxed_arrival"] - EDGE
+    assert settled(values["recovery_relaxed_end"], 1)
+    assert settled(values["recovery_pass_end"], 1), "Q did not capture D with RESET_B released at R + 1 ps"
+    assert values["recovery_pass_arrival"] - EDGE <= (1 + PUSHOUT) * relaxed, (
+        f"CLK->Q {(values['recovery_pass_arrival'] - EDGE) / PS:.1f} ps against relaxed {relaxed / PS:.1f} ps")
+    in_time = values["recovery_fail_at_limit"] > VDD / 2
+    assert not (settled(values["recovery_fail_end"], 1) and in_time), "Q captured D in time inside the recovery"
+
+
+def test_removal(flop_batch):
+    values = flop_batch["values"]
+    assert values["removal_pass_max"] < RAIL and settled(values["removal_pass_end"], 0), (
+        f"Q reached {values['removal_pass_max']:.3f} V with RESET_B released at M + 1 ps")
+    assert values["removal_fail_max"] > RAIL, (
+        f"Q stayed at {values['removal_fail_max']:.3f} V with RESET_B released inside the removal")
+
+
+def test_enable_setup_keeps_the_stored_level(flop_batch):
+    values, limit = flop_batch["values"], flop_batch["limits"]["de"]
+    for stored in (1, 0):
+        name = f"de{stored}_pass"
+        inside = values[f"{name}_min"] > VDD - RAIL if stored else values[f"{name}_max"] < RAIL
+        assert inside, f"DE falling at S + 1 ps let Q leave {stored}: {values[f'{name}_min']:.3f} to {values[f'{name}_max']:.3f} V"
+    moved = values["de_fail_min"] < VDD - RAIL if limit else values["de_fail_max"] > RAIL
+    assert moved, f"Q kept {limit} with DE falling inside the setup"
+
+
+# Listed miss: with SCE rising 1 ps before kavth's setup (146.6 ps at 10 ps slews, 1.32 fF), the batch
+# deck's CLK to Q is 338.6 ps against 1.1 x 307.7 = 338.5 ps. Near the limit the delay grows by 1 ps for
+# each ps of setup, and the deck's delay there is 1.0 to 1.3 ps above kavth's own at the same setup.
+@pytest.mark.xfail(strict=True, reason="the deck's delay 1 ps inside the SCE setup is 0.1 ps past the pushout limit")
+def test_scan_enable_setup(flop_batch):
+    values, limit = flop_batch["values"], flop_batch["limits"]["sce"]
+    for stored in (1, 0):
+        relaxed = values[f"sce{stored}_relaxed_arrival"] - EDGE
+        delay = values[f"sce{stored}_pass_arrival"] - EDGE
+        assert settled(values[f"sce{stored}_pass_end"], stored), f"Q did not take SCD = {stored} at S + 1 ps"
+        assert delay <= (1 + PUSHOUT) * relaxed, (
+            f"SCD = {stored}: CLK->Q {delay / PS:.1f} ps against relaxed {relaxed / PS:.1f} ps")
+    reached = values["sce_fail_at_limit"] > VDD / 2 if limit else values["sce_fail_at_limit"] < VDD / 2
+    assert not (settled(values["sce_fail_end"], limit) and reached), f"Q took SCD = {limit} in time inside the setup"
+
+
+def test_q_n_delay(flop_kavth, flop_batch):
+    values, ours = flop_batch["values"], flop_kavth["q_n"]
+    theirs = {"cell_fall": values["qn_fall"] - values["qn_clk_rise"],
+              "cell_rise": values["qn_rise"] - values["qn_clk_second"]}
+    assert abs(theirs["cell_rise"] - theirs["cell_fall"]) > 4 * max(QN_BOUND * theirs["cell_fall"], QN_FLOOR), (
+        "the point does not tell the edges apart")
+    for name, value in theirs.items():
+        assert abs(ours[name] - value) <= max(QN_BOUND * value, QN_FLOOR), (
+            f"{name}: kavth {ours[name] / PS:.2f} ps, batch {value / PS:.2f} ps")
+
+
+# leakage through the shifted netlist's gate current sources
+
+AND2 = "sky130_fd_sc_hd__and2_1"
+AND2_STATES = [({"A": 0, "B": 0}, []), ({"A": 1, "B": 1}, [])]
+
+
+def series_sources(source, target, shift_v):
+    """`source` with each gate behind a series voltage source of the shift, coded here and not by
+    kavth.cell.netlist: an NMOS gate sits `shift_v` below its net and a PMOS gate `shift_v` above."""
+    lines = []
+    for line in Path(source).read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and len(words) > 5 and "fet" in words[5]:
+            inner = f"{words[2]}__series_{words[0]}"
+            offset = -shift_v if "nfet" in words[5] else shift_v
+            lines += [" ".join([words[0], words[1], inner, *words[3:]]), f"Vseries_{words[0]} {inner} {words[2]} {offset}"]
+        else:
+            lines.append(line)
+    Path(target).write_text("\n".join(lines) + "\n")
+    return target
+
+
+def test_shifted_leakage_against_series_sources(tmp_path):
+    written = netlist.write_shifted(EXTRACTED / f"{AND2}.spice", tmp_path / "and2_norton.sp", 30.0, 30.0)
+    setup = characterise.setup_for(AND2, "tt_dvth_p30", written, tmp_path / "cache")
+    [(ours, _)] = pool.run_jobs([(leakage, (setup, AND2_STATES))], run_root=str(tmp_path / "run"))
+    plain = characterise.setup_for(AND2, "tt", EXTRACTED / f"{AND2}.spice", tmp_path / "cache")
+    [(unshifted, _)] = pool.run_jobs([(leakage, (plain, AND2_STATES))], run_root=str(tmp_path / "run0"))
+    values = batch(tmp_path, "second_shifted_leakage",
+                   shifted=series_sources(EXTRACTED / f"{AND2}.spice", tmp_path / "and2_series.sp", 0.030))
+    for name, found, before in zip(("low", "high"), ours, unshifted):
+        theirs = -(values[f"i(vvpwr_{name})"] + values[f"i(vvpb_{name})"]) * VDD
+        assert relative_error(found["power"], theirs) < LEAKAGE_BOUND, (
+            f"{name}: kavth {found['power'] * 1e12:.4f} pW, series sources {theirs * 1e12:.4f} pW")
+        # The shift is applied: leakage moves by far more than the bound. It rises (3.14 against 2.72 pW
+        # with A and B low, 9.48 against 8.32 pW high, in both kavth and this deck), because a gate
+        # offset also raises the gate-drain voltage that drives the off devices' GIDL.
+        assert relative_error(theirs, before["power"]) > 2 * LEAKAGE_BOUND, (
+            f"{name}: shifted {theirs * 1e12:.4f} pW against unshifted {before['power'] * 1e12:.4f} pW")

@@ -17,6 +17,8 @@ RUN_OPTION_NAMES = ("reltol", "abstol", "chgtol", "trtol", "gmin")
 # signoff's own transient options, with gmin at ngspice's default, so that both simulate alike
 OPTIONS = "reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12 gmin=1e-12"
 SUPPLIES = ("vvpwr", "vvpb")
+# largest time step as a share of the run; ngspice is asked for a tenth of it
+MAX_STEP_SHARE = 1 / 200
 
 
 @dataclass(frozen=True)
@@ -122,7 +124,12 @@ class Bench:
     """One cell's circuit in a worker; each run sets every source and load, then simulates."""
 
     def __init__(self, session, cache, cell, info, corner, scenario, netlist, thresholds, options=None,
-                 root=None):
+                 root=None, max_step_share=MAX_STEP_SHARE):
+        if isinstance(max_step_share, bool) or not (isinstance(max_step_share, (int, float))
+                                                    and 0 < max_step_share <= 1):
+            raise ValueError(f"largest time step must be a share of the run in (0, 1], not {max_step_share!r}")
+        # a division, so the default step is stop / 2000.0 to the bit, as the characterisation has always run
+        self.steps = 10 / max_step_share
         self.info = info
         self.corner = corner
         self.thresholds = thresholds
@@ -150,7 +157,7 @@ class Bench:
             self.circuit.alter(f"alter @{source_name(pin)}[pwl] = [ {text} ]")
         for pin in self.outputs:
             self.circuit.alter(f"alter cload_{pin.lower()} = {loads.get(pin, 1e-15):.6g}")
-        step = step or stop / 2000
+        step = step or stop / self.steps
         analysis = f"tran {step:.4g} {stop:.12g} 0 {step * 10:.4g}"
         nodes = [pin.lower() for pin in self.info["inputs"] + self.outputs]
         currents = list(SUPPLIES) + [source_name(pin) for pin in self.info["inputs"]]

@@ -1,11 +1,13 @@
 """Delay, slew, constraint, capacitance, leakage and energy tables of a cell from ngspice."""
 
 import hashlib
+import itertools
 import json
+import re
 import math
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +32,9 @@ REFINE_ROUNDS = 3
 SEARCH_STEPS = 20
 SEARCH_RESOLUTION = 0.5e-12
 
+# a shifted scenario's search starts this far either side of the nominal result
+SHIFTED_BRACKET = 20e-12
+
 # Leakage currents are picoamperes: the runs take a far smaller abstol, and gmin = 1e-15 because
 # the default 1e-12 S on every node adds about as much current as the cell leaks. Stored nodes
 # relax over microseconds, so each state is held that long before its current is read.
@@ -51,6 +56,8 @@ ROW_JUMP_SLOPE = 2.0
 ROW_JUMP_FLOOR = 0.5e-15
 ROW_JUMP_REACH = 2
 
+ENERGIES = ("rise_energy", "fall_energy")
+
 ARCS = {
     "sky130_fd_sc_hd__inv_1": [Arc("Y", "A", "combinational", "negative_unate")],
     "sky130_fd_sc_hd__dlxtp_1": [
@@ -58,6 +65,29 @@ ARCS = {
         Arc("Q", "GATE", "rising_edge", "non_unate", data="D"),
     ],
     "sky130_fd_sc_hd__dlclkp_2": [Arc("GCLK", "CLK", "combinational", "positive_unate", side={"GATE": 1})],
+    "sky130_fd_sc_hd__and2_1": [
+        Arc("X", "A", "combinational", "positive_unate", side={"B": 1}),
+        Arc("X", "B", "combinational", "positive_unate", side={"A": 1}),
+    ],
+    "sky130_fd_sc_hd__dfrtp_1": [
+        Arc("Q", "CLK", "rising_edge", "non_unate", side={"RESET_B": 1}, data="D", clock="CLK"),
+        # the clear from every clock and data level, with 1 stored
+        Arc("Q", "RESET_B", "clear", "positive_unate", data="D", clock="CLK",
+            states=tuple(({"CLK": clock, "D": data}, "D") for clock in (0, 1) for data in (0, 1))),
+    ],
+    "sky130_fd_sc_hd__sdfxtp_4": [
+        # through D with scan off and through SCD with scan on, the other input at either level
+        Arc("Q", "CLK", "rising_edge", "non_unate", clock="CLK",
+            states=tuple(({"SCE": 0, "SCD": other}, "D") for other in (0, 1))
+            + tuple(({"SCE": 1, "D": other}, "SCD") for other in (0, 1))),
+    ],
+    "sky130_fd_sc_hd__dfxbp_1": [
+        Arc("Q", "CLK", "rising_edge", "non_unate", data="D", clock="CLK"),
+        Arc("Q_N", "CLK", "rising_edge", "non_unate", data="D", clock="CLK", inverted=True),
+    ],
+    "sky130_fd_sc_hd__edfxtp_1": [
+        Arc("Q", "CLK", "rising_edge", "non_unate", side={"DE": 1}, data="D", clock="CLK"),
+    ],
 }
 
 CHECKS = {
@@ -72,6 +102,48 @@ CHECKS = {
         Check("GATE", "CLK", "hold_rising", "gate_hold"),
         Check("CLK", "CLK", "min_pulse_width", "gate_pulse", ("fall_constraint",), "GCLK"),
     ],
+    "sky130_fd_sc_hd__and2_1": [],
+    "sky130_fd_sc_hd__dfrtp_1": [
+        Check("D", "CLK", "setup_rising", "flop_setup", side={"RESET_B": 1}),
+        Check("D", "CLK", "hold_rising", "flop_hold", side={"RESET_B": 1}),
+        Check("RESET_B", "CLK", "recovery_rising", "recovery", ("rise_constraint",), side={"D": 1}),
+        Check("RESET_B", "CLK", "removal_rising", "removal", ("rise_constraint",), side={"D": 1}),
+        Check("CLK", "CLK", "min_pulse_width", "clock_high", ("rise_constraint",), "Q", side={"RESET_B": 1},
+              data=("D",)),
+        Check("CLK", "CLK", "min_pulse_width", "clock_low", ("fall_constraint",), "Q", side={"RESET_B": 1},
+              data=("D",)),
+        Check("RESET_B", "RESET_B", "min_pulse_width", "reset_low", ("fall_constraint",), "Q", side={"D": 1},
+              clock="CLK"),
+    ],
+    "sky130_fd_sc_hd__sdfxtp_4": [
+        Check("D", "CLK", "setup_rising", "flop_setup", side={"SCE": 0}),
+        Check("D", "CLK", "hold_rising", "flop_hold", side={"SCE": 0}),
+        Check("SCD", "CLK", "setup_rising", "flop_setup", side={"SCE": 1}),
+        Check("SCD", "CLK", "hold_rising", "flop_hold", side={"SCE": 1}),
+        Check("SCE", "CLK", "setup_rising", "select_setup", selects={0: "D", 1: "SCD"}, stores=(1, 0)),
+        Check("SCE", "CLK", "hold_rising", "select_hold", selects={0: "D", 1: "SCD"}, stores=(1, 0)),
+        Check("CLK", "CLK", "min_pulse_width", "clock_high", ("rise_constraint",), "Q", side={"SCE": 0},
+              data=("D",)),
+        Check("CLK", "CLK", "min_pulse_width", "clock_low", ("fall_constraint",), "Q", side={"SCE": 0},
+              data=("D",)),
+    ],
+    "sky130_fd_sc_hd__dfxbp_1": [
+        Check("D", "CLK", "setup_rising", "flop_setup"),
+        Check("D", "CLK", "hold_rising", "flop_hold"),
+        Check("CLK", "CLK", "min_pulse_width", "clock_high", ("rise_constraint",), "Q", data=("D",)),
+        Check("CLK", "CLK", "min_pulse_width", "clock_low", ("fall_constraint",), "Q", data=("D",)),
+    ],
+    "sky130_fd_sc_hd__edfxtp_1": [
+        Check("D", "CLK", "setup_rising", "flop_setup", side={"DE": 1}),
+        Check("D", "CLK", "hold_rising", "flop_hold", side={"DE": 1}),
+        # DE low passes no input, so the flop must keep what it holds
+        Check("DE", "CLK", "setup_rising", "select_setup", selects={1: "D", 0: ""}, stores=(1, 0)),
+        Check("DE", "CLK", "hold_rising", "select_hold", selects={1: "D", 0: ""}, stores=(1, 0)),
+        Check("CLK", "CLK", "min_pulse_width", "clock_high", ("rise_constraint",), "Q", side={"DE": 1},
+              data=("D",)),
+        Check("CLK", "CLK", "min_pulse_width", "clock_low", ("fall_constraint",), "Q", side={"DE": 1},
+              data=("D",)),
+    ],
 }
 
 # other inputs while a pin's capacitance and internal energy are taken; the output stays put
@@ -80,7 +152,43 @@ QUIET_STATES = {
     "sky130_fd_sc_hd__inv_1": {"A": {}},
     "sky130_fd_sc_hd__dlxtp_1": {"D": {"GATE": 0}, "GATE": {"D": 0}},
     "sky130_fd_sc_hd__dlclkp_2": {"CLK": {"GATE": 0}, "GATE": {"CLK": 0}},
+    # With B low, A rising charges the node between the NMOS pair through a device in
+    # subthreshold, and the supply current is still over the settling bound when the window
+    # closes. So A is taken with B high, X follows it, and A gets no input energy of its own.
+    "sky130_fd_sc_hd__and2_1": {"A": {"B": 1}, "B": {"A": 0}},
+    # A flop's inputs are taken with 0 stored and the clock low, so the output holds. A pin named in
+    # its own state rests at that level (RESET_B high).
+    "sky130_fd_sc_hd__dfrtp_1": {"CLK": {"RESET_B": 1}, "D": {"RESET_B": 1},
+                                 "RESET_B": {"RESET_B": 1}},
+    "sky130_fd_sc_hd__sdfxtp_4": {"CLK": {}, "D": {}, "SCD": {}, "SCE": {}},
+    "sky130_fd_sc_hd__dfxbp_1": {"CLK": {}, "D": {}},
+    "sky130_fd_sc_hd__edfxtp_1": {"CLK": {"DE": 1}, "D": {"DE": 1}, "DE": {}},
 }
+
+def flop_states(inputs, clock, data, enable, clear=None):
+    """Leakage states of a flop: every level of its inputs with either value stored.
+
+    A clock pulse stores the value through the data pins with `enable` held, then the clock and
+    the other inputs move to the state in that order, so nothing new is stored. A clear pin low
+    allows only 0 stored, and moves last.
+    """
+    states = []
+    others = [pin for pin in inputs if pin != clock]
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        target = dict(zip(others, levels))
+        for clock_level in (0, 1):
+            for stored in (0, 1):
+                if clear and target[clear] == 0 and stored:
+                    continue
+                initial = {pin: 0 for pin in inputs}
+                initial.update(enable)
+                initial.update({pin: stored for pin in data})
+                steps = [(clock, 1)] + ([(clock, 0)] if clock_level == 0 else [])
+                ordered = sorted(others, key=lambda pin: pin == clear)
+                steps += [(pin, target[pin]) for pin in ordered if target[pin] != initial[pin]]
+                states.append((initial, steps))
+    return states
+
 
 # leakage states as steps from a settled start: (initial levels, [(pin, level), ...])
 LEAKAGE = {
@@ -93,6 +201,11 @@ LEAKAGE = {
         ({"CLK": 0, "GATE": g0}, [("CLK", 1), ("GATE", g1)] if g1 != g0 else [("CLK", 1)])
         for g0 in (0, 1) for g1 in (0, 1)
     ] + [({"CLK": 0, "GATE": 0}, []), ({"CLK": 0, "GATE": 1}, [])],
+    "sky130_fd_sc_hd__and2_1": [({"A": a, "B": b}, []) for a in (0, 1) for b in (0, 1)],
+    "sky130_fd_sc_hd__dfrtp_1": flop_states(["CLK", "D", "RESET_B"], "CLK", ("D",), {"RESET_B": 1}, "RESET_B"),
+    "sky130_fd_sc_hd__sdfxtp_4": flop_states(["CLK", "D", "SCD", "SCE"], "CLK", ("D", "SCD"), {}),
+    "sky130_fd_sc_hd__dfxbp_1": flop_states(["CLK", "D"], "CLK", ("D",), {}),
+    "sky130_fd_sc_hd__edfxtp_1": flop_states(["CLK", "D", "DE"], "CLK", ("D",), {"DE": 1}),
 }
 
 
@@ -110,18 +223,74 @@ PLAN_SCHEMA = {
         "statetable?": {"inputs": "list[str]", "internal": "str", "table": "str"},
         "clock_gating_integrated_cell?": "str",
         "clock_gate_pins?": {"*": "str"},
+        "test_cell?": {
+            "signal_types": {"*": "str"},
+            "ff": {"state": "list[str]", "clocked_on": "str", "next_state": "str"},
+        },
     }},
 }
+
+SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
+SIGNAL_TYPES = {"test_scan_in", "test_scan_in_inverted", "test_scan_enable", "test_scan_enable_inverted",
+                "test_scan_out", "test_scan_out_inverted", "test_scan_clock"}
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 def load_plan(path=PLAN):
     found = plan.load(path, PLAN_SCHEMA)
     for name, entry in found["cell"].items():
-        pins = set(entry["inputs"]) | set(entry["outputs"])
-        missing = sorted(pins - set(entry["ports"]))
-        if missing:
-            raise plan.PlanError(f"{path}: [cell.{name}] pins {missing} are not among its ports")
+        check_entry(f"{path}: [cell.{name}]", entry)
     return found
+
+
+def check_entry(label, entry):
+    """Pins against ports, and every name the logic uses against the cell's inputs and state."""
+    ports, inputs, outputs = entry["ports"], entry["inputs"], list(entry["outputs"])
+    missing = sorted((set(inputs) | set(outputs)) - set(ports))
+    if missing:
+        raise plan.PlanError(f"{label} pins {missing} are not among its ports")
+    unplanned = [port for port in ports if port not in inputs + outputs + list(SUPPLY_PORTS)]
+    if unplanned:
+        raise plan.PlanError(f"{label} ports {unplanned} are neither inputs nor outputs")
+    for pin in entry.get("clocks", []):
+        if pin not in inputs:
+            raise plan.PlanError(f"{label} clock {pin} is not an input")
+
+    states = set()
+    for group in ("ff", "latch"):
+        states |= set(entry.get(group, {}).get("state", []))
+    if "statetable" in entry:
+        states.add(entry["statetable"]["internal"])
+    known = set(inputs) | states
+    expressions = [(f"output {pin} {key}", text) for pin, logic in entry["outputs"].items()
+                   for key, text in logic.items()]
+    for group in ("ff", "latch"):
+        expressions += [(f"{group} {key}", text) for key, text in entry.get(group, {}).items() if key != "state"]
+    test = entry.get("test_cell", {})
+    expressions += [(f"test_cell ff {key}", text) for key, text in test.get("ff", {}).items() if key != "state"]
+    for where, text in expressions:
+        unknown = sorted(set(NAME.findall(text)) - known)
+        if unknown:
+            raise plan.PlanError(f"{label} {where} {text!r} names {unknown}, which are neither inputs nor state")
+    for pin, kind in test.get("signal_types", {}).items():
+        if pin not in inputs + outputs:
+            raise plan.PlanError(f"{label} test_cell pin {pin} is not a pin of the cell")
+        if kind not in SIGNAL_TYPES:
+            raise plan.PlanError(f"{label} test_cell pin {pin} has no signal_type {kind!r}")
+
+
+def check_ports(cell, entry, netlist):
+    """The plan's ports must be the netlist's .subckt ports, in that order."""
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2 or words[1] != cell:
+                raise CharacteriseError(f"{netlist}: its .subckt is {words[1:2]}, not {cell}")
+            if words[2:] != list(entry["ports"]):
+                raise CharacteriseError(f"{cell}: the plan's ports {entry['ports']} are not the netlist's "
+                                        f"{words[2:]} ({netlist})")
+            return
+    raise CharacteriseError(f"{cell}: {netlist} has no .subckt line")
 
 
 def netlist_hash(path):
@@ -135,6 +304,7 @@ def setup_for(cell, scenario, netlist, cache_dir, corner_name="tt"):
     if cell not in cells["cell"]:
         raise CharacteriseError(f"{PLAN}: no cell {cell}")
     corner = cells["corner"][corner_name]
+    check_ports(cell, cells["cell"][cell], netlist)
     info = dict(cells["cell"][cell], name=cell)
     thresholds = read_thresholds(kit.liberty(corner["kit_liberty"]))
     return {"cell": cell, "info": info, "corner": corner, "scenario": scenario,
@@ -218,7 +388,8 @@ def internal_power(cell, energies, leakage):
     """The record's internal_power groups, pJ.
 
     energies holds (group, slews in s, rise table, fall table) with each entry as
-    _window_energy returns it, and leakage the record's own leakage entries (nW).
+    _window_energy returns it (a table is None where the output has no such edge), and leakage
+    the record's own leakage entries (nW).
     """
     power = {entry["when"]: entry["value"] * 1e-9 for entry in leakage}
     groups = []
@@ -226,6 +397,8 @@ def internal_power(cell, energies, leakage):
         group = dict(group)
         arc = f"{group['related_pin']}->{group['pin']}" if "related_pin" in group else f"pin {group['pin']}"
         for name, raw in zip(("rise_power", "fall_power"), raw_tables):
+            if raw is None:
+                continue
             label = f"{cell} {arc} {name}"
             rows = [[_energy(item, power, label) for item in row] if isinstance(row, list)
                     else _energy(row, power, label) for row in raw]
@@ -238,11 +411,52 @@ def internal_power(cell, energies, leakage):
 # delay arcs
 
 def measure_arc(bench, arc, slew, load):
-    """Delay, slew and internal energy of both output edges at one point, s and J."""
+    """Delay, slew and internal energy of each output edge at one point, s and J, from the slowest
+    side state the arc allows."""
+    states = arc.states or ((arc.side, arc.data),)
+    found = [_measure_state(bench, replace(arc, side=dict(side), data=data, states=()), slew, load)
+             for side, data in states]
+    return slowest(found)
+
+
+def slowest(found):
+    """Per output edge, the greatest delay, slew and supply energy over the side states.
+
+    Each table takes its own greatest value because the state with the greatest delay changes
+    along the grid, and its own slew and energy would jump there (the slew by 5% for the dfrtp_1
+    clear, where the clock level decides). Every state must give the same output edges. Ties keep
+    the first state.
+    """
+    if not found:
+        raise CharacteriseError("no side state to pick from")
+    edges = [edge for edge in ("rise", "fall") if f"cell_{edge}" in found[0]]
+    if not edges or any([edge for edge in ("rise", "fall") if f"cell_{edge}" in state] != edges for state in found):
+        raise CharacteriseError(f"side states give different output edges: {[sorted(state) for state in found]}")
+    picked = {}
+    for edge in edges:
+        try:
+            state = measure.worst(found, key=lambda item: item[f"cell_{edge}"])
+            transition = measure.worst([item[f"{edge}_transition"] for item in found])
+            energy = measure.worst([item[f"{edge}_energy"] for item in found], key=lambda item: item["supply"])
+        except measure.MeasureError as error:
+            raise CharacteriseError(f"{edge} delays, slews and energies of the side states: {error}") from error
+        picked.update({f"cell_{edge}": state[f"cell_{edge}"], f"{edge}_transition": transition,
+                       f"{edge}_energy": energy, f"{edge}_state": found.index(state)})
+    return picked
+
+
+def _recipe(arc):
+    if arc.timing_type == "clear":
+        return recipes.flop_clear
+    if arc.timing_type == "rising_edge":
+        return recipes.flop_rising_edge if arc.clock else recipes.latch_rising_edge
+    return recipes.combinational
+
+
+def _measure_state(bench, arc, slew, load):
     thresholds = bench.thresholds
     vdd = bench.vdd
-    make = recipes.latch_rising_edge if arc.timing_type == "rising_edge" else recipes.combinational
-    initial, edges, stop, windows, marks = make(arc, bench.info["inputs"], slew, load, thresholds)
+    initial, edges, stop, windows, marks = _recipe(arc)(arc, bench.info["inputs"], slew, load, thresholds)
     summary = bench.run(initial, edges, {arc.pin: load}, stop, windows)
 
     result = {}
@@ -276,8 +490,10 @@ def measure_arc(bench, arc, slew, load):
 
 
 def _output_edge(arc, related_level, index):
+    if arc.timing_type == "clear":
+        return "fall"
     if arc.timing_type == "rising_edge":
-        return "rise" if index == 0 else "fall"
+        return "rise" if (index == 0) != arc.inverted else "fall"
     if arc.timing_sense == "negative_unate":
         return "fall" if related_level else "rise"
     return "rise" if related_level else "fall"
@@ -340,11 +556,17 @@ def _tables(found, slews, loads, names):
     return {name: [[found[(s, c)][name] for c in loads] for s in slews] for name in names}
 
 
+def delay_names(found, names=("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+    """The delay and slew tables an arc's points hold; a clear has its fall tables only."""
+    first = next(iter(found.values()))
+    return [name for name in names if name in first]
+
+
 def _misses_between(found, probes, slews, loads):
     """Index points to add: midpoints whose simulated value misses the interpolated one."""
     add_slews, add_loads = set(), set()
     worst = 0.0
-    tables = _tables(found, slews, loads, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+    tables = _tables(found, slews, loads, delay_names(found))
     for (slew, load), value in probes.items():
         for name, table in tables.items():
             guess = bilinear(slews, loads, table, slew, load)
@@ -404,15 +626,26 @@ def _bracket(check, clock_slew, data_slew, thresholds):
     return -relaxed, relaxed
 
 
-def search(bench, check, level, clock_slew, data_slew, load):
-    """Least passing value by bisection; both ends are confirmed first, and the count is bounded."""
+def search(bench, check, level, clock_slew, data_slew, load, start=None, stored=None):
+    """Least passing value, by bisection over the whole bracket or by regula falsi about `start`.
+
+    `start` is the nominal scenario's result for the same entry. Both ends are confirmed first,
+    and every count is bounded.
+    """
     recipe = recipes.RECIPES[check.rule]
     output = check.related_output_pin or bench.outputs[0]
     inputs = bench.info["inputs"]
+    label = f"{check.timing_type} {check.pin}/{check.related_pin} level {level}"
+    extra = {}
+    if check.rule in recipes.STORING_RULES:
+        if stored not in (0, 1):
+            raise CharacteriseError(f"{label}: a select pin's search needs the level it stores, not {stored!r}")
+        extra["stored"] = stored
+        label += f" storing {stored}"
 
     def trial(x, relaxed):
         initial, edges, stop, windows, marks = recipe(check, inputs, x, level, clock_slew, data_slew,
-                                                      load, bench.thresholds)
+                                                      load, bench.thresholds, **extra)
         summary = bench.run(initial, edges, {output: load}, stop, windows)
         return recipes.judge(check.rule, output, level, summary, marks, bench.vdd, bench.thresholds,
                              relaxed)
@@ -420,12 +653,19 @@ def search(bench, check, level, clock_slew, data_slew, load):
     tight, relaxed_end = _bracket(check, clock_slew, data_slew, bench.thresholds)
     passed, reference = trial(relaxed_end, None)
     if not passed:
-        raise CharacteriseError(f"{check.timing_type} {check.pin}/{check.related_pin} level {level}: "
-                                f"relaxed end {relaxed_end / NS:.3f} ns fails")
+        raise CharacteriseError(f"{label}: relaxed end {relaxed_end / NS:.3f} ns fails")
+
+    if start is not None:
+        def judged(x):
+            passed, delay = trial(x, reference)
+            return passed, pushout_margin(delay, reference)
+
+        found = search_from(judged, start, tight, relaxed_end, label)
+        return dict(found, reference_delay=reference, trials=found["trials"] + 1)
+
     passed, _ = trial(tight, reference)
     if passed:
-        raise CharacteriseError(f"{check.timing_type} {check.pin}/{check.related_pin} level {level}: "
-                                f"tight end {tight / NS:.3f} ns passes")
+        raise CharacteriseError(f"{label}: tight end {tight / NS:.3f} ns passes")
     low, high = tight, relaxed_end
     steps = 0
     while steps < SEARCH_STEPS and high - low > SEARCH_RESOLUTION:
@@ -436,12 +676,103 @@ def search(bench, check, level, clock_slew, data_slew, load):
         else:
             low = middle
         steps += 1
-    return {"value": high, "fail": low, "steps": steps, "reference_delay": reference}
+    return {"value": high, "fail": low, "steps": steps, "reference_delay": reference, "trials": steps + 2}
 
 
-def check_job(session, setup, check, level, clock_slew, data_slew, load):
+def pushout_margin(delay, reference):
+    """How far a delay sits inside the pushout limit, s; None where the rule gives no delay."""
+    if delay is None or reference is None:
+        return None
+    return (1 + recipes.PUSHOUT) * reference - delay
+
+
+def search_from(trial, start, tight, relaxed, label="search"):
+    """Least passing x about `start`, for trial(x) -> (passed, margin), with relaxed already passed.
+
+    margin is positive on a pass and negative on a fail where the rule gives one, else None.
+    Each end starts SHIFTED_BRACKET from `start` and moves out by as much until it holds, at
+    most SEARCH_STEPS times, then goes to the full bracket's end. Regula falsi then narrows the
+    bracket to SEARCH_RESOLUTION in SEARCH_STEPS trials at most.
+    """
+    if not (math.isfinite(start) and tight < start < relaxed):
+        raise CharacteriseError(f"{label}: start {start / NS:.4g} ns lies outside the bracket "
+                                f"{tight / NS:.4g} to {relaxed / NS:.4g} ns")
+    trials = 0
+    low = f_low = None
+
+    # relaxed end; a fail on the way is already the tight end
+    x = min(start + SHIFTED_BRACKET, relaxed)
+    moves = 0
+    while True:
+        passed, margin = trial(x)
+        trials += 1
+        if passed:
+            high, f_high = x, margin
+            break
+        if x >= relaxed:
+            raise CharacteriseError(f"{label}: relaxed end {relaxed / NS:.3f} ns fails")
+        low, f_low = x, margin
+        x = min(x + SHIFTED_BRACKET, relaxed) if moves < SEARCH_STEPS else relaxed
+        moves += 1
+    widened = moves
+
+    # tight end; a pass on the way is the new relaxed end
+    if low is None:
+        x = max(start - SHIFTED_BRACKET, tight)
+        moves = 0
+        while True:
+            passed, margin = trial(x)
+            trials += 1
+            if not passed:
+                low, f_low = x, margin
+                break
+            if x <= tight:
+                raise CharacteriseError(f"{label}: tight end {tight / NS:.3f} ns passes")
+            high, f_high = x, margin
+            x = max(x - SHIFTED_BRACKET, tight) if moves < SEARCH_STEPS else tight
+            moves += 1
+        widened += moves
+
+    # Illinois variant: an end kept twice running has its margin halved. A false position that
+    # took less than half the bracket off is followed by a halving, because a pushout margin is
+    # flat on the passing side and steep on the failing one. A false position is taken only while
+    # bisection could still reach the resolution after it, so the count holds.
+    steps = 0
+    kept = None
+    halve = False
+    while high - low > SEARCH_RESOLUTION:
+        width = high - low
+        needed = math.ceil(math.log2(width / SEARCH_RESOLUTION))
+        if steps + needed > SEARCH_STEPS:
+            raise CharacteriseError(f"{label}: {width / 1e-12:.1f} ps left after {steps} steps cannot "
+                                    f"narrow to {SEARCH_RESOLUTION / 1e-12:g} ps within {SEARCH_STEPS}")
+        margins = f_low is not None and f_high is not None and f_low < 0 <= f_high
+        falsi = margins and not halve and steps + 1 + needed <= SEARCH_STEPS
+        if falsi:
+            x = high - f_high * width / (f_high - f_low)
+            x = min(max(x, low + SEARCH_RESOLUTION / 4), high - SEARCH_RESOLUTION / 4)
+        else:
+            x = (low + high) / 2
+        passed, margin = trial(x)
+        trials += 1
+        steps += 1
+        if passed:
+            high, f_high = x, margin
+            if kept == "low" and f_low is not None:
+                f_low /= 2
+            kept = "low"
+        else:
+            low, f_low = x, margin
+            if kept == "high" and f_high is not None:
+                f_high /= 2
+            kept = "high"
+        halve = falsi and high - low > width / 2
+    return {"value": high, "fail": low, "steps": steps, "widened": widened, "trials": trials, "start": start}
+
+
+def check_job(session, setup, check, level, clock_slew, data_slew, load, start=None, stored=None):
     bench = _bench(session, setup)
-    return search(bench, Check(**check), level, clock_slew, data_slew, load)
+    return search(bench, Check(**check), level, clock_slew, data_slew, load, start, stored)
 
 
 LEVELS = {"rise_constraint": 1, "fall_constraint": 0}
@@ -453,20 +784,79 @@ def check_entries(check, clock_slews, data_slews):
     return [(c, d) for c in clock_slews for d in data_slews]
 
 
-def check_jobs(setup, check, clock_slews, data_slews, load):
-    """One search a job: each level at each table entry."""
-    return [(check_job, (setup, asdict(check), level, clock_slew, data_slew, load))
-            for level in LEVELS.values() for clock_slew, data_slew in check_entries(check, clock_slews, data_slews)]
+def search_entries(check, clock_slews, data_slews):
+    """Every search of a check in job order, as (table, level, stored, clock slew, data slew).
+
+    A pulse width is searched at both levels of the data (or of the clock, for a clear pulse) for
+    its one table, and a select pin at both stored levels. The worse of each is written.
+    """
+    if check.timing_type == "min_pulse_width":
+        return [(check.tables[0], level, None, clock_slew, data_slew) for level in LEVELS.values()
+                for clock_slew, data_slew in check_entries(check, clock_slews, data_slews)]
+    return [(table, LEVELS[table], stored, clock_slew, data_slew) for table in check.tables
+            for stored in check.stores or (None,)
+            for clock_slew, data_slew in check_entries(check, clock_slews, data_slews)]
+
+
+def check_jobs(setup, check, clock_slews, data_slews, load, starts=None):
+    """One search a job, in search_entries' order, from `starts` (s, in this order) when given."""
+    entries = search_entries(check, clock_slews, data_slews)
+    starts = starts or [None] * len(entries)
+    if len(starts) != len(entries):
+        raise CharacteriseError(f"{check.timing_type} {check.pin}/{check.related_pin}: {len(starts)} starts "
+                                f"for {len(entries)} searches")
+    return [(check_job, (setup, asdict(check), level, clock_slew, data_slew, load, start, stored))
+            for (_, level, stored, clock_slew, data_slew), start in zip(entries, starts)]
+
+
+def nominal_starts(record, check, clock_slews, data_slews):
+    """The nominal record's result for every search of `check`, s, in check_jobs' order.
+
+    The nominal record keeps only the worse level of a pulse width or a select pin, so every
+    level starts there.
+    """
+    key = (check.pin, check.related_pin, check.timing_type)
+    found = [timing for timing in record["timing"]
+             if (timing["pin"], timing["related_pin"], timing["timing_type"]) == key]
+    label = f"nominal {record['cell']} {check.timing_type} {check.pin}/{check.related_pin}"
+    if len(found) != 1:
+        raise CharacteriseError(f"{label}: {len(found)} entries in the record, not one")
+    timing = found[0]
+    pulse = check.timing_type == "min_pulse_width"
+    for name, ours in (("index_1", clock_slews), ("index_2", None if pulse else data_slews)):
+        theirs = timing.get(name)
+        if ours is None:
+            continue
+        if theirs is None or len(theirs) != len(ours) or not all(
+                math.isclose(a, b, rel_tol=1e-9) for a, b in zip(theirs, ours)):
+            raise CharacteriseError(f"{label}: {name} {theirs} is not the kit's {list(ours)}")
+    shape = (len(clock_slews),) if pulse else (len(clock_slews), len(data_slews))
+    starts = []
+    # one run of the table's entries for each level searched
+    runs = [check.tables[0]] * len(LEVELS) if pulse else [
+        table for table in check.tables for _ in check.stores or (None,)]
+    for table in runs:
+        values = np.asarray(timing.get(table, []), dtype=float)
+        if values.shape != shape:
+            raise CharacteriseError(f"{label}: {table} of shape {values.shape} does not fit its indices")
+        if not np.all(np.isfinite(values)):
+            raise CharacteriseError(f"{label}: {table} holds a value that is not finite")
+        starts += (values.ravel() * NS).tolist()
+    return starts
 
 
 def check_tables(check, clock_slews, data_slews, results):
-    """The constraint tables from check_jobs' results, in their order."""
-    count = len(check_entries(check, clock_slews, data_slews))
-    tables = {table: [result["value"] for result, _ in results[index * count:(index + 1) * count]]
-              for index, table in enumerate(LEVELS)}
+    """The constraint tables from check_jobs' results, each entry the worst over the levels searched."""
+    entries = search_entries(check, clock_slews, data_slews)
+    if len(results) != len(entries):
+        raise CharacteriseError(f"{check.timing_type} {check.pin}/{check.related_pin}: {len(results)} results "
+                                f"for {len(entries)} searches")
+    grouped = {}
+    for (table, _, _, clock_slew, data_slew), (result, _) in zip(entries, results):
+        grouped.setdefault(table, {}).setdefault((clock_slew, data_slew), []).append(result["value"])
+    tables = {table: [measure.worst(values) for values in points.values()] for table, points in grouped.items()}
     if check.timing_type == "min_pulse_width":
-        # one pulse must serve both data levels
-        return {check.tables[0]: [measure.worst(pair) for pair in zip(*tables.values())]}
+        return tables
     return {table: np.reshape(values, (len(clock_slews), len(data_slews))).tolist()
             for table, values in tables.items()}
 
@@ -476,15 +866,17 @@ def check_tables(check, clock_slews, data_slews, results):
 def quiet_job(session, setup, pin, side, slews, load):
     """Charge over swing and internal energy of an input toggled with the output held still."""
     bench = _bench(session, setup)
+    clock = bench.info.get("ff", {}).get("clocked_on", "")
     arc = Arc(pin=bench.outputs[0], related_pin=pin, timing_type="combinational",
-              timing_sense="non_unate", side=side, start=0)
+              timing_sense="non_unate", side=side, start=side.get(pin, 0), clock=clock)
     values = []
     for slew in slews:
         initial, edges, stop, windows, marks = recipes.combinational(arc, bench.info["inputs"], slew, load,
                                                                      bench.thresholds)
         summary = bench.run(initial, edges, {bench.outputs[0]: load}, stop, windows)
         record = {}
-        for index, name in enumerate(("rise", "fall")):
+        # a pin that rests high falls first
+        for index, name in enumerate(("rise", "fall") if arc.start == 0 else ("fall", "rise")):
             window = summary["windows"][index]
             charge = window["charge"][f"vpin_{pin.lower()}"]
             record[f"{name}_capacitance"] = abs(charge) / bench.vdd
@@ -574,17 +966,22 @@ def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
     info = setup["info"]
     record = {"cell": cell, "scenario": scenario, "netlist": str(netlist), "netlist_sha256": netlist_hash(netlist),
               "pins": {}, "timing": [],
-              "internal_power": [], "leakage": [], "refinement": [], "jobs": []}
+              "internal_power": [], "leakage": [], "refinement": [], "searches": [], "jobs": []}
 
     # The constraint searches and the input benches are the long jobs, so they go to the workers
     # first and run while the delay arcs refine.
     first_slews, first_loads = kitindex.index(cell, *_any_delay(cell), "cell_rise")
+    nominal = None
+    if definition["form"] != "nominal" and CHECKS[cell]:
+        base = scenario_module.nominal_of(scenario)
+        nominal = load_record(Path(out_dir) / base / f"{cell}.json", cell, base)
     searches = []
     for check in CHECKS[cell]:
         clock_slews, data_slews = kitindex.index(cell, check.pin, check.related_pin, check.timing_type,
                                                  check.tables[0])
         clock_s, data_s = [v * NS for v in clock_slews], [v * NS for v in (data_slews or [])]
-        batch = workers.submit(check_jobs(setup, check, clock_s, data_s, first_loads[1] * PF))
+        starts = nominal_starts(nominal, check, clock_slews, data_slews) if nominal else None
+        batch = workers.submit(check_jobs(setup, check, clock_s, data_s, first_loads[1] * PF, starts))
         searches.append((check, clock_slews, data_slews, clock_s, data_s, batch))
     slews = first_slews
     first_load = first_loads[0] * PF
@@ -597,20 +994,19 @@ def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
     loads_used = {}
     energies = []
     for arc in ARCS[cell]:
-        slews, loads = kitindex.index(cell, arc.pin, arc.related_pin, arc.timing_type, "cell_rise")
+        slews, loads = kitindex.index(cell, arc.pin, arc.related_pin, arc.timing_type, _first_table(arc))
         slews_s, loads_f, found, history, costs = characterise_arc(
             setup, arc, [s * NS for s in slews], [c * PF for c in loads], workers)
         record["jobs"] += costs
-        tables = _tables(found, slews_s, loads_f,
-                         ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"))
+        tables = _tables(found, slews_s, loads_f, delay_names(found) + delay_names(found, ENERGIES))
         timing = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                   "timing_sense": arc.timing_sense, "index_1": [s / NS for s in slews_s],
                   "index_2": [c / PF for c in loads_f]}
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for name in delay_names(found):
             timing[name] = (np.asarray(tables[name]) / NS).tolist()
         record["timing"].append(timing)
         energies.append(({"pin": arc.pin, "related_pin": arc.related_pin, "index_1": timing["index_1"],
-                          "index_2": timing["index_2"]}, slews_s, tables["rise_energy"], tables["fall_energy"]))
+                          "index_2": timing["index_2"]}, slews_s, *(tables.get(name) for name in ENERGIES)))
         record["refinement"].append({"arc": f"{arc.related_pin}->{arc.pin}", "rounds": history})
         loads_used[arc.pin] = _largest_load(loads_used, arc.pin, loads_f)
 
@@ -618,6 +1014,11 @@ def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
     for check, clock_slews, data_slews, clock_s, data_s, batch in searches:
         results = batch.results()
         record["jobs"] += [stats for _, stats in results]
+        record["searches"].append({"check": f"{check.timing_type} {check.pin}/{check.related_pin}",
+                                   "tables": list(check.tables),
+                                   "steps": sum(result["steps"] for result, _ in results),
+                                   "trials": sum(result["trials"] for result, _ in results),
+                                   "searches": len(results)})
         tables = check_tables(check, clock_s, data_s, results)
         timing = {"pin": check.pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
                   "index_1": clock_slews}
@@ -627,7 +1028,7 @@ def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
             timing["index_2"] = data_slews
         for name, values in tables.items():
             timing[name] = (np.asarray(values) / NS).tolist()
-        record["timing"].append(timing)
+        _add_timing(record["timing"], timing)
 
     # pins, input energy
     slews = first_slews
@@ -667,6 +1068,21 @@ def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
     return record
 
 
+def _add_timing(timings, timing):
+    """A timing entry, or its tables into the entry of the same pin, kind and related pins (a clock's
+    high and low pulse widths are searched apart and written as one group)."""
+    key = ("pin", "related_pin", "timing_type", "related_output_pin", "index_1", "index_2")
+    for entry in timings:
+        if all(entry.get(name) == timing.get(name) for name in key):
+            clash = [name for name in timing if name not in key and name in entry]
+            if clash:
+                raise CharacteriseError(f"{timing['timing_type']} {timing['pin']}/{timing['related_pin']}: "
+                                        f"{clash} found twice")
+            entry.update(timing)
+            return
+    timings.append(timing)
+
+
 def load_record(path, cell, scenario):
     """A characterisation record, refused when its netlist has changed since it was made."""
     path = Path(path)
@@ -701,3 +1117,8 @@ def _largest_load(loads_used, pin, loads):
 def _any_delay(cell):
     arc = ARCS[cell][0]
     return arc.pin, arc.related_pin, arc.timing_type
+
+
+def _first_table(arc):
+    """The kit table whose indices an arc takes: a clear has no rising output."""
+    return "cell_fall" if arc.timing_type == "clear" else "cell_rise"

@@ -1,6 +1,7 @@
 """Liberty libraries from kavth's characterisation records."""
 
 import math
+import re
 from decimal import Decimal
 from numbers import Real
 from pathlib import Path
@@ -216,19 +217,66 @@ def _header(out, name, corner, thresholds, sources):
 
 
 def _templates(out):
-    lines = []
+    """{name: text} of every template the written cells use."""
+    found = {}
     for name in sorted(out.templates):
         kind, rows, columns = out.templates[name]
         group, *variables = TEMPLATES[kind]
         if columns is None:
             variables = variables[:1]
-        lines.append(f"  {group} ({quoted(name)}) {{")
+        lines = [f"  {group} ({quoted(name)}) {{"]
         for i, variable in enumerate(variables, 1):
             lines.append(f"    variable_{i} : {variable};")
         for i, size in enumerate((rows, columns)[:len(variables)], 1):
             lines.append(f"    index_{i} ({joined(range(1, size + 1))});")
         lines.append("  }")
-    return lines
+        found[name] = "\n".join(lines)
+    return found
+
+
+# cells carried from a committed library
+
+GROUP = re.compile(r'^  (cell|lu_table_template|power_lut_template) \("([^"]+)"\) \{$', re.MULTILINE)
+NAMED_TEMPLATE = re.compile(r'^\s*\w+ \("([^"]+)"\) \{$', re.MULTILINE)
+
+
+def library_groups(path):
+    """Cell groups and templates of a library this writer made, as text: ({cell: text}, {template: text}).
+
+    The groups are found by the writer's own layout (two spaces, one group a line), so a library
+    written by anything else fails here rather than being misread.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no committed library to carry cells from")
+    text = path.read_text()
+    cells, templates = {}, {}
+    for found in GROUP.finditer(text):
+        end = text.find("\n  }\n", found.end())
+        if end < 0:
+            raise ValueError(f"{path}: {found.group(1)} {found.group(2)} is not closed")
+        body = text[found.start():end + len("\n  }")]
+        if body.count("{") != body.count("}"):
+            raise ValueError(f"{path}: {found.group(1)} {found.group(2)} has unbalanced braces")
+        (cells if found.group(1) == "cell" else templates)[found.group(2)] = body
+    return cells, templates
+
+
+def carry(path, names):
+    """The named cells' groups from a committed library, and the templates they name."""
+    cells, templates = library_groups(path)
+    missing = [name for name in names if name not in cells]
+    if missing:
+        raise ValueError(f"{path}: no cell {', '.join(missing)} to carry")
+    chosen = {name: cells[name] for name in names}
+    needed = {}
+    for name, text in chosen.items():
+        for template in NAMED_TEMPLATE.findall(text):
+            if template in templates:
+                needed[template] = templates[template]
+            elif "_template_" in template:
+                raise ValueError(f"{path}: cell {name} names template {template}, which the library lacks")
+    return chosen, needed
 
 
 def _timing(out, check, arc, pins, outputs):
@@ -441,24 +489,71 @@ def _cell(out, info, char):
         out.attribute("direction", "internal")
         out.attribute("internal_node", quoted(internal))
         out.close()
+    if "test_cell" in info:
+        _test_cell(out, check, info, ordered, inputs)
     out.close()
 
 
-def write_library(path, name, corner, thresholds, cells, sources=()):
+def _test_cell(out, check, info, ordered, inputs):
+    """The cell as a scan tester sees it: its own ff group, and the scan pins by signal_type."""
+    test = info["test_cell"]
+    types = dict(test.get("signal_types", {}))
+    for pin in types:
+        if pin not in ordered:
+            check.fail(pin, "test_cell signal_type", "not a pin of the cell")
+    storage = dict(check.field(test, "ff", None, "test_cell ff"))
+    out.open("test_cell")
+    out.open("ff", *(quoted(s) for s in check.field(storage, "state", None, "test_cell ff state")))
+    for key, value in storage.items():
+        if key != "state":
+            out.attribute(key, quoted(value))
+    out.close()
+    for pin in ordered:
+        out.open("pin", quoted(pin))
+        if pin in inputs:
+            out.attribute("direction", "input")
+        else:
+            out.attribute("direction", "output")
+            out.attribute("function", quoted(check.field(info["outputs"][pin], "function", pin)))
+        if pin in types:
+            out.attribute("signal_type", types[pin])
+        out.close()
+    out.close()
+
+
+def write_library(path, name, corner, thresholds, cells, sources=(), carried=None, order=None):
+    """The library of `cells` ((info, record) pairs) and of `carried` cells, ({cell: text},
+    {template: text}) from carry(), in `order` of cell names where given."""
     cells = list(cells)
-    if not cells:
+    carried_cells, carried_templates = carried or ({}, {})
+    if not cells and not carried_cells:
         raise ValueError(f"{name}: no cells to write")
     sources = [str(s) for s in sources]
     head = _Writer()
     _header(head, name, corner, thresholds, sources)
 
     # cells before templates, which are named by the table sizes the cells use
-    body = _Writer()
-    body.depth = 1
+    written = {}
+    templates = {}
     for info, char in cells:
+        body = _Writer()
+        body.depth = 1
         _cell(body, info, char)
+        written[info["name"]] = "\n".join(body.lines)
+        templates.update(_templates(body))
+    for cell, text in carried_cells.items():
+        if cell in written:
+            raise ValueError(f"{name}: {cell} is both characterised and carried")
+        written[cell] = "\n" + text
+    for template, text in carried_templates.items():
+        if templates.setdefault(template, text) != text:
+            raise ValueError(f"{name}: carried template {template} differs from the one written")
 
-    lines = head.lines + [""] + _templates(body) + body.lines + ["}", ""]
+    order = list(order or written)
+    if sorted(order) != sorted(written):
+        raise ValueError(f"{name}: cell order {order} does not match the cells {sorted(written)}")
+    lines = head.lines + [""] + [templates[template] for template in sorted(templates)]
+    lines += [written[cell] for cell in order] + ["}", ""]
     return files.write_text(path, "\n".join(lines))
 
 

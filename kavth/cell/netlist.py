@@ -10,6 +10,15 @@ from pathlib import Path
 # internal gate minus external gate, per mV of the polarity's shift; a positive shift is slower
 GATE_OFFSET = {"n": -1, "p": 1}
 
+# The shift is a current source across a resistor (the Norton form of a series gate source), not a
+# voltage source, because ngspice holds a voltage source's branch current to abstol, and at the
+# leakage runs' 1e-16 A that gate-charging noise costs minutes a state. A gate draws only
+# displacement current, so the resistor drops at most that current times SHIFT_OHMS: 1 fF charged by
+# 1.8 V in 10 ps is 0.18 mA, 1.8 mV for a few ps. Not 1 ohm: its 30 mA loops against the leakage
+# runs' 1e-15 S gmin defeat KLU. On and2_1 the operating point then fails gmin stepping, and with
+# KLU alone the leakage came out 5 times the 10 and 100 ohm figures, which agree within 0.5%.
+SHIFT_OHMS = 10.0
+
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
@@ -39,36 +48,63 @@ class Transistor:
         return " ".join([self.name, *self.nets, self.model, *settings])
 
 
+class _TwoNets:
+    """Nets and card text of an element between two nets with one value."""
+
+    @property
+    def nets(self):
+        return (self.plus, self.minus)
+
+    def text(self):
+        return f"{self.name} {self.plus} {self.minus} {self._value()}"
+
+
 @dataclass(frozen=True)
-class Capacitor:
+class _Valued(_TwoNets):
+    """An element whose value is kept as the netlist writes it."""
     name: str
     plus: str
     minus: str
     value: str
     line: int = field(default=0, compare=False)
 
-    @property
-    def nets(self):
-        return (self.plus, self.minus)
-
-    def text(self):
-        return f"{self.name} {self.plus} {self.minus} {self.value}"
+    def _value(self):
+        return self.value
 
 
 @dataclass(frozen=True)
-class Source:
+class Capacitor(_Valued):
+    pass
+
+
+@dataclass(frozen=True)
+class Source(_TwoNets):
     name: str
     plus: str
     minus: str
     volts: float
     line: int = field(default=0, compare=False)
 
-    @property
-    def nets(self):
-        return (self.plus, self.minus)
+    def _value(self):
+        return f"{self.volts:.12g}"
 
-    def text(self):
-        return f"{self.name} {self.plus} {self.minus} {self.volts:.12g}"
+
+@dataclass(frozen=True)
+class Resistor(_Valued):
+    pass
+
+
+@dataclass(frozen=True)
+class CurrentSource(_TwoNets):
+    """A DC current source; `amps` flows from `plus` through the source into `minus`."""
+    name: str
+    plus: str
+    minus: str
+    amps: float
+    line: int = field(default=0, compare=False)
+
+    def _value(self):
+        return f"{self.amps:.12g}"
 
 
 @dataclass
@@ -92,6 +128,14 @@ class Netlist:
     @property
     def sources(self):
         return self.of_kind(Source)
+
+    @property
+    def resistors(self):
+        return self.of_kind(Resistor)
+
+    @property
+    def currents(self):
+        return self.of_kind(CurrentSource)
 
 
 def polarity(model):
@@ -148,24 +192,29 @@ def _card(path, line, text):
         if len(set(keys)) != len(keys):
             raise fail("a parameter given twice")
         return Transistor(*tokens[:6], tuple(parameters), line)
-    if letter in "CV":
+    if letter in "CRVI":
         values = tokens[3:]
-        if letter == "V" and len(values) == 2 and values[0].lower() == "dc":
+        if letter in "VI" and len(values) == 2 and values[0].lower() == "dc":
             values = values[1:]
         if len(values) != 1 or any("=" in token for token in tokens[:3]):
-            raise fail(f"{'a capacitor' if letter == 'C' else 'a source'} needs two nets and a value")
+            what = {"C": "a capacitor", "R": "a resistor"}.get(letter, "a source")
+            raise fail(f"{what} needs two nets and a value")
         try:
             value = spice_number(values[0])
         except ValueError as error:
             raise fail(str(error)) from None
         if letter == "C":
             return Capacitor(*tokens[:3], values[0], line)
+        if letter == "R":
+            return Resistor(*tokens[:3], values[0], line)
+        if letter == "I":
+            return CurrentSource(*tokens[:3], value, line)
         return Source(*tokens[:3], value, line)
     raise fail("unknown card")
 
 
 def read_netlist(path):
-    """One .subckt with X transistors, C capacitors and V sources; anything else is an error."""
+    """One .subckt with X transistors, C capacitors, R resistors and V and I sources; anything else is an error."""
     path = str(path)
     header = None
     ended = False
@@ -211,16 +260,30 @@ def internal_net(transistor):
     return f"{transistor.gate}__dvth_{transistor.name}"
 
 
-def shift_source(transistor, dvn_mv, dvp_mv):
-    """The series gate source that moves abs(Vth) of `transistor` by its polarity's shift."""
+def gate_offset_volts(kind, dvn_mv, dvp_mv):
+    """Internal minus external gate of a `kind` transistor at the shift (dVn, dVp)."""
+    return GATE_OFFSET[kind] * _shift(kind, dvn_mv, dvp_mv) / 1000
+
+
+def shift_elements(transistor, dvn_mv, dvp_mv):
+    """The resistor and current source between the external and internal gate of `transistor`
+    that move its abs(Vth) by its polarity's shift.
+
+    The source drives its current into the internal gate, which returns through the resistor, so
+    the internal gate sits the current times SHIFT_OHMS above the external one.
+    """
     kind = polarity(transistor.model)
-    internal, external = internal_net(transistor), transistor.gate
-    plus, minus = (internal, external) if GATE_OFFSET[kind] > 0 else (external, internal)
-    return Source(f"Vdvth_{transistor.name}", plus, minus, _shift(kind, dvn_mv, dvp_mv) / 1000)
+    nets = (transistor.gate, internal_net(transistor))
+    amps = gate_offset_volts(kind, dvn_mv, dvp_mv) / SHIFT_OHMS
+    if amps == 0:
+        # no -0 in the deck
+        amps = 0.0
+    return (Resistor(f"Rdvth_{transistor.name}", *nets, f"{SHIFT_OHMS:g}"),
+            CurrentSource(f"Idvth_{transistor.name}", *nets, amps))
 
 
 def write_shifted(source, target, dvn_mv, dvp_mv):
-    """Write `target`: `source` with a series gate source on every transistor, checked by compare()."""
+    """Write `target`: `source` with a shifted gate on every transistor, checked by compare()."""
     for value in (dvn_mv, dvp_mv):
         if not math.isfinite(value):
             raise NetlistError(f"shift of {value} mV")
@@ -230,7 +293,7 @@ def write_shifted(source, target, dvn_mv, dvp_mv):
              f"dVp = {dvp_mv:+g} mV",
              " ".join([".subckt", netlist.name, *netlist.ports])]
     for card in netlist.cards:
-        if isinstance(card, Source):
+        if isinstance(card, (Source, CurrentSource)):
             raise NetlistError(f"{source}, line {card.line}: {card.name}: a source in the netlist to shift")
         if not isinstance(card, Transistor):
             lines.append(card.text())
@@ -243,11 +306,11 @@ def write_shifted(source, target, dvn_mv, dvp_mv):
         if internal.lower() in taken:
             raise NetlistError(f"{source}, line {card.line}: {card.name}: net {internal} already exists")
         try:
-            series = shift_source(card, dvn_mv, dvp_mv)
+            elements = shift_elements(card, dvn_mv, dvp_mv)
         except NetlistError as error:
             raise NetlistError(f"{source}, line {card.line}: {card.name}: {error}") from None
         lines.append(replace(card, gate=internal).text())
-        lines.append(series.text())
+        lines += [element.text() for element in elements]
     lines.append(f".ends {netlist.name}")
 
     # write then rename, so that a netlist compare() refuses is never left at `target`
@@ -268,42 +331,66 @@ def write_shifted(source, target, dvn_mv, dvp_mv):
 
 # checking
 
+def _put_back(card, resistors, currents, uses, dvn_mv, dvp_mv, problems):
+    """`card` with its external gate back, once its two shift elements are checked and taken out."""
+    names = (f"Rdvth_{card.name}", f"Idvth_{card.name}")
+    resistor, current = resistors.pop(names[0], None), currents.pop(names[1], None)
+    missing = [name for name, found in zip(names, (resistor, current)) if found is None]
+    if missing:
+        problems.append(f"{card.name}: no {' and no '.join(missing)} on its gate")
+        return card
+    if card.gate not in current.nets or current.plus == current.minus:
+        problems.append(f"{card.name}: gate net {card.gate} is not one end of {current.name}")
+        return card
+
+    external = current.plus if current.minus == card.gate else current.minus
+    if current.plus == card.gate:
+        problems.append(f"{card.name}: {current.name} is turned the other way round; it must drive its current "
+                        f"from {external} into the internal gate {card.gate}")
+    elif resistor.nets != current.nets:
+        problems.append(f"{card.name}: {resistor.name} is on {' '.join(resistor.nets)}, not on {external} "
+                        f"{card.gate} beside {current.name}")
+    else:
+        try:
+            kind = polarity(card.model)
+        except NetlistError as error:
+            problems.append(f"{card.name}: {error}")
+        else:
+            offset = current.amps * SHIFT_OHMS * 1000
+            shift = _shift(kind, dvn_mv, dvp_mv)
+            needed = GATE_OFFSET[kind] * shift
+            if not math.isclose(offset, needed, rel_tol=1e-9, abs_tol=1e-9):
+                problems.append(f"{card.name} ({kind.upper()}MOS): {current.name} puts the gate at external "
+                                f"{offset:+.6g} mV, dV{kind} = {shift:+g} mV needs external {needed:+.6g} mV")
+    try:
+        ohms = spice_number(resistor.value)
+    except ValueError:
+        ohms = math.nan
+    if not math.isclose(ohms, SHIFT_OHMS, rel_tol=1e-9):
+        problems.append(f"{card.name}: {resistor.name} is {resistor.value} ohm, the shift needs {SHIFT_OHMS:g} ohm")
+    if uses.get(card.gate) != 3:
+        problems.append(f"{card.name}: internal gate net {card.gate} is used elsewhere too")
+    return replace(card, gate=external)
+
+
 def _unshifted(shifted, dvn_mv, dvp_mv, problems):
-    """The shifted netlist's cards with each shift source removed and its transistor's gate put back."""
-    sources = {card.name: card for card in shifted.sources}
+    """The shifted netlist's cards with every transistor's shift elements taken out and its gate put back."""
+    resistors = {card.name: card for card in shifted.resistors if card.name.startswith("Rdvth_")}
+    currents = {card.name: card for card in shifted.currents}
+    elements = set(resistors) | set(currents)
     uses = {}
     for net in [*shifted.ports, *(net for card in shifted.cards for net in card.nets)]:
         uses[net] = uses.get(net, 0) + 1
     cards = []
     for card in shifted.cards:
         if isinstance(card, Source):
-            continue
-        if isinstance(card, Transistor):
-            found = sources.pop(f"Vdvth_{card.name}", None)
-            if found is None:
-                problems.append(f"{card.name}: no Vdvth_{card.name} on its gate")
-            elif card.gate not in found.nets or found.plus == found.minus:
-                problems.append(f"{card.name}: gate net {card.gate} is not one end of {found.name}")
-            else:
-                external = found.minus if card.gate == found.plus else found.plus
-                offset = found.volts * 1000 if card.gate == found.plus else -found.volts * 1000
-                try:
-                    kind = polarity(card.model)
-                except NetlistError as error:
-                    problems.append(f"{card.name}: {error}")
-                else:
-                    shift = _shift(kind, dvn_mv, dvp_mv)
-                    needed = GATE_OFFSET[kind] * shift
-                    if not math.isclose(offset, needed, rel_tol=1e-9, abs_tol=1e-9):
-                        problems.append(f"{card.name} ({kind.upper()}MOS): {found.name} puts the gate at "
-                                        f"external {offset:+.6g} mV, dV{kind} = {shift:+g} mV needs "
-                                        f"external {needed:+.6g} mV")
-                if uses.get(card.gate) != 2:
-                    problems.append(f"{card.name}: internal gate net {card.gate} is used elsewhere too")
-                card = replace(card, gate=external)
-        cards.append(card)
-    for name in sources:
-        problems.append(f"{name}: a source on no transistor's gate")
+            problems.append(f"{card.name}: a source on no transistor's gate")
+        elif isinstance(card, Transistor):
+            cards.append(_put_back(card, resistors, currents, uses, dvn_mv, dvp_mv, problems))
+        elif card.name not in elements:
+            cards.append(card)
+    problems += [f"{name}: a source on no transistor's gate" for name in currents]
+    problems += [f"{name}: a shift resistor on no transistor's gate" for name in resistors]
     return cards
 
 
@@ -315,7 +402,7 @@ def _differences(name, original, shifted):
     if original.nets != shifted.nets:
         found.append(f"{name}: nets {' '.join(shifted.nets)} in the target, "
                      f"{' '.join(original.nets)} in the source")
-    if isinstance(original, Capacitor) and original.value != shifted.value:
+    if isinstance(original, (Capacitor, Resistor)) and original.value != shifted.value:
         found.append(f"{name}: {shifted.value} in the target, {original.value} in the source")
     if isinstance(original, Transistor):
         if original.model != shifted.model:
@@ -332,7 +419,7 @@ def _differences(name, original, shifted):
 
 
 def compare(source, target, dvn_mv, dvp_mv):
-    """Check that `target` is `source` with exactly the shift sources added.
+    """Check that `target` is `source` with exactly the shift elements added.
 
     The orientation checked is GATE_OFFSET's, the one write_shifted writes; that the convention
     itself moves Vth the right way is tests/test_shift.py's job, in ngspice.

@@ -21,6 +21,11 @@ SETTLE_PER_FARAD = 6e4
 # The load term covers the output's own tail.
 ENERGY_HOLD = 1.5 * NS
 ENERGY_HOLD_PER_FARAD = 6e4
+# A flop's input windows stay open 6 ns. A node that an input edge leaves to settle through a
+# device in subthreshold draws a current falling as 1/t, and on sdfxtp_4 SCD (3.1 uA of peak at
+# the kit's 0.65 ns slew) it was still 4.5 nA 3 ns after the ramp, over the settling bound of
+# 4.1 nA, and 2.5 nA at 6 ns.
+FLOP_INPUT_HOLD = 6 * NS
 
 # shape of the edges that are not under test
 QUIET_SLEW = 0.05 * NS
@@ -41,6 +46,10 @@ class Arc:
     side: dict = field(default_factory=dict)   # held levels of the other inputs
     start: int = 0                             # related pin's level at t = 0
     data: str = ""                             # data pin of an edge arc
+    clock: str = ""                            # a flop's clock, which stores a known state first
+    inverted: bool = False                     # the output takes the opposite of the data (Q_N)
+    # Side states the arc allows, each (side levels, data pin); the slowest at each point is written
+    states: tuple = ()
 
 
 @dataclass
@@ -52,6 +61,14 @@ class Check:
     rule: str
     tables: tuple = ("rise_constraint", "fall_constraint")
     related_output_pin: str = ""
+    side: dict = field(default_factory=dict)   # held levels of the other inputs
+    # pins that carry the value a flop stores before the constrained cycle
+    data: tuple = ()
+    # a select pin's level to the input it passes at the clock edge ("" keeps the stored value)
+    selects: dict = field(default_factory=dict)
+    # stored levels searched at every entry, the worse of them written
+    stores: tuple = ()
+    clock: str = ""                            # a flop's clock where the related pin is another
 
 
 def settle(load, ramp):
@@ -73,14 +90,14 @@ def ramp_lead(level, slew, thresholds):
     return (share if level else 1 - share) * duration, duration
 
 
-def energy_hold(load):
-    return ENERGY_HOLD + ENERGY_HOLD_PER_FARAD * load
+def energy_hold(load, hold=ENERGY_HOLD):
+    return hold + ENERGY_HOLD_PER_FARAD * load
 
 
-def energy_window(start, level, slew, load, thresholds):
+def energy_window(start, level, slew, load, thresholds, hold=ENERGY_HOLD):
     """Edge to `level` whose ramp starts at `start`, and its energy window (start, end)."""
     lead, duration = ramp_lead(level, slew, thresholds)
-    return start + lead, (start, start + duration + energy_hold(load))
+    return start + lead, (start, start + duration + energy_hold(load, hold))
 
 
 # delay arcs
@@ -88,16 +105,25 @@ def energy_window(start, level, slew, load, thresholds):
 def combinational(arc, inputs, slew, load, thresholds):
     """Related pin toggles twice with the side pins held; each edge's ramp starts as the window
     before it closes."""
-    start = 0.2 * NS
-    edges, windows = [], []
-    for level in (1 - arc.start, arc.start):
-        time, window = energy_window(start, level, slew, load, thresholds)
-        edges.append(Edge(arc.related_pin, time, level, slew))
-        windows.append(window)
-        start = window[1]
     initial = {pin: arc.side.get(pin, 0) for pin in inputs}
     initial[arc.related_pin] = arc.start
-    return initial, edges, start, windows, {"edges": [edge.time for edge in edges]}
+    start, edges, windows = 0.2 * NS, [], []
+    hold = FLOP_INPUT_HOLD if arc.clock else ENERGY_HOLD
+    if arc.clock:
+        # a flop first stores the value the side levels give, then its clock takes its side level
+        initial, edges, start = primed(inputs, arc.clock, initial, load, thresholds)
+        if arc.related_pin != arc.clock and arc.side.get(arc.clock, 0):
+            quiet = ramp_of(QUIET_SLEW, thresholds)
+            edges.append(Edge(arc.clock, start, 1, QUIET_SLEW))
+            start += quiet + settle(load, quiet)
+    marks = []
+    for level in (1 - arc.start, arc.start):
+        time, window = energy_window(start, level, slew, load, thresholds, hold)
+        edges.append(Edge(arc.related_pin, time, level, slew))
+        marks.append(time)
+        windows.append(window)
+        start = window[1]
+    return initial, edges, start, windows, {"edges": marks}
 
 
 def latch_rising_edge(arc, inputs, slew, load, thresholds):
@@ -231,6 +257,226 @@ def gate_pulse(check, inputs, width, level, clock_slew, data_slew, load, thresho
     return initial, edges, stop, [(0, stop)], {"clock": high, "low": low, "clock_fall": fall}
 
 
+# flops
+
+def primed(inputs, clock, levels, load, thresholds):
+    """Initial levels, and one clock pulse that stores the value `levels` set up.
+
+    A flop's stored value at the operating point is arbitrary, so every flop run first stores a
+    known one. Returns (initial, edges, time by which the clock is low and the output settled).
+    """
+    quiet = ramp_of(QUIET_SLEW, thresholds)
+    initial = {pin: 0 for pin in inputs}
+    initial.update(levels)
+    initial[clock] = 0
+    rise = 0.2 * NS + quiet
+    fall = rise + settle(load, quiet)
+    edges = [Edge(clock, rise, 1, QUIET_SLEW), Edge(clock, fall, 0, QUIET_SLEW)]
+    return initial, edges, fall + quiet + 0.3 * NS
+
+
+def _moves(edges, levels, pins, time):
+    """Quiet edges at `time` that take each pin from its level so far to `pins`' level."""
+    for pin, level in pins.items():
+        if levels[pin] != level:
+            edges.append(Edge(pin, time, level, QUIET_SLEW))
+            levels[pin] = level
+
+
+def flop_rising_edge(arc, inputs, slew, load, thresholds):
+    """A clock pulse stores 0, then data is set while the clock is low and each rising edge moves the
+    output, once each way."""
+    levels = dict(arc.side)
+    levels[arc.data] = 0
+    initial, edges, time = primed(inputs, arc.related_pin, levels, load, thresholds)
+    ramp = ramp_of(slew, thresholds)
+    quiet = ramp_of(QUIET_SLEW, thresholds)
+    marks, windows = [], []
+    for level in (1, 0):
+        if windows:
+            edges.append(Edge(arc.related_pin, time, 0, slew))
+            time += ramp + 0.3 * NS
+        edges.append(Edge(arc.data, time, level, QUIET_SLEW))
+        time += quiet + 0.5 * NS + ramp
+        edges.append(Edge(arc.related_pin, time, 1, slew))
+        marks.append(time)
+        lead, duration = ramp_lead(1, slew, thresholds)
+        windows.append((time - lead, time - lead + duration + energy_hold(load)))
+
+        # the clock falls as this window closes
+        time = windows[-1][1] + ramp_lead(0, slew, thresholds)[0]
+    return initial, edges, windows[-1][1], windows, {"edges": marks}
+
+
+def flop_clear(arc, inputs, slew, load, thresholds):
+    """A clock pulse stores 1, the clock and data move to their side levels, and the clear pin falls."""
+    quiet = ramp_of(QUIET_SLEW, thresholds)
+    levels = {arc.related_pin: 1, arc.data: 1}
+    initial, edges, time = primed(inputs, arc.clock, levels, load, thresholds)
+
+    # the clock first, so that a data move can never be stored
+    now = dict(initial)
+    for pin in [arc.clock] + [pin for pin in arc.side if pin not in (arc.clock, arc.related_pin)]:
+        if pin in arc.side:
+            _moves(edges, now, {pin: arc.side[pin]}, time)
+            time += quiet + 0.5 * NS
+    time += settle(load, quiet)
+    clear, window = energy_window(time, 0, slew, load, thresholds)
+    edges.append(Edge(arc.related_pin, clear, 0, slew))
+    return initial, edges, window[1], [window], {"edges": [clear]}
+
+
+def _flop_start(check, inputs, levels, load, clock_slew, data_slew, thresholds):
+    """Stores what `levels` set up, and places the constrained clock edge far enough on."""
+    clock_ramp, data_ramp, reach, window = _frame(clock_slew, data_slew, thresholds, load)
+    initial, edges, ready = primed(inputs, check.clock or check.related_pin, levels, load, thresholds)
+    return initial, edges, ready, ready + reach + clock_ramp + 0.3 * NS, data_ramp, window
+
+
+def flop_setup(check, inputs, x, level, clock_slew, data_slew, load, thresholds):
+    """The data pin moves to `level` x before the clock rises; the output must take it in time."""
+    levels = dict(check.side, **{check.pin: 1 - level})
+    initial, edges, ready, rise, data_ramp, window = _flop_start(check, inputs, levels, load, clock_slew,
+                                                                 data_slew, thresholds)
+    edges += [Edge(check.pin, rise - x, level, data_slew), Edge(check.related_pin, rise, 1, clock_slew)]
+    stop = rise + max(-x, 0) + data_ramp + window
+    return initial, edges, stop, [(0, stop)], {"data": rise - x, "clock": rise, "watch": ready,
+                                               "target": level, "moves": True}
+
+
+def flop_hold(check, inputs, x, level, clock_slew, data_slew, load, thresholds):
+    """The data pin moves to `level` x after the clock rises; the output must take the value it had at
+    the edge, and was holding `level` before."""
+    levels = dict(check.side, **{check.pin: level})
+    initial, edges, ready, rise, data_ramp, window = _flop_start(check, inputs, levels, load, clock_slew,
+                                                                 data_slew, thresholds)
+    edges += [Edge(check.pin, ready, 1 - level, QUIET_SLEW), Edge(check.related_pin, rise, 1, clock_slew),
+              Edge(check.pin, rise + x, level, data_slew)]
+    stop = rise + max(x, 0) + data_ramp + window
+    return initial, edges, stop, [(0, stop)], {"data": rise + x, "clock": rise, "watch": ready,
+                                               "target": 1 - level, "moves": True}
+
+
+def _cleared(check, inputs, load, clock_slew, data_slew, thresholds):
+    """The clear pin held low from the start, so the output starts at 0 with no clock pulse."""
+    clock_ramp, data_ramp, reach, window = _frame(clock_slew, data_slew, thresholds, load)
+    initial = {pin: 0 for pin in inputs}
+    initial.update(check.side)
+    initial[check.pin] = 0
+    ready = 0.2 * NS
+    return initial, ready, ready + reach + clock_ramp + 0.3 * NS, data_ramp, window
+
+
+def recovery(check, inputs, x, level, clock_slew, data_slew, load, thresholds):
+    """The clear pin is released x before the clock rises with data at 1; the output must capture it."""
+    initial, ready, rise, data_ramp, window = _cleared(check, inputs, load, clock_slew, data_slew, thresholds)
+    edges = [Edge(check.pin, rise - x, 1, data_slew), Edge(check.related_pin, rise, 1, clock_slew)]
+    stop = rise + max(-x, 0) + data_ramp + window
+    return initial, edges, stop, [(0, stop)], {"data": rise - x, "clock": rise, "watch": ready,
+                                               "target": 1, "moves": True}
+
+
+def removal(check, inputs, x, level, clock_slew, data_slew, load, thresholds):
+    """The clear pin is released x after the clock rises with data at 1; the output must stay 0."""
+    initial, ready, rise, data_ramp, window = _cleared(check, inputs, load, clock_slew, data_slew, thresholds)
+    edges = [Edge(check.related_pin, rise, 1, clock_slew), Edge(check.pin, rise + x, 1, data_slew)]
+    stop = rise + max(x, 0) + data_ramp + window
+    return initial, edges, stop, [(0, stop)], {"data": rise + x, "clock": rise, "watch": ready,
+                                               "target": 0, "moves": False}
+
+
+def select_case(check, at_edge, stored):
+    """Levels of the selected inputs at the edge, the value stored before it, and whether the
+    output must move: the input passed at the edge carries `stored` and every other one the
+    opposite, and where the select level passes no input the output must keep `stored`."""
+    passed = check.selects[at_edge]
+    data = {pin: 1 - stored for pin in check.selects.values() if pin}
+    if passed:
+        data[passed] = stored
+        return data, 1 - stored, True
+    return data, stored, False
+
+
+def _select(check, inputs, level, stored, at_edge, clock_slew, data_slew, load, thresholds):
+    data, prior, moves = select_case(check, at_edge, stored)
+
+    # store the prior value through a select level that passes an input
+    storing = next(key for key, pin in check.selects.items() if pin)
+    levels = dict(check.side, **{pin: prior for pin in data}, **{check.pin: storing})
+    initial, edges, ready, rise, data_ramp, window = _flop_start(check, inputs, levels, load, clock_slew,
+                                                                 data_slew, thresholds)
+    now = dict(initial, **{check.related_pin: 0})
+    _moves(edges, now, dict(data, **{check.pin: 1 - level}), ready)
+    return initial, edges, ready, rise, data_ramp, window, {"watch": ready, "target": stored, "moves": moves}
+
+
+def select_setup(check, inputs, x, level, clock_slew, data_slew, load, thresholds, stored=1):
+    """The select pin moves to `level` x before the clock rises; the output must store what that level
+    passes (`stored`)."""
+    initial, edges, ready, rise, data_ramp, window, marks = _select(
+        check, inputs, level, stored, level, clock_slew, data_slew, load, thresholds)
+    edges += [Edge(check.pin, rise - x, level, data_slew), Edge(check.related_pin, rise, 1, clock_slew)]
+    stop = rise + max(-x, 0) + data_ramp + window
+    return initial, edges, stop, [(0, stop)], dict(marks, data=rise - x, clock=rise)
+
+
+def select_hold(check, inputs, x, level, clock_slew, data_slew, load, thresholds, stored=1):
+    """The select pin moves to `level` x after the clock rises; the output must store what the level
+    before passed (`stored`)."""
+    initial, edges, ready, rise, data_ramp, window, marks = _select(
+        check, inputs, level, stored, 1 - level, clock_slew, data_slew, load, thresholds)
+    edges += [Edge(check.related_pin, rise, 1, clock_slew), Edge(check.pin, rise + x, level, data_slew)]
+    stop = rise + max(x, 0) + data_ramp + window
+    return initial, edges, stop, [(0, stop)], dict(marks, data=rise + x, clock=rise)
+
+
+def clock_high(check, inputs, width, level, clock_slew, data_slew, load, thresholds):
+    """Data moves to `level`, then the clock is high for `width`; the output must take it and keep it."""
+    quiet = ramp_of(QUIET_SLEW, thresholds)
+    clock_ramp, data_ramp, reach, window = _frame(clock_slew, data_slew, thresholds, load)
+    levels = dict(check.side, **{pin: 1 - level for pin in check.data})
+    initial, edges, ready = primed(inputs, check.related_pin, levels, load, thresholds)
+    _moves(edges, dict(initial), {pin: level for pin in check.data}, ready)
+    rise = ready + quiet + 0.5 * NS + clock_ramp
+    edges += [Edge(check.related_pin, rise, 1, clock_slew), Edge(check.related_pin, rise + width, 0, clock_slew)]
+    stop = rise + width + clock_ramp + window
+    return initial, edges, stop, [(0, stop)], {"clock": rise, "shut": rise + width, "watch": ready,
+                                               "target": level, "moves": True}
+
+
+def clock_low(check, inputs, width, level, clock_slew, data_slew, load, thresholds):
+    """Data moves to `level` while the clock is high, then the clock is low for `width`; the output must
+    take it at the next rising edge."""
+    quiet = ramp_of(QUIET_SLEW, thresholds)
+    clock_ramp, data_ramp, reach, window = _frame(clock_slew, data_slew, thresholds, load)
+    levels = dict(check.side, **{pin: 1 - level for pin in check.data})
+    initial, edges, ready = primed(inputs, check.related_pin, levels, load, thresholds)
+    first = ready + clock_ramp
+    data = first + clock_ramp + 0.3 * NS
+    _moves(edges, dict(initial), {pin: level for pin in check.data}, data)
+    low = data + quiet + 0.5 * NS + clock_ramp
+    edges += [Edge(check.related_pin, first, 1, clock_slew), Edge(check.related_pin, low, 0, clock_slew),
+              Edge(check.related_pin, low + width, 1, clock_slew)]
+    stop = low + width + clock_ramp + window
+    return initial, edges, stop, [(0, stop)], {"clock": low + width, "low": low, "watch": ready,
+                                               "target": level, "moves": True}
+
+
+def reset_low(check, inputs, width, level, clock_slew, data_slew, load, thresholds):
+    """With 1 stored and the clock at `level`, the clear pin is low for `width`; the output must clear
+    and stay clear."""
+    quiet = ramp_of(QUIET_SLEW, thresholds)
+    clock_ramp, data_ramp, reach, window = _frame(clock_slew, data_slew, thresholds, load)
+    levels = dict(check.side, **{check.pin: 1})
+    initial, edges, ready = primed(inputs, check.clock, levels, load, thresholds)
+    _moves(edges, dict(initial, **{check.clock: 0}), {check.clock: level}, ready)
+    fall = ready + quiet + settle(load, quiet) + clock_ramp
+    edges += [Edge(check.pin, fall, 0, clock_slew), Edge(check.pin, fall + width, 1, clock_slew)]
+    stop = fall + width + clock_ramp + window
+    return initial, edges, stop, [(0, stop)], {"clock": fall, "shut": fall + width, "watch": ready,
+                                               "target": 0, "moves": True}
+
+
 RECIPES = {
     "latch_setup": latch_setup,
     "latch_hold": latch_hold,
@@ -238,7 +484,22 @@ RECIPES = {
     "gate_hold": gate_hold,
     "latch_pulse": latch_pulse,
     "gate_pulse": gate_pulse,
+    "flop_setup": flop_setup,
+    "flop_hold": flop_hold,
+    "recovery": recovery,
+    "removal": removal,
+    "select_setup": select_setup,
+    "select_hold": select_hold,
+    "clock_high": clock_high,
+    "clock_low": clock_low,
+    "reset_low": reset_low,
 }
+
+# rules whose recipe names the output's target level and whether it must move to it
+FLOP_RULES = {"flop_setup", "flop_hold", "recovery", "removal", "select_setup", "select_hold",
+              "clock_high", "clock_low", "reset_low"}
+# rules searched at each stored level as well
+STORING_RULES = {"select_setup", "select_hold"}
 
 
 def judge(rule, output, level, summary, marks, vdd, thresholds, relaxed=None):
@@ -275,6 +536,11 @@ def judge(rule, output, level, summary, marks, vdd, thresholds, relaxed=None):
         if level == 0:
             return _falls_and_stays(summary, output, vdd, marks["low"], marks["clock_fall"]), None
         return _full_pulse(summary, output, marks, mid, vdd, relaxed)
+
+    if rule in FLOP_RULES:
+        if not marks["moves"]:
+            return _stays(summary, output, marks["target"], vdd, marks["watch"]), None
+        return _captures(summary, output, marks["target"], marks, mid, vdd, relaxed)
 
     raise ValueError(f"no rule {rule}")
 
@@ -336,3 +602,20 @@ def _falls_and_stays(summary, output, vdd, start, end):
     if not falls:
         return False
     return not any(falls[0] < t < end for t in _away(summary, output, 0, vdd))
+
+
+def _captures(summary, output, level, marks, mid, vdd, relaxed):
+    """The output reaches `level`'s rail and stays there to the end; the delay runs from the clock mark
+    to its last mid crossing before it reached the rail, so a glitch earlier does not shorten it."""
+    edge = "rise" if level else "fall"
+    try:
+        top = cross(summary, output, edge, _margin_level(level, vdd), after=marks["watch"])
+    except measure.MeasureError:
+        return False, None
+    arrivals = [t for t in summary["crossings"][output.lower()][f"{edge}@{mid:.6g}"] if marks["watch"] < t <= top]
+    if not arrivals:
+        return False, None
+    if any(t > top for t in _away(summary, output, level, vdd)) or not _settled(summary, output, level, vdd):
+        return False, None
+    delay = arrivals[-1] - marks["clock"]
+    return _pushout(delay, relaxed), delay

@@ -1,0 +1,154 @@
+"""Scenarios read against their forms, and the shifted netlists and shifts the netlists stage writes."""
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kavth import cli, plan, scenario
+from kavth.cell import netlist
+
+EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
+CELLS = ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__and2_1"]
+
+# unequal shifts, so that a polarity mix-up shows
+PLAN = """\
+[scenario.tt]
+corner = "tt"
+form = "nominal"
+
+[scenario.tt_mixed]
+corner = "tt"
+form = "uniform"
+dvn_mv = 30
+dvp_mv = -20
+"""
+
+
+def write_plan(tmp_path, text=PLAN):
+    path = tmp_path / "scenarios.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture
+def stage(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for cell in CELLS:
+        shutil.copy(EXTRACTED / f"{cell}.spice", extracted)
+    return {"extracted_dir": extracted, "out_dir": tmp_path / "netlists", "shifts_dir": tmp_path / "scenarios",
+            "path": write_plan(tmp_path)}
+
+
+# the plan
+
+def test_shifted_scenario_of_the_project():
+    entry = scenario.definition("tt_dvth_p30")
+    assert entry == {"corner": "tt", "form": "uniform", "dvn_mv": 30, "dvp_mv": 30}
+    assert scenario.nominal_of("tt_dvth_p30") == "tt"
+    assert scenario.netlist("tt_dvth_p30", "sky130_fd_sc_hd__inv_1") == Path(
+        "build/netlists/tt_dvth_p30/sky130_fd_sc_hd__inv_1.sp")
+
+
+def test_unknown_name_is_named(tmp_path):
+    with pytest.raises(scenario.ScenarioError, match=r"no scenario named 'tt_dvth_p03'.*tt, tt_mixed"):
+        scenario.definition("tt_dvth_p03", write_plan(tmp_path))
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("dvn_mv = 30", "dvn_vm = 30", r"\[scenario.tt_mixed\] has an unknown key 'dvn_vm'"),
+    ("dvn_mv = 30", 'dvn_mv = "30"', r"\[scenario.tt_mixed\] dvn_mv must be number, not '30'"),
+    ("dvp_mv = -20", "dvp_mv = true", r"\[scenario.tt_mixed\] dvp_mv must be number, not True"),
+    ("dvn_mv = 30", "dvn_mv = nan", r"\[scenario.tt_mixed\] dvn_mv must be a finite number"),
+    ('form = "uniform"', 'form = "unifrom"', r"\[scenario.tt_mixed\] form must be one of"),
+    ("dvp_mv = -20\n", "", r"\[scenario.tt_mixed\] has no dvp_mv"),
+    ('form = "uniform"\n', "", r"\[scenario.tt_mixed\] has no form"),
+    ('form = "nominal"', 'form = "nominal"\ndvn_mv = 30', r"\[scenario.tt\] has an unknown key 'dvn_mv'"),
+    ("[scenario.tt_mixed]", "[scenario.tt_mixed", "not TOML"),
+], ids=["misspelt key", "string", "bool", "nan", "unknown form", "missing key", "no form",
+        "key of another form", "garbled"])
+def test_garbled_plan_names_file_section_and_key(tmp_path, old, new, says):
+    assert old in PLAN
+    path = write_plan(tmp_path, PLAN.replace(old, new, 1))
+    with pytest.raises(plan.PlanError, match=f"{path}: {says}" if says != "not TOML" else says):
+        scenario.definition("tt", path)
+
+
+# the netlists stage
+
+def test_every_transistor_gets_its_polarity_shift(stage):
+    record = scenario.write_netlists("tt_mixed", CELLS, **stage)
+    found = json.loads(record.read_text())
+    assert (found["scenario"], found["form"], sorted(found["cells"])) == ("tt_mixed", "uniform", sorted(CELLS))
+    for cell in CELLS:
+        original = netlist.read_netlist(stage["extracted_dir"] / f"{cell}.spice")
+        shifts = found["cells"][cell]
+        assert sorted(shifts) == sorted(card.name for card in original.transistors)
+        kinds = set()
+        for card in original.transistors:
+            kind = "p" if "pfet" in card.model else "n"
+            kinds.add(kind)
+            assert shifts[card.name] == {"model": card.model, "polarity": kind,
+                                         "dv_mv": 30 if kind == "n" else -20}
+
+        # the written netlist's own current sources, read back: a source drives its current into
+        # its minus net, which the shift resistor returns to the plus net
+        written = netlist.read_netlist(stage["out_dir"] / "tt_mixed" / f"{cell}.sp")
+        sources = {card.name: card for card in written.currents}
+        for card in written.transistors:
+            source = sources[f"Idvth_{card.name}"]
+            volts = source.amps * netlist.SHIFT_OHMS
+            inner_minus_outer = volts if source.minus == card.gate else -volts
+            needed = -0.030 if shifts[card.name]["polarity"] == "n" else -0.020
+            assert inner_minus_outer == pytest.approx(needed)
+        assert kinds == {"n", "p"}
+
+
+def test_refused_netlist_is_never_left(stage, monkeypatch):
+    target = stage["out_dir"] / "tt_mixed" / f"{CELLS[1]}.sp"
+    target.parent.mkdir(parents=True)
+    target.write_text("* an older netlist\n")
+    record = stage["shifts_dir"] / "tt_mixed.json"
+    record.parent.mkdir(parents=True)
+    record.write_text("{}")
+
+    def refuse(source, target, dvn_mv, dvp_mv):
+        if CELLS[1] in str(source):
+            raise netlist.NetlistError(f"{target} is not {source} shifted")
+
+    monkeypatch.setattr(netlist, "compare", refuse)
+    with pytest.raises(scenario.ScenarioError, match=f"netlists tt_mixed: {CELLS[1]}: .* is not .* shifted"):
+        scenario.write_netlists("tt_mixed", CELLS, **stage)
+    assert not target.exists()
+    assert not record.exists()
+    assert list(target.parent.glob("*.part")) == []
+
+
+def test_netlist_the_writer_refuses_is_never_left(stage):
+    source = stage["extracted_dir"] / f"{CELLS[1]}.spice"
+    source.write_text(source.read_text().replace("w=0.42 l=0.15", "w=0.42 l=0.15 m=2", 1))
+    with pytest.raises(scenario.ScenarioError, match="has m="):
+        scenario.write_netlists("tt_mixed", CELLS, **stage)
+    assert not (stage["out_dir"] / "tt_mixed" / f"{CELLS[1]}.sp").exists()
+    assert not (stage["shifts_dir"] / "tt_mixed.json").exists()
+
+
+def test_missing_extracted_netlist_is_named(stage):
+    (stage["extracted_dir"] / f"{CELLS[0]}.spice").unlink()
+    with pytest.raises(scenario.ScenarioError, match=f"no extracted netlist for {CELLS[0]}"):
+        scenario.write_netlists("tt_mixed", CELLS, **stage)
+
+
+def test_nominal_scenario_has_no_netlists(stage):
+    with pytest.raises(scenario.ScenarioError, match="nominal, so it shifts no transistor"):
+        scenario.write_netlists("tt", CELLS, **stage)
+    assert not stage["out_dir"].exists()
+
+
+def test_netlists_stage_refuses_nominal_and_unknown(capsys):
+    assert cli.main(["netlists", "--scenario", "tt"]) == 1
+    assert "scenario tt is nominal" in capsys.readouterr().err
+    assert cli.main(["netlists", "--scenario", "tt_dvth_p03"]) == 1
+    assert "no scenario named 'tt_dvth_p03'" in capsys.readouterr().err

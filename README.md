@@ -4,14 +4,14 @@ kavth fits the threshold-voltage model of the BSIM3v3 chapter (Chapter 3, Thresh
 
 What is built today:
 
-- Id-Vgs sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt and special_nfet_01v8 at tt and 25 C, with Vth extracted by four definitions of the chapter (section 3.5), and the series gate source that moves Vth compared with delvto (reports/vth_definitions.md).
-- The three cells the rings are made of (sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__dlclkp_2 and sky130_fd_sc_hd__inv_1) at tt, 1.8 V and 25 C, characterised on the C-only extracted netlists that `signoff extract` writes, in liberty/kavth_sc_hd__tt_025C_1v80.lib (reports/ring_cells.md).
-- The writer of shifted cell netlists (kavth.cell.netlist), checked in ngspice on one transistor of every model.
+- Id-Vgs sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt and special_nfet_01v8 at tt and 25 C, with Vth extracted by four definitions of the chapter (section 3.5), and the gate shift that moves Vth compared with delvto (reports/vth_definitions.md).
+- The BSIM3v3 threshold fit of the six models and four definitions, its fit card models/fitcard.json, its unseen-point gate and three parameter checks (reports/fit.md).
+- The binning checker: Eq. 3.5.5, the Vth steps at every shared edge of the kit's bins and the curvature inside each bin, for the six models (reports/binning.md).
+- Eight cells at tt, 1.8 V and 25 C, characterised on the C-only extracted netlists that `signoff extract` writes: the four the rings are made of (sky130_fd_sc_hd__dlxtp_1, dlclkp_2, inv_1 and the rings' start gate and2_1) and four flops (dfrtp_1, sdfxtp_4, dfxbp_1, edfxtp_1), in liberty/kavth_sc_hd__tt_025C_1v80.lib. The same eight at tt_dvth_p30, every transistor's abs(Vth) raised by 30 mV through the shifted netlist writer (kavth.cell.netlist), in liberty/kavth_sc_hd__tt_025C_1v80_dvth_p30.lib (reports/cells.md).
+- The bridge: every delay and slew arc of the eight cells over an NMOS shift, a PMOS shift and both, with its gates against direct runs and the shifted library, its sensitivity table and its worst-case and best-case reports (reports/bridge.md).
 - The cost of each stage in library parses, analyses, CPU and wall time (reports/performance.md).
 
-- The binning checker: Eq. 3.5.5, the Vth steps at every shared edge of the kit's bins and the curvature inside each bin, for the six models (reports/binning.md).
-
-The fit, the Vth bridge, the rings, the shifted library and the other four cells are not built yet, and each stands as a row in signoff/pending.
+The rings, the body-bias scenario, the timed chain, SDF and the Yosys mapping are not built yet, and each stands as a row in signoff/pending with the fit's and the extraction's measured misses.
 
 ## Commands
 
@@ -19,10 +19,10 @@ Both commands set up a fresh machine (a virtual environment in .venv with the pi
 
 | command | what it does | time on 2 cores (reports/ci.md) |
 |---|---|---|
-| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's plan, Vth extraction, the shift comparison, the binning checker, the three ring cells and build/liberty/kavth_sc_hd__tt_025C_1v80.lib | 129 s |
-| `./kavth.sh test` | runs the unit tests (pytest); arguments go to pytest | 140 s, with the install |
+| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's plan, Vth extraction, CI's refit, the shift comparison, the binning checker, the shifted netlists, the four ring cells at tt and tt_dvth_p30, both libraries (carrying the flops from liberty/) and the bridge of the ring cells | @MAIN@ |
+| `./kavth.sh test` | runs the unit tests (pytest); arguments go to pytest | @TEST@, with the install |
 
-After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. CI (.ci/run) runs the tests, checks the key classes of signoff/pending, runs the main job and signoff, and then prints signoff/pending and the time of each step.
+After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the nominal library and `signoff run signoff/kavth-shift.toml` the shifted one, and only a last line of SIGNOFF PASS is signed off. CI (.ci/run) runs the tests, checks the key classes of signoff/pending, runs the main job and both signoff configurations whole, and then prints signoff/pending and the time of each step.
 
 ### Stages
 
@@ -33,12 +33,15 @@ Each stage is a subcommand of `.venv/bin/kavth`, reads what earlier stages wrote
 | `sweep [--full]` | Id-Vgs curves of every model (CI's plan, or the whole plan) into build/sweep |
 | `extract` | the four Vth definitions into build/extract/vth.csv; fails unless its points without a value match the extract rows of signoff/pending for the plan just swept |
 | `plan` | writes kavth/plans/sky130.toml from the kit's bins and the cells' transistor sizes |
+| `fit [--full]` | CI's refit of the least L bins and its gate, or with `--full` the whole card from the full sweep |
 | `shift` | the series gate source against delvto, one device per flavour |
 | `binning [--out FILE]` | Vth steps at the kit's bin edges and the curvature inside each bin |
-| `characterise [CELLS] [--scenario NAME]` | tables of the cells (the ring cells by default) into build/char/SCENARIO |
-| `liberty [CELLS] [--scenario NAME] [--out FILE]` | the Liberty of those cells, refusing a record whose netlist has changed |
-| `all [--full]` | the stages above in order |
-| `report cells`, `report devices`, `report performance` | regenerate reports/ring_cells.md (after `signoff run signoff/kavth.toml`), reports/vth_definitions.md (after `sweep --full`, `extract` and `shift`) and reports/performance.md (from build/cost) |
+| `netlists [CELLS] [--scenario NAME]` | shifted cell netlists into build/netlists/SCENARIO and the shift of every transistor into build/scenarios/SCENARIO.json |
+| `characterise [CELLS] [--scenario NAME]` | tables of the cells (the ring cells by default, `all` for every cell) into build/char/SCENARIO |
+| `liberty [CELLS] [--scenario NAME] [--out FILE] [--carry]` | the Liberty of those cells, refusing a record whose netlist has changed; with `--carry`, every other library cell copied from the committed liberty/ |
+| `bridge [CELLS] [--out FILE]` | delay and slew over the NMOS axis, the PMOS axis and their diagonal, its gates and its report (build/bridge) |
+| `all [--full] [CELLS]` | the stages above in order; `all all` is the full build of every cell at both scenarios, which makes the committed libraries |
+| `report cells`, `report devices`, `report fit`, `report performance` | regenerate reports/cells.md (after both signoff runs), reports/vth_definitions.md (after `sweep --full`, `extract` and `shift`), reports/fit.md with one error histogram per model and definition in build/plots (after `fit --full`), and reports/performance.md (from build/cost) |
 | `pending` | fails when a row of signoff/pending has a key of no known class |
 
 A scenario is a name from kavth/plans/scenarios.toml, and a name that is not there stops the stage. To characterise one cell and write it alone:
@@ -97,7 +100,22 @@ CI's plan (`ci`) is the least L bin of every model at the widths of the cells' W
 
 Peaks are found by a least-squares parabola over 10 mV either side of the highest sample, because three samples lock onto a single noisy step. A curve that never reaches the cc current, or whose peak cannot be placed, gives that point no value and is listed in build/extract/failures.csv. The stage then fails unless the count of such points, by flavour and definition, equals a row of signoff/pending measured on the same plan (for example extract:sqrt_sat/pfet_01v8 on the full plan). A sweep that holds NaN stops the stage.
 
-Every Vth shift in kavth is a series gate source (the inner gate of an NMOS is its outer gate less dVn, and of a PMOS its outer gate plus dVp), because the kit's transistor subcircuits take no delvto from their instance line. `kavth shift` compares it with an alter of the inner device's delvto on one device per flavour.
+Every Vth shift in kavth is a gate shift (the inner gate of an NMOS is its outer gate less dVn, and of a PMOS its outer gate plus dVp), because the kit's transistor subcircuits take no delvto from their instance line. `kavth shift` compares it with an alter of the inner device's delvto on one device per flavour.
+
+## The threshold fit
+
+kavth.device.fit fits the threshold expression of the chapter (section 3.4: body effect with K1 and K2, lateral doping NLX, narrow width K3, K3B and W0, roll-off, and DIBL linear in Vds) to each model and definition, in the chapter's voltage frame. Seven parameters that enter nonlinearly (Phis, NLX, DVT1, DVT2, DSUB, a length offset and W0) are varied by lmfit from fixed starting points, and the parameters that enter linearly are solved by ridged least squares inside every residual. Because the kit's models are binned, the fit climbs a ladder of scopes and publishes the simplest that meets 10 mV on the selection set.
+
+| scope | adds |
+|---|---|
+| A | one set of parameters for the whole model |
+| B | VTH0 binned per kit bin by Eq. 3.5.5 |
+| C | K1, K2, ETA0 and ETAB binned, and a 1/Leff^2 term on VTH0 in each bin (beyond the chapter) |
+| D | the cc definition's own Vds term, n vt ln(1/(1 - exp(-Vds/vt))) (cc only, beyond the chapter) |
+| E | a Vds^2 DIBL term in each bin (beyond the chapter) |
+| F | 1/Leff^2 terms on K1, K2 and ETA0 in each bin (beyond the chapter) |
+
+The published scope is then judged on the gate set, and a fit whose worst gate error passes 10 mV is left out of models/fitcard.json and stands on signoff/pending with that error. Every figure of the card is computed from the card as written and read back. `kavth fit --full` writes the card, build/fit (floor, errors, misses and checks) and tests/cases/fit_ci_vth.csv (CI's points cut from the full run, for the refit test), and fails unless its misses equal the definition rows of plan full on signoff/pending. In CI, `kavth fit` refits the least L bin of every model at the card's scopes, holds the refit to 10 mV on its gate set and to within 10 mV of the committed card, and runs three checks at one named device per model, each within a factor of 1.5: the body-effect slope and the DIBL slope against two-point values from the sweep, and K1 against a separately coded regression of extracted Vth on sqrt(Phis - Vbs) and Vbs.
 
 ## Bin edges
 
@@ -133,18 +151,64 @@ An energy window opens where the input ramp starts and closes 1.5 ns plus 6e4 s/
 
 The pass rules are the part an engineer has to know. A flop-style point passes when the output reaches its new value with its delay at most 10% above the relaxed delay. For dlxtp_1 D against GATE falling, Q must still hold the new value after GATE has closed and D has gone back, and its D to Q delay must stay within 10%. Where the right answer is no output transition (dlclkp_2 with GATE low at the CLK edge, or a latch that must hold), the output must stay within 10% of the supply from its rail for the whole cycle, so a runt pulse on GCLK fails.
 
+### Flops
+
+A flop holds an arbitrary value at the operating point, so every flop run first stores a known one with a clock pulse and only then moves the pins under test. The CLK to Q arc (and CLK to Q_N on dfxbp_1) stores 0, sets D while CLK is low and measures the output on the next two rising edges, once each way. Where the other inputs leave a choice, each output edge is measured in every side state the arc allows, and each table takes its greatest value over them (delay, slew and energy alike), because the slowest state changes along the grid and its own slew would jump there.
+
+| arc | side states |
+|---|---|
+| sdfxtp_4 CLK to Q | D with SCE low and SCD at 0 and at 1, SCD with SCE high and D at 0 and at 1 |
+| dfrtp_1 RESET_B to Q (clear) | 1 stored, with CLK and D at every level |
+| every other flop arc | one (RESET_B high, DE high) |
+
+A constrained point passes when the output takes the value it must store, reaches its rail and stays there, with its delay at most 10% above the relaxed delay. Where no transition is right, the output must stay within 10% of the supply from its rail from the end of the storing pulse to the end of the run.
+
+| constraint | bench | right answer |
+|---|---|---|
+| D, SCD setup | the pin moves x before CLK rises, with the opposite value stored | Q takes it |
+| D, SCD hold | the pin moves x after CLK rises, with its new value stored | Q takes the value the pin had at the edge |
+| RESET_B recovery | RESET_B is released x before CLK rises, with D high | Q takes 1 |
+| RESET_B removal | RESET_B is released x after CLK rises, with D high | Q stays at 0 (no transition) |
+| SCE, DE setup and hold | the select pin moves x before (setup) or after (hold) the edge, searched storing 1 and storing 0, the worse written | Q takes what the select level at the edge passes, where the other input and the stored value carry the opposite; DE low passes nothing, so Q keeps its value (no transition) |
+| CLK high, CLK low | a pulse of width x that must store D, searched with D at 1 and at 0, the worse written | Q takes D at the rising edge |
+| RESET_B low | a pulse of width x with 1 stored, searched with CLK low and high, the worse written | Q clears and stays clear |
+
+The leakage states of a flop are every level of its inputs with either value stored (RESET_B low allows 0 only), 12 states on dfrtp_1, 32 on sdfxtp_4, 8 on dfxbp_1 and 16 on edfxtp_1. Capacitance and input energy are taken with 0 stored and CLK low, so the output holds. A flop input's energy window stays open 6 ns after its ramp, because a node that settles through a device in subthreshold draws a current that falls as 1/t.
+
+### Committed libraries and CI's sample
+
+liberty/ holds both libraries with all eight cells, each made by a full build, `.venv/bin/kavth all all` (every cell at both scenarios, both libraries and the bridge), and copied from build/liberty. CI runs `kavth all`, which characterises only the ring cells and writes libraries that carry the flops from liberty/: each carried cell group is copied as it stands, with the templates it names, and a carried cell missing from the committed library stops the stage. `kavth liberty --carry` does the same for one library. [[rebuilt]] then holds CI's ring cells to the committed ones within 1%, and signoff judges the committed tables of the flops against its own fresh runs at both corners. After a change that moves a flop's tables, run the full build and commit both libraries.
+
+## Shifted netlists and the shifted library
+
+A scenario of kavth/plans/scenarios.toml names a corner and a shift per polarity; tt_dvth_p30 raises abs(Vth) of every transistor by 30 mV. `kavth netlists` writes each cell's extracted netlist with every transistor's gate moved to an internal net, a 10 ohm resistor from the external gate to it and a current source of dV/10 ohm across the resistor, so the internal gate sits dVn below the external one on an NMOS and dVp above it on a PMOS. This is the Norton form of a series gate source: ngspice holds a voltage source's branch current to abstol, which at the leakage runs' 1e-16 A cost about 20 minutes a state on dlxtp_1. A gate draws only displacement current, so the resistor adds at most that current times 10 ohm (1.8 mV for a few ps while 1 fF charges in 10 ps). At 1 ohm the 30 mA loops defeat KLU against the leakage runs' 1e-15 S gmin: in plain decks of and2_1 its operating point failed gmin stepping, with KLU and gear (as kavth runs) a 200 us leakage run did not end in 2 minutes, with KLU alone its leakage came out 5 times the 10 and 100 ohm figures, and in kavth an sdfxtp_4 run stopped with a time step too small. tests/test_second_simulation.py holds the leakage of and2_1 at +30 mV through these sources to a plain deck with series voltage sources. The shift also raises leakage rather than lowering it there (3.14 against 2.72 pW with both inputs low), because a gate offset moves the gate-drain voltage that drives the off devices' GIDL as well as the threshold. Every written netlist is compared card by card with the extracted one, and tests/test_shift.py finds the cc threshold of every model moved by +30 mV within 0.5 mV through the writer. The shifted library is characterised on these netlists, each constraint search starting from its nominal result, and signoff/kavth-shift.toml simulates the same netlists at corner tt_dvth_p30.
+
+## Delay over Vth (the bridge)
+
+kavth.cell.bridge loads each cell's netlist with its gate shifts written at 0 mV, once per worker, and moves the current sources by `alter`: the NMOS axis (PMOS at 0 mV), the PMOS axis and their diagonal, at knots of -40, -20, 0, +20, +40 and +60 mV. At each point of a reduced slew and load grid it stores the change of every delay and slew from the same circuit's 0 mV knot, and a shifted table is the full nominal table plus that change, PCHIP along the shift and bilinear over slew and load. A pair of shifts is N(dVn) + P(dVp) + X(c): the two axes, and the interaction X = D - N - P measured on the diagonal D, taken at the shift both polarities share (c is the smaller magnitude with their sign when both have the same sign, and 0 otherwise). The gates, which fail the stage when missed:
+
+| gate | points | bound |
+|---|---|---|
+| against direct runs | dVn, dVp of (+10, 0), (+30, 0), (+50, 0), (0, +10), (0, +30), (0, +50), (+30, +30) and (+30, +10) mV, at two slew and load points off both grids, every delay table | delay within 5% or 2 ps of the direct run, and change within 5% of the direct change or 0.5 ps, whichever is larger |
+| against the shifted library | (+30, +30) mV at every grid point of the tt_dvth_p30 tables | the same |
+| direction | +20 mV on each axis | each axis slows the arc; at the largest load the PMOS axis slows the rise more than the NMOS axis and the NMOS axis the fall more than the PMOS axis |
+
+Slews are compared and reported but not gated. reports/bridge.md holds the sensitivity in ps per mV per arc, edge and polarity, the worst-case and best-case change at +30 mV, the gates' least margins with their points, and the cost.
+
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which must then fail a check through a value outside its tolerance: signoff's own check after `./kavth.sh main`, or a named test of ours. The other two faults of the specification come with the parts they test and stand in signoff/pending until then.
+Each fault of the specification is a patch in tests/faults/ that signoff applies to a copy of the project and its build, which must then fail a check through a value outside its tolerance: signoff's own check after a rebuild (`./kavth.sh run STAGE` runs one stage after the set-up), or a named test of ours.
 
 | fault | patch | caught by |
 |---|---|---|
-| latch_length | transistor X4 of dlxtp_1 (the D side of the D to Q path) at twice its drawn length in our benches | signoff's arcs check, which simulates signoff's own extraction of the real layout |
-| pmos_polarity | the shifted netlist writer gives PMOS series gate sources the NMOS orientation | tests/test_shift.py, where each PMOS cc threshold then moves by about -30 mV instead of +30 mV |
+| latch_length | transistor X4 of dlxtp_1 (the D side of the D to Q path) at twice its drawn length in our benches | signoff's arcs check after the nominal dlxtp_1 and the library are rebuilt, because signoff simulates its own extraction of the real layout |
+| pmos_polarity | the shifted netlist writer gives the PMOS gate shift the NMOS orientation | tests/test_shift.py, where each PMOS cc threshold then moves by about -30 mV instead of +30 mV; on a patched copy the bridge's direction check (tests/test_bridge.py::test_directions_of_inv_1) and its change against a plain ngspice deck fail too |
+| vbs_sign | the fit's body-effect term takes sqrt(Phis + Vbs) | the refit's K1 check (tests/test_fit.py), where K1 falls to -0.20 to 0.28 of the regression |
+| dibl_units | the card reader takes ETA0 in mV/V as V/V | the refit's read-back gate error and its DIBL slope check |
 
 ## Results
 
-signoff/kavth.toml judges the nominal library at tt on signoff's own extraction. The cell figures are in reports/ring_cells.md, the device figures in reports/vth_definitions.md, the cost of each stage in reports/performance.md and CI's step times on two cores in reports/ci.md, each with the run that made it.
+signoff/kavth.toml judges the nominal library on signoff's own extraction and signoff/kavth-shift.toml the shifted library on our shifted netlists. The cell figures, with the worst arc of each cell at both corners, are in reports/cells.md, the bridge in reports/bridge.md, the device figures in reports/vth_definitions.md, the fit in reports/fit.md, the bin edges in reports/binning.md, the cost of each stage in reports/performance.md and CI's step times on two cores in reports/ci.md, each with the run that made it.
 
 The written Liberty uses ns for time, pF for capacitance, V, mA, kohm, and nW for leakage power. Internal energy tables hold pJ (the energy in J divided by the capacitive unit, as Liberty expects with these units).
 
@@ -154,9 +218,9 @@ The written Liberty uses ns for time, pF for capacitance, V, mA, kohm, and nW fo
 |---|---|
 | kavth/spice/ | libngspice session, deck templates, cache, pool |
 | kavth/device/ | model cards, sweeps, Vth extraction, shift comparison |
-| kavth/cell/ | benches, recipes, characterisation, shifted netlists, Liberty writer |
+| kavth/cell/ | benches, recipes, characterisation, shifted netlists, the bridge, Liberty writer |
 | kavth/plans/ | the sweep plan (sky130.toml), the cells with their ports and logic (cells.toml) and the Vth scenarios (scenarios.toml) |
-| liberty/ | the committed Liberty sample (generated by `./kavth.sh main`) |
+| liberty/ | the committed libraries, nominal and tt_dvth_p30, of all eight cells (generated by the full build into build/liberty and copied here) |
 | signoff/ | configuration, the locked limits, pending |
 | tests/ | tests; tests/cases/ inputs we wrote, tests/fixtures/ files taken from elsewhere |
 | doc/design_review.rst | the design review table |
