@@ -361,7 +361,23 @@ def test_refit_of_ci_bins_holds_the_card(tmp_path):
     report = fit.refit_check(CI_THRESHOLDS, fit.CARD, out_card=tmp_path / "refit.json", workers=2)
     assert report["records"]
     assert {item["model"] for item in report["checks"]} == set(fit.NAMED_DEVICES)
-    assert all(item["passed"] for item in report["checks"])
+    published = {record["model"] for record in card_module.read_card(fit.CARD)["records"]
+                 if record["definition"] == "cc"}
+    assert all(item["passed"] for item in report["checks"] if item["model"] in published)
+
+
+def check_item(model, passed, ratio=0.445):
+    return {"model": model, "check": "k1", "card": 0.1135, "reference": 0.2549, "ratio": ratio, "passed": passed}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_failed_check_of_a_left_out_fit_is_reported_not_judged(order):
+    checks = [check_item("pfet_01v8", False), check_item("nfet_01v8", False, 0.4), check_item("nfet_01v8_lvt", True)]
+    misses, unjudged = fit.judge_checks(checks[::order], {"nfet_01v8", "nfet_01v8_lvt"})
+    assert [line.split()[0] for line in misses] == ["nfet_01v8"]
+    assert [line.split()[0] for line in unjudged] == ["pfet_01v8"]
+    assert "ratio 0.445" in unjudged[0]
+    assert fit.judge_checks([check_item("pfet_01v8", True)], set()) == ([], [])
 
 
 # the whole stage on a made-up model

@@ -909,6 +909,20 @@ def parameter_checks(card, frame, devices=None):
 
 # CI refit
 
+def judge_checks(checks, published):
+    """(misses, unjudged) of the parameter checks: a failed check of a model whose cc fit the card
+    publishes is a miss; one of a fit the card leaves out, which stands on signoff/pending with its
+    gate error, is reported as unjudged. Both are lines naming the check and its figures."""
+    misses, unjudged = [], []
+    for item in checks:
+        if item["passed"]:
+            continue
+        line = (f"{item['model']} {item['check']} check: card {item['card']:.4g} against reference "
+                f"{item['reference']:.4g}, ratio {item['ratio']:.3g}, outside 1/{CHECK_FACTOR:g} to {CHECK_FACTOR:g}")
+        (misses if item["model"] in published else unjudged).append(line)
+    return misses, unjudged
+
+
 def refit_check(vth_csv, committed=CARD, out_card=OUT_DIR / "refit.json", plan="ci", workers=None):
     """Refit CI's bins at the committed card's scopes, write and read back the refit card, gate it, run the
     parameter checks on it and compare its predictions with the committed card's. Raises on any miss.
@@ -962,12 +976,10 @@ def refit_check(vth_csv, committed=CARD, out_card=OUT_DIR / "refit.json", plan="
                         **record["errors"], "largest_difference_mV": 1e3 * largest,
                         "parameter_differences": parameter_differences(record, old, problems, name)})
     checks = parameter_checks(card, frame)
-    for item in checks:
-        if not item["passed"]:
-            problems.append(f"{item['model']} {item['check']} check: card {item['card']:.4g} against reference "
-                            f"{item['reference']:.4g}, ratio {item['ratio']:.3g}, outside 1/{CHECK_FACTOR:g} to "
-                            f"{CHECK_FACTOR:g}")
-    report = {"records": summary, "checks": checks, "skipped": skipped, "seconds": time.time() - started}
+    missed, unjudged = judge_checks(checks, {model for model, definition in records if definition == "cc"})
+    problems += missed
+    report = {"records": summary, "checks": checks, "unjudged": unjudged, "skipped": skipped,
+              "seconds": time.time() - started}
     files.write_text(Path(out_card).with_name("refit_summary.json"), json.dumps(report, indent=1, default=float))
     if problems:
         raise FitError("CI refit:\n  " + "\n  ".join(problems))
