@@ -69,7 +69,7 @@ First review (R1 to R12)
      - Six cells at two corners on two cores need about 19 minutes for constraint searches alone.
      - moderate
      - CI characterises the ring cells only, and prints each step's time. At a shifted scenario every constraint search starts from the nominal result of the same table entry, 20 ps either side. Each end moves out by 20 ps until the relaxed end passes and the tight end fails (20 moves at most, then the full bracket), and regula falsi on the pushout margin narrows the bracket to 0.5 ps within 20 runs, halving wherever a run gives no margin. Bisection stays at the nominal scenario.
-     - .ci/run prints each step's time, and reports/ci.md holds the step times of a two-core run on a clean clone. tests/test_search.py runs the shifted search on made-up rules with a known threshold: the first runs at the start plus and minus 20 ps, each end just inside and just past the first bracket and the widening count, convergence with no margin, a linear margin and a margin that is flat where it passes and steep where it fails, the narrowing count just inside and just past, and a rule that passes at both ends and one that fails at both ends. Its ngspice case takes one dlxtp_1 setup at +30 mV in 9 runs, within 0.5 ps of a full bisection of the same netlist in 15 runs. In the characterisation of the four ring cells at tt_dvth_p30 the 84 searches took 799 runs (9.5 a search), where the bisections of the same searches at tt took 1340 (16.0 a search). The four flops are not recharacterised in CI: both libraries carry them from liberty/, and signoff judges their committed tables against its own runs at both corners. From a cold cache they took 1068 s at tt on 2 cores and 455 s at tt and 313 s at tt_dvth_p30 on 8 cores (reports/performance.md).
+     - .ci/run prints each step's time, and reports/ci.md holds the step times of a two-core run on a clean clone. tests/test_search.py runs the shifted search on made-up rules with a known threshold: the first runs at the start plus and minus 20 ps, each end just inside and just past the first bracket and the widening count, convergence with no margin, a linear margin and a margin that is flat where it passes and steep where it fails, the narrowing count just inside and just past, and a rule that passes at both ends and one that fails at both ends. Its ngspice case takes one dlxtp_1 setup at +30 mV in 9 runs, within 0.5 ps of a full bisection of the same netlist in 15 runs. In the characterisation of the four ring cells at tt_dvth_p30 the 84 searches took 799 runs (9.5 a search), where the bisections of the same searches at tt took 1340 (16.0 a search). The four flops are not recharacterised in CI: both libraries carry them from liberty/, and signoff judges their committed tables against its own runs at both corners. From a cold cache they took 455 s at tt and 313 s at tt_dvth_p30 on 8 cores, and 1084 s and 1013 s on 2 cores with other runs beside them (reports/performance.md).
    * - R12
      - The shifted configuration reads build/netlists/tt_dvth_p30 while the writer wrote build/netlists/dvth_p30.
      - minor
@@ -134,7 +134,7 @@ These cases came from a review of the plan after the first cells landed. Their f
      - The planted fit faults never run in CI, which only reads the committed card.
      - serious
      - CI refits the least L bin of every model at the card's scopes, writes and reads back the refit, gates it, runs the three parameter checks on it and compares it with the committed card (kavth fit, in kavth all).
-     - The vbs_sign and dibl_units faults of signoff/kavth.toml run the refit test on patched copies, and .ci/run runs the refit in its main job.
+     - The vbs_sign and dibl_units faults of signoff/kavth.toml run the refit test on patched copies, and .ci/run runs the refit in its main job. The checks gate the models whose cc fit the card publishes; on the three it leaves out they are printed and not judged, and pfet_01v8's K1 on the least bin (ratio 0.445 on CI's sweep) stands on its pending row. On the same thresholds cut from the full sweep, which differ by 1e-15 V, the same refit reached a ratio of 1.02: Phis and K1 trade off on one L bin, so the check on a left-out fit is unstable.
    * - T2
      - The unequal-pair ring row takes dV from the card on both sides, so a card whose body effect is wrong at the cells' sizes passes.
      - serious

@@ -19,8 +19,8 @@ Both commands set up a fresh machine (a virtual environment in .venv with the pi
 
 | command | what it does | time on 2 cores (reports/ci.md) |
 |---|---|---|
-| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's plan, Vth extraction, CI's refit, the shift comparison, the binning checker, the shifted netlists, the four ring cells at tt and tt_dvth_p30, both libraries (carrying the flops from liberty/) and the bridge of the ring cells | @MAIN@ |
-| `./kavth.sh test` | runs the unit tests (pytest); arguments go to pytest | @TEST@, with the install |
+| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's plan, Vth extraction, CI's refit, the shift comparison, the binning checker, the shifted netlists, the four ring cells at tt and tt_dvth_p30, both libraries (carrying the flops from liberty/) and the bridge of the ring cells | 1668 s |
+| `./kavth.sh test` | runs the unit tests (pytest); arguments go to pytest | 411 s, with the install |
 
 After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the nominal library and `signoff run signoff/kavth-shift.toml` the shifted one, and only a last line of SIGNOFF PASS is signed off. CI (.ci/run) runs the tests, checks the key classes of signoff/pending, runs the main job and both signoff configurations whole, and then prints signoff/pending and the time of each step.
 
@@ -115,7 +115,7 @@ kavth.device.fit fits the threshold expression of the chapter (section 3.4: body
 | E | a Vds^2 DIBL term in each bin (beyond the chapter) |
 | F | 1/Leff^2 terms on K1, K2 and ETA0 in each bin (beyond the chapter) |
 
-The published scope is then judged on the gate set, and a fit whose worst gate error passes 10 mV is left out of models/fitcard.json and stands on signoff/pending with that error. Every figure of the card is computed from the card as written and read back. `kavth fit --full` writes the card, build/fit (floor, errors, misses and checks) and tests/cases/fit_ci_vth.csv (CI's points cut from the full run, for the refit test), and fails unless its misses equal the definition rows of plan full on signoff/pending. In CI, `kavth fit` refits the least L bin of every model at the card's scopes, holds the refit to 10 mV on its gate set and to within 10 mV of the committed card, and runs three checks at one named device per model, each within a factor of 1.5: the body-effect slope and the DIBL slope against two-point values from the sweep, and K1 against a separately coded regression of extracted Vth on sqrt(Phis - Vbs) and Vbs.
+The published scope is then judged on the gate set, and a fit whose worst gate error passes 10 mV is left out of models/fitcard.json and stands on signoff/pending with that error. Every figure of the card is computed from the card as written and read back. `kavth fit --full` writes the card, build/fit (floor, errors, misses and checks) and tests/cases/fit_ci_vth.csv (CI's points cut from the full run, for the refit test), and fails unless its misses equal the definition rows of plan full on signoff/pending. In CI, `kavth fit` refits the least L bin of every model at the card's scopes, holds the refit to 10 mV on its gate set and to within 10 mV of the committed card, and runs three checks at one named device per model, each within a factor of 1.5: the body-effect slope and the DIBL slope against two-point values from the sweep, and K1 against a separately coded regression of extracted Vth on sqrt(Phis - Vbs) and Vbs. A model whose cc fit the card leaves out is refitted at the scope its miss names, for the checks only; a check that fails there is printed, not judged, and stands on that fit's pending row (pfet_01v8's K1 on the least bin, ratio 0.445).
 
 ## Bin edges
 
