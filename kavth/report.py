@@ -302,7 +302,7 @@ def performance(cost_dirs=("build/cost",), out="reports/performance.md", stages=
         first = rows[0][1]
         lines += ["", f"## {first['cores']} cores", "",
                   f"`{first.get('command', 'kavth all')}` on {first['cores']} cores, started {first.get('date', 'on an unrecorded date')} "
-                  f"(cost records in {folder}).", "",
+                  "(cost records in that run's build/cost).", "",
                   "| stage | jobs | workers | library parses | analyses | parse CPU (s) | solve CPU (s) | "
                   "worker start-up CPU (s) | total CPU (s) | wall (s) | CPU / solve |",
                   "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -312,9 +312,9 @@ def performance(cost_dirs=("build/cost",), out="reports/performance.md", stages=
             lines.append(f"| {stage} | {cost['jobs']} | {cost['workers']} | {cost['parses']} | "
                          f"{cost['analyses']} | {cost['parse_seconds']:.1f} | {cost['solve_seconds']:.1f} | "
                          f"{cost['startup_cpu_seconds']:.1f} | {total:.1f} | {cost['wall_seconds']:.0f} | {ratio} |")
-    for folder, rows in cells:
+    for _, rows in cells:
         cores = sorted({row["cores"] for row in rows})
-        lines += ["", f"## Cells on {' and '.join(map(str, cores))} cores ({folder})", "",
+        lines += ["", f"## Cells on {' and '.join(map(str, cores))} cores", "",
                   "`kavth characterise` of the cells below at each scenario from a cold cache, the cells side by "
                   "side on shares of the workers. A search run is one transient of a constraint search; the "
                   "analyses are every transient of the cell.", "",

@@ -65,7 +65,7 @@ def shifted():
 
 
 def hermite_last_interval(values, x):
-    """PCHIP on the last interval of six knots 20 mV apart, by hand.
+    """PCHIP on the last interval of six knots 20 mV apart, in closed form.
 
     The derivative at +40 mV is the harmonic mean of the two slopes beside it (equal spacing),
     and at +60 mV the three-point end formula, which here keeps the sign of the last slope and

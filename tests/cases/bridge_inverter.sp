@@ -1,4 +1,4 @@
-* bridge check: sky130_fd_sc_hd__inv_1 as extracted, and with its NMOS or its PMOS gate moved by hand
+* bridge check: sky130_fd_sc_hd__inv_1 as extracted, and with its NMOS or its PMOS gate moved by a source written in this deck
 .lib {library} tt
 .temp 25
 .option method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16

@@ -6,7 +6,7 @@ CPU is the sum over the parent and every job. ngspice solves in the worker's own
 
 ## 2 cores
 
-`kavth all` on 2 cores, started 2026-12-23 07:18 (cost records in /work/ciclone/build/cost).
+`kavth all` on 2 cores, started 2026-12-23 07:18 (cost records in that run's build/cost).
 
 | stage | jobs | workers | library parses | analyses | parse CPU (s) | solve CPU (s) | worker start-up CPU (s) | total CPU (s) | wall (s) | CPU / solve |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -18,7 +18,7 @@ CPU is the sum over the parent and every job. ngspice solves in the worker's own
 | characterise-tt_dvth_p30 | 389 | 4 | 4 | 1943 | 21.2 | 143.2 | 2.4 | 174.6 | 92 | 1.22 |
 | bridge | 3640 | 4 | 4 | 14244 | 25.6 | 1288.0 | 4.6 | 1375.0 | 743 | 1.07 |
 
-## Cells on 8 cores (/tmp/cold8/build)
+## Cells on 8 cores
 
 `kavth characterise` of the cells below at each scenario from a cold cache, the cells side by side on shares of the workers. A search run is one transient of a constraint search; the analyses are every transient of the cell.
 
@@ -33,7 +33,7 @@ CPU is the sum over the parent and every job. ngspice solves in the worker's own
 | sky130_fd_sc_hd__edfxtp_1 | tt_dvth_p30 | 120 | 1207 | 1376 | 173 | 2 | 177 |
 | sky130_fd_sc_hd__sdfxtp_4 | tt_dvth_p30 | 156 | 1468 | 2060 | 226 | 2 | 312 |
 
-## Cells on 2 cores (/tmp/cold2/build)
+## Cells on 2 cores
 
 `kavth characterise` of the cells below at each scenario from a cold cache, the cells side by side on shares of the workers. A search run is one transient of a constraint search; the analyses are every transient of the cell.
 
