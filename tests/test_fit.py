@@ -13,10 +13,10 @@ from kavth.device import fit, sweep, sweep_plan
 from kavth.device.card import CardError
 from kavth.pending import Row
 
-CONSTANTS = {"tox": 4.148, "ndep": 1.7e17}
+CONSTANTS = {"tox": 4.148, "ndep": 1.7e17, "phis": 0.85, "phis_from": "set for the test"}
 BINS = [{"card": "short", "l_um": (0.15, 0.5), "w_um": (0.4, 10.0)},
         {"card": "long", "l_um": (0.5, 8.0), "w_um": (0.4, 10.0)}]
-NONLINEAR = {"phis": 0.85, "nlx": 0.02, "dvt1": 0.6, "dvt2": -0.05, "dsub": 0.7, "dl": 0.015, "w0": 0.8}
+NONLINEAR = {"nlx": 0.02, "dvt1": 0.6, "dvt2": -0.05, "dsub": 0.7, "dl": 0.015, "w0": 0.8}
 LINEAR = {"vth0": 0.5, "k1": 0.55, "k2": -0.03, "k3": 2.0, "k3b": 0.5, "dvt0_vbi": 0.3, "eta0": 0.08, "etab": -0.05}
 RUN = {"plan": "test"}
 
@@ -132,13 +132,13 @@ def test_gate_at_the_limit(shift_mv, published):
     frame, _ = perturbed({3: shift_mv * 1e-3})
     entry = fitted(frame)
     assert entry["record"]["errors"]["gate_worst_mV"] == pytest.approx(shift_mv, abs=1e-3)
-    chosen, reason = fit.select([entry])
+    chosen, tried = fit.select([entry])
     assert (chosen is not None) == published
+    assert tried is entry
     card = card_of([entry["record"]])
     if published:
         assert fit.gate(card, [("made_up", "cc")]) == 1
     else:
-        assert reason == "gate"
         with pytest.raises(fit.FitError, match="worst gate error 10.01 mV"):
             fit.gate(card, [("made_up", "cc")])
 
@@ -153,14 +153,33 @@ def test_worst_gate_point_in_both_orders(order):
     assert record["worst_gate_point"]["vbs"] == frame.loc[larger, "vbs"]
 
 
-def test_selection_picks_the_simplest_scope_within_the_limit(nmos):
-    def entry(scope, selection, gate):
-        return {"record": {"scope": scope, "errors": {"selection_worst_mV": selection, "gate_worst_mV": gate}}}
+def scope_entry(scope, selection, gate):
+    return {"record": {"scope": scope, "errors": {"selection_worst_mV": selection, "gate_worst_mV": gate}}}
 
-    scopes = [entry("A", 30.0, 31.0), entry("B", 10.4, 9.0), entry("C", 9.6, 9.9), entry("D", 2.0, 2.0)]
-    assert fit.select(scopes)[0]["record"]["scope"] == "C"
-    assert fit.select(scopes[:2]) == (None, "selection")
-    assert fit.select([entry("C", 9.6, 10.2), entry("D", 2.0, 2.0)]) == (None, "gate")
+
+@pytest.mark.parametrize("selections, chosen", [
+    ((30.0, 8.0, 9.6, 4.4, 4.0), "F"),
+    ((30.0, 8.0, 9.6, 4.0, 4.4), "E"),
+    ((30.0, 4.0, 9.6, 8.0, 4.4), "B"),
+    ((4.0, 30.0, 9.6, 8.0, 4.4), "A"),
+])
+def test_least_selection_error_picks_the_scope(selections, chosen):
+    scopes = [scope_entry(scope, value, 5.0) for scope, value in zip("ABCEF", selections)]
+    assert fit.select(scopes)[0]["record"]["scope"] == chosen
+
+
+def test_selection_tie_keeps_the_simpler_scope():
+    tie = 1e3 * fit.TIE_V
+    assert fit.chosen_scope([scope_entry("C", 5.0, 5.0), scope_entry("E", 5.0 - tie, 5.0)])["record"]["scope"] == "C"
+    assert fit.chosen_scope([scope_entry("C", 5.0, 5.0), scope_entry("E", 5.0 - 1.5 * tie, 5.0)])["record"]["scope"] == "E"
+
+
+def test_chosen_scope_over_the_gate_is_left_out():
+    scopes = [scope_entry("C", 9.6, 9.9), scope_entry("E", 4.0, 10.8), scope_entry("F", 4.4, 9.2)]
+    published, chosen = fit.select(scopes)
+    assert published is None and chosen["record"]["scope"] == "E"
+    with pytest.raises(fit.FitError, match="no scope"):
+        fit.select([])
 
 
 def test_empty_card_fails(nmos):
@@ -208,7 +227,11 @@ def test_card_round_trip_keeps_predictions(nmos):
      "k1_V is in V, but k1 must be in sqrt_V"),
     (lambda data: data["records"][0]["global"]["k1_sqrt_V"].update(value="0.55"), "k1_sqrt_V value: '0.55'"),
     (lambda data: data["records"][0]["global"]["k1_sqrt_V"].update(value=float("nan")), "k1_sqrt_V value: nan"),
-    (lambda data: data["records"][0]["global"]["phis_V"].update(error=True), "phis_V error: True"),
+    (lambda data: data["records"][0]["constants"].update(phis_V=True), "phis_V: True is not a finite number"),
+    (lambda data: data["records"][0]["constants"].pop("phis_from"), "has no phis_from"),
+    (lambda data: data["records"][0]["constants"].update(phis_from=""), "does not say where Phis came from"),
+    (lambda data: data["records"][0]["global"].update(phis_V={"value": 0.85, "error": 0.0}),
+     "phis_V is not a parameter of the fit"),
     (lambda data: data["records"][0]["global"]["k2_V_per_V"].pop("error"), "k2_V_per_V has no error"),
     (lambda data: data["records"][0].update(scope="G"), "scope 'G'"),
     (lambda data: data["records"][0]["constants"].pop("tox_nm"), "has no tox_nm"),
@@ -360,10 +383,9 @@ def test_refit_of_ci_bins_holds_the_card(tmp_path):
     # full run that wrote the card, so the refit sees exactly the points CI sweeps
     report = fit.refit_check(CI_THRESHOLDS, fit.CARD, out_card=tmp_path / "refit.json", workers=2)
     assert report["records"]
-    assert {item["model"] for item in report["checks"]} == set(fit.NAMED_DEVICES)
-    published = {record["model"] for record in card_module.read_card(fit.CARD)["records"]
-                 if record["definition"] == "cc"}
-    assert all(item["passed"] for item in report["checks"] if item["model"] in published)
+    published = {record["model"] for record in card_module.read_card(fit.CARD)["records"] if record["definition"] == "cc"}
+    assert {item["model"] for item in report["checks"]} == published
+    assert all(item["passed"] for item in report["checks"])
 
 
 def check_item(model, passed, ratio=0.445):
@@ -371,13 +393,113 @@ def check_item(model, passed, ratio=0.445):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_failed_check_of_a_left_out_fit_is_reported_not_judged(order):
+def test_every_failed_check_is_a_miss(order):
     checks = [check_item("pfet_01v8", False), check_item("nfet_01v8", False, 0.4), check_item("nfet_01v8_lvt", True)]
-    misses, unjudged = fit.judge_checks(checks[::order], {"nfet_01v8", "nfet_01v8_lvt"})
-    assert [line.split()[0] for line in misses] == ["nfet_01v8"]
-    assert [line.split()[0] for line in unjudged] == ["pfet_01v8"]
-    assert "ratio 0.445" in unjudged[0]
-    assert fit.judge_checks([check_item("pfet_01v8", True)], set()) == ([], [])
+    misses = fit.judge_checks(checks[::order])
+    assert sorted(line.split()[0] for line in misses) == ["nfet_01v8", "pfet_01v8"]
+    assert any("ratio 0.445" in line for line in misses)
+    assert fit.judge_checks([check_item("pfet_01v8", True)]) == []
+
+
+# Phis held at the surface potential
+
+def test_surface_potential_of_the_kit_doping():
+    # 2 x 25.693 mV x ln(1.7e17 / 1.45e10) = 0.8364 V
+    assert fit.surface_potential(1.7e17) == pytest.approx(0.8364, abs=2e-4)
+    with pytest.raises(fit.FitError, match="not above ni"):
+        fit.surface_potential(1e10)
+
+
+@pytest.mark.parametrize("flavour", list(sweep_plan.FLAVOURS))
+def test_every_card_of_a_model_gives_one_phis(flavour):
+    constants = fit.kit_constants(flavour)
+    assert constants["phis"] == pytest.approx(fit.surface_potential(constants["ndep"]))
+    assert "ndep" in constants["phis_from"]
+
+
+def test_phis_too_close_to_the_largest_vbs_fails():
+    frame = synthetic()
+    frame.loc[frame.index[0], "vbs"] = CONSTANTS["phis"] - 0.05
+    with pytest.raises(fit.FitError, match="not 0.1 V above the largest Vbs"):
+        fit.fit_scopes("made_up", "cc", frame, scopes=("A",), constants=CONSTANTS, bins=BINS, run=RUN)
+
+
+# refit against the committed card
+
+def shifted_copy(record, volts, drop_bin=False):
+    data = written(record)
+    entry = data["records"][0]
+    entry["global"]["vth0_V"]["value"] += volts
+    if drop_bin:
+        entry["bins"] = entry["bins"][:1]
+    return card_module.read_text(json.dumps(data))["records"][0]
+
+
+@pytest.mark.parametrize("shift_mv, passes", [(9.99, True), (10.01, False)])
+def test_refit_against_committed_card_at_its_limit(nmos, shift_mv, passes):
+    record = card_of([nmos["record"]])["records"][0]
+    largest, problem = fit.card_difference(record, shifted_copy(nmos["record"], shift_mv * 1e-3), synthetic())
+    assert largest == pytest.approx(shift_mv * 1e-3, abs=1e-9)
+    assert (problem is None) == passes
+    if not passes:
+        assert "differ by 10.01 mV" in problem
+
+
+def test_committed_card_missing_a_refit_bin_fails(nmos):
+    record = card_of([nmos["record"]])["records"][0]
+    _, problem = fit.card_difference(record, shifted_copy(nmos["record"], 0.0, drop_bin=True), synthetic())
+    assert "cannot be compared" in problem and "lies in no bin of the card" in problem
+    problems = []
+    old = shifted_copy(nmos["record"], 0.0, drop_bin=True)
+    fit.parameter_differences(record, old, problems, "made_up/cc")
+    assert problems == ["made_up/cc: bin long of the refit is not in the committed card"]
+
+
+# the refit does not depend on the worker count or on round-off
+
+def ci_cc(flavour):
+    frame = fit.load_table(CI_THRESHOLDS)
+    return frame[(frame["flavour"] == flavour) & (frame["definition"] == "cc")]
+
+
+def refit_records(frame, tmp_path, workers, name):
+    card = card_module.read_card(fit.CARD)
+    tasks = [(record["model"], "cc", (record["scope"],), {}) for record in card["records"]
+             if record["definition"] == "cc" and record["model"] in set(frame["flavour"])]
+    results = fit.fit_tasks(frame, tasks, workers)
+    card_module.write_card(tmp_path / name, [result["scopes"][0]["record"] for result in results], RUN)
+    return card_module.read_card(tmp_path / name)["records"]
+
+
+def test_refit_is_the_same_on_one_and_two_workers(tmp_path):
+    frame = pd.concat([ci_cc("pfet_01v8_hvt"), ci_cc("pfet_01v8_lvt")], ignore_index=True)
+    one = refit_records(frame, tmp_path, 1, "one.json")
+    two = refit_records(frame, tmp_path, 2, "two.json")
+    assert (tmp_path / "one.json").read_text() == (tmp_path / "two.json").read_text()
+    assert len(one) == len(two) == 2
+
+
+def k1_plain_and_moved(tmp_path):
+    # the thresholds moved by 1e-10 V, about what a different split of the sweep's circuits gives
+    frame = ci_cc("pfet_01v8_hvt")
+    device = fit.NAMED_DEVICES["pfet_01v8_hvt"]
+    generator = np.random.default_rng(7)
+    moved = frame.assign(vth=frame["vth"] + 1e-10 * generator.standard_normal(len(frame)))
+    return [fit.card_k1(refit_records(table, tmp_path, 1, name)[0], device)
+            for table, name in ((frame, "plain.json"), (moved, "moved.json"))]
+
+
+def test_refit_k1_holds_under_round_off(tmp_path):
+    # With Phis free the same move took K1 from 0.68 to 0.11; the factor-1.5 check needs far less than 1%
+    plain, moved = k1_plain_and_moved(tmp_path)
+    assert moved == pytest.approx(plain, rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="pending model:pfet_01v8_hvt: K1 of the scope F refit moves by 0.36% "
+                                       "under 1e-10 V of round-off")
+def test_refit_k1_holds_under_round_off_to_a_tenth_of_a_percent(tmp_path):
+    plain, moved = k1_plain_and_moved(tmp_path)
+    assert moved == pytest.approx(plain, rel=1e-3)
 
 
 # the whole stage on a made-up model

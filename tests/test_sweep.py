@@ -184,14 +184,13 @@ def test_pmos_curves_are_mirrored_into_the_nmos_frame():
     assert extract.vth_cc(found["vgs"], found["id"][0], 1.0, 1.0) == pytest.approx(0.5, abs=1e-4)
 
 
-@pytest.mark.parametrize("devices, workers, counts", [
-    (36, 8, [36]),
-    (2 * sweep.LEAST_DEVICES_PER_JOB - 1, 8, [2 * sweep.LEAST_DEVICES_PER_JOB - 1]),
-    (2 * sweep.LEAST_DEVICES_PER_JOB, 8, [sweep.LEAST_DEVICES_PER_JOB] * 2),
-    (2016, 8, [252] * 8),
-    (2016, 2, [1008, 1008]),
+@pytest.mark.parametrize("devices, counts", [
+    (36, [36]),
+    (sweep.DEVICES_PER_JOB, [sweep.DEVICES_PER_JOB]),
+    (sweep.DEVICES_PER_JOB + 1, [501, 500]),
+    (4469, [894, 894, 893, 894, 894]),
 ])
-def test_flavour_split_over_workers(devices, workers, counts):
-    shares = sweep._shares(list(range(devices)), workers)
+def test_flavour_split_by_count(devices, counts):
+    shares = sweep._shares(list(range(devices)))
     assert [len(share) for share in shares] == counts
     assert [item for share in shares for item in share] == list(range(devices))

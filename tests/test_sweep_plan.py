@@ -89,15 +89,25 @@ def test_split_of_every_point():
     entry = PLAN["flavour"]["nfet_01v8"]
     bias = PLAN["bias"]
     _, found = sweep_plan.points(PLAN, "nfet_01v8")
+    drawn = [tuple(point) for point in entry["random"]]
     for point in found:
+        selection_bias = point["vds"] in bias["vds_selection"] or point["vbs"] in bias["vbs_selection"]
         unseen_bias = point["vds"] in bias["vds_unseen"] or point["vbs"] in bias["vbs_unseen"]
-        if [point["l_um"], point["w_um"]] in entry["cell_sizes"] or point["l_um"] in entry["l_gate"]:
+        if ([point["l_um"], point["w_um"]] in entry["cell_sizes"] or point["l_um"] in entry["l_gate"]
+                or (point["l_um"], point["w_um"], point["vds"], point["vbs"]) in drawn):
             expected = "gate"
         elif point["l_um"] in entry["l_selection"]:
             expected = "selection"
         else:
-            expected = "gate" if unseen_bias else "train"
+            expected = "selection" if selection_bias else "gate" if unseen_bias else "train"
         assert point["split"] == expected, point
+
+
+@pytest.mark.parametrize("vds, vbs, split", [
+    (0.45, 0.0, "selection"), (0.05, -0.6, "selection"), (0.45, -0.2, "selection"), (1.2, -0.6, "selection"),
+    (1.2, 0.0, "gate"), (0.05, -1.0, "gate"), (0.3, -0.4, "train"), (0.6, -1.2, "train")])
+def test_bias_split_of_a_training_length(vds, vbs, split):
+    assert sweep_plan.bias_split(PLAN["bias"], vds, vbs) == split
 
 
 def test_ci_plan_is_the_least_bin():
@@ -105,9 +115,81 @@ def test_ci_plan_is_the_least_bin():
     entry = PLAN["flavour"]["nfet_01v8"]
     lmin, lmax = entry["bins"][0]
     assert all(lmin <= point["l_um"] < lmax for point in found)
-    assert {point["w_um"] for point in found} == set(entry["ci_w"]) | {w for _, w in entry["cell_sizes"]}
+    drawn = {point[1] for point in entry["random"] if lmin <= point[0] < lmax and point[1] < 1.0}
+    assert {point["w_um"] for point in found} == set(entry["ci_w"]) | {w for _, w in entry["cell_sizes"]} | drawn
     counts = Counter(point["split"] for point in found)
     assert counts["train"] == 3 * len(entry["ci_w"]) * len(PLAN["bias"]["vds_train"]) * len(PLAN["bias"]["vbs_train"])
+
+
+# widths
+
+@pytest.mark.parametrize("flavour", list(PLAN["flavour"]))
+def test_every_w_bin_has_two_training_widths_and_a_cell_bin_a_third(flavour):
+    entry = PLAN["flavour"][flavour]
+    items = cards.bins(entry["model"])
+    holding = {(item["wmin"], item["wmax"]) for item in
+               (cards.serving(items, l_um, w_um) for l_um, w_um in entry.get("cell_sizes", []))}
+    for low, high in entry["w_bins"]:
+        inside = [w_um for w_um in entry["w"] if low - 1e-9 <= w_um < high - 1e-9]
+        cell_bin = any(abs(low - item[0]) < 1e-9 and abs(high - item[1]) < 1e-9 for item in holding)
+        assert len(inside) == (3 if cell_bin else 2), (low, high, inside)
+
+
+def test_w_bins_reach_the_wide_bin():
+    entry = PLAN["flavour"]["nfet_01v8"]
+    assert [bin_[0] for bin_ in entry["w_bins"]] == pytest.approx([0.42, 0.55, 1.0, 3.0])
+    assert any(1.0 < w_um < 3.0 for w_um in entry["w"])
+
+
+def test_w_bin_with_one_training_width_fails():
+    plan = copy.deepcopy(PLAN)
+    entry = plan["flavour"]["nfet_01v8"]
+    entry["w"] = [w_um for w_um in entry["w"] if not 1.0 <= w_um < 3.0][:] + [2.5]
+    with pytest.raises(PlanError, match="W bin 1 to 3 um has 1 training widths, fewer than 2"):
+        sweep_plan.check_plan(plan, "nfet_01v8")
+
+
+# random gate points
+
+@pytest.mark.parametrize("flavour", list(PLAN["flavour"]))
+def test_random_points_per_bin_and_definition(flavour):
+    entry = PLAN["flavour"][flavour]
+    bias = PLAN["bias"]
+    for l_um, w_um, vds, vbs in entry["random"]:
+        assert l_um not in entry["l_train"] and w_um not in entry["w"]
+        assert vds not in bias["vds_train"] and vbs not in bias["vbs_train"]
+        assert min(bias["vbs_train"]) <= vbs <= max(bias["vbs_train"])
+    bins = [(tuple(l_bin), tuple(w_bin)) for l_bin in entry["bins"] for w_bin in entry["w_bins"]]
+    assert len(entry["random"]) == len(bins) * sweep_plan.RANDOM_COUNT * len(sweep_plan.RANDOM_VDS)
+    linear = [point for point in entry["random"] if point[2] <= 0.1]
+    saturated = [point for point in entry["random"] if point[2] >= 0.9]
+    assert len(linear) >= 2 * sweep_plan.RANDOM_COUNT * len(bins)
+    assert len(saturated) >= sweep_plan.RANDOM_COUNT * len(bins)
+
+
+def test_random_points_of_a_bin_ignore_other_bins():
+    model = "sky130_fd_pr__nfet_01v8"
+    taken = {"l": [0.1636], "w": [0.43], "vds": sweep_plan.BIAS["vds_train"], "vbs": sweep_plan.BIAS["vbs_train"]}
+    one = sweep_plan.random_points(model, (0.15, 0.18), (0.42, 0.55), taken)
+    again = sweep_plan.random_points(model, (0.15, 0.18), (0.42, 0.55), taken)
+    other = sweep_plan.random_points(model, (0.15, 0.18), (0.55, 1.0), taken)
+    assert one == again and one != other
+    assert all(0.15 < l_um < 0.18 and 0.42 < w_um < 0.55 for l_um, w_um, _, _ in one)
+    bands = [point[2] for point in one]
+    count = sweep_plan.RANDOM_COUNT
+    assert all(0.05 <= vds <= 0.1 for vds in bands[count:3 * count])
+    assert all(0.9 <= vds <= 1.8 for vds in bands[3 * count:])
+
+
+def test_random_point_on_a_training_value_fails():
+    plan = copy.deepcopy(PLAN)
+    entry = plan["flavour"]["nfet_01v8"]
+    entry["random"][0] = [entry["random"][0][0], entry["random"][0][1], 0.3, entry["random"][0][3]]
+    with pytest.raises(PlanError, match="repeats a training value"):
+        sweep_plan.check_plan(plan, "nfet_01v8")
+    entry["random"][0] = [9.5, 0.5, 0.07, -0.5]
+    with pytest.raises(PlanError, match="lies in no fitted bin"):
+        sweep_plan.check_plan(plan, "nfet_01v8")
 
 
 def test_unknown_plan_name_fails():

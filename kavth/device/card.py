@@ -21,7 +21,7 @@ UNITS = ("um2_sqrt_V", "um_sqrt_V", "sqrt_V", "um2_V_per_V", "um_V_per_V", "V_pe
 # every parameter the fit writes, by name without its unit
 BASE_UNITS = {
     # nonlinear, global
-    "phis": "V", "nlx": "um", "dvt1": "none", "dvt2": "per_V", "dsub": "none", "dl": "um", "w0": "um",
+    "nlx": "um", "dvt1": "none", "dvt2": "per_V", "dsub": "none", "dl": "um", "w0": "um",
     # linear, global or per bin
     "vth0": "V", "k1": "sqrt_V", "k2": "V_per_V", "k3": "V_per_V", "k3b": "per_V", "dvt0_vbi": "V",
     "eta0": "V_per_V", "etab": "per_V", "cc_vds": "V_per_V", "eta2": "per_V",
@@ -29,7 +29,7 @@ BASE_UNITS = {
 # a binned family carries Eq. 3.5.5's L, W and P terms and may carry a 1/Leff^2 term
 BINNED_PREFIXES = {"l": "um_", "w": "um_", "p": "um2_"}
 SQUARE_SUFFIX = "_l2"
-CONSTANTS = {"tox": "nm", "ndep": "per_cm3"}
+CONSTANTS = {"tox": "nm", "ndep": "per_cm3", "phis": "V"}
 ERROR_FIELDS = ("selection_worst_mV", "selection_median_mV", "gate_worst_mV", "gate_median_mV")
 
 # a range, and a parameter's value and error, each kept on one line of the written card
@@ -132,6 +132,13 @@ def read_record(record, where="record"):
     table = _field(record, "constants", where)
     for base, unit in CONSTANTS.items():
         constants[base] = _number(_field(table, f"{base}_{unit}", f"{where} constants"), f"{where} {base}_{unit}")
+    source = _field(table, "phis_from", f"{where} constants")
+    if not isinstance(source, str) or not source:
+        raise CardError(f"{where} constants: phis_from {source!r} does not say where Phis came from")
+    constants["phis_from"] = source
+    odd = sorted(set(table) - {f"{base}_{unit}" for base, unit in CONSTANTS.items()} - {"phis_from"})
+    if odd:
+        raise CardError(f"{where} constants: {odd[0]} is not a constant of the card")
     bins = []
     for index, item in enumerate(_field(record, "bins", where)):
         here = f"{where} bin {index}"

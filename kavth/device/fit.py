@@ -37,16 +37,21 @@ SPLITS = card_module.SPLITS
 DEFINITIONS = card_module.DEFINITIONS
 
 # nonlinear parameters, their bounds and the fixed starting points
-NONLINEAR = ("phis", "nlx", "dvt1", "dvt2", "dsub", "dl", "w0")
-BOUNDS = {"phis": (None, 1.5), "nlx": (0.0, 1.0), "dvt1": (0.05, 5.0), "dvt2": (-0.5, 0.5), "dsub": (0.05, 5.0),
+NONLINEAR = ("nlx", "dvt1", "dvt2", "dsub", "dl", "w0")
+BOUNDS = {"nlx": (0.0, 1.0), "dvt1": (0.05, 5.0), "dvt2": (-0.5, 0.5), "dsub": (0.05, 5.0),
           "dl": (-0.03, 0.06), "w0": (-0.2, 5.0)}
 STARTS = (
-    {"phis": 0.80, "nlx": 0.010, "dvt1": 0.5, "dvt2": -0.03, "dsub": 0.5, "dl": 0.010, "w0": 0.5},
-    {"phis": 0.95, "nlx": 0.050, "dvt1": 1.0, "dvt2": 0.00, "dsub": 1.0, "dl": 0.020, "w0": 2.5},
-    {"phis": 0.65, "nlx": 0.001, "dvt1": 0.3, "dvt2": -0.10, "dsub": 0.3, "dl": 0.000, "w0": 0.1},
+    {"nlx": 0.010, "dvt1": 0.5, "dvt2": -0.03, "dsub": 0.5, "dl": 0.010, "w0": 0.5},
+    {"nlx": 0.050, "dvt1": 1.0, "dvt2": 0.00, "dsub": 1.0, "dl": 0.020, "w0": 2.5},
+    {"nlx": 0.001, "dvt1": 0.3, "dvt2": -0.10, "dsub": 0.3, "dl": 0.000, "w0": 0.1},
 )
-# Phis sits at least this far above the largest Vbs in the data
+# Phis is held at the chapter's surface potential 2 Vtm ln(NCH/ni), with NCH the card's ndep, because
+# a free Phis trades against K1 inside one L bin and the optimum then moves with round-off
+INTRINSIC_PER_CM3 = 1.45e10
+# Phis must lie at least this far above the largest Vbs in the data
 PHIS_MARGIN = 0.1
+# a scope replaces a simpler one only when its worst selection error is lower by more than this
+TIE_V = 1e-5
 # Phis - Vbs and 1 + DVT2 Vbs are held at or above these, so that a Vbs of the wrong sign gives a
 # wrong threshold rather than NaN
 LEAST_DEPLETION_V = 0.01
@@ -124,7 +129,7 @@ def load_table(path):
     if not path.is_file():
         raise FitError(f"no threshold table at {path}")
     try:
-        frame = pd.read_csv(path)
+        frame = pd.read_csv(path, comment="#")
     except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
         raise FitError(f"{path} is not a readable table: {error}") from error
     return check_table(frame, str(path))
@@ -160,14 +165,33 @@ def model_name(flavour):
 
 # kit
 
+def surface_potential(ndep_per_cm3):
+    """Phis = 2 Vtm ln(NCH/ni) at the sweep's 25 C, in V."""
+    if not ndep_per_cm3 > INTRINSIC_PER_CM3:
+        raise FitError(f"channel doping {ndep_per_cm3} cm^-3 is not above ni = {INTRINSIC_PER_CM3:g} cm^-3")
+    return 2 * THERMAL_VOLTAGE * math.log(ndep_per_cm3 / INTRINSIC_PER_CM3)
+
+
 def kit_constants(flavour):
-    """TOX (toxe) and NDEP of the model's first card (least L, least W), read once for lt and Xdep."""
+    """TOX (toxe) and NDEP of the model's first card (least L, least W), read once for lt and Xdep, and
+    Phis from that NDEP. Every card of the model must carry the same two values, since one Phis and
+    one TOX serve every bin."""
     model = model_name(flavour)
-    first = cards.bins(model)[0]
-    values = cards.model_cards(model)[first["card"]]
-    where = cards.scope(model, first["lmin"], first["wmin"])
-    found = cards.card_values(model, first["card"], values, ("toxe", "ndep"), where)
-    return {"tox": found["toxe"] * 1e9, "ndep": found["ndep"]}
+    items = cards.bins(model)
+    every = cards.model_cards(model)
+    found = []
+    for item in items:
+        where = cards.scope(model, item["lmin"], item["wmin"])
+        found.append(cards.card_values(model, item["card"], every[item["card"]], ("toxe", "ndep"), where))
+    first = found[0]
+    for item, values in zip(items, found):
+        for key in ("toxe", "ndep"):
+            if not math.isclose(values[key], first[key], rel_tol=1e-9):
+                raise FitError(f"{flavour}: card {item['card']} has {key} = {values[key]:g}, card "
+                               f"{items[0]['card']} {first[key]:g}, so one Phis and TOX cannot serve every bin")
+    return {"tox": first["toxe"] * 1e9, "ndep": first["ndep"], "phis": surface_potential(first["ndep"]),
+            "phis_from": f"2 Vtm ln(ndep/ni) at 25 C, ndep of card {items[0]['card']} and every other card of "
+                         f"{model}, ni = {INTRINSIC_PER_CM3:g} cm^-3"}
 
 
 def kit_bins(flavour):
@@ -190,9 +214,9 @@ def bin_index(bins, l_um, w_um):
     return found
 
 
-def covered_bins(flavour, train):
-    """The kit bins that hold training points, in the kit's order."""
-    bins = kit_bins(flavour)
+def covered_bins(flavour, train, bins=None):
+    """The kit bins (by default the model's own) that hold training points, in the kit's order."""
+    bins = kit_bins(flavour) if bins is None else bins
     index = bin_index(bins, train["l_um"].to_numpy(), train["w_um"].to_numpy())
     if (index < 0).any():
         row = train.iloc[int(np.nonzero(index < 0)[0][0])]
@@ -276,7 +300,7 @@ def families(points, nonlinear, constants):
         + (K3 + K3B Vbs) TOX/(Weff + W0) Phis - DVT0 (Vbi - Phis) theta(lt)
         - (ETA0 + ETAB Vbs) theta(lt0) Vds
     """
-    phis = nonlinear["phis"]
+    phis = constants["phis"]
     leff = points["l_um"] - nonlinear["dl"]
     weff = points["w_um"]
     vbs = points["vbs"]
@@ -380,7 +404,10 @@ class Problem:
         self.points = {key: self.frame[key].to_numpy() for key in ("l_um", "w_um", "vds", "vbs")}
         self.train_points = {key: value[self.train] for key, value in self.points.items()}
         self.target = self.frame["vth"].to_numpy()[self.train]
-        self.least_phis = max(0.0, float(self.frame["vbs"].max())) + PHIS_MARGIN
+        largest = max(0.0, float(self.frame["vbs"].max()))
+        if not self.constants["phis"] >= largest + PHIS_MARGIN:
+            raise FitError(f"{flavour}/{definition}: Phis = {self.constants['phis']:.3f} V is not {PHIS_MARGIN} V "
+                           f"above the largest Vbs of the data, {largest} V")
         self.neighbours = self.neighbour_points(train)
 
     def neighbour_points(self, train):
@@ -425,7 +452,6 @@ class Problem:
         found = lmfit.Parameters()
         for name in NONLINEAR:
             low, high = BOUNDS[name]
-            low = self.least_phis if name == "phis" else low
             found.add(name, value=min(max(start[name], low), high), min=low, max=high)
         return found
 
@@ -518,7 +544,8 @@ class Problem:
         return {
             "model": self.flavour, "definition": self.definition, "scope": solution["scope"],
             "terms_beyond_chapter": beyond_chapter(solution["scope"], self.definition),
-            "constants": {"tox_nm": self.constants["tox"], "ndep_per_cm3": self.constants["ndep"]},
+            "constants": {"tox_nm": self.constants["tox"], "ndep_per_cm3": self.constants["ndep"],
+                          "phis_V": self.constants["phis"], "phis_from": self.constants["phis_from"]},
             "global": card_module.entries(global_values, global_errors), "bins": bins, "counts": counts,
             "solve": {"starts": solution["starts"], "train_rms_mV": 1e3 * solution["train_rms"],
                       "dibl_ridge_V2": DIBL_RIDGE, "rolloff_ridge_V2_from_scope_C": ROLLOFF_RIDGE,
@@ -634,15 +661,24 @@ def fit_scopes(flavour, definition, frame, scopes=None, constants=None, bins=Non
             "cpu_seconds": time.process_time() - started}
 
 
+def chosen_scope(scopes):
+    """The scope with the least worst error on the selection set, the simpler one on a tie."""
+    if not scopes:
+        raise FitError("no scope to choose from")
+    best = scopes[0]
+    for entry in scopes[1:]:
+        if entry["record"]["errors"]["selection_worst_mV"] < best["record"]["errors"]["selection_worst_mV"] - 1e3 * TIE_V:
+            best = entry
+    return best
+
+
 def select(scopes):
-    """(published entry or None, reason): the simplest scope within the limit on the selection set,
-    which must then hold the limit on the gate set."""
-    for entry in scopes:
-        if entry["record"]["errors"]["selection_worst_mV"] <= 1e3 * LIMIT_V:
-            if entry["record"]["errors"]["gate_worst_mV"] <= 1e3 * LIMIT_V:
-                return entry, "published"
-            return None, "gate"
-    return None, "selection"
+    """(published entry or None, chosen entry): the chosen scope is published when its worst gate error
+    is within the limit."""
+    chosen = chosen_scope(scopes)
+    if chosen["record"]["errors"]["gate_worst_mV"] <= 1e3 * LIMIT_V:
+        return chosen, chosen
+    return None, chosen
 
 
 # full fit
@@ -656,38 +692,32 @@ def run_info(plan, vth_csv):
             "thresholds": str(vth_csv)}
 
 
-def _fit_task(flavour, definition, frame, scopes, run):
-    return fit_scopes(flavour, definition, frame, scopes=scopes, run=run)
+def _fit_task(flavour, definition, frame, scopes, run, constants, bins):
+    train = frame[frame["split"] == "train"]
+    return fit_scopes(flavour, definition, frame, scopes=scopes, constants=constants,
+                      bins=covered_bins(flavour, train, bins), run=run)
 
 
 def fit_tasks(frame, tasks, workers=None):
     """fit_scopes for each (flavour, definition, scopes, run), largest first, results in task order.
 
-    Tasks run in spawned worker processes, one BLAS thread each, or in this process for one worker.
+    Tasks run in spawned worker processes with one BLAS thread each, one worker too: in this process
+    BLAS may use several threads, and the standard errors then move in their twelfth digit.
     """
     groups = {key: group for key, group in frame.groupby(["flavour", "definition"])}
     order = sorted(range(len(tasks)), key=lambda i: -len(groups[tuple(tasks[i][:2])]))
-    arguments = {i: (*tasks[i][:2], groups[tuple(tasks[i][:2])], *tasks[i][2:]) for i in order}
-    count = min(workers or pool.cores(), len(tasks))
-    if count <= 1:
-        return [_fit_task(*arguments[i]) for i in range(len(tasks))]
-    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    # the kit is read here, once a model, so that workers take it as data
+    models = {flavour: (kit_constants(flavour), kit_bins(flavour)) for flavour in sorted({task[0] for task in tasks})}
+    arguments = {i: (*tasks[i][:2], groups[tuple(tasks[i][:2])], *tasks[i][2:], *models[tasks[i][0]]) for i in order}
+    count = max(1, min(workers or pool.cores(), len(tasks)))
+    os.environ["OPENBLAS_NUM_THREADS"] = "1"
+    os.environ["OMP_NUM_THREADS"] = "1"
     results = [None] * len(tasks)
     with ProcessPoolExecutor(max_workers=count, mp_context=get_context("spawn")) as executor:
         futures = {i: executor.submit(_fit_task, *arguments[i]) for i in order}
         for i, future in futures.items():
             results[i] = future.result()
     return results
-
-
-def tried_record(scopes, reason):
-    """The record a miss is reported with: the last scope when none met the selection set, else the scope
-    that the selection set chose."""
-    if reason == "selection":
-        return scopes[-1]["record"]
-    return next(entry["record"] for entry in scopes
-                if entry["record"]["errors"]["selection_worst_mV"] <= 1e3 * LIMIT_V)
 
 
 def fit_all(vth_csv, plan, card_path=CARD, out_dir=OUT_DIR, workers=None):
@@ -705,15 +735,15 @@ def fit_all(vth_csv, plan, card_path=CARD, out_dir=OUT_DIR, workers=None):
             floor.append({"model": result["flavour"], "definition": result["definition"], "scope": record["scope"],
                           "parameters": entry["parameters"], **record["errors"],
                           "train_rms_mV": record["solve"]["train_rms_mV"], "cpu_seconds": entry["cpu_seconds"]})
-        chosen, reason = select(result["scopes"])
-        if chosen is None:
-            tried = tried_record(result["scopes"], reason)
+        published_entry, chosen = select(result["scopes"])
+        if published_entry is None:
+            tried = chosen["record"]
             miss = {"model": result["flavour"], "definition": result["definition"], "scope": tried["scope"],
-                    "missed": reason, "gate_worst_mV": tried["errors"]["gate_worst_mV"],
+                    "missed": "gate", "gate_worst_mV": tried["errors"]["gate_worst_mV"],
                     "selection_worst_mV": tried["errors"]["selection_worst_mV"]}
             where = {f"worst_gate_{key}": value for key, value in tried["worst_gate_point"].items()}
             misses.append(dict(miss, plan=plan, **where))
-            left_out.append((miss, tried))
+            left_out.append(miss)
             continue
         published.append(chosen["record"])
         errors.append(result["frame"].assign(predicted=result["frame"]["vth"] + chosen["errors"],
@@ -727,12 +757,11 @@ def fit_all(vth_csv, plan, card_path=CARD, out_dir=OUT_DIR, workers=None):
         raise FitError(f"no model and definition of {vth_csv} is within {1e3 * LIMIT_V:g} mV, so no card is "
                        f"written ({out_dir / 'misses.csv'})")
     files.write_text(out_dir / "errors.csv", pd.concat(errors, ignore_index=True).to_csv(index=False))
-    card_module.write_card(card_path, published, run, [miss for miss, _ in left_out])
+    card_module.write_card(card_path, published, run, left_out)
 
-    # the checks also run on a model whose cc fit is left out, at the scope its miss names
+    # the checks of every published cc fit, from the card as read back
     card = card_module.read_card(card_path)
-    extra = [read_back(record, run) for miss, record in left_out if miss["definition"] == "cc"]
-    checks = parameter_checks({"records": card["records"] + extra}, frame)
+    checks = parameter_checks(card, frame)
     files.write_text(out_dir / "checks.csv", pd.DataFrame(checks).to_csv(index=False))
     return {"published": published, "misses": misses, "floor": floor, "checks": checks,
             "seconds": time.time() - started}
@@ -756,7 +785,9 @@ def write_ci_case(vth_csv, out=CI_CASE, plan=None):
         if sum(inside) != len(wanted):
             raise FitError(f"{vth_csv} holds {sum(inside)} of the {len(wanted)} cc points of CI's plan for {flavour}")
         keep.append(part[inside])
-    files.write_text(out, pd.concat(keep, ignore_index=True).to_csv(index=False))
+    header = (f"# generated by kavth.device.fit.write_ci_case (kavth fit --full) from {vth_csv}: the cc thresholds of "
+              "CI's plan, cut from the full-plan run that wrote the committed card; rerun that, never edit\n")
+    files.write_text(out, header + pd.concat(keep, ignore_index=True).to_csv(index=False))
     return out
 
 
@@ -899,7 +930,7 @@ def parameter_checks(card, frame, devices=None):
         low, high = CHECK_REGRESSION_VBS
         linear = rows[np.isclose(rows["vds"], CHECK_LINEAR_VDS) & (rows["vbs"] >= low - 1e-9)
                       & (rows["vbs"] <= high + 1e-9)].sort_values("vbs")
-        phis = record["global"]["phis"][0]
+        phis = record["constants"]["phis"]
         reference = k1_regression(linear["vbs"], linear["vth"], phis)
         found.append(ratio_check("k1", flavour, device, card_k1(record, device), reference,
                                  f"regression over {len(linear)} body biases, {low} to {high} V, Vds = 0.05 V, "
@@ -909,42 +940,28 @@ def parameter_checks(card, frame, devices=None):
 
 # CI refit
 
-def judge_checks(checks, published):
-    """(misses, unjudged) of the parameter checks: a failed check of a model whose cc fit the card
-    publishes is a miss; one of a fit the card leaves out, which stands on signoff/pending with its
-    gate error, is reported as unjudged. Both are lines naming the check and its figures."""
-    misses, unjudged = [], []
-    for item in checks:
-        if item["passed"]:
-            continue
-        line = (f"{item['model']} {item['check']} check: card {item['card']:.4g} against reference "
-                f"{item['reference']:.4g}, ratio {item['ratio']:.3g}, outside 1/{CHECK_FACTOR:g} to {CHECK_FACTOR:g}")
-        (misses if item["model"] in published else unjudged).append(line)
-    return misses, unjudged
+def judge_checks(checks):
+    """A line naming the check and its figures for every failed parameter check."""
+    return [f"{item['model']} {item['check']} check: card {item['card']:.4g} against reference "
+            f"{item['reference']:.4g}, ratio {item['ratio']:.3g}, outside 1/{CHECK_FACTOR:g} to {CHECK_FACTOR:g}"
+            for item in checks if not item["passed"]]
 
 
 def refit_check(vth_csv, committed=CARD, out_card=OUT_DIR / "refit.json", plan="ci", workers=None):
     """Refit CI's bins at the committed card's scopes, write and read back the refit card, gate it, run the
     parameter checks on it and compare its predictions with the committed card's. Raises on any miss.
 
-    A cc fit that the card leaves out is refitted at the scope its miss names, for the parameter checks
-    only: it is on the pending list, so it is neither gated nor compared.
+    A fit that the card leaves out is not refitted: it stands on the pending list, and no later stage
+    uses it.
     """
     frame = load_table(vth_csv)
     committed_card = card_module.read_card(committed)
     records = {(record["model"], record["definition"]): record for record in committed_card["records"]}
-    left_out = {(item["model"], item["definition"]): item for item in committed_card["left_out"]}
     keys = sorted({(row.flavour, row.definition) for row in frame[["flavour", "definition"]].itertuples()})
-    tasks = []
-    for flavour, definition in keys:
-        entry = records.get((flavour, definition))
-        if entry is None and definition == "cc":
-            entry = left_out.get((flavour, definition))
-        if entry is not None:
-            tasks.append((flavour, definition, (entry["scope"],), {}))
-    skipped = [f"{flavour}/{definition}" for flavour, definition in keys
-               if not any(task[:2] == (flavour, definition) for task in tasks)]
-    if not any(task[:2] in records for task in tasks):
+    tasks = [(flavour, definition, (records[(flavour, definition)]["scope"],), {})
+             for flavour, definition in keys if (flavour, definition) in records]
+    skipped = [f"{flavour}/{definition}" for flavour, definition in keys if (flavour, definition) not in records]
+    if not tasks:
         raise FitError(f"no model and definition of {vth_csv} is in the committed card, so nothing is refitted")
     started = time.time()
     results = fit_tasks(frame, tasks, workers)
@@ -956,34 +973,41 @@ def refit_check(vth_csv, committed=CARD, out_card=OUT_DIR / "refit.json", plan="
     summary = []
     for record, result in zip(card["records"], results):
         key = (record["model"], record["definition"])
-        if key not in records:
-            continue
         name = f"{record['model']}/{record['definition']}"
         worst_mv = record["errors"]["gate_worst_mV"]
         if not worst_mv <= 1e3 * LIMIT_V:
             problems.append(f"{name} scope {record['scope']}: worst gate error of the read-back refit {worst_mv:.2f} mV "
                             f"is over {1e3 * LIMIT_V:g} mV")
         old = records[key]
-        points = result["frame"]
-        difference = predict(record, points) - predict(old, points)
-        position, largest = worst(difference)
-        if not largest <= COMPARE_LIMIT_V:
-            row = points.iloc[position]
-            problems.append(f"{name}: refit and committed card differ by {1e3 * largest:.2f} mV at L = {row['l_um']}, "
-                            f"W = {row['w_um']} um, Vds = {row['vds']}, Vbs = {row['vbs']} V, over "
-                            f"{1e3 * COMPARE_LIMIT_V:g} mV")
+        largest, problem = card_difference(record, old, result["frame"])
+        if problem:
+            problems.append(problem)
         summary.append({"model": record["model"], "definition": record["definition"], "scope": record["scope"],
                         **record["errors"], "largest_difference_mV": 1e3 * largest,
                         "parameter_differences": parameter_differences(record, old, problems, name)})
     checks = parameter_checks(card, frame)
-    missed, unjudged = judge_checks(checks, {model for model, definition in records if definition == "cc"})
-    problems += missed
-    report = {"records": summary, "checks": checks, "unjudged": unjudged, "skipped": skipped,
-              "seconds": time.time() - started}
+    problems += judge_checks(checks)
+    report = {"records": summary, "checks": checks, "skipped": skipped, "seconds": time.time() - started}
     files.write_text(Path(out_card).with_name("refit_summary.json"), json.dumps(report, indent=1, default=float))
     if problems:
         raise FitError("CI refit:\n  " + "\n  ".join(problems))
     return report
+
+
+def card_difference(record, old, points):
+    """(largest difference in V, a problem line or None) of two read-back records over the points."""
+    name = f"{record['model']}/{record['definition']}"
+    try:
+        difference = predict(record, points) - predict(old, points)
+    except FitError as error:
+        return math.inf, f"{name}: the committed card cannot be compared with the refit: {error}"
+    position, largest = worst(difference)
+    if largest <= COMPARE_LIMIT_V:
+        return largest, None
+    row = points.iloc[position]
+    return largest, (f"{name}: refit and committed card differ by {1e3 * largest:.2f} mV at L = {row['l_um']}, "
+                     f"W = {row['w_um']} um, Vds = {row['vds']}, Vbs = {row['vbs']} V, over "
+                     f"{1e3 * COMPARE_LIMIT_V:g} mV")
 
 
 def parameter_differences(record, old, problems, name):

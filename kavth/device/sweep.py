@@ -1,5 +1,6 @@
 """Id-Vgs curves of every device in a flavour's plan, from one DC sweep of a shared gate."""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -58,14 +59,15 @@ def sweep_job(session, model, devices, plan, cache_dir, root):
     return {"vgs": np.asarray(result["vgs"]), "id": np.asarray(result["id"])}
 
 
-# A job parses the model library (about 4 s) and then sweeps its devices at about 0.07 s each,
-# so a flavour is split over the workers only in runs of at least this many devices.
-LEAST_DEVICES_PER_JOB = 250
+# A job parses the model library (about 4 s) and then sweeps its devices at about 0.07 s each.
+# The split is by count alone, never by the number of workers, because a device's curve moves by
+# round-off with the circuit it shares, and the fit's optimum moved with it.
+DEVICES_PER_JOB = 1000
 
 
-def _shares(devices, workers):
-    """A flavour's devices in nearly equal runs, in plan order: one a worker, none below the least."""
-    count = max(1, min(workers, len(devices) // LEAST_DEVICES_PER_JOB))
+def _shares(devices):
+    """A flavour's devices in nearly equal runs of at most DEVICES_PER_JOB, in plan order."""
+    count = max(1, math.ceil(len(devices) / DEVICES_PER_JOB))
     edges = np.linspace(0, len(devices), count + 1).round().astype(int)
     return [devices[start:end] for start, end in zip(edges, edges[1:])]
 
@@ -79,7 +81,7 @@ def sweep(flavours=None, name="ci", out_dir="build/sweep", cache_dir="build/cach
     for flavour in flavours:
         sweep_plan.check_plan(plan, flavour)
         model, devices = sweep_plan.points(plan, flavour, name)
-        shares = _shares(devices, pool.cores())
+        shares = _shares(devices)
         for share in shares:
             jobs.append((sweep_job, (model, share, plan, str(Path(cache_dir).resolve()), str(Path.cwd()))))
         tables.append((flavour, model, devices, len(shares)))

@@ -81,15 +81,15 @@ kavth.sh checks that these are on the machine and stops when one is missing. The
 
 ## How the devices are swept
 
-kavth/plans/sky130.toml lists L, W, Vds and Vbs for six models (the five flavours and sky130_fd_pr__special_nfet_01v8, which the cells use) and is written by `kavth plan` from the kit's bins (kavth.device.cards reads every card the combined tt corner includes) and from the transistor sizes of the eight cells in the kit's cell netlist. Every kit L bin from the least length to 8 um holds training lengths at 10, 50 and 90% of the bin in 1/L, selection lengths at 30 and 70% and gate lengths at 2 and 98%, so no length sits on a bin edge. Each W bin of the cells' range, and each bin that holds a cell's width, gets a training width at its geometric middle, and one wide device sits in the 3 to 5 um bin. A point's split is what the fit may use it for:
+kavth/plans/sky130.toml lists L, W, Vds and Vbs for six models (the five flavours and sky130_fd_pr__special_nfet_01v8, which the cells use) and is written by `kavth plan` from the kit's bins (kavth.device.cards reads every card the combined tt corner includes) and from the transistor sizes of the eight cells in the kit's cell netlist. Every kit L bin from the least length to 8 um holds training lengths at 10, 50 and 90% of the bin in 1/L, selection lengths at 5 and 95% and gate lengths at 2, 30, 70 and 98%, so no length sits on a bin edge. Every W bin from the least width to the 3 to 5 um bin holds training widths at 10 and 90% of the bin in 1/W, and a bin that holds a cell's width a third at its geometric middle. Training Vds is 0.05, 0.1, 0.3, 0.6, 0.9, 1.35 and 1.8 V and training Vbs 0, -0.4, -0.8 and -1.2 V. The plan also holds 10 random points for every fitted bin and definition (L uniform in 1/L, W uniform in the bin, Vbs uniform over the plan's range, Vds uniform in the definition's own band), drawn by `kavth plan` with a seed taken from the model, the bin's edges and the definition. A point's split is what the fit may use it for:
 
 | split | points |
 |---|---|
 | train | training lengths at a training Vds and Vbs |
-| selection | selection lengths at every bias, used only to choose the fit's scope |
-| gate | gate lengths, training lengths at an unseen Vds or Vbs, and every transistor size of the eight cells at every bias |
+| selection | selection lengths at every bias, and training lengths at Vds = 0.45 V or Vbs = -0.6 V, used only to choose the fit's scope |
+| gate | gate lengths, training lengths at another unseen Vds or Vbs, every transistor size of the eight cells at every bias, and the random points |
 
-CI's plan (`ci`) is the least L bin of every model at the widths of the cells' W bins, with the cells' own sizes and every bias of the full plan. A flavour's devices are split over the workers in runs of at least 250 devices, because each job parses the model library once (about 4 s). One circuit holds every device of a job, each with its own drain and body source, and one DC sweep of the shared gate from 0 to 1.8 V in 1 mV steps gives all their curves (reltol 1e-5, abstol 1e-14, gmin 1e-15). Voltages follow the chapter: Vbs is body minus source and negative under reverse bias for NMOS, and PMOS curves are mirrored into the NMOS frame before anything else reads them.
+CI's plan (`ci`) is the least L bin of every model at the widths of the cells' W bins, with the cells' own sizes, the random points of those bins and every bias of the full plan. A flavour's devices are split into jobs of at most 1000 devices by count alone, never by the number of workers, because a device's curve moves by round-off with the circuit it shares and the fit's optimum once moved with it. Each job parses the model library once (about 4 s). One circuit holds every device of a job, each with its own drain and body source, and one DC sweep of the shared gate from 0 to 1.8 V in 1 mV steps gives all their curves (reltol 1e-5, abstol 1e-14, gmin 1e-15). Voltages follow the chapter: Vbs is body minus source and negative under reverse bias for NMOS, and PMOS curves are mirrored into the NMOS frame before anything else reads them.
 
 | definition | Vth | used at |
 |---|---|---|
@@ -104,7 +104,7 @@ Every Vth shift in kavth is a gate shift (the inner gate of an NMOS is its outer
 
 ## The threshold fit
 
-kavth.device.fit fits the threshold expression of the chapter (section 3.4: body effect with K1 and K2, lateral doping NLX, narrow width K3, K3B and W0, roll-off, and DIBL linear in Vds) to each model and definition, in the chapter's voltage frame. Seven parameters that enter nonlinearly (Phis, NLX, DVT1, DVT2, DSUB, a length offset and W0) are varied by lmfit from fixed starting points, and the parameters that enter linearly are solved by ridged least squares inside every residual. Because the kit's models are binned, the fit climbs a ladder of scopes and publishes the simplest that meets 10 mV on the selection set.
+kavth.device.fit fits the threshold expression of the chapter (section 3.4: body effect with K1 and K2, lateral doping NLX, narrow width K3, K3B and W0, roll-off, and DIBL linear in Vds) to each model and definition, in the chapter's voltage frame. Phis is held at the chapter's surface potential 2 Vtm ln(NCH/ni), with NCH the card's ndep (1.7e17 cm^-3 on every card, 0.836 V at 25 C), because a free Phis trades against K1 inside one L bin and the fitted K1 then moved with round-off. Six parameters that enter nonlinearly (NLX, DVT1, DVT2, DSUB, a length offset and W0) are varied by lmfit from fixed starting points, and the parameters that enter linearly are solved by ridged least squares inside every residual. Because the kit's models are binned, the fit tries a ladder of scopes and publishes the one with the least worst error on the selection set, the simpler one on a tie.
 
 | scope | adds |
 |---|---|
@@ -115,7 +115,7 @@ kavth.device.fit fits the threshold expression of the chapter (section 3.4: body
 | E | a Vds^2 DIBL term in each bin (beyond the chapter) |
 | F | 1/Leff^2 terms on K1, K2 and ETA0 in each bin (beyond the chapter) |
 
-The published scope is then judged on the gate set, and a fit whose worst gate error passes 10 mV is left out of models/fitcard.json and stands on signoff/pending with that error. Every figure of the card is computed from the card as written and read back. `kavth fit --full` writes the card, build/fit (floor, errors, misses and checks) and tests/cases/fit_ci_vth.csv (CI's points cut from the full run, for the refit test), and fails unless its misses equal the definition rows of plan full on signoff/pending. In CI, `kavth fit` refits the least L bin of every model at the card's scopes, holds the refit to 10 mV on its gate set and to within 10 mV of the committed card, and runs three checks at one named device per model, each within a factor of 1.5: the body-effect slope and the DIBL slope against two-point values from the sweep, and K1 against a separately coded regression of extracted Vth on sqrt(Phis - Vbs) and Vbs. A model whose cc fit the card leaves out is refitted at the scope its miss names, for the checks only; a check that fails there is printed, not judged, and stands on that fit's pending row (pfet_01v8's K1 on the least bin, ratio 0.445).
+The published scope is then judged on the gate set, and a fit whose worst gate error passes 10 mV is left out of models/fitcard.json and stands on signoff/pending with that error. Every figure of the card is computed from the card as written and read back. `kavth fit --full` writes the card, build/fit (floor, errors, misses and checks) and tests/cases/fit_ci_vth.csv (CI's points cut from the full run, for the refit test), and fails unless its misses equal the definition rows of plan full on signoff/pending. In CI, `kavth fit` refits the least L bin of every model at the card's scopes, holds the refit to 10 mV on its gate set and to within 10 mV of the committed card, and runs three checks at one named device per model, each within a factor of 1.5: the body-effect slope and the DIBL slope against two-point values from the sweep, and K1 against a separately coded regression of extracted Vth on sqrt(Phis - Vbs) and Vbs. A fit the card leaves out is neither refitted nor used by any later stage.
 
 ## Bin edges
 
