@@ -13,6 +13,7 @@ from kavth import plan as plan_module
 from kavth import report as report_module
 from kavth import scenario as scenario_module
 from kavth.cell import characterise as char_module
+from kavth.plans import scenarios as scenario_plan
 from kavth.cell import lef, liberty
 from kavth.cell.header import read_thresholds
 from kavth.spice import kit, pool
@@ -215,7 +216,7 @@ def run_device_report(out):
 
 def library_name(scenario):
     """kavth_sc_hd__tt_025C_1v80 for the nominal scenario, with the scenario's suffix otherwise."""
-    definition = scenario_module.definition(scenario)
+    definition = scenario_plan.definition(scenario)
     corner = char_module.load_plan()["corner"][definition["corner"]]
     name = LIBRARY_PREFIX + corner["kit_liberty"]
     if definition["form"] != "nominal":
@@ -226,18 +227,18 @@ def library_name(scenario):
 def write_netlists(cells, scenario=None):
     """Shifted netlists of the named scenario, or of every shifted scenario `kavth all` builds."""
     names = [scenario] if scenario else [name for name in SCENARIOS
-                                         if scenario_module.definition(name)["form"] != "nominal"]
+                                         if scenario_plan.definition(name)["form"] != "nominal"]
     for name in names:
-        if scenario_module.definition(name)["form"] == "nominal":
+        if scenario_plan.definition(name)["form"] == "nominal":
             raise StageError(f"netlists: scenario {name} is nominal and characterises the extracted netlists")
         record = scenario_module.write_netlists(name, cells)
-        print(f"wrote {len(cells)} netlists into {scenario_module.NETLISTS / name} and {record}")
+        print(f"wrote {len(cells)} netlists into {scenario_plan.NETLISTS / name} and {record}")
 
 
 def characterise(cells, scenario, out_dir):
     if not cells:
         raise StageError("characterise: no cells named")
-    scenario_module.definition(scenario)
+    scenario_plan.definition(scenario)
     for record in char_module.characterise_cells(cells, scenario, out_dir=out_dir):
         cell = record["cell"]
         cost = record["cost"]
@@ -294,7 +295,7 @@ def write_liberty(cells, scenario, char_dir, out, carry=False, committed_dir=COM
     as it stands from the committed library of the scenario."""
     if not cells:
         raise StageError("liberty: no cells named, and a library without cells is no library")
-    definition = scenario_module.definition(scenario)
+    definition = scenario_plan.definition(scenario)
     plan = char_module.load_plan()
     corner = plan["corner"][definition["corner"]]
     unknown = [cell for cell in cells if cell not in ALL_CELLS]
@@ -430,7 +431,7 @@ def main(argv=None):
             # every cell's shifted netlist, because signoff simulates the carried cells on them too
             carry = sorted(args.cells) != sorted(ALL_CELLS)
             for scenario in SCENARIOS:
-                if scenario_module.definition(scenario)["form"] != "nominal":
+                if scenario_plan.definition(scenario)["form"] != "nominal":
                     write_netlists(ALL_CELLS, scenario)
                 characterise_with_cost(args.cells, scenario, args.char_dir)
                 write_liberty(args.cells, scenario, args.char_dir, None, carry)

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from kavth.cell.netlist import NetlistError, compare, polarity, read_netlist, write_shifted
+from kavth.cell.netlist import NetlistError, compare, read_netlist, write_shifted
+from kavth.device.shift import PolarityError, polarity
 
 EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
 CELLS = sorted(EXTRACTED.glob("*.spice"))
@@ -220,5 +221,5 @@ def test_polarity():
     assert polarity("sky130_fd_pr__nfet_01v8") == "n"
     assert polarity("sky130_fd_pr__special_nfet_01v8") == "n"
     assert polarity("sky130_fd_pr__pfet_01v8_hvt") == "p"
-    with pytest.raises(NetlistError, match="polarity of model nokit_mos"):
+    with pytest.raises(PolarityError, match="polarity of model nokit_mos"):
         polarity("nokit_mos")

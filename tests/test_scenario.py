@@ -1,5 +1,6 @@
-"""Scenarios read against their forms, and the shifted netlists and shifts the netlists stage writes."""
+"""Scenarios read against their forms, the shifts and netlists they give, and the layers that read them."""
 
+import ast
 import json
 import shutil
 from pathlib import Path
@@ -8,8 +9,10 @@ import pytest
 
 from kavth import cli, plan, scenario
 from kavth.cell import netlist
+from kavth.plans import scenarios as plans
 
 EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
+PACKAGE = Path(scenario.__file__).resolve().parent
 CELLS = ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__and2_1"]
 
 # unequal shifts, so that a polarity mix-up shows
@@ -45,16 +48,16 @@ def stage(tmp_path):
 # the plan
 
 def test_shifted_scenario_of_the_project():
-    entry = scenario.definition("tt_dvth_p30")
+    entry = plans.definition("tt_dvth_p30")
     assert entry == {"corner": "tt", "form": "uniform", "dvn_mv": 30, "dvp_mv": 30}
-    assert scenario.nominal_of("tt_dvth_p30") == "tt"
-    assert scenario.netlist("tt_dvth_p30", "sky130_fd_sc_hd__inv_1") == Path(
+    assert plans.nominal_of("tt_dvth_p30") == "tt"
+    assert plans.netlist("tt_dvth_p30", "sky130_fd_sc_hd__inv_1") == Path(
         "build/netlists/tt_dvth_p30/sky130_fd_sc_hd__inv_1.sp")
 
 
 def test_unknown_name_is_named(tmp_path):
     with pytest.raises(scenario.ScenarioError, match=r"no scenario named 'tt_dvth_p03'.*tt, tt_mixed"):
-        scenario.definition("tt_dvth_p03", write_plan(tmp_path))
+        plans.definition("tt_dvth_p03", write_plan(tmp_path))
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -73,7 +76,7 @@ def test_garbled_plan_names_file_section_and_key(tmp_path, old, new, says):
     assert old in PLAN
     path = write_plan(tmp_path, PLAN.replace(old, new, 1))
     with pytest.raises(plan.PlanError, match=f"{path}: {says}" if says != "not TOML" else says):
-        scenario.definition("tt", path)
+        plans.definition("tt", path)
 
 
 # the netlists stage
@@ -114,7 +117,7 @@ def test_refused_netlist_is_never_left(stage, monkeypatch):
     record.parent.mkdir(parents=True)
     record.write_text("{}")
 
-    def refuse(source, target, dvn_mv, dvp_mv):
+    def refuse(source, target, dvn_mv=None, dvp_mv=None, by_instance=None):
         if CELLS[1] in str(source):
             raise netlist.NetlistError(f"{target} is not {source} shifted")
 
@@ -152,3 +155,43 @@ def test_netlists_stage_refuses_nominal_and_unknown(capsys):
     assert "scenario tt is nominal" in capsys.readouterr().err
     assert cli.main(["netlists", "--scenario", "tt_dvth_p03"]) == 1
     assert "no scenario named 'tt_dvth_p03'" in capsys.readouterr().err
+
+
+# layering
+
+def _imports(path):
+    found = []
+    for node in ast.walk(ast.parse(path.read_text(), filename=str(path))):
+        if isinstance(node, ast.Import):
+            found += [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            found.append(node.module)
+            found += [f"{node.module}.{alias.name}" for alias in node.names]
+    return found
+
+
+def test_device_imports_nothing_from_cell():
+    sources = sorted((PACKAGE / "device").glob("*.py"))
+    assert sources
+    for path in sources:
+        crossing = [name for name in _imports(path) if name == "kavth.cell" or name.startswith("kavth.cell.")]
+        assert not crossing, f"{path.name} imports {crossing}"
+
+
+def test_shift_convention_imports_no_sweep_at_load():
+    # sweep takes its polarity from shift, so shift may import it inside a function only
+    tree = ast.parse((PACKAGE / "device" / "shift.py").read_text())
+    names = []
+    for node in tree.body:
+        if isinstance(node, ast.Import):
+            names += [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            names += [node.module] + [f"{node.module}.{alias.name}" for alias in node.names]
+    assert "kavth.device.sweep" not in names
+
+
+def test_cell_reads_scenarios_from_the_plans_reader():
+    for name in ("characterise.py", "bridge.py"):
+        found = _imports(PACKAGE / "cell" / name)
+        assert "kavth.plans.scenarios" in found and "kavth.scenario" not in found, name
+

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kavth.cell.netlist import polarity, read_netlist, write_shifted
+from kavth.cell.netlist import read_netlist, write_shifted
+from kavth.device.shift import polarity
 from kavth.spice import kit, pool
 from kavth.spice.circuit import Circuit
 

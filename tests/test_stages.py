@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from kavth import cli, plan, scenario
+from kavth import cli, plan
+from kavth.plans import scenarios as scenario
 from kavth.cell import characterise, liberty
 from kavth.cell.header import HeaderError, read_thresholds
 from kavth.device import sweep, sweep_plan

@@ -13,7 +13,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from kavth import files
-from kavth import scenario as scenario_module
+from kavth.plans import scenarios as scenario_plan
 from kavth.cell import characterise, kitindex, netlist
 from kavth.cell.bench import Bench
 from kavth.cell.recipes import NS, PF, Arc
@@ -327,7 +327,7 @@ def bridge_cell(cell, record, out=OUT, cache_dir="build/cache", workers=None, ex
     started = time.time()
     source = Path(record["netlist"])
     written = bridge_netlist(cell, source, out)
-    corner = scenario_module.definition(NOMINAL)["corner"]
+    corner = scenario_plan.definition(NOMINAL)["corner"]
     setup = characterise.setup_for(cell, "bridge", written, cache_dir, corner)
     arcs = cell_plan(cell, record)
 

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from kavth import files, plan
-from kavth import scenario as scenario_module
+from kavth.plans import scenarios as scenario_plan
 from kavth.cell import kitindex, measure, recipes
 from kavth.cell.bench import SUPPLIES, Bench, Edge, cross
 from kavth.cell.header import read_thresholds
@@ -958,8 +958,8 @@ def characterise_cells(cells, scenario="tt", out_dir="build/char", cache_dir="bu
 
 def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
     started, parent_cpu = time.time(), time.process_time()
-    definition = scenario_module.definition(scenario)
-    netlist = netlist or scenario_module.netlist(scenario, cell)
+    definition = scenario_plan.definition(scenario)
+    netlist = netlist or scenario_plan.netlist(scenario, cell)
     if not Path(netlist).is_file():
         raise CharacteriseError(f"no netlist for {cell} at {netlist}; run signoff extract first")
     setup = setup_for(cell, scenario, netlist, cache_dir, definition["corner"])
@@ -973,7 +973,7 @@ def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
     first_slews, first_loads = kitindex.index(cell, *_any_delay(cell), "cell_rise")
     nominal = None
     if definition["form"] != "nominal" and CHECKS[cell]:
-        base = scenario_module.nominal_of(scenario)
+        base = scenario_plan.nominal_of(scenario)
         nominal = load_record(Path(out_dir) / base / f"{cell}.json", cell, base)
     searches = []
     for check in CHECKS[cell]:

@@ -7,8 +7,7 @@ import tempfile
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-# internal gate minus external gate, per mV of the polarity's shift; a positive shift is slower
-GATE_OFFSET = {"n": -1, "p": 1}
+from kavth.device.shift import GATE_OFFSET, PolarityError, polarity
 
 # The shift is a current source across a resistor (the Norton form of a series gate source), not a
 # voltage source, because ngspice holds a voltage source's branch current to abstol, and at the
@@ -138,14 +137,6 @@ class Netlist:
         return self.of_kind(CurrentSource)
 
 
-def polarity(model):
-    name = model.lower()
-    found = [kind for kind, word in (("n", "nfet"), ("p", "pfet")) if word in name]
-    if len(found) != 1:
-        raise NetlistError(f"cannot tell the polarity of model {model}")
-    return found[0]
-
-
 def spice_number(text):
     found = NUMBER.match(text)
     if not found:
@@ -256,6 +247,13 @@ def _shift(kind, dvn_mv, dvp_mv):
     return dvn_mv if kind == "n" else dvp_mv
 
 
+def _kind(transistor):
+    try:
+        return polarity(transistor.model)
+    except PolarityError as error:
+        raise NetlistError(str(error)) from None
+
+
 def internal_net(transistor):
     return f"{transistor.gate}__dvth_{transistor.name}"
 
@@ -272,7 +270,7 @@ def shift_elements(transistor, dvn_mv, dvp_mv):
     The source drives its current into the internal gate, which returns through the resistor, so
     the internal gate sits the current times SHIFT_OHMS above the external one.
     """
-    kind = polarity(transistor.model)
+    kind = _kind(transistor)
     nets = (transistor.gate, internal_net(transistor))
     amps = gate_offset_volts(kind, dvn_mv, dvp_mv) / SHIFT_OHMS
     if amps == 0:
@@ -352,7 +350,7 @@ def _put_back(card, resistors, currents, uses, dvn_mv, dvp_mv, problems):
                         f"{card.gate} beside {current.name}")
     else:
         try:
-            kind = polarity(card.model)
+            kind = _kind(card)
         except NetlistError as error:
             problems.append(f"{card.name}: {error}")
         else:

@@ -1,4 +1,4 @@
-"""Series gate source against delvto on one device per flavour."""
+"""The project's shift convention, and the series gate source against delvto on one device per flavour."""
 
 import re
 from pathlib import Path
@@ -6,16 +6,34 @@ from pathlib import Path
 import numpy as np
 
 from kavth.device import extract
-from kavth.cell.netlist import GATE_OFFSET, polarity
 from kavth.device import sweep_plan
-from kavth.device.sweep import frame_sign, load_plan
 from kavth.spice import decks, kit, pool
 from kavth.spice.cache import Cache
 from kavth.spice.circuit import Circuit
 
+# internal gate minus external gate, per mV of the polarity's shift; a positive shift is slower
+GATE_OFFSET = {"n": -1, "p": 1}
+
 
 class ShiftError(RuntimeError):
     pass
+
+
+class PolarityError(ValueError):
+    pass
+
+
+def polarity(model):
+    name = model.lower()
+    found = [kind for kind, word in (("n", "nfet"), ("p", "pfet")) if word in name]
+    if len(found) != 1:
+        raise PolarityError(f"cannot tell the polarity of model {model}")
+    return found[0]
+
+
+def frame_sign(model):
+    """+1 for NMOS, -1 for PMOS: real terminal voltages and currents are the frame's times this."""
+    return 1 if polarity(model) == "n" else -1
 
 
 def gate_source_value(model, shift_mv):
@@ -73,6 +91,9 @@ def compare_job(session, model, l_um, w_um, vds, shift_mv, plan, cache_dir, root
 
 def compare(shift_mv=30.0, vds=0.05, cache_dir="build/cache", executor=None):
     """One device a flavour: its least length, at the plan's width nearest the report's."""
+    # sweep takes its polarity from here, so it is imported only when a comparison runs
+    from kavth.device.sweep import load_plan
+
     plan = load_plan()
     jobs = []
     for flavour, entry in plan["flavour"].items():

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from kavth import plan as plan_module
-from kavth.cell.netlist import polarity
 from kavth.device import sweep_plan
+from kavth.device.shift import frame_sign
 from kavth.spice import decks, kit, pool
 from kavth.spice.cache import Cache
 from kavth.spice.circuit import Circuit
@@ -21,11 +21,6 @@ SPLITS = ("train", "selection", "gate")
 
 def load_plan(path=sweep_plan.PLAN):
     return sweep_plan.load_plan(path)
-
-
-def frame_sign(model):
-    """+1 for NMOS, -1 for PMOS: real terminal voltages and currents are the frame's times this."""
-    return 1 if polarity(model) == "n" else -1
 
 
 def render(model, devices, plan):

@@ -1,0 +1,1 @@
+"""Sweep plans, the cells' plan and the Vth scenarios, with the reader of the scenarios."""

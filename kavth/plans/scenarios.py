@@ -1,0 +1,69 @@
+"""Vth scenarios by name and form, and the netlists each one characterises."""
+
+import math
+from pathlib import Path
+
+from kavth import plan
+
+PLAN = Path(__file__).resolve().parent / "scenarios.toml"
+NETLISTS = Path("build/netlists")
+
+# keys of each form
+FORMS = {
+    "nominal": {"corner": "str", "form": "str"},
+    "uniform": {"corner": "str", "form": "str", "dvn_mv": "number", "dvp_mv": "number"},
+}
+SCHEMA = {"scenario": {"*": "table"}}
+
+
+class ScenarioError(plan.PlanError):
+    pass
+
+
+def _check_entry(path, name, entry):
+    section = f"scenario.{name}"
+
+    # every key any form knows, so a misspelt key is named before a missing form
+    known = {key.rstrip("?") + "?": kind for form in FORMS.values() for key, kind in form.items()}
+    plan.check(entry, known, path, section)
+    if "form" not in entry:
+        raise ScenarioError(f"{path}: [{section}] has no form")
+    if entry["form"] not in FORMS:
+        raise ScenarioError(f"{path}: [{section}] form must be one of {tuple(FORMS)}, not {entry['form']!r}")
+    plan.check(entry, FORMS[entry["form"]], path, section)
+    for key in ("dvn_mv", "dvp_mv"):
+        if key in entry and not math.isfinite(entry[key]):
+            raise ScenarioError(f"{path}: [{section}] {key} must be a finite number, not {entry[key]!r}")
+
+
+def load_plan(path=PLAN):
+    found = plan.load(path, SCHEMA)
+    for name, entry in found["scenario"].items():
+        _check_entry(path, name, entry)
+    return found
+
+
+def definition(name, path=PLAN):
+    scenarios = load_plan(path)["scenario"]
+    if name not in scenarios:
+        raise ScenarioError(f"no scenario named {name!r} in {path} (defined: {', '.join(sorted(scenarios))})")
+    return scenarios[name]
+
+
+def nominal_of(name, path=PLAN):
+    """The nominal scenario at the same corner, whose results a shifted search starts from."""
+    scenarios = load_plan(path)["scenario"]
+    corner = definition(name, path)["corner"]
+    found = [other for other, entry in scenarios.items() if entry["form"] == "nominal" and entry["corner"] == corner]
+    if len(found) != 1:
+        raise ScenarioError(f"{path}: corner {corner} needs exactly one nominal scenario, not {found}")
+    return found[0]
+
+
+def netlist(name, cell, extracted_dir="build/extracted", path=PLAN):
+    """The netlist a scenario characterises: the extracted cell when nominal."""
+    entry = definition(name, path)
+    if entry["form"] == "nominal":
+        return Path(extracted_dir) / f"{cell}.spice"
+    return NETLISTS / name / f"{cell}.sp"
+
