@@ -2,13 +2,14 @@
 
 import ast
 import json
+import math
 import shutil
 from pathlib import Path
 
 import pytest
 
 from kavth import cli, plan, scenario
-from kavth.cell import netlist
+from kavth.cell import bridge, netlist
 from kavth.plans import scenarios as plans
 
 EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
@@ -195,3 +196,44 @@ def test_cell_reads_scenarios_from_the_plans_reader():
         found = _imports(PACKAGE / "cell" / name)
         assert "kavth.plans.scenarios" in found and "kavth.scenario" not in found, name
 
+
+# the per-instance netlist writer
+
+INVERTER = EXTRACTED / "sky130_fd_sc_hd__inv_1.spice"
+
+
+def test_per_instance_writer_gives_each_its_own_offset(tmp_path):
+    # X0 is the NMOS, X1 the PMOS; unequal values of both signs
+    target = netlist.write_shifted(INVERTER, tmp_path / "own.sp", by_instance={"X0": 47.5, "X1": -12.0})
+    copy = netlist.read_netlist(target)
+    currents = {card.name: card.text() for card in copy.currents}
+    # the NMOS gate 47.5 mV below A, the PMOS gate 12 mV below A, which lowers its abs(Vth)
+    assert currents == {"Idvth_X0": "Idvth_X0 A A__dvth_X0 -0.00475", "Idvth_X1": "Idvth_X1 A A__dvth_X1 -0.0012"}
+    assert target.read_text().splitlines()[0].endswith("with each transistor's own dV")
+    netlist.compare(INVERTER, target, by_instance={"X0": 47.5, "X1": -12.0})
+    with pytest.raises(netlist.NetlistError, match=r"X0 \(NMOS\): Idvth_X0 puts the gate at external -47.5 mV, its "
+                                                   r"own dV = -12 mV needs external \+12 mV"):
+        netlist.compare(INVERTER, target, by_instance={"X0": -12.0, "X1": 47.5})
+    with pytest.raises(netlist.NetlistError, match=r"shifted by dVn = \+47.5 mV, dVp = \+0 mV"):
+        netlist.compare(INVERTER, target, 47.5, 0.0)
+
+
+@pytest.mark.parametrize("shift, says", [
+    ({"X0": 47.5}, "no dV for X1"),
+    ({"X0": 47.5, "X1": 0.0, "X9": 1.0}, "a dV for X9, which is no transistor there"),
+    ({"X0": math.nan, "X1": 0.0}, "shift of nan mV"),
+], ids=["missing instance", "extra instance", "nan"])
+def test_per_instance_writer_refuses_an_incomplete_shift(tmp_path, shift, says):
+    with pytest.raises(netlist.NetlistError, match=says):
+        netlist.write_shifted(INVERTER, tmp_path / "never.sp", by_instance=shift)
+    assert not (tmp_path / "never.sp").exists()
+    with pytest.raises(netlist.NetlistError, match="either"):
+        netlist.write_shifted(INVERTER, tmp_path / "never.sp", 30.0, 30.0, by_instance={"X0": 1.0, "X1": 1.0})
+
+
+def test_bridge_sources_take_each_instance_dv(tmp_path):
+    written = bridge.bridge_netlist("sky130_fd_sc_hd__inv_1", INVERTER, tmp_path)
+    assert bridge.source_commands(INVERTER, written, by_instance={"X0": 47.5, "X1": 0.0}) == [
+        "alter @i.xdut.idvth_x0[dc] = -0.00475", "alter @i.xdut.idvth_x1[dc] = 0"]
+    with pytest.raises(netlist.NetlistError, match="no dV for X1"):
+        bridge.source_commands(INVERTER, written, by_instance={"X0": 47.5})

@@ -89,20 +89,23 @@ def bridge_netlist(cell, source, out=OUT):
     return netlist.write_shifted(source, Path(out) / "netlists" / f"{cell}.sp", 0.0, 0.0)
 
 
-def source_commands(source, written, dvn_mv, dvp_mv):
-    """An alter of every gate current source of the loaded bridge netlist to the shift (dVn, dVp).
+def source_commands(source, written, dvn_mv=None, dvp_mv=None, by_instance=None):
+    """An alter of every gate current source of the loaded bridge netlist to the shift (dVn, dVp),
+    or with `by_instance` ({instance: dV}) to each transistor's own.
 
     Each value is the one write_shifted would give the same transistor at that shift, so the
     writer's convention is the only one. Every source is set, so the circuit's state is the same
     whatever ran before.
     """
+    shift = netlist.Shift(dvn_mv, dvp_mv, by_instance)
     original = netlist.read_netlist(source)
+    shift.check_names(original, source)
     loaded = netlist.read_netlist(written)
     currents = {card.name.lower(): card for card in loaded.currents}
     resistors = {card.name.lower(): card for card in loaded.resistors}
     commands = []
     for transistor in original.transistors:
-        resistor, current = netlist.shift_elements(transistor, dvn_mv, dvp_mv)
+        resistor, current = netlist.instance_elements(transistor, shift.of(transistor)[1])
         for wanted, found in ((resistor, resistors.pop(resistor.name.lower(), None)),
                               (current, currents.pop(current.name.lower(), None))):
             if found is None or found.nets != wanted.nets:
