@@ -27,6 +27,8 @@ ALL_CELLS = RING_CELLS + FLOP_CELLS
 COMMITTED = Path("liberty")
 # the scenarios `kavth all` builds; nominal first, because the shifted searches start from its results
 SCENARIOS = ["tt", "tt_dvth_p30"]
+# the body-bias scenarios `kavth all` checks against the fit card and the bridge
+BODY_BIAS = ["tt_vnb_m300"]
 LIBRARY_PREFIX = "kavth_sc_hd__"
 SWEEP_DIR = Path("build/sweep")
 EXTRACT_DIR = Path("build/extract")
@@ -225,7 +227,8 @@ def library_name(scenario):
 
 
 def write_netlists(cells, scenario=None):
-    """Shifted netlists of the named scenario, or of every shifted scenario `kavth all` builds."""
+    """Shifted netlists of the named scenario, or of every shifted scenario `kavth all` builds. A
+    body-bias scenario takes each transistor's own dV from the fit card."""
     names = [scenario] if scenario else [name for name in SCENARIOS
                                          if scenario_plan.definition(name)["form"] != "nominal"]
     for name in names:
@@ -257,6 +260,29 @@ def characterise_with_cost(cells, scenario, char_dir):
                       cells=len(cells))
     print(f"characterised {len(cells)} cells at {scenario} in {cost['wall_seconds']:.0f} s on "
           f"{cost['cores']} cores", flush=True)
+
+
+def run_scenario(name, char_dir, out, card=scenario_module.CARD):
+    """The fit card's dV of a body-bias scenario, its direct check, the per-instance netlists and the
+    ring cells against the bridge, with its report and a failure naming every miss."""
+    start, cpu = time.time(), time.process_time()
+    try:
+        result = scenario_module.run(name, ALL_CELLS, RING_CELLS, char_dir=char_dir, card_path=card, report=out,
+                                     command="kavth " + " ".join(sys.argv[1:]), version=ngspice_version())
+    except (StageError, scenario_module.ScenarioError) as error:
+        raise StageError(f"scenario {name}: {error}") from error
+    write_cost(f"scenario-{name}", result.pop("jobs"), time.time() - start, time.process_time() - cpu)
+    for row in result["checks"]:
+        card = "refused" if row["refused"] else f"{row['card_mv']:+.2f} mV"
+        print(f"{name}: {row['model']} L = {row['l_um']:g} um, W = {row['w_um']:g} um: card {card}, direct "
+              f"{row['direct_mv']:+.2f} mV")
+    print(f"{name}: {len(result['checks'])} devices checked, {len(result['comparison'])} ring cell figures "
+          f"compared in {result['cost']['wall_seconds']:.0f} s; wrote {result['report']}", flush=True)
+    if result["problems"]:
+        shown = "\n  ".join(result["problems"][:30])
+        more = len(result["problems"]) - 30
+        raise StageError(f"scenario {name}: {len(result['problems'])} failures (build/scenarios/{name}_run.json):"
+                         f"\n  {shown}" + (f"\n  and {more} more" if more > 0 else ""))
 
 
 def run_bridge(cells, char_dir, out):
@@ -362,6 +388,12 @@ def main(argv=None):
     shifted = sub.add_parser("netlists", help="shifted cell netlists and the shift of every transistor")
     shifted.add_argument("cells", nargs="*", default=RING_CELLS)
     shifted.add_argument("--scenario", help="default: every shifted scenario that `kavth all` builds")
+    studied = sub.add_parser("scenario", help="a body-bias scenario's dV from the fit card, its direct check, "
+                                             "and the ring cells against the bridge")
+    studied.add_argument("name", nargs="?", help="default: every body-bias scenario that `kavth all` checks")
+    studied.add_argument("--char-dir", default="build/char")
+    studied.add_argument("--out", help="the report; default build/scenarios/SCENARIO.md")
+    studied.add_argument("--card", default=str(scenario_module.CARD), help="the fit card the dV comes from")
     bridged = sub.add_parser("bridge", help="delay and slew over an NMOS and a PMOS shift axis, and its gates")
     bridged.add_argument("cells", nargs="*", default=RING_CELLS)
     bridged.add_argument("--char-dir", default="build/char")
@@ -436,8 +468,16 @@ def main(argv=None):
                 characterise_with_cost(args.cells, scenario, args.char_dir)
                 write_liberty(args.cells, scenario, args.char_dir, None, carry)
             run_bridge(args.cells, args.char_dir, None)
+            for name in BODY_BIAS:
+                run_scenario(name, args.char_dir, None)
         if args.stage == "bridge":
             run_bridge(args.cells, args.char_dir, args.out)
+        if args.stage == "scenario":
+            names = [args.name] if args.name else BODY_BIAS
+            if args.out and len(names) > 1:
+                raise StageError("scenario: --out takes one scenario")
+            for name in names:
+                run_scenario(name, args.char_dir, args.out, args.card)
     except (StageError, pending.PendingError, plan_module.PlanError, scenario_module.ScenarioError,
             char_module.CharacteriseError) as error:
         print(f"kavth {args.stage}: {error}", file=sys.stderr)

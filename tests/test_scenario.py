@@ -1,4 +1,4 @@
-"""Scenarios read against their forms, the shifts and netlists they give, and the layers that read them."""
+"""Scenarios read against their forms, the shifts and netlists they give, and the body-bias scenario's card dV and checks."""
 
 import ast
 import json
@@ -6,13 +6,16 @@ import math
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kavth import cli, plan, scenario
 from kavth.cell import bridge, netlist
+from kavth.device import fit
 from kavth.plans import scenarios as plans
 
 EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
+CARD = Path(__file__).parent / "cases" / "scenario_card.json"
 PACKAGE = Path(scenario.__file__).resolve().parent
 CELLS = ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__and2_1"]
 
@@ -27,6 +30,12 @@ corner = "tt"
 form = "uniform"
 dvn_mv = 30
 dvp_mv = -20
+
+[scenario.tt_body]
+corner = "tt"
+form = "body_bias"
+vnb_v = -0.3
+vpb_v = 0.0
 """
 
 
@@ -56,8 +65,16 @@ def test_shifted_scenario_of_the_project():
         "build/netlists/tt_dvth_p30/sky130_fd_sc_hd__inv_1.sp")
 
 
+def test_body_bias_scenario_of_the_project():
+    entry = plans.definition("tt_vnb_m300")
+    assert entry == {"corner": "tt", "form": "body_bias", "vnb_v": -0.3, "vpb_v": 0.0}
+    # the chapter's frame: reverse bias is a negative Vbs, and the PMOS body stays put
+    assert plans.body_offsets(entry) == {"n": -0.3, "p": 0.0}
+    assert plans.nominal_of("tt_vnb_m300") == "tt"
+
+
 def test_unknown_name_is_named(tmp_path):
-    with pytest.raises(scenario.ScenarioError, match=r"no scenario named 'tt_dvth_p03'.*tt, tt_mixed"):
+    with pytest.raises(scenario.ScenarioError, match=r"no scenario named 'tt_dvth_p03'.*tt, tt_body, tt_mixed"):
         plans.definition("tt_dvth_p03", write_plan(tmp_path))
 
 
@@ -71,8 +88,16 @@ def test_unknown_name_is_named(tmp_path):
     ('form = "uniform"\n', "", r"\[scenario.tt_mixed\] has no form"),
     ('form = "nominal"', 'form = "nominal"\ndvn_mv = 30', r"\[scenario.tt\] has an unknown key 'dvn_mv'"),
     ("[scenario.tt_mixed]", "[scenario.tt_mixed", "not TOML"),
+    ("vnb_v = -0.3", "vnb_v = 0.3", r"\[scenario.tt_body\] forward-biases a body"),
+    ("vpb_v = 0.0", "vpb_v = -0.1", r"\[scenario.tt_body\] forward-biases a body"),
+    ("vnb_v = -0.3", "vnb_v = 0.0", r"\[scenario.tt_body\] moves neither body"),
+    ("vnb_v = -0.3\n", "", r"\[scenario.tt_body\] has no vnb_v"),
+    ("vnb_v = -0.3", 'vnb_v = "-0.3"', r"\[scenario.tt_body\] vnb_v must be number"),
+    ("vnb_v = -0.3", "vnb_v = -inf", r"\[scenario.tt_body\] vnb_v must be a finite number"),
+    ("vnb_v = -0.3", "vnb_v = -0.3\ndvn_mv = 30", r"\[scenario.tt_body\] has an unknown key 'dvn_mv'"),
 ], ids=["misspelt key", "string", "bool", "nan", "unknown form", "missing key", "no form",
-        "key of another form", "garbled"])
+        "key of another form", "garbled", "forward NMOS body", "forward PMOS body", "no body moved",
+        "no VNB", "VNB a string", "VNB infinite", "uniform key on body bias"])
 def test_garbled_plan_names_file_section_and_key(tmp_path, old, new, says):
     assert old in PLAN
     path = write_plan(tmp_path, PLAN.replace(old, new, 1))
@@ -197,6 +222,157 @@ def test_cell_reads_scenarios_from_the_plans_reader():
         assert "kavth.plans.scenarios" in found and "kavth.scenario" not in found, name
 
 
+# the direct dV check and the bridge's change gate
+
+@pytest.mark.parametrize("card, direct, passed", [
+    (55.01, 50.0, False), (54.99, 50.0, True), (44.99, 50.0, False), (45.01, 50.0, True),
+    (12.01, 10.0, False), (11.99, 10.0, True), (7.99, 10.0, False), (8.01, 10.0, True),
+], ids=["past 10% high", "inside 10% high", "past 10% low", "inside 10% low",
+        "past 2 mV high", "inside 2 mV high", "past 2 mV low", "inside 2 mV low"])
+def test_direct_dv_check_limits(card, direct, passed):
+    found = scenario.check_dv(card, direct)
+    assert found["passed"] is passed
+    assert found["bound_mv"] == pytest.approx(max(0.1 * direct, 2.0))
+    assert (found["margin_mv"] >= 0) is passed
+
+
+@pytest.mark.parametrize("card, direct", [(math.nan, 50.0), (50.0, math.inf), (None, 50.0), (True, 50.0)])
+def test_direct_dv_check_refuses_what_is_no_number(card, direct):
+    with pytest.raises(scenario.ScenarioError, match="not a finite number"):
+        scenario.check_dv(card, direct)
+
+
+@pytest.mark.parametrize("predicted, direct, passed", [
+    (21.06, 20.0, False), (20.99, 20.0, True), (2.51, 2.0, False), (2.49, 2.0, True),
+], ids=["past 5%", "inside 5%", "past 0.5 ps", "inside 0.5 ps"])
+def test_ring_cell_change_gate(predicted, direct, passed):
+    assert scenario.change_row(predicted, direct)["passed"] is passed
+
+
+# means and spreads
+
+def test_weighted_mean_with_unequal_widths_in_both_orders():
+    pairs = [(0.42, 56.0), (1.0, 48.0)]
+    expected = (0.42 * 56.0 + 1.0 * 48.0) / 1.42
+    assert scenario.weighted_mean(pairs) == pytest.approx(expected)
+    assert scenario.weighted_mean(reversed(pairs)) == pytest.approx(expected)
+    assert expected != pytest.approx(52.0)
+    assert scenario.spread([56.0, 48.0, 50.0]) == scenario.spread([48.0, 50.0, 56.0]) == (48.0, 56.0)
+
+
+def test_weighted_mean_of_nothing_or_of_no_number_fails():
+    with pytest.raises(scenario.ScenarioError, match="no transistor"):
+        scenario.weighted_mean([])
+    with pytest.raises(scenario.ScenarioError, match="cannot be weighted"):
+        scenario.weighted_mean([(0.42, math.nan)])
+    with pytest.raises(scenario.ScenarioError, match="no spread"):
+        scenario.spread([])
+
+
+# the card's dV
+
+def write_card(tmp_path, edit):
+    data = json.loads(CARD.read_text())
+    edit(data)
+    path = tmp_path / "card.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def body_stage(tmp_path, card=CARD):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir(exist_ok=True)
+    for cell in CELLS + ["sky130_fd_sc_hd__inv_1"]:
+        shutil.copy(EXTRACTED / f"{cell}.spice", extracted)
+    return {"extracted_dir": extracted, "out_dir": tmp_path / "netlists", "shifts_dir": tmp_path / "scenarios",
+            "path": write_plan(tmp_path), "card_path": card}
+
+
+def test_card_dv_by_hand():
+    # K1 (sqrt(Phis + 0.3) - sqrt(Phis)) + 0.3 K2 with Phis = 0.4225 V: 0.25 x 0.2 + 0.3 x 0.01 V
+    card = scenario.CardShift(CARD, 1.8)
+    assert card.dv_mv("sky130_fd_pr__nfet_01v8", 0.15, 0.65, -0.3) == pytest.approx(53.0, abs=1e-9)
+    # and 0.3 x 0.2 + 0.3 x 0.02 V for the other record
+    assert card.dv_mv("sky130_fd_pr__special_nfet_01v8", 0.15, 0.36, -0.3) == pytest.approx(66.0, abs=1e-9)
+
+
+def test_every_pmos_is_zero_without_a_lookup(tmp_path, monkeypatch):
+    asked = []
+    predict = fit.predict
+
+    def counted(record, frame):
+        asked.append(record["model"])
+        return predict(record, frame)
+
+    monkeypatch.setattr(fit, "predict", counted)
+    stage = body_stage(tmp_path)
+    record, found = scenario.scenario_shifts("tt_body", CELLS, stage["extracted_dir"], stage["path"], CARD)
+    # the card holds no PMOS record, and no PMOS is looked up
+    assert set(asked) == {"nfet_01v8", "special_nfet_01v8"}
+    kinds = set()
+    for cell in CELLS:
+        for item in found[cell].values():
+            kinds.add(item["polarity"])
+            if item["polarity"] == "p":
+                assert (item["dv_mv"], item["source"]) == (0.0, "unchanged bias")
+            else:
+                expected = 66.0 if "special" in item["model"] else 53.0
+                assert (item["dv_mv"], item["source"]) == (pytest.approx(expected), "card")
+    assert kinds == {"n", "p"}
+    summary = record["summary"]["sky130_fd_sc_hd__dlxtp_1"]
+    assert summary["dvp_mean_mv"] == 0.0
+    assert summary["dvn_least_mv"] == pytest.approx(53.0) and summary["dvn_greatest_mv"] == pytest.approx(66.0)
+    widths = [(item["w_um"], item["dv_mv"]) for item in found["sky130_fd_sc_hd__dlxtp_1"].values()
+              if item["polarity"] == "n"]
+    assert summary["dvn_mean_mv"] == pytest.approx(sum(w * v for w, v in widths) / sum(w for w, _ in widths))
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda data: data["records"][0]["bins"].pop(), r"sky130_fd_sc_hd__inv_1 X0 \(sky130_fd_pr__nfet_01v8, "
+     r"L = 0.15 um, W = 0.65 um\): L = 0.15 um, W = 0.65 um lies in none of the 1 bins"),
+    (lambda data: data["records"].pop(), r"sky130_fd_sc_hd__dlxtp_1 X1 \(sky130_fd_pr__special_nfet_01v8, "
+     r"L = 0.15 um, W = 0.36 um\): .* holds no cc record of special_nfet_01v8"),
+    (lambda data: data["left_out"].append(dict(data["records"].pop(), scope="D", missed="gate",
+                                               gate_worst_mV=10.77, selection_worst_mV=9.13)),
+     r"sky130_fd_sc_hd__dlxtp_1 X1 .* leaves the special_nfet_01v8 cc fit out \(scope D, worst gate error "
+     r"10.77 mV\)"),
+], ids=["outside the bins", "no cc record", "left out"])
+def test_transistor_the_card_cannot_serve_is_refused_by_name(tmp_path, edit, says):
+    stage = body_stage(tmp_path, write_card(tmp_path, edit))
+    stale = stage["out_dir"] / "tt_body" / "sky130_fd_sc_hd__inv_1.sp"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("* an older netlist\n")
+    with pytest.raises(scenario.ScenarioError, match=says):
+        scenario.write_netlists("tt_body", CELLS + ["sky130_fd_sc_hd__inv_1"], **stage)
+    assert not stale.exists()
+    assert not (stage["shifts_dir"] / "tt_body.json").exists()
+
+
+def test_missing_or_garbled_card_is_named(tmp_path):
+    with pytest.raises(scenario.ScenarioError, match=f"fit card: no fit card at {tmp_path / 'none.json'}"):
+        scenario.CardShift(tmp_path / "none.json", 1.8)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(CARD.read_text()[:-40])
+    with pytest.raises(scenario.ScenarioError, match=f"fit card: {garbled} is not JSON"):
+        scenario.CardShift(garbled, 1.8)
+    broken = write_card(tmp_path, lambda data: data["records"][0]["global"].pop("k1_sqrt_V"))
+    with pytest.raises(scenario.ScenarioError, match="gives no value: .*k1_sqrt_V"):
+        scenario.CardShift(broken, 1.8).dv_mv("sky130_fd_pr__nfet_01v8", 0.15, 0.65, -0.3)
+
+
+def test_body_bias_netlists_carry_each_instance_dv(tmp_path):
+    stage = body_stage(tmp_path)
+    record = json.loads(scenario.write_netlists("tt_body", CELLS, **stage).read_text())
+    assert (record["scenario"], record["form"], record["vds_v"]) == ("tt_body", "body_bias", 1.8)
+    for cell in CELLS:
+        written = netlist.read_netlist(stage["out_dir"] / "tt_body" / f"{cell}.sp")
+        sources = {card.name: card for card in written.currents}
+        for card in written.transistors:
+            inner_minus_outer = sources[f"Idvth_{card.name}"].amps * netlist.SHIFT_OHMS
+            assert inner_minus_outer == pytest.approx(-record["cells"][cell][card.name]["dv_mv"] / 1000
+                                                      if "nfet" in card.model else 0.0)
+
+
 # the per-instance netlist writer
 
 INVERTER = EXTRACTED / "sky130_fd_sc_hd__inv_1.spice"
@@ -205,8 +381,7 @@ INVERTER = EXTRACTED / "sky130_fd_sc_hd__inv_1.spice"
 def test_per_instance_writer_gives_each_its_own_offset(tmp_path):
     # X0 is the NMOS, X1 the PMOS; unequal values of both signs
     target = netlist.write_shifted(INVERTER, tmp_path / "own.sp", by_instance={"X0": 47.5, "X1": -12.0})
-    copy = netlist.read_netlist(target)
-    currents = {card.name: card.text() for card in copy.currents}
+    currents = {card.name: card.text() for card in netlist.read_netlist(target).currents}
     # the NMOS gate 47.5 mV below A, the PMOS gate 12 mV below A, which lowers its abs(Vth)
     assert currents == {"Idvth_X0": "Idvth_X0 A A__dvth_X0 -0.00475", "Idvth_X1": "Idvth_X1 A A__dvth_X1 -0.0012"}
     assert target.read_text().splitlines()[0].endswith("with each transistor's own dV")
@@ -237,3 +412,44 @@ def test_bridge_sources_take_each_instance_dv(tmp_path):
         "alter @i.xdut.idvth_x0[dc] = -0.00475", "alter @i.xdut.idvth_x1[dc] = 0"]
     with pytest.raises(netlist.NetlistError, match="no dV for X1"):
         bridge.source_commands(INVERTER, written, by_instance={"X0": 47.5})
+
+
+# the direct extraction and the stage
+
+def test_a_curve_without_a_threshold_stops_the_direct_check(monkeypatch):
+    def flat(jobs, executor=None):
+        count = len(jobs[0][1][1])
+        vgs = np.linspace(0, 1.8, 1801)
+        return [({"vgs": vgs, "id": np.full((count, vgs.size), 1e-12)}, {})]
+
+    monkeypatch.setattr(scenario.pool, "run_jobs", flat)
+    devices = [(("sky130_fd_pr__nfet_01v8", 0.15, 0.65), -0.3, 1)]
+    with pytest.raises(scenario.ScenarioError, match="direct cc of sky130_fd_pr__nfet_01v8 at L = 0.15 um, "
+                                                     "W = 0.65 um: cc: the curve never reaches"):
+        scenario.direct_dv(devices, 1.8, {"process": "tt", "temp": 25})
+
+
+def test_direct_sweep_holds_one_polarity_a_circuit():
+    plan = scenario.sweep.load_plan()
+    devices = [{"model": "sky130_fd_pr__special_nfet_01v8", "l_um": 0.15, "w_um": 0.36, "vds": 1.8, "vbs": -0.3}]
+    deck = scenario.sweep.render("sky130_fd_pr__nfet_01v8", devices, plan)
+    assert "xm0 d0 gate 0 b0 sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15" in deck
+    assert deck[0].startswith("* kavth Id-Vgs sweep of sky130_fd_pr__special_nfet_01v8,")
+    with pytest.raises(scenario.sweep.PlanError, match="not of sky130_fd_pr__nfet_01v8's polarity"):
+        scenario.sweep.render("sky130_fd_pr__nfet_01v8", [dict(devices[0], model="sky130_fd_pr__pfet_01v8_hvt")], plan)
+
+
+def test_ring_cell_without_a_bridge_is_named(tmp_path):
+    shifts = {"X0": {"dv_mv": 50.0}, "X1": {"dv_mv": 0.0}}
+    with pytest.raises(scenario.ScenarioError, match="sky130_fd_sc_hd__inv_1: no bridge .*run kavth characterise"):
+        scenario.compare_cell("sky130_fd_sc_hd__inv_1", shifts, {"dvn_mean_mv": 50.0}, bridge_dir=tmp_path,
+                              char_dir=tmp_path)
+
+
+def test_scenario_stage_takes_a_body_bias_scenario_only(capsys, tmp_path):
+    assert cli.main(["scenario", "tt_dvth_p30"]) == 1
+    assert "scenario tt_dvth_p30 is uniform" in capsys.readouterr().err
+    assert cli.main(["scenario", "tt_vnb_p03"]) == 1
+    assert "no scenario named 'tt_vnb_p03'" in capsys.readouterr().err
+    assert cli.main(["scenario", "--card", str(tmp_path / "none.json")]) == 1
+    assert f"fit card: no fit card at {tmp_path / 'none.json'}" in capsys.readouterr().err

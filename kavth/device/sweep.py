@@ -24,16 +24,23 @@ def load_plan(path=sweep_plan.PLAN):
 
 
 def render(model, devices, plan):
+    """The deck of one gate sweep. A device may name its own model, of `model`'s polarity, because
+    the shared gate is swept one way."""
     sign = frame_sign(model)
     lines = []
+    models = []
     for index, device in enumerate(devices):
-        lines += [f"xm{index} d{index} gate 0 b{index} {model} w={device['w_um']} l={device['l_um']}",
+        own = device.get("model", model)
+        if frame_sign(own) != sign:
+            raise PlanError(f"device {index} is a {own}, which is not of {model}'s polarity")
+        models.append(own)
+        lines += [f"xm{index} d{index} gate 0 b{index} {own} w={device['w_um']} l={device['l_um']}",
                   f"vd{index} d{index} 0 {sign * device['vds']:.6g}",
                   f"vb{index} b{index} 0 {sign * device['vbs']:.6g}"]
     settings = plan["sweep"]
-    return decks.render("id_vgs", model=model, process=settings["process"], temp=settings["temp"],
-                        count=len(devices), library=kit.model_library(), options=settings["options"],
-                        devices="\n".join(lines))
+    return decks.render("id_vgs", model=", ".join(dict.fromkeys(models or [model])), process=settings["process"],
+                        temp=settings["temp"], count=len(devices), library=kit.model_library(),
+                        options=settings["options"], devices="\n".join(lines))
 
 
 def read_curves(session, count, sign):

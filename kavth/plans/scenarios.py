@@ -12,6 +12,7 @@ NETLISTS = Path("build/netlists")
 FORMS = {
     "nominal": {"corner": "str", "form": "str"},
     "uniform": {"corner": "str", "form": "str", "dvn_mv": "number", "dvp_mv": "number"},
+    "body_bias": {"corner": "str", "form": "str", "vnb_v": "number", "vpb_v": "number"},
 }
 SCHEMA = {"scenario": {"*": "table"}}
 
@@ -31,9 +32,16 @@ def _check_entry(path, name, entry):
     if entry["form"] not in FORMS:
         raise ScenarioError(f"{path}: [{section}] form must be one of {tuple(FORMS)}, not {entry['form']!r}")
     plan.check(entry, FORMS[entry["form"]], path, section)
-    for key in ("dvn_mv", "dvp_mv"):
+    for key in ("dvn_mv", "dvp_mv", "vnb_v", "vpb_v"):
         if key in entry and not math.isfinite(entry[key]):
             raise ScenarioError(f"{path}: [{section}] {key} must be a finite number, not {entry[key]!r}")
+    if entry["form"] == "body_bias":
+        # the fit card is trained on reverse bias only
+        if entry["vnb_v"] > 0 or entry["vpb_v"] < 0:
+            raise ScenarioError(f"{path}: [{section}] forward-biases a body (vnb_v = {entry['vnb_v']:g} V, "
+                                f"vpb_v = {entry['vpb_v']:g} V), and the fit card holds reverse bias only")
+        if entry["vnb_v"] == 0 and entry["vpb_v"] == 0:
+            raise ScenarioError(f"{path}: [{section}] moves neither body")
 
 
 def load_plan(path=PLAN):
@@ -67,3 +75,13 @@ def netlist(name, cell, extracted_dir="build/extracted", path=PLAN):
         return Path(extracted_dir) / f"{cell}.spice"
     return NETLISTS / name / f"{cell}.sp"
 
+
+def body_offsets(entry):
+    """{polarity: Vbs in the chapter's frame} of a body-bias scenario.
+
+    The NMOS source sits at VGND, so its Vbs is the VNB offset. The PMOS frame is mirrored, so a
+    VPB raised above VPWR (reverse bias) is a negative Vbs there too.
+    """
+    if entry["form"] != "body_bias":
+        raise ScenarioError(f"a {entry['form']} scenario biases no body")
+    return {"n": float(entry["vnb_v"]), "p": 0.0 - float(entry["vpb_v"])}
