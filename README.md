@@ -9,9 +9,10 @@ What is built today:
 - The binning checker: Eq. 3.5.5, the Vth steps at every shared edge of the kit's bins and the curvature inside each bin, for the six models (reports/binning.md).
 - Eight cells at tt, 1.8 V and 25 C, characterised on the C-only extracted netlists that `signoff extract` writes: the four the rings are made of (sky130_fd_sc_hd__dlxtp_1, dlclkp_2, inv_1 and the rings' start gate and2_1) and four flops (dfrtp_1, sdfxtp_4, dfxbp_1, edfxtp_1), in liberty/kavth_sc_hd__tt_025C_1v80.lib. The same eight at tt_dvth_p30, every transistor's abs(Vth) raised by 30 mV through the shifted netlist writer (kavth.cell.netlist), in liberty/kavth_sc_hd__tt_025C_1v80_dvth_p30.lib (reports/cells.md).
 - The bridge: every delay and slew arc of the eight cells over an NMOS shift, a PMOS shift and both, with its gates against direct runs and the shifted library, its sensitivity table and its worst-case and best-case reports (reports/bridge.md).
+- The body-bias scenario tt_vnb_m300: each NMOS transistor's dV from the fit card, held to a direct extraction, per-instance shifted netlists, and the ring cells' bridge against direct runs with every instance at its own dV (reports/scenarios.md). The committed card leaves the cc fit of special_nfet_01v8 out, so today the stage refuses those transistors by name and fails after the direct extraction.
 - The cost of each stage in library parses, analyses, CPU and wall time (reports/performance.md).
 
-The rings, the body-bias scenario, the timed chain, SDF and the Yosys mapping are not built yet, and each stands as a row in signoff/pending with the fit's and the extraction's measured misses.
+The rings, the timed chain, SDF and the Yosys mapping are not built yet, and each stands as a row in signoff/pending with the fit's and the extraction's measured misses, as does the body-bias scenario until it passes on the committed card.
 
 ## Commands
 
@@ -19,7 +20,7 @@ Both commands set up a fresh machine (a virtual environment in .venv with the pi
 
 | command | what it does | time on 2 cores (reports/ci.md) |
 |---|---|---|
-| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's plan, Vth extraction, CI's refit, the shift comparison, the binning checker, the shifted netlists, the four ring cells at tt and tt_dvth_p30, both libraries (carrying the flops from liberty/) and the bridge of the ring cells | 1668 s |
+| `./kavth.sh main` | runs `signoff extract signoff/kavth.toml` and `kavth all`: the device sweeps on CI's plan, Vth extraction, CI's refit, the shift comparison, the binning checker, the shifted netlists, the four ring cells at tt and tt_dvth_p30, both libraries (carrying the flops from liberty/), the bridge of the ring cells and the body-bias scenario | 1668 s |
 | `./kavth.sh test` | runs the unit tests (pytest); arguments go to pytest | 411 s, with the install |
 
 After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the nominal library and `signoff run signoff/kavth-shift.toml` the shifted one, and only a last line of SIGNOFF PASS is signed off. CI (.ci/run) runs the tests, checks the key classes of signoff/pending, runs the main job and both signoff configurations whole, and then prints signoff/pending and the time of each step.
@@ -36,10 +37,11 @@ Each stage is a subcommand of `.venv/bin/kavth`, reads what earlier stages wrote
 | `fit [--full]` | CI's refit of the least L bins and its gate, or with `--full` the whole card from the full sweep |
 | `shift` | the series gate source against delvto, one device per flavour |
 | `binning [--out FILE]` | Vth steps at the kit's bin edges and the curvature inside each bin |
-| `netlists [CELLS] [--scenario NAME]` | shifted cell netlists into build/netlists/SCENARIO and the shift of every transistor into build/scenarios/SCENARIO.json |
+| `netlists [CELLS] [--scenario NAME]` | shifted cell netlists into build/netlists/SCENARIO and the shift of every transistor into build/scenarios/SCENARIO.json (for a body-bias scenario, each transistor's own dV from the fit card) |
 | `characterise [CELLS] [--scenario NAME]` | tables of the cells (the ring cells by default, `all` for every cell) into build/char/SCENARIO |
 | `liberty [CELLS] [--scenario NAME] [--out FILE] [--carry]` | the Liberty of those cells, refusing a record whose netlist has changed; with `--carry`, every other library cell copied from the committed liberty/ |
 | `bridge [CELLS] [--out FILE]` | delay and slew over the NMOS axis, the PMOS axis and their diagonal, its gates and its report (build/bridge) |
+| `scenario [NAME] [--out FILE] [--card FILE]` | a body-bias scenario (by default tt_vnb_m300): the card's dV of every transistor of the eight cells, its direct check, the per-instance netlists and the ring cells against the bridge, with its report (build/scenarios) |
 | `all [--full] [CELLS]` | the stages above in order; `all all` is the full build of every cell at both scenarios, which makes the committed libraries |
 | `report cells`, `report devices`, `report fit`, `report performance` | regenerate reports/cells.md (after both signoff runs), reports/vth_definitions.md (after `sweep --full`, `extract` and `shift`), reports/fit.md with one error histogram per model and definition in build/plots (after `fit --full`), and reports/performance.md (from build/cost) |
 | `pending` | fails when a row of signoff/pending has a key of no known class |
@@ -181,7 +183,7 @@ liberty/ holds both libraries with all eight cells, each made by a full build, `
 
 ## Shifted netlists and the shifted library
 
-A scenario of kavth/plans/scenarios.toml names a corner and a shift per polarity; tt_dvth_p30 raises abs(Vth) of every transistor by 30 mV. `kavth netlists` writes each cell's extracted netlist with every transistor's gate moved to an internal net, a 10 ohm resistor from the external gate to it and a current source of dV/10 ohm across the resistor, so the internal gate sits dVn below the external one on an NMOS and dVp above it on a PMOS. This is the Norton form of a series gate source: ngspice holds a voltage source's branch current to abstol, which at the leakage runs' 1e-16 A cost about 20 minutes a state on dlxtp_1. A gate draws only displacement current, so the resistor adds at most that current times 10 ohm (1.8 mV for a few ps while 1 fF charges in 10 ps). At 1 ohm the 30 mA loops defeat KLU against the leakage runs' 1e-15 S gmin: in plain decks of and2_1 its operating point failed gmin stepping, with KLU and gear (as kavth runs) a 200 us leakage run did not end in 2 minutes, with KLU alone its leakage came out 5 times the 10 and 100 ohm figures, and in kavth an sdfxtp_4 run stopped with a time step too small. tests/test_second_simulation.py holds the leakage of and2_1 at +30 mV through these sources to a plain deck with series voltage sources. The shift also raises leakage rather than lowering it there (3.14 against 2.72 pW with both inputs low), because a gate offset moves the gate-drain voltage that drives the off devices' GIDL as well as the threshold. Every written netlist is compared card by card with the extracted one, and tests/test_shift.py finds the cc threshold of every model moved by +30 mV within 0.5 mV through the writer. The shifted library is characterised on these netlists, each constraint search starting from its nominal result, and signoff/kavth-shift.toml simulates the same netlists at corner tt_dvth_p30.
+A uniform scenario of kavth/plans/scenarios.toml names a corner and a shift per polarity, and tt_dvth_p30 raises abs(Vth) of every transistor by 30 mV. `kavth netlists` writes each cell's extracted netlist with every transistor's gate moved to an internal net, a 10 ohm resistor from the external gate to it and a current source of dV/10 ohm across the resistor, so the internal gate sits dVn below the external one on an NMOS and dVp above it on a PMOS. This is the Norton form of a series gate source: ngspice holds a voltage source's branch current to abstol, which at the leakage runs' 1e-16 A cost about 20 minutes a state on dlxtp_1. A gate draws only displacement current, so the resistor adds at most that current times 10 ohm (1.8 mV for a few ps while 1 fF charges in 10 ps). At 1 ohm the 30 mA loops defeat KLU against the leakage runs' 1e-15 S gmin: in plain decks of and2_1 its operating point failed gmin stepping, with KLU and gear (as kavth runs) a 200 us leakage run did not end in 2 minutes, with KLU alone its leakage came out 5 times the 10 and 100 ohm figures, and in kavth an sdfxtp_4 run stopped with a time step too small. tests/test_second_simulation.py holds the leakage of and2_1 at +30 mV through these sources to a plain deck with series voltage sources. The shift also raises leakage rather than lowering it there (3.14 against 2.72 pW with both inputs low), because a gate offset moves the gate-drain voltage that drives the off devices' GIDL as well as the threshold. Every written netlist is compared card by card with the extracted one, and tests/test_shift.py finds the cc threshold of every model moved by +30 mV within 0.5 mV through the writer. The shifted library is characterised on these netlists, each constraint search starting from its nominal result, and signoff/kavth-shift.toml simulates the same netlists at corner tt_dvth_p30.
 
 ## Delay over Vth (the bridge)
 
@@ -194,6 +196,17 @@ kavth.cell.bridge loads each cell's netlist with its gate shifts written at 0 mV
 | direction | +20 mV on each axis | each axis slows the arc; at the largest load the PMOS axis slows the rise more than the NMOS axis and the NMOS axis the fall more than the PMOS axis |
 
 Slews are compared and reported but not gated. reports/bridge.md holds the sensitivity in ps per mV per arc, edge and polarity, the worst-case and best-case change at +30 mV, the gates' least margins with their points, and the cost.
+
+## The body-bias scenario
+
+tt_vnb_m300 puts the NMOS body (VNB) 0.3 V below VGND and leaves the PMOS body (VPB) at VPWR. kavth does not bias the body in the cell benches. It turns the bias into a threshold shift per transistor through the fit card, because that is the link between the fit and the cells. Each NMOS gets dV = Vth(Vbs = -0.3 V) - Vth(Vbs = 0) from the card's cc record of its own model at its own L and W, at Vds = VDD (1.8 V). Every PMOS gets dV = 0 without a lookup, since its bias does not move. A transistor whose model has no published cc fit, or whose size lies in none of the record's bins, stops the stage with its cell, instance and reason, and no other record stands in for it. `kavth scenario` then runs these checks, which fail the stage when missed:
+
+| check | points | bound |
+|---|---|---|
+| card dV against direct dV | every distinct NMOS (model, L, W) of the eight extracted cells, swept in one circuit at Vds = 1.8 V with the body at -0.3 V and at 0 V, cc as in the device sweeps | 10% of the direct dV or 2 mV, whichever is larger |
+| ring cells against the bridge | every delay arc of dlxtp_1, dlclkp_2, inv_1 and and2_1, at the bridge's report point and its two gate points | the bridge's change at the cell's W-weighted mean dVn (NMOS axis, dVp = 0) within 5% of the direct change or 0.5 ps, whichever is larger |
+
+The direct run of the second check is the bridge's own circuit, loaded once per worker, with every gate current source set to its instance's own dV from the card. The spread of dV over the cell's NMOS is reported beside it. The stage writes build/scenarios/tt_vnb_m300.json (the dV of every transistor by instance name, and each cell's mean dVn and dVp and its spread), the per-instance netlists build/netlists/tt_vnb_m300/CELL.sp of all eight cells, build/scenarios/tt_vnb_m300_run.json and the report, and `kavth scenario --out reports/scenarios.md` refreshes the committed one. A run of the cells with the body really biased is not built.
 
 ## Planted faults
 
@@ -217,9 +230,10 @@ The written Liberty uses ns for time, pF for capacitance, V, mA, kohm, and nW fo
 | path | contents |
 |---|---|
 | kavth/spice/ | libngspice session, deck templates, cache, pool |
-| kavth/device/ | model cards, sweeps, Vth extraction, shift comparison |
+| kavth/device/ | model cards, sweeps, Vth extraction, the fit and its card, the shift convention (polarity and gate-offset sign, in shift.py) and the shift comparison; nothing here imports kavth.cell |
 | kavth/cell/ | benches, recipes, characterisation, shifted netlists, the bridge, Liberty writer |
-| kavth/plans/ | the sweep plan (sky130.toml), the cells with their ports and logic (cells.toml) and the Vth scenarios (scenarios.toml) |
+| kavth/plans/ | the sweep plan (sky130.toml), the cells with their ports and logic (cells.toml), the Vth scenarios (scenarios.toml) and their reader (scenarios.py), which cell/ uses |
+| kavth/scenario.py | each transistor's shift under a scenario, the card's body-bias dV, its direct check and the ring cells against the bridge; it uses both device/ and cell/ |
 | liberty/ | the committed libraries, nominal and tt_dvth_p30, of all eight cells (generated by the full build into build/liberty and copied here) |
 | signoff/ | configuration, the locked limits, pending |
 | tests/ | tests; tests/cases/ inputs we wrote, tests/fixtures/ files taken from elsewhere |
