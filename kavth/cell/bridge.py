@@ -13,7 +13,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from kavth import files
-from kavth import scenario as scenario_module
+from kavth.plans import scenarios as scenario_plan
 from kavth.cell import characterise, kitindex, netlist
 from kavth.cell.bench import Bench
 from kavth.cell.recipes import NS, PF, Arc
@@ -89,20 +89,23 @@ def bridge_netlist(cell, source, out=OUT):
     return netlist.write_shifted(source, Path(out) / "netlists" / f"{cell}.sp", 0.0, 0.0)
 
 
-def source_commands(source, written, dvn_mv, dvp_mv):
-    """An alter of every gate current source of the loaded bridge netlist to the shift (dVn, dVp).
+def source_commands(source, written, dvn_mv=None, dvp_mv=None, by_instance=None):
+    """An alter of every gate current source of the loaded bridge netlist to the shift (dVn, dVp),
+    or with `by_instance` ({instance: dV}) to each transistor's own.
 
     Each value is the one write_shifted would give the same transistor at that shift, so the
     writer's convention is the only one. Every source is set, so the circuit's state is the same
     whatever ran before.
     """
+    shift = netlist.Shift(dvn_mv, dvp_mv, by_instance)
     original = netlist.read_netlist(source)
+    shift.check_names(original, source)
     loaded = netlist.read_netlist(written)
     currents = {card.name.lower(): card for card in loaded.currents}
     resistors = {card.name.lower(): card for card in loaded.resistors}
     commands = []
     for transistor in original.transistors:
-        resistor, current = netlist.shift_elements(transistor, dvn_mv, dvp_mv)
+        resistor, current = netlist.instance_elements(transistor, shift.of(transistor)[1])
         for wanted, found in ((resistor, resistors.pop(resistor.name.lower(), None)),
                               (current, currents.pop(current.name.lower(), None))):
             if found is None or found.nets != wanted.nets:
@@ -327,7 +330,7 @@ def bridge_cell(cell, record, out=OUT, cache_dir="build/cache", workers=None, ex
     started = time.time()
     source = Path(record["netlist"])
     written = bridge_netlist(cell, source, out)
-    corner = scenario_module.definition(NOMINAL)["corner"]
+    corner = scenario_plan.definition(NOMINAL)["corner"]
     setup = characterise.setup_for(cell, "bridge", written, cache_dir, corner)
     arcs = cell_plan(cell, record)
 

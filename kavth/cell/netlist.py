@@ -7,8 +7,7 @@ import tempfile
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-# internal gate minus external gate, per mV of the polarity's shift; a positive shift is slower
-GATE_OFFSET = {"n": -1, "p": 1}
+from kavth.device.shift import GATE_OFFSET, PolarityError, polarity
 
 # The shift is a current source across a resistor (the Norton form of a series gate source), not a
 # voltage source, because ngspice holds a voltage source's branch current to abstol, and at the
@@ -138,14 +137,6 @@ class Netlist:
         return self.of_kind(CurrentSource)
 
 
-def polarity(model):
-    name = model.lower()
-    found = [kind for kind, word in (("n", "nfet"), ("p", "pfet")) if word in name]
-    if len(found) != 1:
-        raise NetlistError(f"cannot tell the polarity of model {model}")
-    return found[0]
-
-
 def spice_number(text):
     found = NUMBER.match(text)
     if not found:
@@ -256,25 +247,75 @@ def _shift(kind, dvn_mv, dvp_mv):
     return dvn_mv if kind == "n" else dvp_mv
 
 
+def _kind(transistor):
+    try:
+        return polarity(transistor.model)
+    except PolarityError as error:
+        raise NetlistError(str(error)) from None
+
+
+class Shift:
+    """What every transistor of a netlist is shifted by: its polarity's dVn or dVp, or a dV of its own.
+
+    A dV is always a change of abs(Vth) in mV, so a positive one is slower on either polarity.
+    """
+
+    def __init__(self, dvn_mv=None, dvp_mv=None, by_instance=None):
+        if by_instance is None:
+            if dvn_mv is None or dvp_mv is None:
+                raise NetlistError("a shift needs both dVn and dVp, or a dV for each instance")
+            values = [dvn_mv, dvp_mv]
+        else:
+            if dvn_mv is not None or dvp_mv is not None:
+                raise NetlistError("a shift is either (dVn, dVp) or a dV for each instance, not both")
+            values = list(by_instance.values())
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise NetlistError(f"shift of {value!r} mV")
+        self.dvn_mv, self.dvp_mv = dvn_mv, dvp_mv
+        self.by_instance = None if by_instance is None else dict(by_instance)
+
+    def __str__(self):
+        if self.by_instance is None:
+            return f"dVn = {self.dvn_mv:+g} mV, dVp = {self.dvp_mv:+g} mV"
+        return "each instance's own dV"
+
+    def check_names(self, netlist, where):
+        """Every transistor of `netlist` needs its own dV, and no dV may name anything else."""
+        if self.by_instance is None:
+            return
+        names = [card.name for card in netlist.transistors]
+        missing = [name for name in names if name not in self.by_instance]
+        extra = sorted(set(self.by_instance) - set(names))
+        if missing:
+            raise NetlistError(f"{where}: no dV for {', '.join(missing)}")
+        if extra:
+            raise NetlistError(f"{where}: a dV for {', '.join(extra)}, which is no transistor there")
+
+    def of(self, transistor):
+        """(polarity, dV in mV, its label in a message) of one transistor."""
+        kind = _kind(transistor)
+        if self.by_instance is None:
+            value = _shift(kind, self.dvn_mv, self.dvp_mv)
+            return kind, value, f"dV{kind} = {value:+g} mV"
+        value = self.by_instance[transistor.name]
+        return kind, value, f"its own dV = {value:+g} mV"
+
+
 def internal_net(transistor):
     return f"{transistor.gate}__dvth_{transistor.name}"
 
 
-def gate_offset_volts(kind, dvn_mv, dvp_mv):
-    """Internal minus external gate of a `kind` transistor at the shift (dVn, dVp)."""
-    return GATE_OFFSET[kind] * _shift(kind, dvn_mv, dvp_mv) / 1000
-
-
-def shift_elements(transistor, dvn_mv, dvp_mv):
+def instance_elements(transistor, dv_mv):
     """The resistor and current source between the external and internal gate of `transistor`
-    that move its abs(Vth) by its polarity's shift.
+    that move its abs(Vth) by `dv_mv`.
 
     The source drives its current into the internal gate, which returns through the resistor, so
     the internal gate sits the current times SHIFT_OHMS above the external one.
     """
-    kind = polarity(transistor.model)
+    kind = _kind(transistor)
     nets = (transistor.gate, internal_net(transistor))
-    amps = gate_offset_volts(kind, dvn_mv, dvp_mv) / SHIFT_OHMS
+    amps = GATE_OFFSET[kind] * dv_mv / 1000 / SHIFT_OHMS
     if amps == 0:
         # no -0 in the deck
         amps = 0.0
@@ -282,15 +323,26 @@ def shift_elements(transistor, dvn_mv, dvp_mv):
             CurrentSource(f"Idvth_{transistor.name}", *nets, amps))
 
 
-def write_shifted(source, target, dvn_mv, dvp_mv):
-    """Write `target`: `source` with a shifted gate on every transistor, checked by compare()."""
-    for value in (dvn_mv, dvp_mv):
-        if not math.isfinite(value):
-            raise NetlistError(f"shift of {value} mV")
+def shift_elements(transistor, dvn_mv, dvp_mv):
+    """instance_elements() at the shift of the transistor's polarity."""
+    return instance_elements(transistor, _shift(_kind(transistor), dvn_mv, dvp_mv))
+
+
+def write_shifted(source, target, dvn_mv=None, dvp_mv=None, by_instance=None):
+    """Write `target`: `source` with a shifted gate on every transistor, checked by compare().
+
+    The shift is dVn on every NMOS and dVp on every PMOS, or with `by_instance` ({instance: dV})
+    each transistor's own.
+    """
+    shift = Shift(dvn_mv, dvp_mv, by_instance)
     netlist = read_netlist(source)
+    shift.check_names(netlist, source)
     taken = {net.lower() for net in netlist.ports + tuple(net for card in netlist.cards for net in card.nets)}
-    lines = [f"* generated by kavth.cell.netlist from {Path(source).name} with dVn = {dvn_mv:+g} mV, "
-             f"dVp = {dvp_mv:+g} mV",
+    if shift.by_instance is None:
+        title = f"with dVn = {dvn_mv:+g} mV, dVp = {dvp_mv:+g} mV"
+    else:
+        title = "with each transistor's own dV"
+    lines = [f"* generated by kavth.cell.netlist from {Path(source).name} {title}",
              " ".join([".subckt", netlist.name, *netlist.ports])]
     for card in netlist.cards:
         if isinstance(card, (Source, CurrentSource)):
@@ -306,7 +358,7 @@ def write_shifted(source, target, dvn_mv, dvp_mv):
         if internal.lower() in taken:
             raise NetlistError(f"{source}, line {card.line}: {card.name}: net {internal} already exists")
         try:
-            elements = shift_elements(card, dvn_mv, dvp_mv)
+            elements = instance_elements(card, shift.of(card)[1])
         except NetlistError as error:
             raise NetlistError(f"{source}, line {card.line}: {card.name}: {error}") from None
         lines.append(replace(card, gate=internal).text())
@@ -321,7 +373,7 @@ def write_shifted(source, target, dvn_mv, dvp_mv):
     try:
         with handle:
             handle.write("\n".join(lines) + "\n")
-        compare(source, handle.name, dvn_mv, dvp_mv)
+        compare(source, handle.name, dvn_mv, dvp_mv, by_instance=by_instance)
         os.replace(handle.name, target)
     except BaseException:
         os.unlink(handle.name)
@@ -331,7 +383,7 @@ def write_shifted(source, target, dvn_mv, dvp_mv):
 
 # checking
 
-def _put_back(card, resistors, currents, uses, dvn_mv, dvp_mv, problems):
+def _put_back(card, resistors, currents, uses, shift, problems):
     """`card` with its external gate back, once its two shift elements are checked and taken out."""
     names = (f"Rdvth_{card.name}", f"Idvth_{card.name}")
     resistor, current = resistors.pop(names[0], None), currents.pop(names[1], None)
@@ -352,16 +404,15 @@ def _put_back(card, resistors, currents, uses, dvn_mv, dvp_mv, problems):
                         f"{card.gate} beside {current.name}")
     else:
         try:
-            kind = polarity(card.model)
+            kind, value, label = shift.of(card)
         except NetlistError as error:
             problems.append(f"{card.name}: {error}")
         else:
             offset = current.amps * SHIFT_OHMS * 1000
-            shift = _shift(kind, dvn_mv, dvp_mv)
-            needed = GATE_OFFSET[kind] * shift
+            needed = GATE_OFFSET[kind] * value
             if not math.isclose(offset, needed, rel_tol=1e-9, abs_tol=1e-9):
                 problems.append(f"{card.name} ({kind.upper()}MOS): {current.name} puts the gate at external "
-                                f"{offset:+.6g} mV, dV{kind} = {shift:+g} mV needs external {needed:+.6g} mV")
+                                f"{offset:+.6g} mV, {label} needs external {needed:+.6g} mV")
     try:
         ohms = spice_number(resistor.value)
     except ValueError:
@@ -373,7 +424,7 @@ def _put_back(card, resistors, currents, uses, dvn_mv, dvp_mv, problems):
     return replace(card, gate=external)
 
 
-def _unshifted(shifted, dvn_mv, dvp_mv, problems):
+def _unshifted(shifted, shift, problems):
     """The shifted netlist's cards with every transistor's shift elements taken out and its gate put back."""
     resistors = {card.name: card for card in shifted.resistors if card.name.startswith("Rdvth_")}
     currents = {card.name: card for card in shifted.currents}
@@ -386,7 +437,7 @@ def _unshifted(shifted, dvn_mv, dvp_mv, problems):
         if isinstance(card, Source):
             problems.append(f"{card.name}: a source on no transistor's gate")
         elif isinstance(card, Transistor):
-            cards.append(_put_back(card, resistors, currents, uses, dvn_mv, dvp_mv, problems))
+            cards.append(_put_back(card, resistors, currents, uses, shift, problems))
         elif card.name not in elements:
             cards.append(card)
     problems += [f"{name}: a source on no transistor's gate" for name in currents]
@@ -418,13 +469,16 @@ def _differences(name, original, shifted):
     return found
 
 
-def compare(source, target, dvn_mv, dvp_mv):
-    """Check that `target` is `source` with exactly the shift elements added.
+def compare(source, target, dvn_mv=None, dvp_mv=None, by_instance=None):
+    """Check that `target` is `source` with exactly the shift elements added, at (dVn, dVp) or at
+    each instance's own dV (`by_instance`).
 
     The orientation checked is GATE_OFFSET's, the one write_shifted writes; that the convention
     itself moves Vth the right way is tests/test_shift.py's job, in ngspice.
     """
+    shift = Shift(dvn_mv, dvp_mv, by_instance)
     original = read_netlist(source)
+    shift.check_names(original, source)
     shifted = read_netlist(target)
     problems = []
     if shifted.name != original.name:
@@ -432,7 +486,7 @@ def compare(source, target, dvn_mv, dvp_mv):
     if shifted.ports != original.ports:
         problems.append(f"ports {' '.join(shifted.ports)} in the target, "
                         f"{' '.join(original.ports)} in the source")
-    cards = _unshifted(shifted, dvn_mv, dvp_mv, problems)
+    cards = _unshifted(shifted, shift, problems)
 
     by_name = {card.name: card for card in cards}
     for card in original.cards:
@@ -446,5 +500,4 @@ def compare(source, target, dvn_mv, dvp_mv):
     if not problems and order != [card.name for card in original.cards]:
         problems.append("cards in another order than the source's")
     if problems:
-        raise NetlistError(f"{target} is not {source} shifted by dVn = {dvn_mv:+g} mV, "
-                           f"dVp = {dvp_mv:+g} mV:\n  " + "\n  ".join(problems))
+        raise NetlistError(f"{target} is not {source} shifted by {shift}:\n  " + "\n  ".join(problems))

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from kavth import plan as plan_module
-from kavth.cell.netlist import polarity
 from kavth.device import sweep_plan
+from kavth.device.shift import frame_sign
 from kavth.spice import decks, kit, pool
 from kavth.spice.cache import Cache
 from kavth.spice.circuit import Circuit
@@ -24,22 +24,24 @@ def load_plan(path=sweep_plan.PLAN):
     return sweep_plan.load_plan(path)
 
 
-def frame_sign(model):
-    """+1 for NMOS, -1 for PMOS: real terminal voltages and currents are the frame's times this."""
-    return 1 if polarity(model) == "n" else -1
-
-
 def render(model, devices, plan):
+    """The deck of one gate sweep. A device may name its own model, of `model`'s polarity, because
+    the shared gate is swept one way."""
     sign = frame_sign(model)
     lines = []
+    models = []
     for index, device in enumerate(devices):
-        lines += [f"xm{index} d{index} gate 0 b{index} {model} w={device['w_um']} l={device['l_um']}",
+        own = device.get("model", model)
+        if frame_sign(own) != sign:
+            raise PlanError(f"device {index} is a {own}, which is not of {model}'s polarity")
+        models.append(own)
+        lines += [f"xm{index} d{index} gate 0 b{index} {own} w={device['w_um']} l={device['l_um']}",
                   f"vd{index} d{index} 0 {sign * device['vds']:.6g}",
                   f"vb{index} b{index} 0 {sign * device['vbs']:.6g}"]
     settings = plan["sweep"]
-    return decks.render("id_vgs", model=model, process=settings["process"], temp=settings["temp"],
-                        count=len(devices), library=kit.model_library(), options=settings["options"],
-                        devices="\n".join(lines))
+    return decks.render("id_vgs", model=", ".join(dict.fromkeys(models or [model])), process=settings["process"],
+                        temp=settings["temp"], count=len(devices), library=kit.model_library(),
+                        options=settings["options"], devices="\n".join(lines))
 
 
 def read_curves(session, count, sign):
