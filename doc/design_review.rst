@@ -39,7 +39,7 @@ First review (R1 to R12)
      - One smooth expression per flavour leaves 35 to 39 mV, and an empty card would pass the gate.
      - serious
      - Six scopes (A to F) fitted on the training points, the simplest within 10 mV on the selection set published and judged on the gate set, and an empty card fails.
-     - reports/fit.md gives the floor of every scope for six models and four definitions (scope A leaves 23 to 96 mV on the gate set). The card publishes 17 fits within 10 mV, and the 7 that miss stand on signoff/pending with their measured error. tests/test_fit.py fails an empty card and a model that is neither in the card nor on the list.
+     - reports/fit.md gives the floor of every scope for six models and four definitions (scope A leaves 25.2 to 121.1 mV on the gate set). The card publishes 22 fits within 10 mV, and the 2 that miss stand on signoff/pending with their measured error. tests/test_fit.py fails an empty card and a model that is neither in the card nor on the list.
    * - R6
      - delvto moves short PMOS by 26 to 27.5 mV instead of 30 mV, and an alter or a reset can leave a cached result labelled with the wrong state.
      - serious
@@ -94,7 +94,7 @@ These cases were found by reading the plan, and every figure in them (about 54 m
      - Nothing reads the fit card but the report, so a ring under 0.2 V of reverse body bias (about 54 mV on NMOS and a different figure on PMOS) has no prediction, and the bridge shifts both polarities equally.
      - serious
      - The bridge will derive dVn and dVp from the fit card for a stated bias, characterise NMOS and PMOS shifts separately, and one unequal-pair ring prediction will be gated against a direct run.
-     - Partly built. kavth.cell.bridge runs an NMOS axis, a PMOS axis and their diagonal, and models a pair as the two axes plus the interaction on the shared part; its gates include the unequal pair +30/+10 mV against a direct run of every bridged arc (reports/bridge.md). dV from the fit card for a stated bias and the ring prediction stand on signoff/pending (review:S1, scenario:tt_vnb_m300, stage:ring).
+     - Partly built. kavth.cell.bridge runs an NMOS axis, a PMOS axis and their diagonal, and models a pair as the two axes plus the interaction on the shared part; its gates include the unequal pair +30/+10 mV against a direct run of every bridged arc (reports/bridge.md). The scenario tt_vnb_m300 takes each NMOS's dV from the fit card and holds it to a direct extraction (card within 0.5 to 1.6 mV of direct on the five distinct devices, reports/scenarios.md), and the ring cells at their W-weighted mean dVn miss the bridge's change gate on 13 of 36 figures (arc rows of signoff/pending). The ring prediction stands on signoff/pending (review:S1, stage:ring).
    * - S2
      - A dlclkp_2 ring can power up with stage 1 holding 0 while CLK is high, which is a consistent dead state, and an initial condition in the bench hides it.
      - serious
@@ -134,12 +134,12 @@ These cases came from a review of the plan after the first cells landed. Their f
      - The planted fit faults never run in CI, which only reads the committed card.
      - serious
      - CI refits the least L bin of every model at the card's scopes, writes and reads back the refit, gates it, runs the three parameter checks on it and compares it with the committed card (kavth fit, in kavth all).
-     - The vbs_sign and dibl_units faults of signoff/kavth.toml run the refit test on patched copies, and .ci/run runs the refit in its main job. The checks gate the models whose cc fit the card publishes; on the three it leaves out they are printed and not judged, and pfet_01v8's K1 on the least bin (ratio 0.445 on CI's sweep) stands on its pending row. On the same thresholds cut from the full sweep, which differ by 1e-15 V, the same refit reached a ratio of 1.02: Phis and K1 trade off on one L bin, so the check on a left-out fit is unstable.
+     - The vbs_sign and dibl_units faults of signoff/kavth.toml run the refit test on patched copies, and .ci/run runs the refit in its main job. Every check of a published cc fit gates. With Phis held at the surface potential and the sweep split by count alone, the refit gives the same card on one and on two workers, and K1 moves by 0.36% under 1e-10 V of round-off (tests/test_fit.py), where a free Phis once took it from 0.68 to 0.11.
    * - T2
      - The unequal-pair ring row takes dV from the card on both sides, so a card whose body effect is wrong at the cells' sizes passes.
      - serious
      - The scenario stage holds the card's dV to a direct extraction, and the ring's direct run uses the direct dV.
-     - Not built yet (pending rows scenario:tt_vnb_m300 and stage:ring).
+     - Scenario part: kavth scenario holds the card's dV of every distinct NMOS of the eight cells to a direct extraction within 10% or 2 mV (reports/scenarios.md), and tests/test_scenario.py holds the check just inside and just past each bound. The ring part is not built yet (pending row stage:ring).
    * - T3
      - Miss rows measured on the full plan cannot be compared by CI's plan.
      - moderate
@@ -153,5 +153,35 @@ These cases came from a review of the plan after the first cells landed. Their f
    * - T5
      - The fit's scope is chosen on the points that gate it.
      - moderate
-     - The selection set (lengths at 30 and 70% of each bin) chooses the scope, and the gate set (every other unseen point and the cells' own sizes) judges it.
+     - The selection set chooses the scope, and the gate set (every other unseen point, the cells' own sizes and the random points) judges it. Since U1 the selection lengths sit at 5 and 95% of each bin.
      - tests/test_sweep_plan.py::test_split_of_every_point and tests/test_fit.py. reports/fit.md gives both sets' errors for every scope.
+
+Review of the second change (U1 to U3)
+--------------------------------------
+
+These cases came from a review of the changed fit, timed chain and budget. Their figures come from that review's runs, except where the last column names a run of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - With selection lengths at 30 and 70% of each bin, between the training lengths, the least selection error picks scope F for pfet_01v8_hvt cc, whose 1/Leff^2 terms are exact through the three training lengths, and F misses the gate at 10.8 mV.
+     - serious
+     - Selection lengths at 5 and 95%, outside the training span like the gate's edge lengths, with the selection Vds 0.45 V and Vbs -0.6 V at the training lengths. Every PMOS gets dV = 0 under tt_vnb_m300 without a card lookup.
+     - The full-plan run of reports/fit.md: 22 of 24 fits published, pfet_01v8_hvt cc at scope F within 8.2 mV on its gate set. The two that miss (pfet_01v8 cc at 10.9 mV and pfet_01v8_hvt sqrt_sat at 11.1 mV, both scope F with selection errors of 6.8 and 4.4 mV) stand on signoff/pending. tests/test_fit.py holds the scope rule with unequal errors in several orders and on a tie; tests/test_scenario.py finds no PMOS looked up.
+   * - U2
+     - A random gate draw over 0.05 to 1.8 V puts 46% of cc points between 0.1 and 0.9 V, where nothing was trained, and few gm_ext or dgm_peak points.
+     - serious
+     - Training Vds 0.3 and 0.6 V and a selection Vds of 0.45 V. The random points are drawn per fitted bin and definition, 10 each, with Vds inside the definition's own band and a seed taken from the model, the bin's edges and the definition, and are written into the plan.
+     - tests/test_sweep_plan.py (counts per bin and definition, bands, no training value, a bin's points unchanged by another bin) and the full-plan run of reports/fit.md, whose gate sets hold the random points.
+   * - U3
+     - cell/characterise.py and cell/bridge.py import kavth.scenario, which imports the netlist writer, so the scenario layer crosses the cell layer.
+     - minor
+     - The scenario plan reader sits in kavth/plans/scenarios.py, below cell/. The card-driven dV and its direct check stay in kavth/scenario.py. The polarity rule and the gate-offset sign live in kavth/device/shift.py, and device/ imports nothing from cell/.
+     - tests/test_scenario.py reads every module under kavth/device with ast and finds no import of kavth.cell.

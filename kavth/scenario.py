@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from kavth import files
+from kavth import files, pending
 from kavth.cell import bridge, characterise
 from kavth.cell import netlist as netlist_module
 from kavth.cell.recipes import NS, PF
@@ -29,6 +29,8 @@ DEFINITION = "cc"
 PS_PER_S = 1e12
 
 REFUSED = "no dV from the fit card: "
+# the ring cells' comparison is one plan whatever the sweep plan, since CI and the full build run it alike
+COMPARISON_PLAN = "scenario"
 
 # the card's dV against the direct one
 CHECK_SHARE, CHECK_FLOOR_MV = 0.10, 2.0
@@ -405,6 +407,23 @@ def compare_cells(cells, found, summary, extracted_dir="build/extracted", char_d
     return [row for rows, _ in results for row in rows], [stats for _, jobs in results for stats in jobs]
 
 
+def comparison_misses(name, comparison):
+    """{SCENARIO/CELL/ARC/TABLE: (points that miss, points compared)} of the tables with a miss."""
+    found = {}
+    for row in comparison:
+        item = f"{name}/{row['cell']}/{row['arc']}/{row['table']}"
+        missed, total = found.get(item, (0, 0))
+        found[item] = (missed + (not row["passed"]), total + 1)
+    return {item: pair for item, pair in found.items() if pair[0]}
+
+
+def compare_listed(name, comparison, pending_path=pending.PENDING):
+    """The tables whose W-weighted mean dVn misses the change gate must be exactly the arc rows of
+    signoff/pending for this scenario, measured on COMPARISON_PLAN, with the same counts."""
+    rows = [row for row in pending.read(pending_path) if row.key.startswith(f"arc:{name}/")]
+    pending.compare_misses(rows, "arc", COMPARISON_PLAN, comparison_misses(name, comparison))
+
+
 # the stage
 
 def commit():
@@ -420,7 +439,7 @@ def commit():
 
 def run(name, cells, ring_cells, extracted_dir="build/extracted", char_dir="build/char", bridge_dir=bridge.OUT,
         out_dir=NETLISTS, shifts_dir=SHIFTS, path=plans.PLAN, card_path=CARD, cache_dir="build/cache",
-        report=None, command="", version=""):
+        report=None, command="", version="", pending_path=pending.PENDING):
     """The body-bias scenario: the card's dV of every transistor, its direct check, the per-instance
     netlists and the ring cells against the bridge. Misses come back in `problems` once the report
     is written, so the report can show them."""
@@ -466,10 +485,15 @@ def run(name, cells, ring_cells, extracted_dir="build/extracted", char_dir="buil
         summary = {cell: cell_summary(found[cell]) for cell in cells}
         comparison, more = compare_cells(ring_cells, found, summary, extracted_dir, char_dir, bridge_dir, cache_dir)
         jobs += more
-        problems += [f"ring cell comparison missed: {row['cell']} {row['arc']} {row['table']} at the {row['point']} "
-                     f"point ({row['slew_ns']:.4g} ns, {row['load_pf']:.4g} pF): predicted {row['predicted_ps']:+.3f} ps "
-                     f"against direct {row['direct_ps']:+.3f} ps (bound {row['bound_ps']:.3f} ps)"
-                     for row in comparison if not row["passed"]]
+        missed = [f"ring cell comparison missed: {row['cell']} {row['arc']} {row['table']} at the {row['point']} "
+                  f"point ({row['slew_ns']:.4g} ns, {row['load_pf']:.4g} pF): predicted {row['predicted_ps']:+.3f} ps "
+                  f"against direct {row['direct_ps']:+.3f} ps (bound {row['bound_ps']:.3f} ps)"
+                  for row in comparison if not row["passed"]]
+        try:
+            compare_listed(name, comparison, pending_path)
+        except pending.PendingError as error:
+            problems += missed + [f"the ring cells' misses do not match {pending_path}: {line}"
+                                  for line in str(error).splitlines()]
 
     cost = dict(pool.totals(jobs), wall_seconds=time.time() - started,
                 parent_cpu_seconds=time.process_time() - parent_cpu, cores=pool.cores())
@@ -569,7 +593,9 @@ def write_report(result, out):
             "is the least and greatest dV over the cell's NMOS, which the mean stands for. "
             f"{sum(not row['passed'] for row in rows)} of {len(rows)} figures miss, and the least margin is "
             f"{least['margin_ps']:+.3f} ps ({_short(least['cell'])} {least['arc']} {least['table']}, "
-            f"{least['point']} point).",
+            f"{least['point']} point). Each table with a miss stands on signoff/pending as an arc row with its "
+            "count, and the stage fails when the rows and the misses differ. One mean cannot stand for NMOS that "
+            "carry different dV, because each edge is set by its own transistors.",
             "",
             "| cell | arc | edge | point | slew (ns) | load (pF) | predicted (ps) | direct (ps) | bound (ps) | "
             "margin (ps) | mean dVn (mV) | dVn spread (mV) |",

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kavth import cli, plan, scenario
+from kavth import cli, pending, plan, scenario
 from kavth.cell import bridge, netlist
 from kavth.device import fit
 from kavth.plans import scenarios as plans
@@ -453,3 +453,37 @@ def test_scenario_stage_takes_a_body_bias_scenario_only(capsys, tmp_path):
     assert "no scenario named 'tt_vnb_p03'" in capsys.readouterr().err
     assert cli.main(["scenario", "--card", str(tmp_path / "none.json")]) == 1
     assert f"fit card: no fit card at {tmp_path / 'none.json'}" in capsys.readouterr().err
+
+
+# ring cell misses against signoff/pending
+
+def comparison_rows(passes):
+    return [{"cell": "sky130_fd_sc_hd__and2_1", "arc": "A->X", "table": "cell_fall", "point": point, "passed": ok}
+            for point, ok in zip(("report", "gate 1", "gate 2"), passes)]
+
+
+@pytest.mark.parametrize("passes, listed, says", [
+    ((True, True, False), "1 of 3", None),
+    ((True, False, False), "1 of 3", "listed as 1 of 3 on plan scenario, the run found 2 of 3"),
+    ((True, True, True), "1 of 3", "listed for plan scenario but the run found no miss"),
+    ((True, True, False), None, "misses 1 of 3 on plan scenario and has no pending row"),
+])
+def test_ring_cell_misses_must_equal_their_rows(tmp_path, passes, listed, says):
+    path = tmp_path / "pending"
+    text = "stage:ring  not built yet\n"
+    if listed:
+        text += f"arc:tt_vnb_m300/sky130_fd_sc_hd__and2_1/A->X/cell_fall  plan scenario: {listed} points miss\n"
+    text += "arc:tt_other/sky130_fd_sc_hd__inv_1/A->Y/cell_rise  plan scenario: 3 of 3 points miss\n"
+    path.write_text(text)
+    if says is None:
+        scenario.compare_listed("tt_vnb_m300", comparison_rows(passes), path)
+    else:
+        with pytest.raises(pending.PendingError, match=says):
+            scenario.compare_listed("tt_vnb_m300", comparison_rows(passes), path)
+
+
+def test_ring_cell_miss_row_without_its_count_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("arc:tt_vnb_m300/sky130_fd_sc_hd__and2_1/A->X/cell_fall  misses a little\n")
+    with pytest.raises(pending.PendingError, match="must start its reason with 'plan NAME: N of M'"):
+        scenario.compare_listed("tt_vnb_m300", comparison_rows((True, True, False)), path)

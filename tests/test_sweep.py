@@ -187,7 +187,7 @@ def test_pmos_curves_are_mirrored_into_the_nmos_frame():
 @pytest.mark.parametrize("devices, counts", [
     (36, [36]),
     (sweep.DEVICES_PER_JOB, [sweep.DEVICES_PER_JOB]),
-    (sweep.DEVICES_PER_JOB + 1, [501, 500]),
+    (sweep.DEVICES_PER_JOB + 1, [500, 501]),
     (4469, [894, 894, 893, 894, 894]),
 ])
 def test_flavour_split_by_count(devices, counts):
