@@ -313,7 +313,25 @@ def cell_names(names):
     return names
 
 
-def write_liberty(cells, scenario, char_dir, out, carry=False, committed_dir=COMMITTED):
+def left_out_arcs(rows, scenario):
+    """{cell: {(related_pin, pin, timing_type)}} of the arc rows CELL/SCENARIO/RELATED->PIN/TIMING_TYPE of
+    signoff/pending for one scenario: arcs whose model missed a check and which the library leaves out."""
+    found = {}
+    for row in rows:
+        klass, _, item = row.key.partition(":")
+        parts = item.split("/")
+        if klass != "arc" or parts[0] not in ALL_CELLS:
+            continue
+        if len(parts) != 4 or "->" not in parts[2]:
+            raise StageError(f"line {row.line}: {row.key} is not arc:CELL/SCENARIO/RELATED->PIN/TIMING_TYPE")
+        cell, where, pins, kind = parts
+        if where == scenario:
+            related, pin = pins.split("->", 1)
+            found.setdefault(cell, set()).add((related, pin, kind))
+    return found
+
+
+def write_liberty(cells, scenario, char_dir, out, carry=False, committed_dir=COMMITTED, pending_path=pending.PENDING):
     """The library of `cells` from their records. With `carry`, every other cell of ALL_CELLS is copied
     as it stands from the committed library of the scenario."""
     if not cells:
@@ -350,11 +368,16 @@ def write_liberty(cells, scenario, char_dir, out, carry=False, committed_dir=COM
     if carried:
         sources += [f"{committed}: {cell} (carried)" for cell in carried[0]]
     try:
-        liberty.write_library(out, out.stem, condition, thresholds, pairs, sources=sources,
+        left_out = {cell: arcs for cell, arcs in left_out_arcs(pending.read(pending_path), scenario).items()
+                    if cell in cells}
+        liberty.write_library(out, out.stem, condition, thresholds, pairs, sources=sources, left_out=left_out,
                               carried=carried, order=order)
     except ValueError as error:
         raise StageError(f"liberty: {error}") from error
     print(f"wrote {out}" + (f", carrying {len(carried[0])} cells from {committed}" if carried else ""))
+    for cell, arcs in sorted(left_out.items()):
+        for related, pin, kind in sorted(arcs):
+            print(f"liberty: {cell} {related}->{pin} {kind} left out, as signoff/pending lists it")
 
 
 def check_pending(path):

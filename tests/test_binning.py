@@ -99,7 +99,7 @@ def test_made_up_pair_step_uses_each_cards_leff():
 
 # A listed miss, kept as it was written: its 1e-9 V bound was set before any measurement, and the kit's
 # two cards meet 1.15e-9 V apart. It fails without failing CI, and strict, so it shows when it passes.
-@pytest.mark.xfail(strict=True, reason="kit cards meet 1.15e-9 V apart, past the test's 1e-9 V bound")
+@pytest.mark.xfail(strict=True, reason="pending model:special_nfet_01v8: kit cards meet 1.15e-9 V apart, past the test's 1e-9 V bound")
 def test_kit_cards_are_continuous_in_vth0_at_a_known_edge():
     # the two special_nfet_01v8 cards are held to meet at W = 0.39 um within 1e-9 V
     model = binning.SPECIAL

@@ -280,3 +280,40 @@ def test_yosys_reads(library):
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "ERROR" not in output, output
+
+
+# arcs left out where their model missed
+
+SCAN = "sky130_fd_sc_hd__sdfxtp_4"
+
+
+def test_left_out_arc_is_not_written(cells, tmp_path):
+    scan = [(info, char) for info, char in cells if info["name"] == SCAN]
+    out = liberty.write_library(tmp_path / "left.lib", "x", CORNER, THRESHOLDS, scan,
+                                left_out={SCAN: {("CLK", "SCE", "setup_rising")}})
+    cell = cell_group(liberty.read_library(out), SCAN)
+    assert {t["timing_type"] for t in pin_group(cell, "SCE").get_groups("timing")} == {"hold_rising"}
+    assert {t["timing_type"] for t in pin_group(cell, "SCD").get_groups("timing")} == {"setup_rising", "hold_rising"}
+
+
+def test_left_out_arc_the_record_lacks_fails(cells, tmp_path):
+    scan = [(info, char) for info, char in cells if info["name"] == SCAN]
+    with pytest.raises(ValueError, match="SCE.*timing setup_falling from CLK.*no such arc"):
+        liberty.write_library(tmp_path / "x.lib", "x", CORNER, THRESHOLDS, scan,
+                              left_out={SCAN: {("CLK", "SCE", "setup_falling")}})
+    with pytest.raises(ValueError, match="not characterised here"):
+        liberty.write_library(tmp_path / "x.lib", "x", CORNER, THRESHOLDS, scan,
+                              left_out={"sky130_fd_sc_hd__inv_1": {("A", "Y", "combinational")}})
+
+
+def test_left_out_rows_of_the_pending_list():
+    from kavth import cli
+    from kavth.pending import Row
+
+    rows = [Row(f"arc:{SCAN}/tt/CLK->SCE/setup_rising", "plan full: a miss", 1),
+            Row(f"arc:{SCAN}/tt_dvth_p30/CLK->D/hold_rising", "plan full: a miss", 2),
+            Row("arc:tt_vnb_m300/sky130_fd_sc_hd__inv_1/A->Y/cell_rise", "plan scenario: 1 of 3 points miss", 3)]
+    assert cli.left_out_arcs(rows, "tt") == {SCAN: {("CLK", "SCE", "setup_rising")}}
+    assert cli.left_out_arcs(rows, "tt_dvth_p30") == {SCAN: {("CLK", "D", "hold_rising")}}
+    with pytest.raises(cli.StageError, match="is not arc:CELL/SCENARIO/RELATED->PIN/TIMING_TYPE"):
+        cli.left_out_arcs([Row(f"arc:{SCAN}/tt/SCE/setup_rising", "plan full: a miss", 4)], "tt")

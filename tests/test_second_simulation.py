@@ -724,7 +724,7 @@ def test_enable_setup_keeps_the_stored_level(flop_batch):
 # Listed miss: with SCE rising 1 ps before kavth's setup (146.6 ps at 10 ps slews, 1.32 fF), the batch
 # deck's CLK to Q is 338.6 ps against 1.1 x 307.7 = 338.5 ps. Near the limit the delay grows by 1 ps for
 # each ps of setup, and the deck's delay there is 1.0 to 1.3 ps above kavth's own at the same setup.
-@pytest.mark.xfail(strict=True, reason="the deck's delay 1 ps inside the SCE setup is 0.1 ps past the pushout limit")
+@pytest.mark.xfail(strict=True, reason="pending arc:sky130_fd_sc_hd__sdfxtp_4/tt/CLK->SCE/setup_rising: the deck's delay 1 ps inside the SCE setup is 0.1 ps past the pushout limit")
 def test_scan_enable_setup(flop_batch):
     values, limit = flop_batch["values"], flop_batch["limits"]["sce"]
     for stored in (1, 0):

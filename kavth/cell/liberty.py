@@ -362,7 +362,8 @@ def _internal_power(out, check, record, pins):
     out.close()
 
 
-def _cell(out, info, char):
+def _cell(out, info, char, left_out=frozenset()):
+    """One cell group. left_out: (related_pin, pin, timing_type) arcs that stay out of the group."""
     name = info["name"]
     check = _Record(name)
     if char.get("cell") != name:
@@ -388,11 +389,17 @@ def _cell(out, info, char):
             check.fail(pin, "direction", f"record says {record.get('direction')!r}, cells.toml {direction}")
 
     timing = {pin: [] for pin in ordered}
+    found = set()
     for arc in check.field(char, "timing", None):
         pin = check.field(arc, "pin", None, "timing pin")
         if pin not in timing:
             check.fail(pin, "timing", "not a pin of the cell")
-        timing[pin].append(arc)
+        key = (arc.get("related_pin"), pin, arc.get("timing_type"))
+        found.add(key)
+        if key not in left_out:
+            timing[pin].append(arc)
+    for related, pin, kind in sorted(set(left_out) - found):
+        check.fail(pin, f"timing {kind} from {related}", "is to be left out but the record has no such arc")
     power = {pin: [] for pin in ordered}
     for record in char.get("internal_power", []):
         pin = check.field(record, "pin", None, "internal_power pin")
@@ -521,9 +528,11 @@ def _test_cell(out, check, info, ordered, inputs):
     out.close()
 
 
-def write_library(path, name, corner, thresholds, cells, sources=(), carried=None, order=None):
+def write_library(path, name, corner, thresholds, cells, sources=(), carried=None, order=None, left_out=None):
     """The library of `cells` ((info, record) pairs) and of `carried` cells, ({cell: text},
-    {template: text}) from carry(), in `order` of cell names where given."""
+    {template: text}) from carry(), in `order` of cell names where given. left_out maps a cell to the
+    (related_pin, pin, timing_type) arcs whose model misses, which the library leaves out."""
+    left_out = left_out or {}
     cells = list(cells)
     carried_cells, carried_templates = carried or ({}, {})
     if not cells and not carried_cells:
@@ -538,9 +547,12 @@ def write_library(path, name, corner, thresholds, cells, sources=(), carried=Non
     for info, char in cells:
         body = _Writer()
         body.depth = 1
-        _cell(body, info, char)
+        _cell(body, info, char, frozenset(left_out.get(info["name"], ())))
         written[info["name"]] = "\n".join(body.lines)
         templates.update(_templates(body))
+    unknown = sorted(set(left_out) - set(written))
+    if unknown:
+        raise ValueError(f"{name}: arcs of {unknown} are to be left out, but the cells are not characterised here")
     for cell, text in carried_cells.items():
         if cell in written:
             raise ValueError(f"{name}: {cell} is both characterised and carried")
