@@ -258,7 +258,7 @@ def _cost_rows(cost_dir, stages):
 
 def cell_cost_rows(build_dir, scenarios=("tt", "tt_dvth_p30")):
     """Per cell and scenario of a characterisation run in `build_dir` (its char/ and cost/ folders): searches,
-    search runs, analyses, jobs, workers and wall, with the cores of the run."""
+    search runs, analyses, jobs, workers and wall, with the cores, command, date and commit of the run."""
     folder = Path(build_dir)
     rows = []
     for scenario in scenarios:
@@ -266,12 +266,13 @@ def cell_cost_rows(build_dir, scenarios=("tt", "tt_dvth_p30")):
         records = sorted((folder / "char" / scenario).glob("*.json"))
         if not stage.is_file() or not records:
             raise FileNotFoundError(f"no characterisation of {scenario} in {folder} (cost/ and char/)")
-        cores = json.loads(stage.read_text())["cores"]
+        run = json.loads(stage.read_text())
         for path in records:
             record = json.loads(path.read_text())
             cost = record["cost"]
             searches = record["searches"]
-            rows.append({"cell": record["cell"], "scenario": scenario, "cores": cores,
+            rows.append({"cell": record["cell"], "scenario": scenario, "cores": run["cores"],
+                         "command": run.get("command"), "date": run.get("date"), "commit": run.get("commit"),
                          "searches": sum(item["searches"] for item in searches),
                          "trials": sum(item["trials"] for item in searches),
                          "analyses": cost["analyses"], "jobs": cost["jobs"], "workers": cost["workers"],
@@ -279,30 +280,60 @@ def cell_cost_rows(build_dir, scenarios=("tt", "tt_dvth_p30")):
     return rows
 
 
+def run_line(records, what):
+    """One sentence per command of `records` ((name, cost record) pairs, in order): the command, its cores,
+    when its records were written and its commit, each as the records give it. `what` is the singular and
+    plural word for a name."""
+    commands = {}
+    for name, record in records:
+        commands.setdefault(record.get("command"), []).append((name, record))
+    lines = []
+    for command, items in commands.items():
+        names = ", ".join(name for name, _ in items)
+        cores = sorted({record["cores"] for _, record in items})
+        dates = sorted(record["date"] for _, record in items if record.get("date"))
+        commits = sorted({record["commit"] for _, record in items if record.get("commit")})
+        said = f"`{command}`" if command else "A command that its records do not name"
+        if not dates:
+            when = "with no date"
+        elif dates[0] == dates[-1]:
+            when = f"written on {dates[0]}"
+        else:
+            when = f"written from {dates[0]} to {dates[-1]}"
+        if dates and len(dates) < len(items):
+            when += " (some with no date)"
+        commit = f"commit {', '.join(commits)}" if commits else "no commit in the records"
+        word = what[0] if len(items) == 1 else what[1]
+        lines.append(f"{said} on {' and '.join(map(str, cores))} cores, {word} {names}: records {when}, {commit}.")
+    return " ".join(lines)
+
+
 def performance(cost_dirs=("build/cost",), out="reports/performance.md", stages=STAGES, cell_runs=()):
-    """Parses, analyses, solve time, CPU and wall per stage, one table a run, from the records the stages
-    wrote, and per cell for each characterisation run in `cell_runs`."""
-    runs = [(Path(folder), _cost_rows(folder, stages)) for folder in cost_dirs]
-    cells = [(Path(folder), cell_cost_rows(folder)) for folder in cell_runs]
+    """Parses, analyses, solve time, CPU and wall per stage, one table a cost folder, from the records the
+    stages wrote, and per cell for each characterisation run in `cell_runs`. Each table names the command,
+    date and commit that its own records give."""
+    runs = [_cost_rows(folder, stages) for folder in cost_dirs]
+    cells = [cell_cost_rows(folder) for folder in cell_runs]
     lines = [
         "# Simulation cost",
         "",
-        "Each table is one `kavth all` from a cold cache on this machine, with ngspice on one thread a "
-        f"worker, kit {kit.KIT}, generated on {datetime.date.today().isoformat()} by `kavth report "
-        "performance` from the cost records the stages wrote.",
+        f"Cost of each stage on this machine, with ngspice on one thread a worker, kit {kit.KIT}, generated "
+        f"on {datetime.date.today().isoformat()} by `kavth report performance` from the cost records the "
+        "stages wrote. Each table names the command that wrote its records, when they were written and the "
+        "commit where the records give one. Only analyses that ngspice ran are counted, so a result served "
+        "from the cache counts none.",
         "",
         "CPU is the sum over the parent and every job. ngspice solves in the worker's own thread, so its "
         "time is in the job's CPU. The last column is CPU per analysis over ngspice's solve time per "
         "analysis, so 1.0 would mean that no time went anywhere but solving. A characterisation worker "
         "parses the model library once for its cell, and the cells run side by side on shares of the "
-        "workers. The sweep and the shift comparison are one library parse a flavour for very little "
-        "solving on CI's reduced plan, which is why their ratio is high.",
+        "workers. The shift comparison is one library parse a model for very little solving, which is why "
+        "its ratio is high.",
     ]
-    for folder, rows in runs:
-        first = rows[0][1]
-        lines += ["", f"## {first['cores']} cores", "",
-                  f"`{first.get('command', 'kavth all')}` on {first['cores']} cores, started {first.get('date', 'on an unrecorded date')} "
-                  "(cost records in that run's build/cost).", "",
+    for rows in runs:
+        cores = sorted({cost["cores"] for _, cost in rows})
+        lines += ["", f"## {' and '.join(map(str, cores))} cores", "",
+                  run_line(rows, ("stage", "stages")), "",
                   "| stage | jobs | workers | library parses | analyses | parse CPU (s) | solve CPU (s) | "
                   "worker start-up CPU (s) | total CPU (s) | wall (s) | CPU / solve |",
                   "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -312,12 +343,17 @@ def performance(cost_dirs=("build/cost",), out="reports/performance.md", stages=
             lines.append(f"| {stage} | {cost['jobs']} | {cost['workers']} | {cost['parses']} | "
                          f"{cost['analyses']} | {cost['parse_seconds']:.1f} | {cost['solve_seconds']:.1f} | "
                          f"{cost['startup_cpu_seconds']:.1f} | {total:.1f} | {cost['wall_seconds']:.0f} | {ratio} |")
-    for _, rows in cells:
+    for rows in cells:
         cores = sorted({row["cores"] for row in rows})
+        scenarios = {}
+        for row in rows:
+            scenarios.setdefault(row["scenario"], row)
+        records = [(name, {key: row[key] for key in ("command", "date", "commit", "cores")})
+                   for name, row in scenarios.items()]
         lines += ["", f"## Cells on {' and '.join(map(str, cores))} cores", "",
-                  "`kavth characterise` of the cells below at each scenario from a cold cache, the cells side by "
-                  "side on shares of the workers. A search run is one transient of a constraint search; the "
-                  "analyses are every transient of the cell.", "",
+                  run_line(records, ("scenario", "scenarios")) + " The cells of one scenario run side by side on shares of "
+                  "the workers. A search run is one transient of a constraint search; the analyses are every "
+                  "transient of the cell.", "",
                   "| cell | scenario | searches | search runs | analyses | jobs | workers | wall (s) |",
                   "|---|---|---|---|---|---|---|---|"]
         for row in rows:

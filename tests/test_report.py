@@ -61,3 +61,41 @@ def test_cell_cost_rows_without_a_scenario_fail(tmp_path):
     write_cost(tmp_path / "cost", "characterise-tt")
     with pytest.raises(FileNotFoundError, match="no characterisation of tt "):
         report.cell_cost_rows(tmp_path)
+
+
+def test_performance_names_each_command_date_and_commit(tmp_path):
+    for number, stage in enumerate(report.STAGES):
+        write_cost(tmp_path, stage, command="kavth all", date=f"2026-12-23 07:{10 + number}")
+    write_cost(tmp_path, "fit", command="kavth fit --full", date="2026-12-23 11:58", commit="0123abc")
+    out = tmp_path / "performance.md"
+    text = report.performance([tmp_path], out=out).read_text()
+    assert "`kavth fit --full` on 2 cores, stage fit: records written on 2026-12-23 11:58, commit 0123abc." in text
+    assert ("`kavth all` on 2 cores, stages sweep, shift, binning, characterise-tt, characterise-tt_dvth_p30, "
+            "bridge: records written from 2026-12-23 07:10 to 2026-12-23 07:16, no commit in the records.") in text
+
+
+def test_performance_records_without_command_or_date_say_so(tmp_path):
+    for stage in report.STAGES:
+        write_cost(tmp_path, stage)
+    text = report.performance([tmp_path], out=tmp_path / "performance.md").read_text()
+    assert "A command that its records do not name on 2 cores" in text
+    assert "records with no date, no commit in the records." in text
+    assert "kavth all" not in text
+
+
+def test_cell_table_names_its_own_characterise_runs(tmp_path):
+    for scenario, command in (("tt", "kavth characterise all"),
+                              ("tt_dvth_p30", "kavth characterise all --scenario tt_dvth_p30")):
+        (tmp_path / "cost").mkdir(exist_ok=True)
+        write_cost(tmp_path / "cost", f"characterise-{scenario}", cores=8, command=command, date="2026-12-23 08:00")
+        (tmp_path / "char" / scenario).mkdir(parents=True)
+        record = {"cell": "sky130_fd_sc_hd__dfrtp_1", "searches": [{"searches": 1, "trials": 16}],
+                  "cost": dict(pool.totals([job(1)]), wall_seconds=3.0)}
+        (tmp_path / "char" / scenario / "sky130_fd_sc_hd__dfrtp_1.json").write_text(json.dumps(record))
+    for stage in report.STAGES:
+        write_cost(tmp_path, stage, command="kavth all", date="2026-12-23 07:10")
+    text = report.performance([tmp_path], out=tmp_path / "performance.md", cell_runs=[tmp_path]).read_text()
+    cells = text[text.index("## Cells on 8 cores"):]
+    assert "`kavth characterise all` on 8 cores, scenario tt: records written on 2026-12-23 08:00" in cells
+    assert "`kavth characterise all --scenario tt_dvth_p30` on 8 cores, scenario tt_dvth_p30" in cells
+    assert "kavth all`" not in cells
