@@ -97,8 +97,7 @@ def test_made_up_pair_step_uses_each_cards_leff():
     assert binning.predicted_step(1, lower, upper_um, 0.5, 1.0) == pytest.approx(0.005, abs=1e-12)
 
 
-# A listed miss, kept as it was written: its 1e-9 V bound was set before any measurement, and the kit's
-# two cards meet 1.15e-9 V apart. It fails without failing CI, and strict, so it shows when it passes.
+# A listed miss, kept with its bound: strict, so that a pass shows as a failure.
 @pytest.mark.xfail(strict=True, reason="kit cards meet 1.15e-9 V apart, past the test's 1e-9 V bound")
 def test_kit_cards_are_continuous_in_vth0_at_a_known_edge():
     # the two special_nfet_01v8 cards are held to meet at W = 0.39 um within 1e-9 V

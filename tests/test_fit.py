@@ -490,7 +490,7 @@ def k1_plain_and_moved(tmp_path):
 
 
 def test_refit_k1_holds_under_round_off(tmp_path):
-    # With Phis free the same move took K1 from 0.68 to 0.11; the factor-1.5 check needs far less than 1%
+    # the factor-1.5 check needs K1 steady to far less than 1%
     plain, moved = k1_plain_and_moved(tmp_path)
     assert moved == pytest.approx(plain, rel=0.01)
 

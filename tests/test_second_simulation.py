@@ -782,8 +782,7 @@ def test_shifted_leakage_against_series_sources(tmp_path):
         theirs = -(values[f"i(vvpwr_{name})"] + values[f"i(vvpb_{name})"]) * VDD
         assert relative_error(found["power"], theirs) < LEAKAGE_BOUND, (
             f"{name}: kavth {found['power'] * 1e12:.4f} pW, series sources {theirs * 1e12:.4f} pW")
-        # The shift is applied: leakage moves by far more than the bound. It rises (3.14 against 2.72 pW
-        # with A and B low, 9.48 against 8.32 pW high, in both kavth and this deck), because a gate
+        # The shift is applied: leakage moves by far more than the bound. It rises, because a gate
         # offset also raises the gate-drain voltage that drives the off devices' GIDL.
         assert relative_error(theirs, before["power"]) > 2 * LEAKAGE_BOUND, (
             f"{name}: shifted {theirs * 1e12:.4f} pW against unshifted {before['power'] * 1e12:.4f} pW")

@@ -56,8 +56,7 @@ CHANGE_SHARE, CHANGE_FLOOR_PS = 0.05, 0.5
 
 # The reduced grid gains midpoints where the bilinear change at the outer knots misses half the
 # change gate's bound, as the nominal tables refine to half the arc bound: a gate point off both
-# grids sits where the errors of both axes add. At the gate's own bound, with 3 rounds, dfrtp_1
-# RESET_B->Q and edfxtp_1 CLK->Q missed the change gate by up to 6% of the change.
+# grids sits where the errors of both axes add.
 PROBE_SHIFTS = ((60.0, 0.0), (0.0, 60.0))
 REFINE_SHARE, REFINE_FLOOR_PS = 0.025, 0.25
 REFINE_ROUNDS = 5
@@ -68,7 +67,7 @@ LIBRARY_SHIFT = (30.0, 30.0)
 
 # The bridge's product is a change of a few ps. At the characterisation's largest step (stop/200)
 # a slow edge's delay moves by up to 0.8 ps from one gate setting to the next, which is the change
-# gate's floor, so the bridge runs at a tenth of that step. It costs about twice the CPU.
+# gate's floor, so the bridge runs at a tenth of that step.
 MAX_STEP_SHARE = 1 / 2000
 
 # the cell's instance in kavth/spice/decks/cell_bench.sp

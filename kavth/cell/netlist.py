@@ -9,13 +9,10 @@ from pathlib import Path
 
 from kavth.device.shift import GATE_OFFSET, PolarityError, polarity
 
-# The shift is a current source across a resistor (the Norton form of a series gate source), not a
-# voltage source, because ngspice holds a voltage source's branch current to abstol, and at the
-# leakage runs' 1e-16 A that gate-charging noise costs minutes a state. A gate draws only
-# displacement current, so the resistor drops at most that current times SHIFT_OHMS: 1 fF charged by
-# 1.8 V in 10 ps is 0.18 mA, 1.8 mV for a few ps. Not 1 ohm: its 30 mA loops against the leakage
-# runs' 1e-15 S gmin defeat KLU. On and2_1 the operating point then fails gmin stepping, and with
-# KLU alone the leakage came out 5 times the 10 and 100 ohm figures, which agree within 0.5%.
+# The shift is a current source across a resistor (the Norton form of a series gate source), because
+# ngspice holds a voltage source's branch current to abstol, which the leakage runs set to 1e-16 A.
+# 10 ohm drops only mV of gate displacement current for a few ps, while at 1 ohm the operating
+# point's gmin and source stepping fail under the leakage runs' gmin.
 SHIFT_OHMS = 10.0
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,

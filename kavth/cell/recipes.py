@@ -16,15 +16,12 @@ PF = 1e-12
 SETTLE_BASE = 0.6 * NS
 SETTLE_PER_FARAD = 6e4
 
-# An energy window stays open this long after its input ramp has ended. The latches still draw
-# up to 0.4% of their peak supply current 0.6 ns after the ramp and under 0.03% after 1.5 ns.
-# The load term covers the output's own tail.
+# An energy window stays open this long after its input ramp has ended, because the latches keep
+# drawing supply current well after the ramp. The load term covers the output's own tail.
 ENERGY_HOLD = 1.5 * NS
 ENERGY_HOLD_PER_FARAD = 6e4
-# A flop's input windows stay open 6 ns. A node that an input edge leaves to settle through a
-# device in subthreshold draws a current falling as 1/t, and on sdfxtp_4 SCD (3.1 uA of peak at
-# the kit's 0.65 ns slew) it was still 4.5 nA 3 ns after the ramp, over the settling bound of
-# 4.1 nA, and 2.5 nA at 6 ns.
+# A flop's input windows stay open longer, because a node that an input edge leaves to settle
+# through a device in subthreshold draws a current that falls only as 1/t.
 FLOP_INPUT_HOLD = 6 * NS
 
 # shape of the edges that are not under test

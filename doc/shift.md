@@ -27,8 +27,8 @@ This is the Norton form of a series gate source. We avoid the voltage source its
 holds its branch current to abstol, and at the leakage runs' 1e-16 A that makes each leakage state
 take many minutes. A gate draws only displacement current, so the resistor adds at most that current
 times 10 ohm (1.8 mV for a few ps while 1 fF charges by 1.8 V in 10 ps). The resistor is not made
-smaller, because at 1 ohm the 30 mA loops against the leakage runs' 1e-15 S gmin defeat KLU (Design
-review, Found while building).
+smaller, because at 1 ohm the operating point's gmin and source stepping fail under the leakage
+runs' gmin of 1e-15 S and the leakage comes out wrong (Design review, Found while building).
 
 Every written netlist is compared card by card with the extracted one, and any other difference is
 an error. tests/test_shift.py runs the writer on one transistor of every model the cells and the
