@@ -24,8 +24,8 @@ arc bound, because signoff's point between grid points can sit where the errors 
 | leakage | supply current of each state after 200 us with gmin = 1e-15, read twice to show it has settled |
 | internal energy | supply energy over the edge's window, less the leakage of the state the window ends in and, on a rising output, C V^2 |
 
-At the shifted scenario every constraint search starts from the nominal result of the same table
-entry, 20 ps either side, and narrows by regula falsi (see Shifted cell netlists).
+At the shifted scenario a search starts from the nominal result instead of bisecting (see Shifted
+cell netlists, section Shifted library).
 
 ## Energy windows
 

@@ -26,7 +26,7 @@ because a scope that is exact through the three training lengths looks best betw
 
 Every W bin from the least width up to the 3 to 5 um bin holds two training widths, at 10 and 90% of
 the bin in 1/W. A W bin that holds a cell's width gets a third training width at its geometric
-middle, because that is where the cells sit.
+middle, because a fit through the two end widths errs most in the middle of the bin.
 
 | bias | training | selection | gate |
 |---|---|---|---|
