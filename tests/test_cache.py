@@ -1,3 +1,4 @@
+import importlib
 import os
 import re
 import shutil
@@ -9,9 +10,9 @@ import numpy as np
 import pytest
 
 import kavth
-from kavth.spice import cache
+from kavth.spice import cache, kit
 from kavth.spice.cache import Cache
-from kavth.spice.circuit import measure_tag
+from kavth.spice.circuit import Circuit, measure_tag
 
 DECK = ["* kavth test rc", ".temp 25", "vin a 0 pulse(0 1.8 100p 50p 50p 1n 2n)", "r1 a y 1k", "c1 y 0 100f"]
 COMMANDS = ["alter c1 = 200f", "tran 1p 2n"]
@@ -69,20 +70,28 @@ def test_interrupted_write_leaves_no_entry(interrupt, tmp_path, monkeypatch):
 
 # measurement code in the key
 
-TAG_SCRIPT = ("import kavth\n"
+KEY_SCRIPT = ("import sys\n"
+              "import kavth\n"
               "from kavth.cell.bench import summarise\n"
-              "from kavth.spice.circuit import measure_tag\n"
+              "from kavth.device.sweep import read_curves\n"
+              "from kavth.spice.circuit import Circuit\n"
+              "from kavth.spice.session import Session\n"
+              "# only the class and the version of a session go into a key, so ngspice is not started\n"
+              "session = Session.__new__(Session)\n"
+              "session.version, session.loaded, session.state = '45', None, {}\n"
               "print(kavth.__file__)\n"
-              "print(measure_tag(summarise))\n")
+              "for measure in (summarise, read_curves):\n"
+              "    print(Circuit(session, sys.argv[1:], 'probe', None).key('tran 1p 2n', measure, 1))\n")
 
 
-def tag_in(root):
-    """measure_tag of the bench summary in a fresh process that imports kavth from `root`."""
+def keys_in(root):
+    """Cache keys of a bench run and of a sweep, in a fresh process that imports kavth from `root`."""
     environment = dict(os.environ, PYTHONPATH=str(root))
-    lines = subprocess.run([sys.executable, "-c", TAG_SCRIPT], cwd=root, env=environment,
+    lines = subprocess.run([sys.executable, "-c", KEY_SCRIPT, *DECK], cwd=root, env=environment,
                            capture_output=True, text=True, check=True).stdout.splitlines()
     assert Path(lines[0]).resolve() == (Path(root) / "kavth" / "__init__.py").resolve()
-    return lines[1]
+    assert len(lines) == 3
+    return {"bench": lines[1], "sweep": lines[2]}
 
 
 def project_copy(folder):
@@ -98,8 +107,8 @@ def edit(path, pattern, addition):
     path.write_text(text[:found.end()] + addition + text[found.end():])
 
 
-def test_tag_follows_every_reached_module(tmp_path):
-    original = tag_in(Path(kavth.__file__).parents[1])
+def test_key_follows_every_reached_module(tmp_path):
+    original = keys_in(Path(kavth.__file__).parents[1])
     untouched = project_copy(tmp_path / "untouched")
     helper = project_copy(tmp_path / "helper")
     edit(helper / "kavth" / "cell" / "measure.py", r"^def integrate\(.*\):\n",
@@ -107,14 +116,41 @@ def test_tag_follows_every_reached_module(tmp_path):
     unreached = project_copy(tmp_path / "unreached")
     edit(unreached / "kavth" / "cell" / "lef.py", r"\Z", "\n\nEXTRA = 1\n")
 
-    assert tag_in(untouched) == original
-    assert tag_in(helper) != original
-    assert tag_in(unreached) == original
+    assert keys_in(untouched) == original
+    assert keys_in(helper)["bench"] != original["bench"]
+    assert keys_in(unreached) == original
+
+
+def test_key_follows_the_session(tmp_path):
+    # the session runs every analysis and decides whether it failed, so an edit of its failure
+    # pattern must miss the cache of every measurement, not only of those that import it
+    original = keys_in(Path(kavth.__file__).parents[1])
+    failure = project_copy(tmp_path / "failure")
+    edit(failure / "kavth" / "spice" / "session.py", r"^_FAILURE = re.compile\(\n", '    r"nokit warning|"\n')
+    found = keys_in(failure)
+    assert found["bench"] != original["bench"]
+    assert found["sweep"] != original["sweep"]
+
+
+def last_value(session):
+    return float(session.vector("y")[-1])
+
+
+def test_key_follows_the_session_class(tmp_path, monkeypatch):
+    # a stand-in session keys on its own source, so two of them never share an entry
+    monkeypatch.syspath_prepend(str(tmp_path))
+    keys = []
+    for number, comment in enumerate(("", "# edited\n")):
+        (tmp_path / f"standin_{number}.py").write_text(
+            f"{comment}class Standin:\n    version = '45'\n    loaded = None\n    state = {{}}\n")
+        standin = importlib.import_module(f"standin_{number}").Standin
+        keys.append(Circuit(standin(), DECK, "probe", None).key("tran 1p 2n", last_value))
+    assert keys[0] != keys[1]
 
 
 def test_tag_needs_source():
     with pytest.raises(ValueError, match="no source file"):
-        measure_tag(len)
+        measure_tag(len, Circuit)
 
 
 def test_tag_fails_on_missing_kavth_module(tmp_path):
@@ -125,7 +161,46 @@ def test_tag_fails_on_missing_kavth_module(tmp_path):
     namespace = {"__name__": "missing_import"}
     exec(compile(source.read_text(), str(source), "exec"), namespace)
     with pytest.raises(ValueError, match="no_such_package"):
-        measure_tag(namespace["probe"])
+        measure_tag(namespace["probe"], Circuit)
+
+
+# the model library's hash
+
+@pytest.fixture
+def made_up_kit(tmp_path, monkeypatch):
+    """A kit named sky130A under a made-up PDK_ROOT, with one library and one device file."""
+    top = tmp_path / "sky130A"
+    library = top / "libs.tech" / "combined" / "sky130.lib.spice"
+    device = top / "libs.ref" / "sky130_fd_pr" / "spice" / "nokit_nfet.pm3.spice"
+    for path, text in ((library, ".lib tt\n.include nokit_nfet.pm3.spice\n.endl tt\n"),
+                       (device, ".model nokit_nfet nmos level=54 vth0=0.45\n")):
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit.library_hash.cache_clear()
+    yield device
+    kit.library_hash.cache_clear()
+
+
+def test_library_hash_follows_the_files(made_up_kit):
+    first = kit.library_hash()
+    made_up_kit.write_text(made_up_kit.read_text().replace("0.45", "0.46"))
+    assert kit.library_hash() == first
+    kit.library_hash.cache_clear()
+    assert kit.library_hash() != first
+
+
+def test_library_hash_takes_nothing_from_the_environment(made_up_kit, monkeypatch):
+    first = kit.library_hash()
+    kit.library_hash.cache_clear()
+    monkeypatch.setenv("KAVTH_LIBRARY_HASH", "0" * 64)
+    assert kit.library_hash() == first
+
+
+def test_library_hash_needs_the_library(made_up_kit, tmp_path):
+    (tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice").unlink()
+    with pytest.raises(FileNotFoundError, match="no combined model library"):
+        kit.library_hash()
 
 
 # damaged entries

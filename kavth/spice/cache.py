@@ -71,7 +71,7 @@ def _kavth_imports(name, path, text):
 
 
 @functools.lru_cache(maxsize=None)
-def _reach_digest(name, path):
+def _reach(name, path):
     # once per process, so a persistent worker keys on the code it loaded, not on later edits
     sources = {}
     queue = [(name, Path(path))]
@@ -86,25 +86,29 @@ def _reach_digest(name, path):
                 queue.append((target, found))
             elif required:
                 raise ValueError(f"{file} imports {target}, which has no source file in {PACKAGE}")
+    return sources
+
+
+@functools.lru_cache(maxsize=None)
+def code_digest(*items):
+    """SHA-256 over the source of each function's or class's own module and of every kavth module
+    those reach through imports. Only file contents and module names go in, so every copy of the
+    project gives the same digest."""
+    sources = {}
+    for item in items:
+        try:
+            path = inspect.getsourcefile(item)
+        except TypeError:
+            path = None
+        if path is None:
+            raise ValueError(f"{item!r} has no source file, so no cache key can cover its code")
+        sources.update(_reach(item.__module__, path))
 
     digest = hashlib.sha256()
     for module in sorted(sources):
         digest.update(f"{module} {len(sources[module])}\n".encode())
         digest.update(sources[module])
     return digest.hexdigest()
-
-
-def code_digest(function):
-    """SHA-256 over the source of the function's own module and of every kavth module it reaches
-    through imports. Only file contents and module names go in, so every copy of the project
-    gives the same digest."""
-    try:
-        path = inspect.getsourcefile(function)
-    except TypeError:
-        path = None
-    if path is None:
-        raise ValueError(f"{function!r} has no source file, so no cache key can cover its code")
-    return _reach_digest(function.__module__, path)
 
 
 # entry checksums

@@ -4,10 +4,13 @@ from kavth.spice import cache as cache_module
 from kavth.spice import kit
 
 
-def measure_tag(function):
-    """Names a measurement and hashes every kavth module it reaches, so that a change in a shared
-    helper misses the cache as well as a change in the measurement itself."""
-    return f"{function.__module__}.{function.__qualname__}:" + cache_module.code_digest(function)[:16]
+def measure_tag(function, session_type):
+    """Names a measurement and hashes the code a cached result passes through: the measurement, the
+    session class that ran ngspice and read its vectors, this module, and every kavth module those
+    reach. A change in a shared helper or in the session's failure check then misses the cache as
+    well as a change in the measurement itself."""
+    digest = cache_module.code_digest(function, session_type, Circuit)
+    return f"{function.__module__}.{function.__qualname__}:" + digest[:16]
 
 
 def _settings(command):
@@ -77,13 +80,17 @@ class Circuit:
                 self.session.command(text)
                 self.session.state[target] = text
 
-    def run(self, analysis, measure, *args):
-        """Run `analysis` in the current state and return measure(session, *args), cached."""
-        tag = measure_tag(measure) + repr(args)
+    def key(self, analysis, measure, *args):
+        """The cache key of `analysis` run in the current state and read by measure(session, *args)."""
+        tag = measure_tag(measure, type(self.session)) + repr(args)
         state = self.effective_state()
         commands = [state[target] for target in sorted(state)]
-        name = cache_module.key(self.key_lines, commands + [analysis], self.session.version,
+        return cache_module.key(self.key_lines, commands + [analysis], self.session.version,
                                 kit.library_hash(), tag)
+
+    def run(self, analysis, measure, *args):
+        """Run `analysis` in the current state and return measure(session, *args), cached."""
+        name = self.key(analysis, measure, *args)
         found = self.cache.get(name) if self.cache else None
         if found is not None:
             self.hits += 1

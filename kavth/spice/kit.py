@@ -55,11 +55,9 @@ def names_model_library(line):
 def library_hash(name=KIT):
     """SHA-256 over the combined library and the device files it includes from libs.ref.
 
-    The parent computes it once and hands it to worker processes in KAVTH_LIBRARY_HASH.
+    Every process hashes the files itself, once, because a hash handed in from outside could belong
+    to another library. That is far cheaper than the library parse each worker makes anyway.
     """
-    handed = os.environ.get("KAVTH_LIBRARY_HASH")
-    if handed:
-        return handed
     top = model_library(name).parent
     devices = kit_dir(name) / "libs.ref" / "sky130_fd_pr" / "spice"
     digest = hashlib.sha256()
@@ -68,5 +66,4 @@ def library_hash(name=KIT):
             if path.is_file():
                 digest.update(str(path.relative_to(folder)).encode())
                 digest.update(path.read_bytes())
-    os.environ["KAVTH_LIBRARY_HASH"] = digest.hexdigest()
-    return os.environ["KAVTH_LIBRARY_HASH"]
+    return digest.hexdigest()

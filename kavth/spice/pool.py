@@ -6,8 +6,6 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from kavth.spice import kit
-
 _session = None
 
 
@@ -75,7 +73,6 @@ class Workers:
 
     def __init__(self, run_root="build/run", workers=None, executor=None):
         self.run_root = str(Path(run_root).resolve())
-        kit.library_hash()
         self.owned = None
         if executor is None:
             context = multiprocessing.get_context("spawn")
@@ -111,7 +108,6 @@ def run_jobs(jobs, run_root="build/run", workers=None, executor=None):
     if not jobs:
         return []
     run_root = str(Path(run_root).resolve())
-    kit.library_hash()
     if executor is not None:
         return Batch(executor, run_root, jobs).results()
     context = multiprocessing.get_context("spawn")
