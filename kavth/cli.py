@@ -1,6 +1,7 @@
 """The kavth command: one subcommand a stage."""
 
 import argparse
+import difflib
 import json
 import re
 import subprocess
@@ -310,7 +311,80 @@ def cell_names(names):
         return list(ALL_CELLS)
     if "all" in names:
         raise StageError("`all` stands alone, not among other cell names")
+    planned = char_module.load_plan()["cell"]
+    for name in names:
+        if name not in planned:
+            raise StageError(unknown_cell(name, planned))
     return names
+
+
+def unknown_cell(name, planned):
+    """Why a cell name is refused, with the nearest names of the kit's cell index (its LEF)."""
+    if not name.strip():
+        return f"an empty cell name ({name!r}) was given"
+    path = kit.lef()
+    try:
+        kit_cells = lef.macro_names(path)
+    except ValueError as error:
+        raise StageError(f"cannot check cell {name}: {error}") from error
+    plan_path = char_module.PLAN.relative_to(char_module.PLAN.parents[2])
+    if name in kit_cells:
+        return f"{name} is a kit cell that kavth does not characterise; {plan_path} holds {', '.join(planned)}"
+
+    # compare the part after the library prefix, so that inv1 finds sky130_fd_sc_hd__inv_1, and on
+    # a tie put the cells kavth characterises first
+    wanted = name.rpartition("__")[2]
+    scored = []
+    for cell in kit_cells:
+        matcher = difflib.SequenceMatcher(None, wanted, cell.rpartition("__")[2])
+        if matcher.ratio() >= 0.6:
+            scored.append((-round(matcher.ratio(), 6), cell not in planned, cell))
+    nearest = [cell for _, _, cell in sorted(scored)[:4]]
+    named = [cell + (" (characterised)" if cell in planned else "") for cell in nearest]
+    return (f"no cell {name} in the kit's cell index ({path}); "
+            + (f"nearest: {', '.join(named)}" if named else "no kit cell has a similar name"))
+
+
+# folders under build/ each stage writes, checked before it starts
+CACHE_DIR = Path("build/cache")
+RUN_DIR = Path("build/run")
+SIMULATING = [CACHE_DIR, RUN_DIR, COST_DIR]
+
+
+def stage_folders(args):
+    from kavth.cell import bridge
+    from kavth.device import binning, fit
+
+    char_dir = Path(getattr(args, "char_dir", "build/char"))
+    liberty_dir = Path("build/liberty")
+    found = {
+        "sweep": [SWEEP_DIR] + SIMULATING,
+        "extract": [EXTRACT_DIR],
+        "fit": [fit.OUT_DIR, COST_DIR],
+        "shift": [EXTRACT_DIR] + SIMULATING,
+        "binning": [binning.OUT] + SIMULATING,
+        "netlists": [scenario_plan.NETLISTS, scenario_module.SHIFTS],
+        "characterise": [char_dir / getattr(args, "scenario", "tt")] + SIMULATING,
+        "liberty": [liberty_dir],
+        "bridge": [bridge.OUT] + SIMULATING,
+        "scenario": [scenario_module.SHIFTS, scenario_plan.NETLISTS] + SIMULATING,
+        "all": [SWEEP_DIR, EXTRACT_DIR, fit.OUT_DIR, binning.OUT, scenario_plan.NETLISTS, scenario_module.SHIFTS,
+                liberty_dir, bridge.OUT] + [char_dir / name for name in SCENARIOS] + SIMULATING,
+    }
+    folders = list(found.get(args.stage, []))
+    if getattr(args, "out", None) and args.stage in found:
+        folders.append(Path(args.out).parent)
+    return folders
+
+
+def check_folders(folders):
+    """Every folder a stage will write, made now and written once, so a read-only build/ stops the
+    stage before any simulation with the folder's name."""
+    for folder in folders:
+        try:
+            files.writable(folder)
+        except OSError as error:
+            raise StageError(str(error)) from error
 
 
 def write_liberty(cells, scenario, char_dir, out, carry=False, committed_dir=COMMITTED):
@@ -415,8 +489,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        pool.cores()
         if hasattr(args, "cells"):
             args.cells = cell_names(args.cells)
+        check_folders(stage_folders(args))
         if args.stage == "pending":
             check_pending(args.path)
             return 0
@@ -476,7 +552,11 @@ def main(argv=None):
             for name in names:
                 run_scenario(name, args.char_dir, args.out, args.card)
     except (StageError, pending.PendingError, plan_module.PlanError, scenario_module.ScenarioError,
-            char_module.CharacteriseError) as error:
+            char_module.CharacteriseError, pool.CoresError, kit.KitError) as error:
+        print(f"kavth {args.stage}: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        # a file or folder the stage needs, such as one that cannot be written, named in one line
         print(f"kavth {args.stage}: {error}", file=sys.stderr)
         return 1
     return 0

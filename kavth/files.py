@@ -18,3 +18,21 @@ def write_text(path, text):
         os.unlink(handle.name)
         raise
     return path
+
+
+class FolderError(OSError):
+    pass
+
+
+def writable(folder):
+    """Make the folder if need be and write a file in it, or raise a FolderError that names it."""
+    folder = Path(folder)
+    existing = next((path for path in (folder, *folder.parents) if path.exists()), Path("."))
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as error:
+        where = "cannot be written" if existing == folder else f"cannot be made in {existing}"
+        raise FolderError(f"folder {folder} {where} ({error.strerror or error})") from error
+    return folder

@@ -152,3 +152,15 @@ def test_state_is_the_last_command_per_target():
 def test_option_without_value_is_refused(command):
     with pytest.raises(ValueError, match="name=value"):
         Circuit(None, RC_DECK, "rc", None).alter(command)
+
+
+def test_run_folder_that_cannot_be_made_is_named_every_time(tmp_path):
+    # a regular file where the run folder should go stops even root from making it
+    blocked = tmp_path / "run"
+    blocked.write_text("not a folder\n")
+    with pool.Workers(blocked, workers=1) as workers:
+        for _ in range(2):
+            with pytest.raises(OSError) as error:
+                workers.run([(three_loads, (str(tmp_path / "cache"),))])
+            assert str(blocked) in str(error.value)
+            assert "one ngspice session" not in str(error.value)

@@ -44,3 +44,17 @@ def cell_area(lef_path, cell):
     if not (math.isfinite(width) and math.isfinite(height) and width > 0 and height > 0):
         raise ValueError(f"{cell}: SIZE {width} BY {height} is not a positive size")
     return width * height
+
+
+def macro_names(lef_path):
+    """Every MACRO of a LEF, in file order: the kit's index of its cells."""
+    names = []
+    for raw in Path(lef_path).read_text().splitlines():
+        words = raw.split("#", 1)[0].split()
+        if words[:1] == ["MACRO"]:
+            if len(words) != 2:
+                raise ValueError(f"{lef_path}: MACRO line without exactly one name: {raw.strip()!r}")
+            names.append(words[1])
+    if not names:
+        raise ValueError(f"{lef_path}: no MACRO, so it indexes no cells")
+    return names

@@ -68,7 +68,20 @@ class PlanError(plan_module.PlanError):
 
 
 def load_plan(path=PLAN):
-    return plan_module.load(path, SCHEMA)
+    found = plan_module.load(path, SCHEMA)
+    check_sweep(found["sweep"], path)
+    return found
+
+
+def check_sweep(settings, path):
+    """The gate sweep runs from 0 to vgs_stop in steps of vgs_step, so both must be finite and positive,
+    and one step may span the sweep but not pass its end."""
+    stop, step = settings["vgs_stop"], settings["vgs_step"]
+    if not (math.isfinite(stop) and stop > 0):
+        raise PlanError(f"{path}: [sweep] vgs_stop must be a positive voltage, not {stop!r}")
+    if not (math.isfinite(step) and 0 < step <= stop):
+        raise PlanError(f"{path}: [sweep] vgs_step must be above 0 V and at most vgs_stop ({stop:g} V), "
+                        f"not {step!r}")
 
 
 # building the plan

@@ -12,38 +12,42 @@ KIT = "sky130A"
 SPINIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
 
 
+class KitError(FileNotFoundError):
+    """The kit or one of its files is not where kavth looks for it."""
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise FileNotFoundError("PDK_ROOT is not set")
+        raise KitError("PDK_ROOT is not set")
     return Path(root)
 
 
 def kit_dir(name=KIT):
     path = pdk_root() / name
     if not path.is_dir():
-        raise FileNotFoundError(f"no process kit named {name} under {pdk_root()}")
+        raise KitError(f"no process kit named {name} under {pdk_root()}")
     return path
 
 
 def model_library(name=KIT):
     path = kit_dir(name) / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
-        raise FileNotFoundError(f"kit {name} has no combined model library at {path}")
+        raise KitError(f"kit {name} has no combined model library at {path}")
     return path
 
 
 def liberty(corner="tt_025C_1v80", name=KIT):
     path = kit_dir(name) / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
     if not path.is_file():
-        raise FileNotFoundError(f"kit {name} has no Liberty for {corner}")
+        raise KitError(f"kit {name} has no Liberty for {corner}")
     return path
 
 
 def lef(name=KIT):
     path = kit_dir(name) / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
     if not path.is_file():
-        raise FileNotFoundError(f"kit {name} has no cell LEF")
+        raise KitError(f"kit {name} has no cell LEF")
     return path
 
 

@@ -2,6 +2,7 @@
 
 import multiprocessing
 import os
+import re
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
@@ -9,11 +10,18 @@ from pathlib import Path
 _session = None
 
 
+class CoresError(ValueError):
+    pass
+
+
 def cores():
+    """Worker processes: KAVTH_CORES when it is set, else the cores this process may run on."""
     value = os.environ.get("KAVTH_CORES")
-    if value:
-        return max(1, int(value))
-    return len(os.sched_getaffinity(0))
+    if not value:
+        return len(os.sched_getaffinity(0))
+    if not re.fullmatch(r"[0-9]+", value.strip()) or int(value) < 1:
+        raise CoresError(f"KAVTH_CORES must be a whole number of workers, 1 or more, not {value!r}")
+    return int(value)
 
 
 def _worker(run_root, function, args):

@@ -91,6 +91,9 @@ class Session:
 
     def __init__(self, workdir=None):
         global _instance
+        # the run folder comes first, so a folder that cannot be made leaves no session registered
+        if workdir:
+            os.makedirs(workdir, exist_ok=True)
         with _library_lock:
             if _instance is not None:
                 raise RuntimeError("one ngspice session per process")
@@ -103,7 +106,6 @@ class Session:
         self.exited = False
         self.workdir = workdir
         if workdir:
-            os.makedirs(workdir, exist_ok=True)
             os.chdir(workdir)
         self._lib = ctypes.CDLL(_find_library())
         self._callbacks = (
