@@ -2,20 +2,26 @@
 
 import multiprocessing
 import os
+import re
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from kavth.spice import kit
-
 _session = None
 
 
+class CoresError(ValueError):
+    pass
+
+
 def cores():
+    """Worker processes: KAVTH_CORES when it is set, else the cores this process may run on."""
     value = os.environ.get("KAVTH_CORES")
-    if value:
-        return max(1, int(value))
-    return len(os.sched_getaffinity(0))
+    if not value:
+        return len(os.sched_getaffinity(0))
+    if not re.fullmatch(r"[0-9]+", value.strip()) or int(value) < 1:
+        raise CoresError(f"KAVTH_CORES must be a whole number of workers, 1 or more, not {value!r}")
+    return int(value)
 
 
 def _worker(run_root, function, args):
@@ -75,7 +81,6 @@ class Workers:
 
     def __init__(self, run_root="build/run", workers=None, executor=None):
         self.run_root = str(Path(run_root).resolve())
-        kit.library_hash()
         self.owned = None
         if executor is None:
             context = multiprocessing.get_context("spawn")
@@ -111,7 +116,6 @@ def run_jobs(jobs, run_root="build/run", workers=None, executor=None):
     if not jobs:
         return []
     run_root = str(Path(run_root).resolve())
-    kit.library_hash()
     if executor is not None:
         return Batch(executor, run_root, jobs).results()
     context = multiprocessing.get_context("spawn")
