@@ -102,8 +102,13 @@ InSpice is not used, because the ctypes binding is all kavth needs.
 
 | variable | effect |
 |---|---|
-| KAVTH_CORES | the number of worker processes (by default the cores the process may run on) |
+| KAVTH_CORES | the number of worker processes, a whole number of 1 or more (unset or empty: the cores the process may run on); any other value is refused before a stage runs |
 | KAVTH_LIBNGSPICE | the path of libngspice.so where ctypes does not find it |
+
+The model library's hash, which every cache key holds, is computed by kavth in every process. Cell
+names given to a stage must be cells of kavth/plans/cells.toml, and any other name stops the command
+at once with the nearest names from the kit's LEF. Each stage first checks that it can write its
+folders under build/, and names the folder it cannot write.
 
 ## Design notes
 
