@@ -264,6 +264,37 @@ def write_netlists(name, cells, extracted_dir="build/extracted", out_dir=NETLIST
     return record_path
 
 
+def direct_netlists(name, rows_by_cell, direct, entry, extracted_dir="build/extracted", out_dir=NETLISTS,
+                    shifts_dir=SHIFTS):
+    """build/netlists/SCENARIO_direct/CELL.sp, each transistor at its directly extracted dV, for the
+    rings' direct runs, which must not start from the card; and build/scenarios/SCENARIO_direct.json."""
+    offsets = plans.body_offsets(entry)
+    folder = f"{name}_direct"
+    found = {}
+    for cell, rows in rows_by_cell.items():
+        found[cell] = {}
+        for row in rows:
+            key = (row["model"], row["l_um"], row["w_um"])
+            if offsets[row["polarity"]] == 0:
+                value = 0.0
+            elif key in direct:
+                value = direct[key]
+            else:
+                raise ScenarioError(f"{cell} {row['name']}: no direct dV was extracted for {key}")
+            found[cell][row["name"]] = {"model": row["model"], "polarity": row["polarity"], "l_um": row["l_um"],
+                                        "w_um": row["w_um"], "dv_mv": value, "source": "direct extraction"}
+        target = Path(out_dir) / folder / f"{cell}.sp"
+        try:
+            netlist_module.write_shifted(Path(extracted_dir) / f"{cell}.spice", target,
+                                         by_instance={instance: item["dv_mv"] for instance, item in found[cell].items()})
+        except netlist_module.NetlistError as error:
+            target.unlink(missing_ok=True)
+            raise ScenarioError(f"netlists {folder}: {cell}: {error}") from error
+    record = {"scenario": name, "form": entry["form"], "source": "direct extraction", "cells": found,
+              "summary": {cell: cell_summary(shifts) for cell, shifts in found.items()}}
+    return files.write_text(Path(shifts_dir) / f"{folder}.json", json.dumps(record, indent=1))
+
+
 # the direct dV
 
 def biased_devices(entry, rows_by_cell):
@@ -458,6 +489,7 @@ def run(name, cells, ring_cells, extracted_dir="build/extracted", char_dir="buil
         raise ScenarioError(f"{name}: no transistor of {', '.join(cells)} has its body moved")
 
     direct, jobs = direct_dv(devices, float(corner["vdd"]), corner, cache_dir)
+    direct_netlists(name, rows, direct, entry, extracted_dir, out_dir, shifts_dir)
     found, refused = card_shifts(entry, rows, card)
     checks, problems, not_run = [], [], []
     for (model, l_um, w_um), vbs, count in devices:

@@ -487,3 +487,31 @@ def test_ring_cell_miss_row_without_its_count_fails(tmp_path):
     path.write_text("arc:tt_vnb_m300/sky130_fd_sc_hd__and2_1/A->X/cell_fall  misses a little\n")
     with pytest.raises(pending.PendingError, match="must start its reason with 'plan NAME: N of M'"):
         scenario.compare_listed("tt_vnb_m300", comparison_rows((True, True, False)), path)
+
+
+# netlists at the directly extracted dV, for the rings' direct runs
+
+def test_direct_netlists_carry_each_device_its_direct_dv(stage, tmp_path):
+    entry = plans.definition("tt_vnb_m300")
+    cell = "sky130_fd_sc_hd__and2_1"
+    rows = {cell: scenario.transistors(cell, stage["extracted_dir"])}
+    sizes = sorted({(row["model"], row["l_um"], row["w_um"]) for row in rows[cell] if row["polarity"] == "n"})
+    direct = {key: 40.0 + 5.0 * index for index, key in enumerate(sizes)}
+    record = scenario.direct_netlists("tt_vnb_m300", rows, direct, entry, stage["extracted_dir"], stage["out_dir"],
+                                      stage["shifts_dir"])
+    found = json.loads(Path(record).read_text())["cells"][cell]
+    for row in rows[cell]:
+        expected = direct[(row["model"], row["l_um"], row["w_um"])] if row["polarity"] == "n" else 0.0
+        assert found[row["name"]]["dv_mv"] == expected
+    written = netlist.read_netlist(stage["out_dir"] / "tt_vnb_m300_direct" / f"{cell}.sp")
+    currents = {card.name: card.amps for card in written.currents}
+    for row in rows[cell]:
+        amps = currents[f"Idvth_{row['name']}"]
+        if row["polarity"] == "n":
+            # the inner NMOS gate sits dV below the outer one
+            assert amps == pytest.approx(-direct[(row["model"], row["l_um"], row["w_um"])] / 1000 / netlist.SHIFT_OHMS)
+        else:
+            assert amps == 0.0
+    with pytest.raises(scenario.ScenarioError, match="no direct dV was extracted"):
+        scenario.direct_netlists("tt_vnb_m300", rows, dict(list(direct.items())[1:]), entry, stage["extracted_dir"],
+                                 stage["out_dir"], stage["shifts_dir"])
