@@ -1,0 +1,1 @@
+"""Latch and clock-gate ring oscillators built from the cell netlists."""
