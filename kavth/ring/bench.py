@@ -84,12 +84,15 @@ def state(ring, name):
 def summarise_waves(time_s, waves, vdd):
     """Start, end, and for each node its value at the start, its extremes and its crossings of
     10%, 50% and 90% of the supply, both ways."""
-    time_s = np.asarray(time_s, dtype=float)
+    try:
+        time_s = np.asarray(time_s, dtype=float)
+        waves = {node: np.asarray(wave, dtype=float) for node, wave in waves.items()}
+    except (TypeError, ValueError) as error:
+        raise measure.MeasureError(f"a waveform is not numbers: {error}") from None
     if time_s.ndim != 1 or time_s.size < 2 or not np.all(np.isfinite(time_s)) or not np.all(np.diff(time_s) > 0):
         raise measure.MeasureError("time is not a rising vector of finite values")
     summary = {"start": float(time_s[0]), "end": float(time_s[-1]), "vdd": float(vdd), "nodes": {}}
     for node, wave in waves.items():
-        wave = np.asarray(wave, dtype=float)
         record = {"first": None, "min": None, "max": None, "crossings": {}}
         for share in (RAIL_SHARE, 0.5, 1 - RAIL_SHARE):
             for edge in ("rise", "fall"):
