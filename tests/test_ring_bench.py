@@ -263,3 +263,12 @@ def test_period_against_meas(tmp_path):
     assert found["period_s"] == pytest.approx(meas["span"] / 6, rel=1e-5)
     assert found["periods_s"][3] == pytest.approx(meas["fourth"], rel=1e-5)
     assert found["frequency_hz"] == pytest.approx(6 / meas["span"], rel=1e-5)
+
+
+def test_a_failed_run_is_named(tmp_path):
+    job = {"ring": "latch", "label": "broken", "deck": ["* broken ring", "x1 n0 n1 nokit_cell", ".end"],
+           "title": "broken", "cache": str(tmp_path / "cache"), "root": str(tmp_path), "nodes": ["n0"], "vdd": VDD,
+           "analysis": "tran 1e-13 1e-9 0 1e-12"}
+    with pytest.raises(RingError, match="ring latch, broken: NgspiceError: broken: load failed"):
+        bench.run_cases([job], run_root=str(tmp_path / "run"))
+    assert not list((tmp_path / "cache").glob("*/*"))

@@ -262,14 +262,18 @@ def ring_job(session, job):
     try:
         summary = circuit.run(job["analysis"], read_summary, job["nodes"], job["vdd"])
     except Exception as error:
-        raise RingError(f"ring {job['ring']}, {job['label']}: {error}") from None
+        # returned, not raised, so that the parent names the first failure in job order
+        return {"error": f"ring {job['ring']}, {job['label']}: {type(error).__name__}: {error}"}
     return {"summary": summary, "wall_seconds": time.time() - begin, "cached": circuit.hits > 0}
 
 
 def run_cases(jobs, run_root="build/run", executor=None):
     """(result, stats) of each job, in job order; a failed run raises naming its ring and label."""
-    worker_jobs = [(ring_job, (job,)) for job in jobs]
-    return pool.run_jobs(worker_jobs, run_root=run_root, executor=executor)
+    found = pool.run_jobs([(ring_job, (job,)) for job in jobs], run_root=run_root, executor=executor)
+    failed = [result["error"] for result, _ in found if "error" in result]
+    if failed:
+        raise RingError("\n".join(failed))
+    return found
 
 
 def judge(job, result, expected_period_s):

@@ -117,6 +117,7 @@ InSpice is not used, because the ctypes binding is all kavth needs.
 | doc/shift.md | the gate shift and the shifted library |
 | doc/bridge.md | delay over Vth and its gates |
 | doc/scenarios.md | the body-bias scenario |
+| doc/rings.md | the ring netlists, direct runs and the dead-state bench |
 | doc/faults.md | the planted faults |
 | doc/design_review.rst | the design review table |
 
@@ -129,6 +130,7 @@ InSpice is not used, because the ctypes binding is all kavth needs.
 | kavth/cell/ | benches, recipes, characterisation, shifted netlists, the bridge, the Liberty writer |
 | kavth/plans/ | the sweep plan (sky130.toml), the cells (cells.toml), the scenarios (scenarios.toml) and their reader |
 | kavth/scenario.py | each transistor's shift under a scenario and the body-bias checks |
+| kavth/ring/ | the two rings, their netlists, direct runs and the dead-state bench |
 | liberty/, models/, reports/ | committed outputs |
 | signoff/ | configurations, the locked limits, pending |
 | tests/ | tests; tests/cases/ holds inputs we wrote, tests/fixtures/ files taken from elsewhere, tests/faults/ the planted patches |
