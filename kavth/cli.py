@@ -283,6 +283,32 @@ def run_scenario(name, char_dir, out, card=scenario_module.CARD):
                          f"\n  {shown}" + (f"\n  and {more} more" if more > 0 else ""))
 
 
+def run_ring(char_dir, out, case=None):
+    """Both rings predicted and run directly, the planted shift recovered, their report, and a failure
+    naming every gate they missed."""
+    from kavth.ring import stage as ring_stage
+    from kavth.ring.netlist import RingError as NetlistRingError
+    from kavth.ring.predict import RingError
+
+    start, cpu = time.time(), time.process_time()
+    try:
+        result = ring_stage.run(char_dir=char_dir, command="kavth " + " ".join(sys.argv[1:]),
+                                version=ngspice_version())
+        report = ring_stage.write_report(result, out or ring_stage.OUT / "rings.md")
+        if case:
+            print(f"ring: wrote {ring_stage.write_case(result, case, char_dir=char_dir)}")
+    except (RingError, NetlistRingError) as error:
+        raise StageError(f"ring: {error}") from error
+    write_cost("ring", result.pop("jobs"), time.time() - start, time.process_time() - cpu)
+    for name, figures in result["rings"].items():
+        for row in figures["gates"]:
+            print(f"ring {name}: {row['figure']}: predicted {row['predicted']:.6g}, direct {row['direct']:.6g}, "
+                  f"{'passed' if row['passed'] else 'MISSED'}")
+    print(f"ring: wrote {report} in {result['cost']['wall_seconds']:.0f} s", flush=True)
+    if result["problems"]:
+        raise StageError("ring: " + "\n  ".join([f"{len(result['problems'])} gates missed"] + result["problems"]))
+
+
 def run_bridge(cells, char_dir, out):
     """The bridge of the cells, its report, and a failure naming every gate it missed."""
     from kavth.cell import bridge
@@ -382,12 +408,13 @@ def stage_folders(args):
         "shift": [EXTRACT_DIR] + SIMULATING,
         "binning": [binning.OUT] + SIMULATING,
         "netlists": [scenario_plan.NETLISTS, scenario_module.SHIFTS],
-        "characterise": [char_dir / getattr(args, "scenario", "tt")] + SIMULATING,
+        "characterise": [char_dir / (getattr(args, "scenario", None) or "tt")] + SIMULATING,
         "liberty": [liberty_dir],
         "bridge": [bridge.OUT] + SIMULATING,
         "scenario": [scenario_module.SHIFTS, scenario_plan.NETLISTS] + SIMULATING,
+        "ring": [Path("build/ring")] + SIMULATING,
         "all": [SWEEP_DIR, EXTRACT_DIR, fit.OUT_DIR, binning.OUT, scenario_plan.NETLISTS, scenario_module.SHIFTS,
-                liberty_dir, bridge.OUT] + [char_dir / name for name in SCENARIOS] + SIMULATING,
+                liberty_dir, bridge.OUT, Path("build/ring")] + [char_dir / name for name in SCENARIOS] + SIMULATING,
     }
     folders = list(found.get(args.stage, []))
     if getattr(args, "out", None) and args.stage in found:
@@ -460,7 +487,7 @@ def check_pending(path):
     print(f"{path}: {len(rows)} rows, every key of a known class")
 
 
-def main(argv=None):
+def make_parser():
     parser = argparse.ArgumentParser(prog="kavth")
     sub = parser.add_subparsers(dest="stage", required=True)
     for name in ("sweep", "all"):
@@ -488,6 +515,11 @@ def main(argv=None):
     studied.add_argument("--char-dir", default="build/char")
     studied.add_argument("--out", help="the report; default build/scenarios/SCENARIO.md")
     studied.add_argument("--card", default=str(scenario_module.CARD), help="the fit card the dV comes from")
+    ringed = sub.add_parser("ring", help="both rings predicted from the library and the bridge, run directly, and "
+                                         "the planted shift recovered")
+    ringed.add_argument("--char-dir", default="build/char")
+    ringed.add_argument("--out", help="the report; default build/ring/rings.md")
+    ringed.add_argument("--write-case", help="also write the tests' ring case (tests/cases/ring_case.json)")
     bridged = sub.add_parser("bridge", help="delay and slew over an NMOS and a PMOS shift axis, and its gates")
     bridged.add_argument("cells", nargs="*", default=RING_CELLS)
     bridged.add_argument("--char-dir", default="build/char")
@@ -509,6 +541,11 @@ def main(argv=None):
                         help="build folder of a cold characterisation, with char/ and cost/ (performance; repeatable)")
     check = sub.add_parser("pending", help="check the key classes of signoff/pending")
     check.add_argument("path", nargs="?", default=str(pending.PENDING))
+    return parser
+
+
+def main(argv=None):
+    parser = make_parser()
     args = parser.parse_args(argv)
 
     try:
@@ -566,8 +603,11 @@ def main(argv=None):
             run_bridge(args.cells, args.char_dir, None)
             for name in BODY_BIAS:
                 run_scenario(name, args.char_dir, None)
+            run_ring(args.char_dir, None)
         if args.stage == "bridge":
             run_bridge(args.cells, args.char_dir, args.out)
+        if args.stage == "ring":
+            run_ring(args.char_dir, args.out, args.write_case)
         if args.stage == "scenario":
             names = [args.name] if args.name else BODY_BIAS
             if args.out and len(names) > 1:

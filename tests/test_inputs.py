@@ -167,3 +167,11 @@ def test_read_only_build_is_named(tmp_path, arguments, folder):
     assert len(error) == 1, error
     assert error[0].startswith(f"kavth {arguments[0]}: folder {folder} cannot be made in build (")
     assert "Read-only file system" in error[0] or "Permission denied" in error[0]
+
+
+@pytest.mark.parametrize("argv", [["netlists"], ["netlists", "--scenario", "tt_dvth_p30"], ["characterise"],
+                                  ["scenario"], ["ring"]])
+def test_every_stage_names_its_folders(argv):
+    parser_args = cli.make_parser().parse_args(argv)
+    folders = cli.stage_folders(parser_args)
+    assert folders and all(isinstance(folder, Path) for folder in folders)
