@@ -93,13 +93,13 @@ def summarise_waves(time_s, waves, vdd):
         raise measure.MeasureError("time is not a rising vector of finite values")
     summary = {"start": float(time_s[0]), "end": float(time_s[-1]), "vdd": float(vdd), "nodes": {}}
     for node, wave in waves.items():
-        record = {"first": None, "min": None, "max": None, "crossings": {}}
+        crossings = {}
         for share in (RAIL_SHARE, 0.5, 1 - RAIL_SHARE):
             for edge in ("rise", "fall"):
                 found = measure.crossings(time_s, wave, share * vdd, edge)
-                record["crossings"][f"{edge}@{share:g}"] = [float(value) for value in found]
-        record.update(first=float(wave[0]), min=float(wave.min()), max=float(wave.max()))
-        summary["nodes"][node] = record
+                crossings[f"{edge}@{share:g}"] = [float(value) for value in found]
+        summary["nodes"][node] = {"first": float(wave[0]), "min": float(wave.min()), "max": float(wave.max()),
+                                  "crossings": crossings}
     return summary
 
 
