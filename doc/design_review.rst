@@ -26,7 +26,11 @@ First review (R1 to R12)
      - serious
      - The gated inversion solves the predicted ratio f/f0 against the same ring's direct nominal
        run. The absolute inversion is only reported. Ring runs use a 1 ps maximum step.
-     - Not built yet (pending row stage:ring).
+     - kavth ring (reports/rings.md): the relative inversion recovers the planted +30 mV as +30.12 mV
+       on the latch ring and +29.95 mV on the clock-gate ring, while the absolute inversion, only
+       reported, gives +26.67 and +30.28 mV. tests/test_ring_predict.py recovers a planted shift
+       from readings 7% off the prediction in absolute terms, and fails a reading just outside the
+       bridge's range.
    * - R2
      - A PMOS shift of the wrong polarity in the netlist writer reaches the bridge, the shifted
        Liberty and the rings alike, so they all agree.
@@ -39,8 +43,9 @@ First review (R1 to R12)
        catches because each PMOS then moves by about -30 mV. On a patched copy of the tree the
        bridge's direction check (tests/test_bridge.py::test_directions_of_inv_1, where the PMOS axis
        speeds the rise up) and its change against a plain ngspice deck (test_against_batch_deck)
-       fail as well, with five more tests named in the patch. The ring part is not built yet
-       (pending row stage:ring).
+       fail as well, with five more tests named in the patch. The rings are judged on their change
+       from nominal, which the writer's fault moves in the direct runs and the prediction alike, so
+       the device-level check is the one that catches it.
    * - R3
      - The fit absorbs both planted fit faults (ETA0 scaled by 1000, Vbs sign flipped) with small
        unseen errors.
@@ -198,15 +203,20 @@ where the last column names a run.
        tt_vnb_m300 takes each NMOS's dV from the fit card and holds it to a direct extraction (card
        within 0.4 to 1.5 mV of direct on the five distinct devices, reports/scenarios.md), and the
        ring cells at their W-weighted mean dVn miss the bridge's change gate on 13 of 36 figures
-       (arc rows of signoff/pending). The ring prediction stands on signoff/pending (review:S1,
-       stage:ring).
+       (arc rows of signoff/pending). The ring prediction under tt_vnb_m300, read at those means,
+       gives the direct change of a ring whose gate sources carry the directly extracted dV within
+       1.2% (latch) and 1.7% (clock gate) of the change (reports/rings.md).
    * - S2
      - A dlclkp_2 ring can power up with stage 1 holding 0 while CLK is high, which is a consistent
        dead state, and an initial condition in the bench hides it.
      - serious
      - The clock-gate ring will carry a start control that holds stage 1's CLK low until every latch
        has loaded GATE, with its load in the prediction, and a start-up run from the dead state.
-     - Not built yet (pending row stage:ring).
+     - The and2_1 with START on its B input holds stage 1's CLK low; its delay is part of every
+       predicted period. kavth ring runs the dead state both ways: with START high from t = 0 the
+       ring stays still for 30 ns, and with START low for 2 ns it runs at 288.13 MHz
+       (reports/rings.md). tests/test_ring_bench.py fails a ring that runs when it must stay still and
+       one that stays still when it must run.
    * - S3
      - Unseen lengths are mid-bin, while the fit misses most at the bin ends (20.6 mV at L = 0.200
        um from the line through the ends).
@@ -275,8 +285,9 @@ except where the last column names one.
        the direct dV.
      - Scenario part: kavth scenario holds the card's dV of every distinct NMOS of the eight cells
        to a direct extraction within 10% or 2 mV (reports/scenarios.md), and tests/test_scenario.py
-       holds the check just inside and just past each bound. The ring part is not built yet (pending
-       row stage:ring).
+       holds the check just inside and just past each bound. Ring part: the unequal-pair ring gate of
+       kavth ring starts its prediction from the card's dV and its direct run from netlists at the
+       directly extracted dV (build/netlists/tt_vnb_m300_direct).
    * - T3
      - Miss rows measured on the full plan cannot be compared by CI's plan.
      - moderate

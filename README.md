@@ -9,8 +9,10 @@ number comes from our own ngspice runs on the kit's combined device models
 (libs.tech/combined/sky130.lib.spice). No table is copied from a shipped Liberty, and a run that
 fails gives no value.
 
-The rings, the timed chain, SDF and the Yosys mapping are not built yet. Each stands as a row in
-signoff/pending, beside the measured misses of the extraction, the fit and the body-bias scenario.
+Two ring oscillators (dlxtp_1 and dlclkp_2 stages) are predicted from the library and the bridge,
+run directly, and a reading is turned back into an equivalent Vth shift (reports/rings.md). The
+timed chain, SDF and the Yosys mapping are not built yet. Each stands as a row in signoff/pending,
+beside the measured misses of the extraction, the fit and the body-bias scenario.
 
 ## Commands
 
@@ -45,6 +47,7 @@ can be run alone. A scenario is a name from kavth/plans/scenarios.toml.
 | `liberty [CELLS] [--scenario NAME] [--out FILE] [--carry]` | the Liberty of those cells; `--carry` copies every other cell from liberty/ |
 | `bridge [CELLS] [--out FILE]` | delay and slew over the NMOS axis, the PMOS axis and their diagonal, with its gates |
 | `scenario [NAME] [--out FILE] [--card FILE]` | the body-bias scenario tt_vnb_m300 from the fit card, with its checks |
+| `ring [--out FILE] [--write-case FILE]` | both rings predicted and run directly at 0 mV, +30 mV and tt_vnb_m300, the planted +30 mV recovered, and the dead-state benches; `--write-case` refreshes tests/cases/ring_case.json |
 | `all [--full] [CELLS]` | the stages above in order; `all all` builds every cell at both scenarios and makes the committed libraries |
 | `report cells`, `report devices`, `report fit`, `report performance` | regenerate reports/cells.md (after both signoff runs), reports/vth_definitions.md (after `sweep --full`, `extract` and `shift`), reports/fit.md with histograms in build/plots (after `fit --full`) and reports/performance.md (from cost records) |
 | `pending` | fails when a row of signoff/pending has a key of no known class |
@@ -77,6 +80,7 @@ with these units). Fit errors and Vth figures are in mV.
 | reports/cells.md | the kit median and each cell's worst arc against signoff's runs at both corners |
 | reports/bridge.md | sensitivity in ps per mV, the worst and best case at +30 mV, the gates' margins |
 | reports/scenarios.md | tt_vnb_m300: the card's dV against direct extraction, and the ring cells against the bridge |
+| reports/rings.md | both rings' predicted and direct frequencies, the gates, the inversions, the sensitivity in MHz and % per mV, start-up and the body-bias study |
 | reports/performance.md | library parses, analyses, CPU and wall time of each stage |
 | reports/ci.md | CI's step times on two cores |
 
@@ -122,7 +126,7 @@ folders under build/, and names the folder it cannot write.
 | doc/shift.md | the gate shift and the shifted library |
 | doc/bridge.md | delay over Vth and its gates |
 | doc/scenarios.md | the body-bias scenario |
-| doc/rings.md | the ring netlists, direct runs and the dead-state bench |
+| doc/rings.md | the ring netlists, direct runs, the dead-state bench, the prediction and the inversion |
 | doc/faults.md | the planted faults |
 | doc/design_review.rst | the design review table |
 
@@ -135,7 +139,7 @@ folders under build/, and names the folder it cannot write.
 | kavth/cell/ | benches, recipes, characterisation, shifted netlists, the bridge, the Liberty writer |
 | kavth/plans/ | the sweep plan (sky130.toml), the cells (cells.toml), the scenarios (scenarios.toml) and their reader |
 | kavth/scenario.py | each transistor's shift under a scenario and the body-bias checks |
-| kavth/ring/ | the two rings, their netlists, direct runs and the dead-state bench |
+| kavth/ring/ | the two rings, their netlists, direct runs, the dead-state bench, the prediction and the ring stage |
 | liberty/, models/, reports/ | committed outputs |
 | signoff/ | configurations, the locked limits, pending |
 | tests/ | tests; tests/cases/ holds inputs we wrote, tests/fixtures/ files taken from elsewhere, tests/faults/ the planted patches |

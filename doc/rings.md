@@ -137,43 +137,45 @@ A ring is a name of RINGS or a Ring. The record of a direct run holds these fiel
 | stats | library parses, analyses, CPU seconds of parsing, of solving and of the whole job, wall seconds, whether the cache served it, the worker's process id |
 | batch_wall_seconds | wall time of the whole batch the run was part of |
 
+## Prediction and inversion
+
+kavth.ring.predict walks the loop twice, once with a rising and once with a falling edge entering
+stage 1. At every instance it reads the arc's delay and output slew from the nominal library
+(build/liberty/kavth_sc_hd__tt_025C_1v80.lib) at the instance's own input slew and load, where the
+load is the next instance's input capacitance for that edge. For a shift the bridge's change is
+added, read along the NMOS and PMOS axes at the instance's own dVn and dVp. The input slew of each
+instance is the output slew of the one before it, so the walk is repeated until no slew moves by
+more than 0.01 ps, for at most 20 passes, and a ring that has not settled by then fails. The period
+is the sum of all 26 delays. The and2_1 is timed from A with B high, and its delay is part of every
+period.
+
+Under tt_vnb_m300 every instance is read at its cell's W-weighted mean dVn from the fit card, with
+dVp = 0. The ring's direct run for that case uses the netlists of build/netlists/tt_vnb_m300_direct,
+in which every transistor carries its directly extracted dV, so a card whose body effect is wrong
+cannot agree with itself.
+
+The relative inversion solves the predicted f(dV)/f(0) = f/f0 for a uniform dV (both polarities) by
+Brent's method over the bridge's knots (-40 to +60 mV). f0 is the same ring's nominal reading, in
+the gates the direct nominal run and on silicon a reference ring or the same ring before stress. A
+reading outside the range fails with its distance from it, and nothing is extrapolated. The absolute
+inversion solves the predicted f(dV) = f with no f0 and is only reported.
+
+| gate (CI fails on a miss) | bound |
+|---|---|
+| predicted frequency against the direct run, both rings at 0 and +30 mV | 10% |
+| predicted relative change from nominal against the direct one, both rings at +30 mV | 10% of the change |
+| planted +30 mV recovered by the relative inversion, both rings | 5 mV |
+| tt_vnb_m300 relative change, card dVn through the bridge against the direct run at direct dV | 10% of the change |
+
+The change gates are what catch a predictor that ignores the shift (the frequency is then only about
+5% off, inside the first bound) or that reads the PMOS axis with the wrong sign.
+tests/test_ring_stage.py applies each as a patch (tests/faults/ring_ignores_shift.patch and
+ring_pmos_sign.patch) to a copy of the predictor and finds the change gate failing on both rings.
+
 ## Results
 
-These figures come from one run of commit 455ba84 with three workers and an empty cache, on the
-extracted netlists (tt, 1.8 V, 25 C) and on the netlists written by `kavth netlists --scenario
-tt_dvth_p30` and `--scenario tt_vnb_m300`. Every run parsed the library once (3.8 to 5.5 s of CPU)
-and ran on one thread, so its wall time equals its CPU time. The eight direct runs took 265 s of
-wall time side by side.
-
-| ring | netlists | frequency (MHz) | period (ns) | change of frequency | CPU (s) |
-|---|---|---|---|---|---|
-| latch | extracted | 155.673 | 6.4237 | | 103.6 |
-| latch | tt_dvth_p30 | 148.332 | 6.7416 | -4.72% | 116.1 |
-| latch | tt_vnb_m300 (the card's dV as gate shifts) | 150.696 | 6.6359 | -3.20% | 112.1 |
-| latch | extracted, VNB at -0.3 V | 152.320 | 6.5651 | -2.15% | 99.5 |
-| clock_gate | extracted | 288.127 | 3.4707 | | 69.7 |
-| clock_gate | tt_dvth_p30 | 274.975 | 3.6367 | -4.56% | 75.0 |
-| clock_gate | tt_vnb_m300 (the card's dV as gate shifts) | 277.387 | 3.6051 | -3.73% | 76.2 |
-| clock_gate | extracted, VNB at -0.3 V | 279.806 | 3.5739 | -2.89% | 71.5 |
-
-Periods 4 to 9 of every run agree within 2.1e-6 of their mean. With the body really biased, both
-rings move less than with the card's dV applied as gate shifts alone (67% of that change on the
-latch ring, 77% on the clock-gate ring). The real bias also lowers the junction capacitance, which a
-gate shift leaves alone, and these runs do not separate the two.
-
-| bench | case | verdict | frequency (MHz) | CPU (s) |
-|---|---|---|---|---|
-| clock_gate | dead_held | still for 30 ns: n1 to n11 and stage 1's storage node at most 4.63 nV, n0 and n12 at least 1.79999999 V | | 37.2 |
-| clock_gate | dead_released | runs | 288.127 | 75.2 |
-| latch | all_low | runs | 155.673 | served by the direct nominal run's cache entry |
-| latch | all_high | runs | 155.673 | 99.8 |
-| latch | alternating | runs | 155.673 | 100.2 |
-
-The clock-gate bench took 76 s of wall time and the latch bench 101 s. From the alternating state the
-latch ring's first period was already 6.4221 ns, so its 11 edges did not survive the first round
-trip.
-
+The figures of both rings, with the run that made them, are in reports/rings.md.
 tests/test_ring_bench.py holds one clock-gate run of 10 periods to ngspice's own `meas` in the same
-circuit. In a run of the same case outside the test, the mean of periods 4 to 9 agreed with `meas`
-from the 4th to the 10th rising crossing to the 7 significant digits that `meas` returns (2e-7 of
-the period), and the 4th rising crossing within 1.4 fs. That run cost 58 s of CPU.
+circuit. In a run of the same case outside the test (commit 455ba84), the mean of periods 4 to 9
+agreed with `meas` to the 7 significant digits that `meas` returns, and the 4th rising crossing
+within 1.4 fs.
