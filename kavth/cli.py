@@ -309,6 +309,33 @@ def run_ring(char_dir, out, case=None):
         raise StageError("ring: " + "\n  ".join([f"{len(result['problems'])} gates missed"] + result["problems"]))
 
 
+def run_chains(out, samples=None):
+    """Both chains timed by OpenSTA at both libraries, their SDF read back, the transients, the report,
+    and a failure naming every check they missed."""
+    from kavth.ring import chain_stage
+    from kavth.ring.netlist import RingError
+    from kavth.ring.opensta import StaError
+
+    start, cpu = time.time(), time.process_time()
+    try:
+        result = chain_stage.run(samples=samples, command="kavth " + " ".join(sys.argv[1:]),
+                                 version=ngspice_version())
+        report = chain_stage.write_report(result, out or chain_stage.OUT / "chains.md")
+    except (RingError, StaError) as error:
+        raise StageError(f"chains: {error}") from error
+    write_cost("chains", [run["stats"] for run in result["runs"]], time.time() - start, time.process_time() - cpu,
+               opensta_seconds=result["cost"]["opensta_seconds"])
+    for row in result["delays"]:
+        print(f"chain {row['chain']} at {row['scenario']}, input {row['edge']}: OpenSTA "
+              f"{row['opensta_s'] * 1e9:.4f} ns, transient {row['transient_s'] * 1e9:.4f} ns, {row['error']:+.2%}, "
+              f"{'passed' if row['passed'] else 'MISSED'}")
+    for path in result["samples"]:
+        print(f"chains: wrote {path}")
+    print(f"chains: wrote {report} in {result['cost']['wall_seconds']:.0f} s", flush=True)
+    if result["problems"]:
+        raise StageError("chains: " + "\n  ".join([f"{len(result['problems'])} checks missed"] + result["problems"]))
+
+
 def run_bridge(cells, char_dir, out):
     """The bridge of the cells, its report, and a failure naming every gate it missed."""
     from kavth.cell import bridge
@@ -392,6 +419,7 @@ def unknown_cell(name, planned):
 # folders under build/ each stage writes, checked before it starts
 CACHE_DIR = Path("build/cache")
 RUN_DIR = Path("build/run")
+CHAINS_DIR = Path("build/chains")
 SIMULATING = [CACHE_DIR, RUN_DIR, COST_DIR]
 
 
@@ -413,12 +441,16 @@ def stage_folders(args):
         "bridge": [bridge.OUT] + SIMULATING,
         "scenario": [scenario_module.SHIFTS, scenario_plan.NETLISTS] + SIMULATING,
         "ring": [Path("build/ring")] + SIMULATING,
+        "chains": [CHAINS_DIR] + SIMULATING,
         "all": [SWEEP_DIR, EXTRACT_DIR, fit.OUT_DIR, binning.OUT, scenario_plan.NETLISTS, scenario_module.SHIFTS,
-                liberty_dir, bridge.OUT, Path("build/ring")] + [char_dir / name for name in SCENARIOS] + SIMULATING,
+                liberty_dir, bridge.OUT, Path("build/ring"), CHAINS_DIR] + [char_dir / name for name in SCENARIOS]
+               + SIMULATING,
     }
     folders = list(found.get(args.stage, []))
     if getattr(args, "out", None) and args.stage in found:
         folders.append(Path(args.out).parent)
+    if getattr(args, "samples", None):
+        folders.append(Path(args.samples))
     return folders
 
 
@@ -520,6 +552,11 @@ def make_parser():
     ringed.add_argument("--char-dir", default="build/char")
     ringed.add_argument("--out", help="the report; default build/ring/rings.md")
     ringed.add_argument("--write-case", help="also write the tests' ring case (tests/cases/ring_case.json)")
+    chained = sub.add_parser("chains", help="both rings cut open into chains, timed by OpenSTA at both libraries "
+                                            "against a transient, and their SDF read back")
+    chained.add_argument("--out", help="the report; default build/chains/chains.md")
+    chained.add_argument("--samples", help="also copy each chain's SDF into this folder (sta/sdf for the committed "
+                                           "samples)")
     bridged = sub.add_parser("bridge", help="delay and slew over an NMOS and a PMOS shift axis, and its gates")
     bridged.add_argument("cells", nargs="*", default=RING_CELLS)
     bridged.add_argument("--char-dir", default="build/char")
@@ -604,10 +641,13 @@ def main(argv=None):
             for name in BODY_BIAS:
                 run_scenario(name, args.char_dir, None)
             run_ring(args.char_dir, None)
+            run_chains(None)
         if args.stage == "bridge":
             run_bridge(args.cells, args.char_dir, args.out)
         if args.stage == "ring":
             run_ring(args.char_dir, args.out, args.write_case)
+        if args.stage == "chains":
+            run_chains(args.out, args.samples)
         if args.stage == "scenario":
             names = [args.name] if args.name else BODY_BIAS
             if args.out and len(names) > 1:

@@ -9,8 +9,10 @@ number comes from our own ngspice runs on the kit's combined device models
 (libs.tech/combined/sky130.lib.spice). No table is copied from a shipped Liberty, and a run that
 fails gives no value.
 
-The rings, the timed chain, SDF and the Yosys mapping are not built yet. Each stands as a row in
-signoff/pending, beside the measured misses of the extraction, the fit and the body-bias scenario.
+The rings are also cut open into timed chains, which OpenSTA times with both written libraries
+against a transient of the same chain, and OpenSTA writes SDF for each chain and reads it back. The
+Yosys mapping is not built yet and stands as a row in signoff/pending, beside the measured misses of
+the extraction, the fit and the body-bias scenario.
 
 ## Commands
 
@@ -45,6 +47,7 @@ can be run alone. A scenario is a name from kavth/plans/scenarios.toml.
 | `liberty [CELLS] [--scenario NAME] [--out FILE] [--carry]` | the Liberty of those cells; `--carry` copies every other cell from liberty/ |
 | `bridge [CELLS] [--out FILE]` | delay and slew over the NMOS axis, the PMOS axis and their diagonal, with its gates |
 | `scenario [NAME] [--out FILE] [--card FILE]` | the body-bias scenario tt_vnb_m300 from the fit card, with its checks |
+| `chains [--out FILE] [--samples DIR]` | both rings cut open into chains, timed by OpenSTA at both libraries against a transient, with their SDF written and read back; `--samples sta/sdf` refreshes the committed SDF samples |
 | `all [--full] [CELLS]` | the stages above in order; `all all` builds every cell at both scenarios and makes the committed libraries |
 | `report cells`, `report devices`, `report fit`, `report performance` | regenerate reports/cells.md (after both signoff runs), reports/vth_definitions.md (after `sweep --full`, `extract` and `shift`), reports/fit.md with histograms in build/plots (after `fit --full`) and reports/performance.md (from cost records) |
 | `pending` | fails when a row of signoff/pending has a key of no known class |
@@ -64,6 +67,7 @@ To characterise one cell and write it alone:
 | liberty/kavth_sc_hd__tt_025C_1v80_dvth_p30.lib | the same cells with every abs(Vth) raised by 30 mV |
 | models/fitcard.json | the fit card: scope, bins, parameters with units and errors, per model and definition |
 | reports/ | short reports, each naming the run that made it |
+| sta/sdf/ | one SDF sample for each chain and library, written by OpenSTA through sta/time_chain.tcl |
 
 The written Liberty uses ns for time, pF for capacitance, V, mA, kohm, and nW for leakage power.
 Internal energy tables hold pJ (the energy in J divided by the capacitive unit, as Liberty expects
@@ -77,6 +81,7 @@ with these units). Fit errors and Vth figures are in mV.
 | reports/cells.md | the kit median and each cell's worst arc against signoff's runs at both corners |
 | reports/bridge.md | sensitivity in ps per mV, the worst and best case at +30 mV, the gates' margins |
 | reports/scenarios.md | tt_vnb_m300: the card's dV against direct extraction, and the ring cells against the bridge |
+| reports/chains.md | the timed chains: OpenSTA against the transient per chain, library and edge, per stage, and the SDF read-back |
 | reports/performance.md | library parses, analyses, CPU and wall time of each stage |
 | reports/ci.md | CI's step times on two cores |
 
@@ -90,7 +95,7 @@ report.json and logs (build/signoff).
 |---|---|
 | ngspice 45 and libngspice | every simulation (libngspice through ctypes) |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| OpenSTA (`sta`), Yosys | read the written Liberty (inside signoff and in the Liberty tests) |
+| OpenSTA (`sta`), Yosys | read the written Liberty (inside signoff and in the Liberty tests); OpenSTA also times the chains and writes and reads their SDF |
 | Magic | extraction of the cells' layout (inside `signoff extract`) |
 | the sky130A kit under $PDK_ROOT | device models, the cells' layout, LEF areas and the thresholds of the tt Liberty header |
 
@@ -123,6 +128,7 @@ folders under build/, and names the folder it cannot write.
 | doc/bridge.md | delay over Vth and its gates |
 | doc/scenarios.md | the body-bias scenario |
 | doc/rings.md | the ring netlists, direct runs and the dead-state bench |
+| doc/chains.md | the timed chains, their OpenSTA scripts, the transient and the SDF read-back |
 | doc/faults.md | the planted faults |
 | doc/design_review.rst | the design review table |
 
@@ -135,7 +141,8 @@ folders under build/, and names the folder it cannot write.
 | kavth/cell/ | benches, recipes, characterisation, shifted netlists, the bridge, the Liberty writer |
 | kavth/plans/ | the sweep plan (sky130.toml), the cells (cells.toml), the scenarios (scenarios.toml) and their reader |
 | kavth/scenario.py | each transistor's shift under a scenario and the body-bias checks |
-| kavth/ring/ | the two rings, their netlists, direct runs and the dead-state bench |
+| kavth/ring/ | the two rings, their netlists, direct runs and the dead-state bench, and the timed chains cut from them |
+| sta/ | OpenSTA scripts of the timed chains, and the committed SDF samples under sta/sdf |
 | liberty/, models/, reports/ | committed outputs |
 | signoff/ | configurations, the locked limits, pending |
 | tests/ | tests; tests/cases/ holds inputs we wrote, tests/fixtures/ files taken from elsewhere, tests/faults/ the planted patches |
