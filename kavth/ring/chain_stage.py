@@ -49,6 +49,8 @@ def time_chain(chain, scenario_name, library, folder):
 
 def run(libraries=None, out_dir=OUT, cache_dir="build/cache", samples=None, command="", version=""):
     started, parent_cpu = time.time(), time.process_time()
+    # before the samples are copied, which would mark the tree as changed
+    commit = scenario.commit()
     libraries = libraries or LIBRARIES
     sta_version = opensta.version()
     for name, (library, netlists, _) in libraries.items():
@@ -121,7 +123,7 @@ def run(libraries=None, out_dir=OUT, cache_dir="build/cache", samples=None, comm
                 opensta_seconds=sum(item["seconds"] for item in sta.values()),
                 parent_cpu_seconds=time.process_time() - parent_cpu, cores=pool.cores())
     result = {"command": command, "date": datetime.datetime.now().strftime("%Y-%m-%d %H:%M"), "ngspice": version,
-              "opensta": sta_version, "commit": scenario.commit(), "kit": kit.KIT,
+              "opensta": sta_version, "commit": commit, "kit": kit.KIT,
               "libraries": {name: str(library) for name, (library, _, _) in libraries.items()},
               "netlists": {name: str(folder) for name, (_, folder, _) in libraries.items()},
               "input_slew_s": INPUT_SLEW_NS * 1e-9, "input_delay_s": INPUT_DELAY_NS * 1e-9,
@@ -222,8 +224,10 @@ def write_report(result, out):
               "Both chains were timed by OpenSTA at both libraries for both input edges, their SDF was written and "
               "read back, and the four transients ran as described above. OpenSTA's maximum path is used "
               "throughout. The minimum is not, because at a transparent latch the earliest arrival at Q comes "
-              "from GATE opening and not from the chain's edge. Slews are compared with neither tool's other figure, "
-              "and wires carry no capacitance in either tool, as in the rings."]
+              "from GATE opening and not from the chain's edge. OpenSTA's slews are kept in build/chains/chains.json "
+              "but are not compared with the transient's. Wires carry no capacitance in either tool, as in the "
+              f"rings. Only one input slew ({result['input_slew_s'] * 1e12:g} ps) and the tt corner at 25 C were "
+              "run."]
     if result["samples"]:
         lines += ["", "The SDF files of this run were copied to " + ", ".join(result["samples"]) + "."]
     if result["problems"]:

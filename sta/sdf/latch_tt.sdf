@@ -1,5 +1,5 @@
 (DELAYFILE
-// Written by sta/time_chain.tcl (OpenSTA write_sdf) for latch_chain with kavth_sc_hd__tt_025C_1v80; kavth chains writes it again.
+// Written by sta/time_chain.tcl (OpenSTA write_sdf) for latch_chain with kavth_sc_hd__tt_025C_1v80, run by kavth chains; regenerate it that way, never edit.
  (SDFVERSION "3.0")
  (DESIGN "latch_chain")
  (VENDOR "Parallax")
