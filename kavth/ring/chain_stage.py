@@ -15,6 +15,8 @@ from kavth.ring.netlist import RingError
 from kavth.spice import kit, pool
 
 OUT = Path("build/chains")
+# the stage delays telescope, so only rounding separates their sum from the chain's delay
+SUM_TOLERANCE_S = 1e-15
 LIBRARIES = {
     "tt": (Path("build/liberty/kavth_sc_hd__tt_025C_1v80.lib"), Path("build/extracted"), ".spice"),
     "tt_dvth_p30": (Path("build/liberty/kavth_sc_hd__tt_025C_1v80_dvth_p30.lib"),
@@ -96,6 +98,10 @@ def run(libraries=None, out_dir=OUT, cache_dir="build/cache", samples=None, comm
             row = dict(timed.compare_delay(timing["delay_s"], transient), chain=chain, scenario=name, edge=edge)
             rows.append(row)
             per_stage, totals = timed.stage_rows(CHAINS[chain].instances, timing["arrivals_s"], crossings[edge])
+            for source, whole in (("opensta_s", timing["delay_s"]), ("transient_s", transient)):
+                if abs(totals[source] - whole) > SUM_TOLERANCE_S:
+                    raise RingError(f"chain {chain} at {name}, input {edge}: the stages of {source[:-2]} add up to "
+                                    f"{totals[source]:.9g} s, not the chain's {whole:.9g} s")
             stages.append({"chain": chain, "scenario": name, "edge": edge, "rows": per_stage, "totals": totals,
                            "slews_s": timing["slews_s"]})
             if not row["passed"]:
