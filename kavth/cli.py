@@ -52,7 +52,8 @@ def write_cost(stage, jobs, wall, parent_cpu, **extra):
     """Parses, analyses and CPU of one stage, for the performance report."""
     COST_DIR.mkdir(parents=True, exist_ok=True)
     record = dict(pool.totals(jobs), wall_seconds=wall, parent_cpu_seconds=parent_cpu, cores=pool.cores(),
-                  command="kavth " + " ".join(sys.argv[1:]), date=time.strftime("%Y-%m-%d %H:%M"), **extra)
+                  command="kavth " + " ".join(sys.argv[1:]), date=time.strftime("%Y-%m-%d %H:%M"),
+                  commit=scenario_module.commit(), **extra)
     (COST_DIR / f"{stage}.json").write_text(json.dumps(record, indent=1))
     return record
 

@@ -243,7 +243,8 @@ def vth_definitions(vth, shifts, plan, version, plan_name, sweep_seconds, parses
     return _write(out, lines)
 
 
-STAGES = ("sweep", "fit", "shift", "binning", "characterise-tt", "characterise-tt_dvth_p30", "bridge")
+STAGES = ("sweep", "fit", "shift", "binning", "characterise-tt", "characterise-tt_dvth_p30", "bridge",
+          "scenario-tt_vnb_m300", "ring", "chains")
 
 
 def _cost_rows(cost_dir, stages):

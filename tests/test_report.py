@@ -71,7 +71,8 @@ def test_performance_names_each_command_date_and_commit(tmp_path):
     text = report.performance([tmp_path], out=out).read_text()
     assert "`kavth fit --full` on 2 cores, stage fit: records written on 2026-12-23 11:58, commit 0123abc." in text
     assert ("`kavth all` on 2 cores, stages sweep, shift, binning, characterise-tt, characterise-tt_dvth_p30, "
-            "bridge: records written from 2026-12-23 07:10 to 2026-12-23 07:16, no commit in the records.") in text
+            "bridge, scenario-tt_vnb_m300, ring, chains: records written from 2026-12-23 07:10 to 2026-12-23 07:19, "
+            "no commit in the records.") in text
 
 
 def test_performance_records_without_command_or_date_say_so(tmp_path):
