@@ -309,6 +309,25 @@ def run_ring(char_dir, out, case=None):
         raise StageError("ring: " + "\n  ".join([f"{len(result['problems'])} gates missed"] + result["problems"]))
 
 
+def run_mapping(out, liberty_dir=Path("build/liberty")):
+    """The register bank of synth/ mapped onto both written libraries, checked, timed, and its report."""
+    from kavth import mapping
+
+    libraries = {scenario: Path(liberty_dir) / f"{library_name(scenario)}.lib" for scenario in SCENARIOS}
+    try:
+        result = mapping.run(libraries, command="kavth " + " ".join(sys.argv[1:]))
+        report = mapping.write_report(result, out or mapping.OUT / "mapping.md")
+    except mapping.MappingError as error:
+        raise StageError(f"mapping: {error}") from error
+    for entry in result["libraries"]:
+        timing = entry["timing"]["worst_slack_ns"]
+        cells = ", ".join(f"{count} {name.removeprefix('sky130_fd_sc_hd__')}"
+                          for name, count in sorted(entry["cells"].items()))
+        print(f"mapping {entry['scenario']}: {cells}; worst setup slack {timing['max']:.4f} ns, "
+              f"worst hold slack {timing['min']:.4f} ns")
+    print(f"mapping: wrote {report}", flush=True)
+
+
 def run_bridge(cells, char_dir, out):
     """The bridge of the cells, its report, and a failure naming every gate it missed."""
     from kavth.cell import bridge
@@ -396,6 +415,7 @@ SIMULATING = [CACHE_DIR, RUN_DIR, COST_DIR]
 
 
 def stage_folders(args):
+    from kavth import mapping
     from kavth.cell import bridge
     from kavth.device import binning, fit
 
@@ -413,8 +433,10 @@ def stage_folders(args):
         "bridge": [bridge.OUT] + SIMULATING,
         "scenario": [scenario_module.SHIFTS, scenario_plan.NETLISTS] + SIMULATING,
         "ring": [Path("build/ring")] + SIMULATING,
+        "mapping": [mapping.OUT],
         "all": [SWEEP_DIR, EXTRACT_DIR, fit.OUT_DIR, binning.OUT, scenario_plan.NETLISTS, scenario_module.SHIFTS,
-                liberty_dir, bridge.OUT, Path("build/ring")] + [char_dir / name for name in SCENARIOS] + SIMULATING,
+                liberty_dir, bridge.OUT, Path("build/ring"), mapping.OUT]
+               + [char_dir / name for name in SCENARIOS] + SIMULATING,
     }
     folders = list(found.get(args.stage, []))
     if getattr(args, "out", None) and args.stage in found:
@@ -520,6 +542,9 @@ def make_parser():
     ringed.add_argument("--char-dir", default="build/char")
     ringed.add_argument("--out", help="the report; default build/ring/rings.md")
     ringed.add_argument("--write-case", help="also write the tests' ring case (tests/cases/ring_case.json)")
+    mapped = sub.add_parser("mapping", help="the register bank of synth/ mapped by Yosys onto both written "
+                                            "libraries, checked, and timed by OpenSTA")
+    mapped.add_argument("--out", help="the report; default build/mapping/mapping.md")
     bridged = sub.add_parser("bridge", help="delay and slew over an NMOS and a PMOS shift axis, and its gates")
     bridged.add_argument("cells", nargs="*", default=RING_CELLS)
     bridged.add_argument("--char-dir", default="build/char")
@@ -534,8 +559,8 @@ def make_parser():
             stage.add_argument("--carry", action="store_true",
                                help="copy every other library cell from the committed liberty/LIBRARY.lib")
     report = sub.add_parser("report")
-    report.add_argument("which", choices=("cells", "devices", "performance", "fit"))
-    report.add_argument("--out")
+    report.add_argument("which", choices=("cells", "devices", "performance", "fit", "plots"))
+    report.add_argument("--out", help="the report, or for plots the folder of the figures (default reports/plots)")
     report.add_argument("--cost", action="append", help="cost folder of a run (performance; repeat for more runs)")
     report.add_argument("--cells", action="append", dest="cell_runs",
                         help="build folder of a cold characterisation, with char/ and cost/ (performance; repeatable)")
@@ -565,8 +590,16 @@ def main(argv=None):
                                                   out=args.out or "reports/cells.md")
             elif args.which == "fit":
                 path = report_module.fit(out=args.out or "reports/fit.md")
-                for plot in report_module.fit_histograms():
-                    print(f"wrote {plot}")
+            elif args.which == "plots":
+                from kavth import plots
+
+                try:
+                    written = plots.draw_all(args.out or plots.PLOTS)
+                except plots.PlotError as error:
+                    raise StageError(f"report plots: {error}") from error
+                for path in written[:-1]:
+                    print(f"wrote {path} ({path.stat().st_size / 1024:.0f} kB)")
+                path = written[-1]
             elif args.which == "performance":
                 path = report_module.performance(args.cost or [str(COST_DIR)], out=args.out or "reports/performance.md",
                                                  cell_runs=args.cell_runs or ())
@@ -604,6 +637,9 @@ def main(argv=None):
             for name in BODY_BIAS:
                 run_scenario(name, args.char_dir, None)
             run_ring(args.char_dir, None)
+            run_mapping(None)
+        if args.stage == "mapping":
+            run_mapping(args.out)
         if args.stage == "bridge":
             run_bridge(args.cells, args.char_dir, args.out)
         if args.stage == "ring":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kavth import files
+from kavth import files, plots
 from kavth.spice import kit
 
 
@@ -166,7 +166,8 @@ def cells_report(cells, scenario="tt", char_dir="build/char", signoff_report="bu
         count, least, greatest = leakage_range(record)
         lines.append(f"| {record['cell']} | {count} | {least:.3f} | {greatest:.3f} |")
 
-    lines += ["", "The cost of the run is in reports/performance.md.", ""]
+    lines += [""] + plots.section("liberty", out)
+    lines += ["The cost of the run is in reports/performance.md.", ""]
     return _write(out, lines)
 
 
@@ -436,39 +437,5 @@ def fit(card_path="models/fitcard.json", fit_dir="build/fit", sweep_run="build/s
     for row in checks.itertuples():
         lines.append(f"| {row.model} | {row.l_um}, {row.w_um} | {row.check} | {row.card:.4g} | {row.reference:.4g} | "
                      f"{row.ratio:.2f} |")
-    lines.append("")
+    lines += [""] + plots.section("fit", out)
     return _write(out, lines)
-
-
-def fit_histograms(errors_csv="build/fit/errors.csv", out_dir="build/plots"):
-    """One histogram of selection and gate errors per model and definition of the published fits."""
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    import pandas as pd
-
-    if not Path(errors_csv).is_file():
-        raise FileNotFoundError(f"no {errors_csv}; run kavth fit --full")
-    errors = pd.read_csv(errors_csv)
-    errors = errors[errors["split"].isin(("selection", "gate"))]
-    if errors.empty:
-        raise ValueError(f"{errors_csv} holds no unseen point")
-    Path(out_dir).mkdir(parents=True, exist_ok=True)
-    written = []
-    for (model, definition), group in errors.groupby(["flavour", "definition"]):
-        figure, axes = plt.subplots(figsize=(5, 3.2))
-        bins = np.linspace(-10, 10, 41)
-        for split in ("selection", "gate"):
-            values = group[group["split"] == split]["error_mV"].clip(-10, 10)
-            axes.hist(values, bins=bins, alpha=0.6, label=f"{split} ({len(values)})")
-        axes.set_xlabel("predicted minus extracted Vth (mV)")
-        axes.set_ylabel("points")
-        axes.set_title(f"{model} {definition}, scope {group['scope'].iloc[0]}")
-        axes.legend()
-        figure.tight_layout()
-        path = Path(out_dir) / f"fit_{model}_{definition}.png"
-        figure.savefig(path, dpi=100)
-        plt.close(figure)
-        written.append(path)
-    return written

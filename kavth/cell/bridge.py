@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from kavth import files
+from kavth import files, plots
 from kavth.plans import scenarios as scenario_plan
 from kavth.cell import characterise, kitindex, netlist
 from kavth.cell.bench import Bench
@@ -972,8 +972,8 @@ def write_report(out="reports/bridge.md", folder=OUT):
     for reason in run.get("library_absent", []):
         lines += ["", f"Not compared, which fails the stage: {reason}."]
 
+    lines += [""] + plots.section("bridge", out)
     lines += [
-        "",
         "## Direction of each axis",
         "",
         f"At {SECANT_MV:+g} mV on each axis and the report slew, each axis must slow the arc (rise and fall "

@@ -9,8 +9,8 @@ number comes from our own ngspice runs on the kit's combined device models
 (libs.tech/combined/sky130.lib.spice). No table is copied from a shipped Liberty, and a run that
 fails gives no value.
 
-The rings, the timed chain, SDF and the Yosys mapping are not built yet. Each stands as a row in
-signoff/pending, beside the measured misses of the extraction, the fit and the body-bias scenario.
+The timed chain and SDF are not built yet. Each stands as a row in signoff/pending, beside the
+measured misses of the extraction, the fit and the body-bias scenario.
 
 ## Commands
 
@@ -45,8 +45,10 @@ can be run alone. A scenario is a name from kavth/plans/scenarios.toml.
 | `liberty [CELLS] [--scenario NAME] [--out FILE] [--carry]` | the Liberty of those cells; `--carry` copies every other cell from liberty/ |
 | `bridge [CELLS] [--out FILE]` | delay and slew over the NMOS axis, the PMOS axis and their diagonal, with its gates |
 | `scenario [NAME] [--out FILE] [--card FILE]` | the body-bias scenario tt_vnb_m300 from the fit card, with its checks |
-| `all [--full] [CELLS]` | the stages above in order; `all all` builds every cell at both scenarios and makes the committed libraries |
-| `report cells`, `report devices`, `report fit`, `report performance` | regenerate reports/cells.md (after both signoff runs), reports/vth_definitions.md (after `sweep --full`, `extract` and `shift`), reports/fit.md with histograms in build/plots (after `fit --full`) and reports/performance.md (from cost records) |
+| `mapping [--out FILE]` | the register bank of synth/ mapped by Yosys onto both written libraries, checked against the RTL and timed by OpenSTA, into build/mapping |
+| `all [--full] [CELLS]` | the stages above in order, the mapping last; `all all` builds every cell at both scenarios and makes the committed libraries |
+| `report cells`, `report devices`, `report fit`, `report performance` | regenerate reports/cells.md (after both signoff runs), reports/vth_definitions.md (after `sweep --full`, `extract` and `shift`), reports/fit.md (after `fit --full`) and reports/performance.md (from cost records) |
+| `report plots [--out FOLDER]` | the error histograms of the fit (build/fit/errors.csv), both libraries (signoff's two report.json files) and the bridge (build/bridge/gates.csv) into reports/plots, with plots.json naming each input's run; run it before the reports that link the figures |
 | `pending` | fails when a row of signoff/pending has a key of no known class |
 
 To characterise one cell and write it alone:
@@ -77,6 +79,8 @@ with these units). Fit errors and Vth figures are in mV.
 | reports/cells.md | the kit median and each cell's worst arc against signoff's runs at both corners |
 | reports/bridge.md | sensitivity in ps per mV, the worst and best case at +30 mV, the gates' margins |
 | reports/scenarios.md | tt_vnb_m300: the card's dV against direct extraction, and the ring cells against the bridge |
+| reports/mapping.md | the register bank mapped onto both libraries: cells, the check's verdict, OpenSTA's slacks |
+| reports/plots/ | the three error histograms (fit, Liberty, bridge) that fit.md, cells.md and bridge.md link |
 | reports/performance.md | library parses, analyses, CPU and wall time of each stage |
 | reports/ci.md | CI's step times on two cores |
 
@@ -90,12 +94,14 @@ report.json and logs (build/signoff).
 |---|---|
 | ngspice 45 and libngspice | every simulation (libngspice through ctypes) |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| OpenSTA (`sta`), Yosys | read the written Liberty (inside signoff and in the Liberty tests) |
+| OpenSTA (`sta`), Yosys | read the written Liberty (inside signoff and in the Liberty tests), map and time the register bank (`kavth mapping`) |
 | Magic | extraction of the cells' layout (inside `signoff extract`) |
 | the sky130A kit under $PDK_ROOT | device models, the cells' layout, LEF areas and the thresholds of the tt Liberty header |
 
 kavth.sh checks that these are on the machine and stops when one is missing. The Python packages are
-NumPy, SciPy, lmfit, pandas, matplotlib, pytest and liberty-parser, pinned in pyproject.toml.
+NumPy, SciPy, lmfit, pandas, matplotlib, pytest and liberty-parser, pinned in pyproject.toml. The
+histograms also use Pillow, which matplotlib installs and writes its PNG files with, to reduce each
+figure to 32 colours.
 InSpice is not used, because the ctypes binding is all kavth needs.
 
 ## Environment
@@ -123,6 +129,7 @@ folders under build/, and names the folder it cannot write.
 | doc/bridge.md | delay over Vth and its gates |
 | doc/scenarios.md | the body-bias scenario |
 | doc/rings.md | the ring netlists, direct runs and the dead-state bench |
+| doc/mapping.md | the register bank, its Yosys mapping and checks, and the error histograms |
 | doc/faults.md | the planted faults |
 | doc/design_review.rst | the design review table |
 
@@ -136,6 +143,8 @@ folders under build/, and names the folder it cannot write.
 | kavth/plans/ | the sweep plan (sky130.toml), the cells (cells.toml), the scenarios (scenarios.toml) and their reader |
 | kavth/scenario.py | each transistor's shift under a scenario and the body-bias checks |
 | kavth/ring/ | the two rings, their netlists, direct runs and the dead-state bench |
+| synth/ | the register bank (register_bank.v), its Yosys script (map.tcl) and its OpenSTA script (sta_mapped.tcl) |
+| kavth/mapping.py, kavth/plots.py | the mapping stage and its checks; the error histograms |
 | liberty/, models/, reports/ | committed outputs |
 | signoff/ | configurations, the locked limits, pending |
 | tests/ | tests; tests/cases/ holds inputs we wrote, tests/fixtures/ files taken from elsewhere, tests/faults/ the planted patches |

@@ -134,6 +134,12 @@ The least change margin is at cell_fall, 0.02305 ns, 0.06789 pF, dVn +30, dVp +3
 | edfxtp_1 | CLK->Q | delay | 98 | 0 | +15.879 ps | cell_rise, 0.01 ns, 0.0005 pF, dVn +30, dVp +30 mV: 318.17 against 318.21 ps | +0.634 ps | cell_rise, 0.1225 ns, 0.0005 pF, dVn +30, dVp +30 mV: +16.28 against +16.11 ps |
 | edfxtp_1 | CLK->Q | slew (not gated) | 98 | 0 | +1.965 ps | rise_transition, 0.01 ns, 0.0005 pF, dVn +30, dVp +30 mV: 33.44 against 33.41 ps | +0.305 ps | fall_transition, 0.2823 ns, 0.06473 pF, dVn +30, dVp +30 mV: +10.22 against +10.02 ps |
 
+## Error histogram
+
+The interpolated change less the direct change at every gate point of the bridge, delay tables and slew tables apart. The figure was drawn by `kavth report plots` from build/bridge/gates.csv (`kavth bridge` of 2026-12-23 09:55 on 4 cells: dlxtp_1, dlclkp_2, inv_1, and2_1).
+
+![bridge errors](plots/bridge_errors.png)
+
 ## Direction of each axis
 
 At +20 mV on each axis and the report slew, each axis must slow the arc (rise and fall changes add up to more than zero at the report load), and at the largest load the PMOS axis must slow the rise more than the NMOS axis does and the NMOS axis the fall more than the PMOS axis does. This check does not use the netlist writer's convention, so a source turned the wrong way round fails here.

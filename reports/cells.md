@@ -118,4 +118,10 @@ Index points start from the kit's and gain midpoints where interpolation missed 
 | sky130_fd_sc_hd__dfxbp_1 | 8 | 13.047 | 23.433 |
 | sky130_fd_sc_hd__edfxtp_1 | 16 | 10.945 | 23.354 |
 
+## Error histogram
+
+Every delay and slew item of signoff's arcs check for both libraries, as the table's value less signoff's ngspice value over that value, against the slowest side state where signoff gives a range. The figure was drawn by `kavth report plots` from build/signoff/kavth/report.json (signoff 1.6c run of kavth, verdict PASS) and build/signoff/kavth-shift/report.json (signoff 1.6c run of kavth-shift, verdict PASS).
+
+![liberty errors](plots/liberty_errors.png)
+
 The cost of the run is in reports/performance.md.

@@ -92,3 +92,9 @@ Each check holds a published cc fit at one named device to a figure taken straig
 | special_nfet_01v8 | 0.15, 0.36 | body_slope | -0.2338 | -0.2141 | 1.09 |
 | special_nfet_01v8 | 0.15, 0.36 | dibl_slope | -0.05194 | -0.0522 | 1.00 |
 | special_nfet_01v8 | 0.15, 0.36 | k1 | 0.816 | 0.8647 | 0.94 |
+
+## Error histogram
+
+The gate errors of every published fit, one panel a model and definition, with every point counted and none clipped, on a log scale. The figure was drawn by `kavth report plots` from build/fit/errors.csv (the fit of 2026-12-23 11:56 on the full plan that made models/fitcard.json).
+
+![fit errors](plots/fit_errors.png)
