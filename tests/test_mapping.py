@@ -247,3 +247,16 @@ def test_report_names_the_run_and_every_library(mapped, tmp_path):
     assert "Made by `kavth mapping` on 2026-12-23 15:00 with Yosys 0.69 and OpenSTA 3.1.0, at commit abc1234" in text
     assert re.search(r"\| sky130_fd_sc_hd__dfrtp_1 \| 8 \| 8 \|", text)
     assert "Verdict: every library passed (tt, tt_dvth_p30)." in text
+
+
+def test_report_says_whether_a_library_is_the_committed_one(tmp_path):
+    import hashlib
+
+    copy = tmp_path / NOMINAL.name
+    copy.write_bytes(NOMINAL.read_bytes())
+    entry = {"liberty": str(copy), "scenario": "tt", "sha256": hashlib.sha256(copy.read_bytes()).hexdigest()}
+    assert "equal to the committed" in mapping.library_source(entry)
+    entry["sha256"] = "0" * 64
+    assert "not equal to the committed" in mapping.library_source(entry)
+    entry["liberty"] = str(tmp_path / "other.lib")
+    assert "no committed library of that name" in mapping.library_source(entry)
