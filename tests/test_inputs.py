@@ -170,7 +170,7 @@ def test_read_only_build_is_named(tmp_path, arguments, folder):
 
 
 @pytest.mark.parametrize("argv", [["netlists"], ["netlists", "--scenario", "tt_dvth_p30"], ["characterise"],
-                                  ["scenario"], ["ring"]])
+                                  ["scenario"], ["ring"], ["mapping"]])
 def test_every_stage_names_its_folders(argv):
     parser_args = cli.make_parser().parse_args(argv)
     folders = cli.stage_folders(parser_args)

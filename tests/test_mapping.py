@@ -260,3 +260,14 @@ def test_report_says_whether_a_library_is_the_committed_one(tmp_path):
     assert "not equal to the committed" in mapping.library_source(entry)
     entry["liberty"] = str(tmp_path / "other.lib")
     assert "no committed library of that name" in mapping.library_source(entry)
+
+
+def test_stage_without_its_libraries_fails_naming_one(tmp_path):
+    import subprocess
+    import sys
+
+    done = subprocess.run([sys.executable, "-m", "kavth", "mapping"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == [
+        "kavth mapping: mapping: no library at build/liberty/kavth_sc_hd__tt_025C_1v80.lib"]
