@@ -12,9 +12,10 @@ fails gives no value.
 Two ring oscillators (dlxtp_1 and dlclkp_2 stages) are predicted from the library and the bridge,
 run directly, and a reading is turned back into an equivalent Vth shift (reports/rings.md). The
 rings are also cut open into timed chains, which OpenSTA times with both written libraries against
-a transient of the same chain, and OpenSTA writes SDF for each chain and reads it back. The Yosys
-mapping is not built yet and stands as a row in signoff/pending, beside the measured misses of the
-extraction, the fit and the body-bias scenario.
+a transient of the same chain, and OpenSTA writes SDF for each chain and reads it back. A small
+register bank is mapped by Yosys onto both libraries and timed by OpenSTA. What is not built yet
+stands as a row in signoff/pending, beside the measured misses of the extraction, the fit and the
+body-bias scenario.
 
 ## Commands
 
@@ -51,8 +52,10 @@ can be run alone. A scenario is a name from kavth/plans/scenarios.toml.
 | `scenario [NAME] [--out FILE] [--card FILE]` | the body-bias scenario tt_vnb_m300 from the fit card, with its checks |
 | `ring [--out FILE] [--write-case FILE]` | both rings predicted and run directly at 0 mV, +30 mV and tt_vnb_m300, the planted +30 mV recovered, and the dead-state benches; `--write-case` refreshes tests/cases/ring_case.json |
 | `chains [--out FILE] [--samples DIR]` | both rings cut open into chains, timed by OpenSTA at both libraries against a transient, with their SDF written and read back; `--samples sta/sdf` refreshes the committed SDF samples |
-| `all [--full] [CELLS]` | the stages above in order; `all all` builds every cell at both scenarios and makes the committed libraries |
-| `report cells`, `report devices`, `report fit`, `report performance` | regenerate reports/cells.md (after both signoff runs), reports/vth_definitions.md (after `sweep --full`, `extract` and `shift`), reports/fit.md with histograms in build/plots (after `fit --full`) and reports/performance.md (from cost records) |
+| `mapping [--out FILE]` | the register bank of synth/ mapped by Yosys onto both written libraries, checked against the RTL and timed by OpenSTA, into build/mapping |
+| `all [--full] [CELLS]` | the stages above in order, the mapping last; `all all` builds every cell at both scenarios and makes the committed libraries |
+| `report cells`, `report devices`, `report fit`, `report performance` | regenerate reports/cells.md (after both signoff runs), reports/vth_definitions.md (after `sweep --full`, `extract` and `shift`), reports/fit.md (after `fit --full`) and reports/performance.md (from cost records) |
+| `report plots [--out FOLDER]` | the error histograms of the fit (build/fit/errors.csv), both libraries (signoff's two report.json files) and the bridge (build/bridge/gates.csv) into reports/plots, with plots.json naming each input's run; run it before the reports that link the figures |
 | `pending` | fails when a row of signoff/pending has a key of no known class |
 
 To characterise one cell and write it alone:
@@ -86,6 +89,8 @@ with these units). Fit errors and Vth figures are in mV.
 | reports/scenarios.md | tt_vnb_m300: the card's dV against direct extraction, and the ring cells against the bridge |
 | reports/rings.md | both rings' predicted and direct frequencies, the gates, the inversions, the sensitivity in MHz and % per mV, start-up and the body-bias study |
 | reports/chains.md | the timed chains: OpenSTA against the transient per chain, library and edge, per stage, and the SDF read-back |
+| reports/mapping.md | the register bank mapped onto both libraries: cells, the check's verdict, OpenSTA's slacks |
+| reports/plots/ | the three error histograms (fit, Liberty, bridge) that fit.md, cells.md and bridge.md link |
 | reports/performance.md | library parses, analyses, CPU and wall time of each stage |
 | reports/ci.md | CI's step times on two cores |
 
@@ -99,12 +104,14 @@ report.json and logs (build/signoff).
 |---|---|
 | ngspice 45 and libngspice | every simulation (libngspice through ctypes) |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| OpenSTA (`sta`), Yosys | read the written Liberty (inside signoff and in the Liberty tests); OpenSTA also times the chains and writes and reads their SDF |
+| OpenSTA (`sta`), Yosys | read the written Liberty (inside signoff and in the Liberty tests); OpenSTA times the chains and writes and reads their SDF, and Yosys and OpenSTA map and time the register bank (`kavth mapping`) |
 | Magic | extraction of the cells' layout (inside `signoff extract`) |
 | the sky130A kit under $PDK_ROOT | device models, the cells' layout, LEF areas and the thresholds of the tt Liberty header |
 
 kavth.sh checks that these are on the machine and stops when one is missing. The Python packages are
-NumPy, SciPy, lmfit, pandas, matplotlib, pytest and liberty-parser, pinned in pyproject.toml.
+NumPy, SciPy, lmfit, pandas, matplotlib, pytest and liberty-parser, pinned in pyproject.toml. The
+histograms also use Pillow, which matplotlib installs and writes its PNG files with, to reduce each
+figure to 32 colours.
 InSpice is not used, because the ctypes binding is all kavth needs.
 
 ## Environment
@@ -133,6 +140,7 @@ folders under build/, and names the folder it cannot write.
 | doc/scenarios.md | the body-bias scenario |
 | doc/rings.md | the ring netlists, direct runs, the dead-state bench, the prediction and the inversion |
 | doc/chains.md | the timed chains, their OpenSTA scripts, the transient and the SDF read-back |
+| doc/mapping.md | the register bank, its Yosys mapping and checks, and the error histograms |
 | doc/faults.md | the planted faults |
 | doc/design_review.rst | the design review table |
 
@@ -147,6 +155,9 @@ folders under build/, and names the folder it cannot write.
 | kavth/scenario.py | each transistor's shift under a scenario and the body-bias checks |
 | kavth/ring/ | the two rings, their netlists, direct runs, the dead-state bench, the prediction, the ring stage and the timed chains cut from them |
 | sta/ | OpenSTA scripts of the timed chains, and the committed SDF samples under sta/sdf |
+| kavth/ring/ | the two rings, their netlists, direct runs and the dead-state bench |
+| synth/ | the register bank (register_bank.v), its Yosys script (map.tcl) and its OpenSTA script (sta_mapped.tcl) |
+| kavth/mapping.py, kavth/plots.py | the mapping stage and its checks; the error histograms |
 | liberty/, models/, reports/ | committed outputs |
 | signoff/ | configurations, the locked limits, pending |
 | tests/ | tests; tests/cases/ holds inputs we wrote, tests/fixtures/ files taken from elsewhere, tests/faults/ the planted patches |
