@@ -50,20 +50,13 @@ can be run alone. A scenario is a name from kavth/plans/scenarios.toml.
 | `liberty [CELLS] [--scenario NAME] [--out FILE] [--carry]` | the Liberty of those cells; `--carry` copies every other cell from liberty/ |
 | `bridge [CELLS] [--out FILE]` | delay and slew over the NMOS axis, the PMOS axis and their diagonal, with its gates |
 | `scenario [NAME] [--out FILE] [--card FILE]` | the body-bias scenario tt_vnb_m300 from the fit card, with its checks |
-| `ring [--out FILE] [--write-case FILE]` | both rings predicted and run directly at 0 mV, +30 mV and tt_vnb_m300, the planted +30 mV recovered, and the dead-state benches; `--write-case` refreshes tests/cases/ring_case.json |
-| `chains [--out FILE] [--samples DIR]` | both rings cut open into chains, timed by OpenSTA at both libraries against a transient, with their SDF written and read back; `--samples sta/sdf` refreshes the committed SDF samples |
-| `mapping [--out FILE]` | the register bank of synth/ mapped by Yosys onto both written libraries, checked against the RTL and timed by OpenSTA, into build/mapping |
+| `ring [--out FILE] [--write-case FILE]` | both rings predicted and run directly, the planted shift recovered, the dead-state benches |
+| `chains [--out FILE] [--samples DIR]` | the rings cut open, timed by OpenSTA against a transient, their SDF read back |
+| `mapping [--out FILE]` | the register bank of synth/ mapped by Yosys onto both libraries, checked and timed |
 | `all [--full] [CELLS]` | the stages above in order, the mapping last; `all all` builds every cell at both scenarios and makes the committed libraries |
-| `report cells`, `report devices`, `report fit`, `report performance` | regenerate reports/cells.md (after both signoff runs), reports/vth_definitions.md (after `sweep --full`, `extract` and `shift`), reports/fit.md (after `fit --full`) and reports/performance.md (from cost records) |
-| `report plots [--out FOLDER]` | the error histograms of the fit (build/fit/errors.csv), both libraries (signoff's two report.json files) and the bridge (build/bridge/gates.csv) into reports/plots, with plots.json naming each input's run; run it before the reports that link the figures |
+| `report cells`, `report devices`, `report fit`, `report performance` | regenerate reports/cells.md, vth_definitions.md, fit.md and performance.md from build/ |
+| `report plots [--out FOLDER]` | the error histograms of the fit, both libraries and the bridge, into reports/plots |
 | `pending` | fails when a row of signoff/pending has a key of no known class |
-
-To characterise one cell and write it alone:
-
-```
-.venv/bin/kavth characterise sky130_fd_sc_hd__inv_1
-.venv/bin/kavth liberty sky130_fd_sc_hd__inv_1 --out build/liberty/inv_1.lib
-```
 
 ## Outputs
 
@@ -87,10 +80,10 @@ with these units). Fit errors and Vth figures are in mV.
 | reports/cells.md | the kit median and each cell's worst arc against signoff's runs at both corners |
 | reports/bridge.md | sensitivity in ps per mV, the worst and best case at +30 mV, the gates' margins |
 | reports/scenarios.md | tt_vnb_m300: the card's dV against direct extraction, and the ring cells against the bridge |
-| reports/rings.md | both rings' predicted and direct frequencies, the gates, the inversions, the sensitivity in MHz and % per mV, start-up and the body-bias study |
-| reports/chains.md | the timed chains: OpenSTA against the transient per chain, library and edge, per stage, and the SDF read-back |
-| reports/mapping.md | the register bank mapped onto both libraries: cells, the check's verdict, OpenSTA's slacks |
-| reports/plots/ | the three error histograms (fit, Liberty, bridge) that fit.md, cells.md and bridge.md link |
+| reports/rings.md | the rings' frequencies, gates, inversions, sensitivity per mV, start-up and the body-bias study |
+| reports/chains.md | OpenSTA against the transient for each chain and library, and the SDF read-back |
+| reports/mapping.md | the mapped register bank's cells, checks and slacks |
+| reports/plots/ | the error histograms that fit.md, cells.md and bridge.md link |
 | reports/performance.md | library parses, analyses, CPU and wall time of each stage |
 | reports/ci.md | CI's step times on two cores |
 
@@ -104,15 +97,14 @@ report.json and logs (build/signoff).
 |---|---|
 | ngspice 45 and libngspice | every simulation (libngspice through ctypes) |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| OpenSTA (`sta`), Yosys | read the written Liberty (inside signoff and in the Liberty tests); OpenSTA times the chains and writes and reads their SDF, and Yosys and OpenSTA map and time the register bank (`kavth mapping`) |
+| OpenSTA (`sta`), Yosys | read the written Liberty, time the chains and the register bank, write and read SDF, map the bank |
 | Magic | extraction of the cells' layout (inside `signoff extract`) |
 | the sky130A kit under $PDK_ROOT | device models, the cells' layout, LEF areas and the thresholds of the tt Liberty header |
 
 kavth.sh checks that these are on the machine and stops when one is missing. The Python packages are
-NumPy, SciPy, lmfit, pandas, matplotlib, pytest and liberty-parser, pinned in pyproject.toml. The
-histograms also use Pillow, which matplotlib installs and writes its PNG files with, to reduce each
-figure to 32 colours.
-InSpice is not used, because the ctypes binding is all kavth needs.
+NumPy, SciPy, lmfit, pandas, matplotlib, pytest and liberty-parser, pinned in pyproject.toml, and
+Pillow, which matplotlib needs anyway and which writes the histograms' small PNG files. InSpice is
+not used, because the ctypes binding is all kavth needs.
 
 ## Environment
 
@@ -149,14 +141,13 @@ folders under build/, and names the folder it cannot write.
 | path | contents |
 |---|---|
 | kavth/spice/ | libngspice session, deck templates, cache, pool |
-| kavth/device/ | model cards, sweeps, Vth extraction, the fit and its card, the binning checker and the shift convention; nothing here imports kavth.cell |
+| kavth/device/ | model cards, sweeps, Vth extraction, the fit and its card, the binning checker, the shift convention |
 | kavth/cell/ | benches, recipes, characterisation, shifted netlists, the bridge, the Liberty writer |
 | kavth/plans/ | the sweep plan (sky130.toml), the cells (cells.toml), the scenarios (scenarios.toml) and their reader |
 | kavth/scenario.py | each transistor's shift under a scenario and the body-bias checks |
-| kavth/ring/ | the two rings, their netlists, direct runs, the dead-state bench, the prediction, the ring stage and the timed chains cut from them |
+| kavth/ring/ | the rings, their direct runs and prediction, and the timed chains cut from them |
 | sta/ | OpenSTA scripts of the timed chains, and the committed SDF samples under sta/sdf |
-| kavth/ring/ | the two rings, their netlists, direct runs and the dead-state bench |
-| synth/ | the register bank (register_bank.v), its Yosys script (map.tcl) and its OpenSTA script (sta_mapped.tcl) |
+| synth/ | the register bank, its Yosys script and its OpenSTA script |
 | kavth/mapping.py, kavth/plots.py | the mapping stage and its checks; the error histograms |
 | liberty/, models/, reports/ | committed outputs |
 | signoff/ | configurations, the locked limits, pending |
