@@ -194,10 +194,9 @@ where the last column names a run.
        54 mV on NMOS and a different figure on PMOS) has no prediction, and the bridge shifts both
        polarities equally.
      - serious
-     - The bridge will derive dVn and dVp from the fit card for a stated bias, characterise NMOS and
-       PMOS shifts separately, and one unequal-pair ring prediction will be gated against a direct
-       run.
-     - Partly built. kavth.cell.bridge runs an NMOS axis, a PMOS axis and their diagonal, and models
+     - The bridge derives dVn and dVp from the fit card for a stated bias, characterises NMOS and
+       PMOS shifts separately, and one unequal-pair ring prediction is gated against a direct run.
+     - kavth.cell.bridge runs an NMOS axis, a PMOS axis and their diagonal, and models
        a pair as the two axes plus the interaction on the shared part; its gates include the unequal
        pair +30/+10 mV against a direct run of every bridged arc (reports/bridge.md). The scenario
        tt_vnb_m300 takes each NMOS's dV from the fit card and holds it to a direct extraction (card
@@ -210,7 +209,7 @@ where the last column names a run.
      - A dlclkp_2 ring can power up with stage 1 holding 0 while CLK is high, which is a consistent
        dead state, and an initial condition in the bench hides it.
      - serious
-     - The clock-gate ring will carry a start control that holds stage 1's CLK low until every latch
+     - The clock-gate ring carries a start control that holds stage 1's CLK low until every latch
        has loaded GATE, with its load in the prediction, and a start-up run from the dead state.
      - The and2_1 with START on its B input holds stage 1's CLK low; its delay is part of every
        predicted period. kavth ring runs the dead state both ways: with START high from t = 0 the
@@ -293,8 +292,8 @@ except where the last column names one.
      - moderate
      - A miss row starts with the plan it was measured on, and only runs of that plan compare it.
      - tests/test_pending.py (rows of another plan are left alone, and a count or error that differs
-       fails). kavth extract and kavth fit --full compare their rows on every full run, and kavth
-       binning on every run.
+       fails). kavth extract and kavth fit --full compare their rows on every full run, kavth
+       binning on every run, and kavth scenario its arc rows of plan scenario on every run.
    * - T4
      - The pending key classes reject ring, arc and signoff's own rows.
      - moderate
@@ -357,8 +356,9 @@ figures come from those runs, except where the last column names a run of this p
      - The scenario plan reader sits in kavth/plans/scenarios.py, below cell/. The card-driven dV
        and its direct check stay in kavth/scenario.py. The polarity rule and the gate-offset sign
        live in kavth/device/shift.py, and device/ imports nothing from cell/.
-     - tests/test_scenario.py reads every module under kavth/device with ast and finds no import of
-       kavth.cell.
+     - tests/test_scenario.py: test_cell_reads_scenarios_from_the_plans_reader holds characterise
+       and bridge to kavth.plans.scenarios, and test_device_imports_nothing_from_cell reads every
+       module under kavth/device with ast and finds no import of kavth.cell.
 
 Found while building (B1 to B4)
 -------------------------------

@@ -228,8 +228,9 @@ def vth_definitions(vth, shifts, plan, version, plan_name, sweep_seconds, parses
         "",
         "## Shift mechanism",
         "",
-        "Every Vth shift in kavth is a series gate source, because the kit's transistor subcircuits take "
-        "no delvto from their instance line. The table compares it with an alter of the inner device's "
+        "Every Vth shift in kavth is a gate offset, because the kit's transistor subcircuits take no delvto "
+        "from their instance line. The device below carries it as a series gate source, and the cell netlists "
+        "carry its Norton form (doc/shift.md). The table compares it with an alter of the inner device's "
         "delvto (the kit's own value, read before any alter, moved by the shift). Both move the cc "
         "threshold at the device below; the figures are changes of the threshold magnitude in mV.",
         "",

@@ -647,7 +647,7 @@ def write_report(result, out):
     lines.append("")
     lines += [f"- {line}" for line in result["not_run"]]
     lines += ["- The cells were not run with the body really biased (VNB moved, no gate sources), which would also "
-              "move junction capacitance. That study is not part of this stage."]
+              "move junction capacitance. The rings are, in the body-bias study of reports/rings.md."]
 
     others = [problem for problem in result["problems"] if not problem.startswith(REFUSED)]
     if result["refused"] or others:

@@ -386,6 +386,10 @@ def test_refit_of_ci_bins_holds_the_card(tmp_path):
     published = {record["model"] for record in card_module.read_card(fit.CARD)["records"] if record["definition"] == "cc"}
     assert {item["model"] for item in report["checks"]} == published
     assert all(item["passed"] for item in report["checks"])
+    refit = card_module.read_card(tmp_path / "refit.json")
+    left_out = {(item["model"], item["definition"]) for item in refit["left_out"]}
+    assert left_out and left_out == {tuple(item.split("/")) for item in report["skipped"]}
+    assert not left_out & {(record["model"], record["definition"]) for record in refit["records"]}
 
 
 def check_item(model, passed, ratio=0.445):
@@ -471,12 +475,13 @@ def refit_records(frame, tmp_path, workers, name):
     return card_module.read_card(tmp_path / name)["records"]
 
 
-def test_refit_is_the_same_on_one_and_two_workers(tmp_path):
-    frame = pd.concat([ci_cc("pfet_01v8_hvt"), ci_cc("pfet_01v8_lvt")], ignore_index=True)
-    one = refit_records(frame, tmp_path, 1, "one.json")
-    two = refit_records(frame, tmp_path, 2, "two.json")
-    assert (tmp_path / "one.json").read_text() == (tmp_path / "two.json").read_text()
-    assert len(one) == len(two) == 2
+def test_refit_is_the_same_on_one_two_and_three_workers(tmp_path):
+    frame = pd.concat([ci_cc("pfet_01v8_hvt"), ci_cc("pfet_01v8_lvt"), ci_cc("nfet_01v8")], ignore_index=True)
+    cards = {}
+    for workers in (1, 2, 3):
+        assert len(refit_records(frame, tmp_path, workers, f"{workers}.json")) == 3
+        cards[workers] = (tmp_path / f"{workers}.json").read_text()
+    assert cards[1] == cards[2] == cards[3]
 
 
 def k1_plain_and_moved(tmp_path):

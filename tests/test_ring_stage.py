@@ -79,3 +79,17 @@ def test_a_planted_prediction_bug_fails_the_change_gate(tmp_path, patch):
     if patch == "ring_ignores_shift":
         # the frequencies alone stay inside 10%, which is why the change gate is needed
         assert all(rows["f30"] for rows in found.values()), found
+
+
+def test_body_bias_share_against_a_hand_calculation(data):
+    # latch ring, from the case's direct frequencies and reports/rings.md's predicted pair change:
+    # body-biased change 152.3198 / 155.6726 - 1 = -2.154%, so -3.267% / -2.154% = 1.517 and
+    # the direct Vth-only run's -3.229% / -2.154% = 1.499
+    ring = RINGS["latch"]
+    loop = stage.loop_of(ring)
+    pair = {instance: tuple(shift) for instance, shift in data["pair_shifts"]["latch"].items()}
+    found = stage.ring_figures(ring, stage.case_arcs(data, loop), data["direct"]["latch"], pair, data["knots_mv"])
+    body = found["body"]
+    assert body["direct_change"] == pytest.approx(-0.02154, abs=5e-5)
+    assert body["share_predicted"] == pytest.approx(1.517, abs=0.005)
+    assert body["share_direct"] == pytest.approx(1.499, abs=0.005)

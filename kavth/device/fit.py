@@ -966,7 +966,8 @@ def refit_check(vth_csv, committed=CARD, out_card=OUT_DIR / "refit.json", plan="
     started = time.time()
     results = fit_tasks(frame, tasks, workers)
     run = run_info(plan, vth_csv)
-    card_module.write_card(out_card, [result["scopes"][0]["record"] for result in results], run)
+    left_out = [item for item in committed_card["left_out"] if (item["model"], item["definition"]) in keys]
+    card_module.write_card(out_card, [result["scopes"][0]["record"] for result in results], run, left_out)
     card = card_module.read_card(out_card)
 
     problems = []

@@ -25,6 +25,10 @@ FREQUENCY_SHARE = 0.10
 CHANGE_SHARE = 0.10
 RECOVERY_MV = 5.0
 
+# direct runs, as the report and a failure name them
+RUN_NAMES = {"nominal": "0 mV", "shifted": f"+{PLANTED_MV:g} mV", "pair": f"{BODY}, gate sources at direct dV",
+             "body": f"{BODY}, VNB at -0.3 V, no gate sources"}
+
 
 def loop_of(ring):
     """(instance, cell, input pin, output pin) around the ring, as the predictor walks it."""
@@ -103,10 +107,12 @@ def ring_figures(ring, arcs, direct, pair_shifts, knots):
 
     # body really biased: how much of its change the threshold alone explains
     body_change = ratio(measured["body"], measured["nominal"])
-    found["body"] = {"direct_change": body_change, "vth_only_predicted": ratio(guess["pair"], guess["nominal"]),
-                     "vth_only_direct": ratio(measured["pair"], measured["nominal"]),
-                     "share_explained": ratio(measured["pair"], measured["nominal"]) / body_change
-                     if body_change else None}
+    predicted_change = ratio(guess["pair"], guess["nominal"])
+    direct_change = ratio(measured["pair"], measured["nominal"])
+    found["body"] = {"direct_change": body_change, "vth_only_predicted": predicted_change,
+                     "vth_only_direct": direct_change,
+                     "share_predicted": predicted_change / body_change if body_change else None,
+                     "share_direct": direct_change / body_change if body_change else None}
     return found
 
 
@@ -137,7 +143,7 @@ def run(library=LIBRARY, char_dir="build/char", bridge_dir=bridge.OUT, extracted
                    "body": (netlists(extracted_dir, ring.cells, ".spice"), {}, {"VNB": -0.3})}
         for label, (paths, shifts, body) in sources.items():
             expected = predicted(ring, arcs, shifts)["period_s"]
-            requests.append({"ring": name, "netlists": paths, "label": label, "expected_period_s": expected,
+            requests.append({"ring": name, "netlists": paths, "label": RUN_NAMES[label], "expected_period_s": expected,
                              "body": body})
             keys.append((name, label))
     runs = bench.direct_runs(requests, cache_dir=cache_dir)
@@ -273,12 +279,10 @@ def write_report(result, out):
     lines += ["", "## Frequencies", "",
               "| ring | run | predicted (MHz) | direct (MHz) | direct period (ns) | periods in the run | run wall (s) |",
               "|---|---|---|---|---|---|---|"]
-    names = {"nominal": "0 mV", "shifted": f"+{PLANTED_MV:g} mV", "pair": f"{BODY}, gate sources at direct dV",
-             "body": f"{BODY}, VNB at -0.3 V, no gate sources"}
     for name, figures in result["rings"].items():
         for label, item in figures["direct"].items():
             guess = figures["predicted"].get(label)
-            lines.append(f"| {name} | {names[label]} | {_mhz(guess['frequency_hz']) if guess else ''} | "
+            lines.append(f"| {name} | {RUN_NAMES[label]} | {_mhz(guess['frequency_hz']) if guess else ''} | "
                          f"{_mhz(item['frequency_hz'])} | {item['period_s'] * 1e9:.4f} | {len(item['periods_s'])} | "
                          f"{item['stats']['wall_seconds']:.0f} |")
 
@@ -307,14 +311,16 @@ def write_report(result, out):
 
     lines += ["", "## Body-bias study", "",
               f"Each ring is also run with VNB really 0.3 V below VGND and no gate sources. That moves junction "
-              "capacitance as well as Vth, so the share of its change that the Vth-only direct run gives is a study, "
-              "not a gate.", "",
-              "| ring | body biased | Vth only, direct | Vth only, predicted | share explained |", "|---|---|---|---|---|"]
+              "capacitance as well as Vth, so the share of its change that the Vth-only prediction explains (the "
+              f"{BODY} change predicted through the bridge over the body-biased run's change) is a study, not a "
+              "gate. The share of the Vth-only direct run is given beside it.", "",
+              "| ring | body biased | Vth only, predicted | Vth only, direct | share explained, predicted | "
+              "share, direct |", "|---|---|---|---|---|---|"]
     for name, figures in result["rings"].items():
         body = figures["body"]
-        share = f"{body['share_explained']:.2f}" if body["share_explained"] is not None else "none"
-        lines.append(f"| {name} | {body['direct_change']:+.3%} | {body['vth_only_direct']:+.3%} | "
-                     f"{body['vth_only_predicted']:+.3%} | {share} |")
+        shares = [f"{body[key]:.2f}" if body[key] is not None else "none" for key in ("share_predicted", "share_direct")]
+        lines.append(f"| {name} | {body['direct_change']:+.3%} | {body['vth_only_predicted']:+.3%} | "
+                     f"{body['vth_only_direct']:+.3%} | {' | '.join(shares)} |")
 
     lines += ["", "## Start-up", "",
               "The clock-gate ring has a dead state: stage 1's latch holds 0 while its CLK is high. From it, with "

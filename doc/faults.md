@@ -16,3 +16,12 @@ with the figures of the run on a patched copy.
 
 The fit alone cannot catch vbs_sign, because it absorbs the flip and keeps its gate errors within 10
 mV.
+
+Two more patches test the ring predictor. They are not faults of the specification's list, so they
+have no [[fault]] entry. tests/test_ring_stage.py applies each to a copy of kavth/ and runs the
+ring gates on the committed case tests/cases/ring_case.json.
+
+| patch | fault | caught by |
+|---|---|---|
+| ring_ignores_shift | the predictor returns the nominal table value at every shift | the change gate on both rings, while the +30 mV frequency row still passes |
+| ring_pmos_sign | the predictor reads the bridge's PMOS axis with the wrong sign | the change gate on both rings |

@@ -29,5 +29,6 @@ row of plan scenario, and the stage fails unless its misses equal those rows.
 The stage writes build/scenarios/tt_vnb_m300.json (the dV of every transistor by instance name, and
 each cell's mean dVn and dVp and its spread), the per-instance netlists
 build/netlists/tt_vnb_m300/CELL.sp of all eight cells, build/scenarios/tt_vnb_m300_run.json and the
-report. `kavth scenario --out reports/scenarios.md` refreshes the committed one. A run of the cells
-with the body really biased is not built.
+report. `kavth scenario --out reports/scenarios.md` refreshes the committed one. The cells are not
+run with the body really biased. The rings are, in the body-bias study of `kavth ring`, which sets VNB
+0.3 V below VGND with no gate sources and compares that change with the Vth-only prediction.
