@@ -371,6 +371,8 @@ def fit(card_path="models/fitcard.json", fit_dir="build/fit", sweep_run="build/s
     """The floor of every scope, the published fits, the parameter checks and what misses, from a full fit."""
     import pandas as pd
 
+    from kavth.device import card as card_module, fit as fit_module
+
     card = json.loads(Path(card_path).read_text())
     folder = Path(fit_dir)
     for name in ("floor.csv", "checks.csv", "misses.csv"):
@@ -439,5 +441,21 @@ def fit(card_path="models/fitcard.json", fit_dir="build/fit", sweep_run="build/s
     for row in checks.itertuples():
         lines.append(f"| {row.model} | {row.l_um}, {row.w_um} | {row.check} | {row.card:.4g} | {row.reference:.4g} | "
                      f"{row.ratio:.2f} |")
+    published = sorted(card_module.read_card(card_path)["records"], key=lambda item: (item["model"], item["definition"]))
+    ends = {(record["model"], record["definition"]): fit_module.parameters_at_bounds(record) for record in published}
+    dl_upper = sum(("dl_um", "upper") in [(name, end) for name, end, _ in found] for found in ends.values())
+    high = fit_module.BOUNDS["dl"][1]
+    lines += ["", "## Parameters on a bound", "",
+              "A nonlinear parameter that ends on an end of its range is set by the range, not by the points, so "
+              "its standard error in the card tells nothing, and the linear parameters fitted beside it carry the "
+              "difference. The gate errors above are those of the card as written, with these values. dl ends "
+              f"on its upper end of {high:g} um in {dl_upper} of {len(published)} records, so the fitted "
+              "roll-off asks for a shorter Leff than the range allows.", "",
+              "| model | definition | scope | on the lower end | on the upper end |", "|---|---|---|---|---|"]
+    for record in published:
+        found = ends[(record["model"], record["definition"])]
+        sides = [", ".join(f"{name} {value:.4g}" for name, end, value in found if end == side) or "none"
+                 for side in ("lower", "upper")]
+        lines.append(f"| {record['model']} | {record['definition']} | {record['scope']} | {sides[0]} | {sides[1]} |")
     lines += [""] + plots.section("fit", out)
     return _write(out, lines)

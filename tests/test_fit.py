@@ -543,3 +543,38 @@ def test_fit_all_with_nothing_within_the_limit_writes_no_card(tmp_path, made_up_
         fit.fit_all(tmp_path / "vth.csv", "test", tmp_path / "card.json", tmp_path, workers=1)
     assert (tmp_path / "card.json").read_text() == "an old card"
     assert pd.read_csv(tmp_path / "misses.csv")["missed"].tolist() == ["gate"]
+
+
+# nonlinear parameters on a bound
+
+def bound_record(**values):
+    record = {"model": "made_up", "definition": "cc", "global": {}}
+    for name in fit.NONLINEAR:
+        low, high = fit.BOUNDS[name]
+        record["global"][name] = (values.get(name, (low + high) / 2), 0.1)
+    return record
+
+
+def test_parameter_on_each_end_of_its_range():
+    low, high = fit.BOUNDS["dl"]
+    near = fit.BOUND_SHARE * (high - low)
+    assert fit.parameters_at_bounds(bound_record(dl=high - 0.5 * near)) == [("dl_um", "upper", high - 0.5 * near)]
+    assert fit.parameters_at_bounds(bound_record(dl=high - 2 * near)) == []
+    assert fit.parameters_at_bounds(bound_record(dl=low + 0.5 * near)) == [("dl_um", "lower", low + 0.5 * near)]
+    assert fit.parameters_at_bounds(bound_record(dl=low + 2 * near)) == []
+    both = fit.parameters_at_bounds(bound_record(nlx=1.0, w0=-0.2))
+    assert both == [("nlx_um", "upper", 1.0), ("w0_um", "lower", -0.2)]
+
+
+def test_record_without_a_nonlinear_parameter_fails():
+    record = bound_record()
+    del record["global"]["dsub"]
+    with pytest.raises(fit.FitError, match="no dsub_none"):
+        fit.parameters_at_bounds(record)
+
+
+def test_committed_card_names_dl_on_its_upper_end():
+    card = card_module.read_card(fit.CARD)
+    on_upper = [record for record in card["records"]
+                if ("dl_um", "upper") in [(name, end) for name, end, _ in fit.parameters_at_bounds(record)]]
+    assert len(on_upper) == 21 and len(card["records"]) == 22

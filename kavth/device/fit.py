@@ -57,6 +57,8 @@ TIE_V = 1e-5
 LEAST_DEPLETION_V = 0.01
 LEAST_LT_FACTOR = 0.05
 NONLINEAR_EVALUATIONS = 400
+# a nonlinear parameter this close to an end of its range, as a share of the range, sits on the bound
+BOUND_SHARE = 1e-6
 
 # linear families and where each scope adds to them
 GLOBAL_FAMILIES = ("vth0", "k1", "k2", "k3", "k3b", "dvt0_vbi", "eta0", "etab")
@@ -939,6 +941,24 @@ def parameter_checks(card, frame, devices=None):
 
 
 # CI refit
+
+def parameters_at_bounds(record, share=BOUND_SHARE):
+    """[(parameter, "lower" or "upper", value)] of a record of a read card whose nonlinear parameters end
+    within `share` of their range from one of its ends, so that the range and not the data sets them."""
+    found = []
+    for name in NONLINEAR:
+        key = card_module.parameter_name(name)
+        if name not in record["global"]:
+            raise FitError(f"{record['model']}/{record['definition']}: the record has no {key}")
+        value = record["global"][name][0]
+        low, high = BOUNDS[name]
+        near = share * (high - low)
+        if value - low <= near:
+            found.append((key, "lower", value))
+        elif high - value <= near:
+            found.append((key, "upper", value))
+    return found
+
 
 def judge_checks(checks):
     """A line naming the check and its figures for every failed parameter check."""
