@@ -18,6 +18,11 @@ ridged least squares inside every residual, with a small fixed ridge on the DIBL
 body-effect term stays finite for any Vbs the data hold, so a wrong sign gives a wrong value rather
 than a crash. Parameter names carry their units (eta0 is in V/V).
 
+Note that most published fits end with one or more nonlinear parameters on an end of its range, the
+length offset on its upper end of 0.06 um in nearly all of them. Such a value is set by the range, and
+its standard error in the card means nothing. The binned linear terms take up the rest, and the
+gate set judges the card as written. reports/fit.md lists every parameter that ends on a bound.
+
 ## Scopes
 
 The kit's models are binned and Vth curves inside a bin, so one smooth expression per model cannot
