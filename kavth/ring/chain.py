@@ -4,7 +4,7 @@ import hashlib
 from dataclasses import dataclass
 
 from kavth import files
-from kavth.ring.netlist import INVERTER, SUPPLY_NETS, Instance, RingError, read_cells, ring_of
+from kavth.ring.netlist import INVERTER, SUPPLY_NETS, Instance, RingError, instance_line, read_cells, ring_of
 
 INPUT_NET = "in"
 LOAD = "xload"
@@ -101,16 +101,6 @@ def chain_of(chain):
 
 # transistor level
 
-def instance_line(chain, instance, ports):
-    pins = dict(SUPPLY_NETS, **chain.connections(instance))
-    unknown = [port for port in ports if port not in pins]
-    unused = [pin for pin in pins if pin not in ports]
-    if unknown or unused:
-        raise RingError(f"chain {chain.name}: {instance.cell} has ports {' '.join(ports)}, which do not match "
-                        f"the pins the chain wires ({' '.join(pins)})")
-    return " ".join([instance.name, *(pins[port] for port in ports), instance.cell])
-
-
 def chain_text(chain, netlists):
     """(text, {cell: (path, Netlist)}) of the chain as a top-level block of subcircuits and instances;
     the deck adds the supplies and the input source."""
@@ -124,7 +114,7 @@ def chain_text(chain, netlists):
         lines += text.rstrip("\n").splitlines()
     lines.append("* chain")
     for instance in chain.instances + (chain.load,):
-        lines.append(instance_line(chain, instance, cells[instance.cell][1].ports))
+        lines.append(instance_line(chain, instance, cells[instance.cell][1].ports, "chain"))
     return "\n".join(lines) + "\n", cells
 
 

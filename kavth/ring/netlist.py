@@ -116,13 +116,14 @@ def read_cells(ring, netlists):
     return found
 
 
-def instance_line(ring, instance, ports):
+def instance_line(ring, instance, ports, kind="ring"):
+    """The instance line of `instance` in a ring, or in a chain cut from one (kind "chain")."""
     pins = dict(SUPPLY_NETS, **ring.connections(instance))
     unknown = [port for port in ports if port not in pins]
     unused = [pin for pin in pins if pin not in ports]
     if unknown or unused:
-        raise RingError(f"ring {ring.name}: {instance.cell} has ports {' '.join(ports)}, which do not match "
-                        f"the pins the ring wires ({' '.join(pins)})")
+        raise RingError(f"{kind} {ring.name}: {instance.cell} has ports {' '.join(ports)}, which do not match "
+                        f"the pins the {kind} wires ({' '.join(pins)})")
     return " ".join([instance.name, *(pins[port] for port in ports), instance.cell])
 
 
