@@ -1,5 +1,6 @@
 import json
 
+import pandas as pd
 import pytest
 
 from kavth import report
@@ -100,3 +101,28 @@ def test_cell_table_names_its_own_characterise_runs(tmp_path):
     assert "`kavth characterise all` on 8 cores, scenario tt: records written on 2026-12-23 08:00" in cells
     assert "`kavth characterise all --scenario tt_dvth_p30` on 8 cores, scenario tt_dvth_p30" in cells
     assert "kavth all`" not in cells
+
+
+# the device of the four-definition table
+
+WANTED = [("cc", 0.05), ("sqrt_sat", 1.8)]
+POINTS = {"w": 1.0, "vbs": 0.0}
+
+
+def threshold_rows(w_um, l_um, values, vbs=0.0):
+    return [{"w_um": w_um, "l_um": l_um, "vbs": vbs, "definition": definition, "vds": vds, "vth": value}
+            for (definition, vds), value in zip(WANTED, values) if value is not None]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_device_is_the_least_length_with_every_value_at_the_nearest_width(order):
+    rows = (threshold_rows(0.9, 0.15, [0.40, None]) + threshold_rows(0.9, 0.18, [0.41, 0.42])
+            + threshold_rows(1.3, 0.15, [0.50, 0.51]) + threshold_rows(0.9, 0.15, [0.30, 0.31], vbs=-0.4))
+    frame = pd.DataFrame(rows[::order])
+    assert report.device_with_every_value(frame, POINTS, WANTED) == (0.9, 0.18, [0.41, 0.42])
+
+
+def test_device_falls_back_to_the_next_width_and_fails_when_none_holds_every_value():
+    frame = pd.DataFrame(threshold_rows(0.9, 0.15, [0.40, None]) + threshold_rows(1.3, 0.15, [0.50, 0.51]))
+    assert report.device_with_every_value(frame, POINTS, WANTED) == (1.3, 0.15, [0.50, 0.51])
+    assert report.device_with_every_value(pd.DataFrame(threshold_rows(0.9, 0.15, [0.40, None])), POINTS, WANTED) is None
