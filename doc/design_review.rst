@@ -293,7 +293,8 @@ except where the last column names one.
      - A miss row starts with the plan it was measured on, and only runs of that plan compare it.
      - tests/test_pending.py (rows of another plan are left alone, and a count or error that differs
        fails). kavth extract and kavth fit --full compare their rows on every full run, kavth
-       binning on every run, and kavth scenario its arc rows of plan scenario on every run.
+       binning those of plan binning on every run with --full and those of plan binning-ci on CI's
+       sample, and kavth scenario its arc rows of plan scenario on every run.
    * - T4
      - The pending key classes reject ring, arc and signoff's own rows.
      - moderate

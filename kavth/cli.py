@@ -172,12 +172,12 @@ def run_shift():
     (EXTRACT_DIR / "shift.json").write_text(json.dumps(rows, indent=1))
 
 
-def run_binning(out=None, pending_path=pending.PENDING):
+def run_binning(out=None, pending_path=pending.PENDING, full=False):
     from kavth.device import binning, cards
 
     start, cpu = time.time(), time.process_time()
     try:
-        result = binning.run()
+        result = binning.run(name="full" if full else "ci")
         seconds = time.time() - start
         for item in result["summary"]:
             print(f"binning {item['model']}: {item['l_edges']} L edges, {item['w_edges']} W edges, "
@@ -186,10 +186,10 @@ def run_binning(out=None, pending_path=pending.PENDING):
         findings = binning.write_findings(result["findings"])
         binning.write_failures(result["failures"])
         binning.write_run(result["summary"], seconds, result["version"], "kavth " + " ".join(sys.argv[1:]),
-                          measured=result["misses"], left_out=result["left_out"])
+                          measured=result["misses"], left_out=result["left_out"], plan=result["plan"])
         for item, (count, total) in sorted(result["misses"].items()):
             print(f"extract:{item}: {count} of {total} thresholds without a value (build/binning/failures.csv)")
-        binning.check_misses(result["misses"], pending_path)
+        binning.check_misses(result["misses"], pending_path, result["plan"])
         report = binning.write_report(out=out or binning.OUT / "binning.md")
     except (binning.BinningError, cards.CardError) as error:
         raise StageError(f"binning: {error}") from error
@@ -284,7 +284,7 @@ def run_scenario(name, char_dir, out, card=scenario_module.CARD):
                          f"\n  {shown}" + (f"\n  and {more} more" if more > 0 else ""))
 
 
-def run_ring(char_dir, out, case=None):
+def run_ring(char_dir, out, case=None, body_study=True):
     """Both rings predicted and run directly, the planted shift recovered, their report, and a failure
     naming every gate they missed."""
     from kavth.ring import stage as ring_stage
@@ -294,7 +294,7 @@ def run_ring(char_dir, out, case=None):
     start, cpu = time.time(), time.process_time()
     try:
         result = ring_stage.run(char_dir=char_dir, command="kavth " + " ".join(sys.argv[1:]),
-                                version=ngspice_version())
+                                version=ngspice_version(), body_study=body_study)
         report = ring_stage.write_report(result, out or ring_stage.OUT / "rings.md")
         if case:
             print(f"ring: wrote {ring_stage.write_case(result, case, char_dir=char_dir)}")
@@ -558,6 +558,8 @@ def make_parser():
     sub.add_parser("shift")
     binning_stage = sub.add_parser("binning", help="threshold steps at the kit's bin edges and the shape inside bins")
     binning_stage.add_argument("--out", help="the report; default build/binning/binning.md")
+    binning_stage.add_argument("--full", action="store_true",
+                               help="every edge and bin of the kit; default CI's sample, the least L bins and their edges")
     shifted = sub.add_parser("netlists", help="shifted cell netlists and the shift of every transistor")
     shifted.add_argument("cells", nargs="*", default=RING_CELLS)
     shifted.add_argument("--scenario", help="default: every shifted scenario that `kavth all` builds")
@@ -572,6 +574,8 @@ def make_parser():
     ringed.add_argument("--char-dir", default="build/char")
     ringed.add_argument("--out", help="the report; default build/ring/rings.md")
     ringed.add_argument("--write-case", help="also write the tests' ring case (tests/cases/ring_case.json)")
+    ringed.add_argument("--body-study", action="store_true",
+                        help="also run both rings with VNB at -0.3 V (kavth all runs it with --full)")
     chained = sub.add_parser("chains", help="both rings cut open into chains, timed by OpenSTA at both libraries "
                                             "against a transient, and their SDF read back")
     chained.add_argument("--out", help="the report; default build/chains/chains.md")
@@ -653,7 +657,7 @@ def main(argv=None):
         if args.stage in ("shift", "all"):
             run_shift()
         if args.stage in ("binning", "all"):
-            run_binning(args.out if args.stage == "binning" else None)
+            run_binning(args.out if args.stage == "binning" else None, full=args.full)
         if args.stage == "netlists":
             write_netlists(args.cells, args.scenario)
         if args.stage == "characterise":
@@ -671,7 +675,7 @@ def main(argv=None):
             run_bridge(args.cells, args.char_dir, None)
             for name in BODY_BIAS:
                 run_scenario(name, args.char_dir, None)
-            run_ring(args.char_dir, None)
+            run_ring(args.char_dir, None, body_study=args.full)
             run_chains(None)
             run_mapping(None)
         if args.stage == "mapping":
@@ -679,7 +683,7 @@ def main(argv=None):
         if args.stage == "bridge":
             run_bridge(args.cells, args.char_dir, args.out)
         if args.stage == "ring":
-            run_ring(args.char_dir, args.out, args.write_case)
+            run_ring(args.char_dir, args.out, args.write_case, args.body_study)
         if args.stage == "chains":
             run_chains(args.out, args.samples)
         if args.stage == "scenario":

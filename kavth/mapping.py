@@ -635,9 +635,8 @@ def write_report(result, out):
         "",
         "The function check covers the status logic and the sequential cells' nets, which is all the logic "
         "the design has, but it is an exhaustive evaluation of this design and not a general equivalence "
-        "proof. The nominal library leaves out sdfxtp_4's SCE setup arc while it stands on "
-        "signoff/pending, so scan_enable's setup is timed with the shifted library only, and its hold "
-        "with both. Each library is mapped on its own, and the two netlists are compared only through "
+        "proof. Both libraries leave out sdfxtp_4's SCE setup arc while it stands on signoff/pending, so "
+        "scan_enable's setup is timed with neither, and its hold with both. Each library is mapped on its own, and the two netlists are compared only through "
         "the cell counts above.",
         "",
     ]

@@ -152,6 +152,30 @@ def test_bins_just_apart_share_no_edge():
     assert len(binning.edges("m", within)) == 1
 
 
+THREE_LENGTHS = GRID + ranges((0.25, 1.0, 0.42, 0.55, "e"), (0.25, 1.0, 0.55, 1.0, "f"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ci_sample_is_the_least_length_bins_and_their_edges(order):
+    every = THREE_LENGTHS[::order]
+    model_edges = binning.edges("m", every)
+    kept_edges, kept = binning.sample(model_edges, every, "ci")
+    assert sorted(item["card"] for item in kept) == ["a", "c"]
+    assert {(edge.axis, edge.lower, edge.upper) for edge in kept_edges} == {("L", "a", "b"), ("L", "c", "d"),
+                                                                            ("W", "a", "c")}
+    assert binning.sample(model_edges, every, "full") == (model_edges, every)
+    with pytest.raises(binning.BinningError, match="no binning plan named 'nokit'"):
+        binning.sample(model_edges, every, "nokit")
+
+
+def test_ci_sample_misses_compare_only_with_their_own_plan(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(PENDING_ROW)
+    binning.check_misses({}, path, binning.PLANS["ci"])
+    with pytest.raises(binning.pending.PendingError, match="on plan binning-ci and has no pending row"):
+        binning.check_misses({"gm_ext/pfet_01v8_hvt": (8, 660)}, path, binning.PLANS["ci"])
+
+
 def test_overlapping_w_ranges_put_the_device_in_the_overlap():
     shifted = ranges((0.15, 0.18, 0.42, 1.0, "a"), (0.18, 0.25, 0.55, 3.0, "b"))
     (edge,) = binning.edges("m", shifted)

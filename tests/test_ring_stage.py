@@ -93,3 +93,13 @@ def test_body_bias_share_against_a_hand_calculation(data):
     assert body["direct_change"] == pytest.approx(-0.02154, abs=5e-5)
     assert body["share_predicted"] == pytest.approx(1.517, abs=0.005)
     assert body["share_direct"] == pytest.approx(1.499, abs=0.005)
+
+
+def test_rings_without_the_body_study_report_it_as_not_run(data):
+    ring = RINGS["clock_gate"]
+    loop = stage.loop_of(ring)
+    pair = {instance: tuple(shift) for instance, shift in data["pair_shifts"]["clock_gate"].items()}
+    direct = {label: item for label, item in data["direct"]["clock_gate"].items() if label != "body"}
+    found = stage.ring_figures(ring, stage.case_arcs(data, loop), direct, pair, data["knots_mv"])
+    assert found["body"] is None
+    assert all(row["passed"] for row in found["gates"])

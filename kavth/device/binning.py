@@ -42,6 +42,8 @@ REPORT_ROWS = 15
 FLAT_MV = 0.01
 # the name under which signoff/pending lists the thresholds this stage cannot take
 PLAN = "binning"
+# CI's fixed sample: the bins of each model's least L (the cells' bins) and every edge they share
+PLANS = {"full": PLAN, "ci": "binning-ci"}
 
 
 class BinningError(RuntimeError):
@@ -257,12 +259,12 @@ def misses(failed, model_devices):
     return {item: tuple(pair) for item, pair in found.items()}
 
 
-def check_misses(measured, pending_path=pending.PENDING):
+def check_misses(measured, pending_path=pending.PENDING, plan=PLAN):
     """The thresholds without a value must be exactly the extract rows that signoff/pending lists for this
     stage's plan. Their keys carry the stage's name (extract:binning/gm_ext/pfet_01v8_hvt), so they never
     share a key with the extract stage's own rows."""
     listed = {f"{PLAN}/{item}": value for item, value in measured.items()}
-    pending.compare_misses(pending.read(pending_path), "extract", PLAN, listed)
+    pending.compare_misses(pending.read(pending_path), "extract", plan, listed)
 
 
 # findings
@@ -349,6 +351,19 @@ def sort_findings(rows):
     return frame.sort_values(order, ascending=ascending, kind="stable").reset_index(drop=True)
 
 
+def sample(model_edges, ranges, name):
+    """The edges and bins a plan checks: all of them on the full plan, and on CI's the bins that start at the
+    model's least L with every edge that one of them shares."""
+    if name not in PLANS:
+        raise BinningError(f"no binning plan named {name!r} (plans: {', '.join(PLANS)})")
+    if name == "full":
+        return model_edges, ranges
+    least = min(item["lmin"] for item in ranges)
+    kept = [item for item in ranges if abs(item["lmin"] - least) <= cards.EDGE]
+    names = {item["card"] for item in kept}
+    return [edge for edge in model_edges if edge.lower in names or edge.upper in names], kept
+
+
 def models(plan=None):
     """The plan's models, with special_nfet_01v8 among them."""
     plan = plan or sweep.load_plan()
@@ -356,8 +371,9 @@ def models(plan=None):
     return found + [SPECIAL] * (SPECIAL not in found)
 
 
-def run(model_names=None, cache_dir="build/cache", executor=None):
-    """Every shared edge and every bin of each model, one job and one library parse a model.
+def run(model_names=None, cache_dir="build/cache", executor=None, name="full"):
+    """Every shared edge and every bin of each model in the named plan's sample, one job and one library
+    parse a model.
 
     Returns the sorted findings, the thresholds without a value, their counts in the form of
     signoff/pending, the findings left out for want of them, a summary of each model, the jobs' stats
@@ -367,8 +383,8 @@ def run(model_names=None, cache_dir="build/cache", executor=None):
     model_names = model_names or models(plan)
     work = []
     for model in model_names:
-        ranges = cards.bins(model)
-        model_edges = edges(model, ranges)
+        every = cards.bins(model)
+        model_edges, ranges = sample(edges(model, every), every, name)
         work.append((model, ranges, model_edges, devices(model_edges, ranges)))
     # the largest circuits go first, so that two workers finish close together
     order = sorted(range(len(work)), key=lambda index: -len(work[index][3]))
@@ -402,7 +418,7 @@ def run(model_names=None, cache_dir="build/cache", executor=None):
     measured = misses(failed, {model: model_devices for model, _, _, model_devices in work})
     return {"findings": sort_findings(rows), "failures": pd.DataFrame(failed, columns=list(FAILURE_COLUMNS)),
             "misses": measured, "left_out": left_out, "summary": summary, "stats": stats,
-            "version": versions.pop()}
+            "version": versions.pop(), "plan": PLANS[name]}
 
 
 # files and report
@@ -455,8 +471,8 @@ def write_failures(frame, folder=OUT):
     return path
 
 
-def write_run(summary, seconds, version, command, folder=OUT, measured=None, left_out=()):
-    record = {"command": command, "date": datetime.datetime.now().strftime("%Y-%m-%d %H:%M"),
+def write_run(summary, seconds, version, command, folder=OUT, measured=None, left_out=(), plan=PLAN):
+    record = {"command": command, "plan": plan, "date": datetime.datetime.now().strftime("%Y-%m-%d %H:%M"),
               "ngspice": version, "kit": kit.KIT, "corner": "tt", "temp": sweep.load_plan()["sweep"]["temp"],
               "seconds": seconds, "cores": pool.cores(), "models": summary,
               "misses": {item: list(pair) for item, pair in (measured or {}).items()}, "left_out": list(left_out)}
@@ -497,7 +513,7 @@ def _without_value(run_record):
     lines = ["## Thresholds without a value", "",
              "A threshold that cannot be taken leaves out every step and departure that needs it. The devices "
              "are in build/binning/failures.csv, and each count stands in signoff/pending as an extract row of "
-             f"plan {PLAN}, which the stage compares with what it found.", "",
+             f"plan {run_record.get('plan', PLAN)}, which the stage compares with what it found.", "",
              "| definition/model | thresholds without a value | findings left out |", "|---|---|---|"]
     for item, (count, total) in sorted(measured.items()):
         dropped = sum(f"{entry['definition']}/{_short(entry['model'])}" == item for entry in left_out)
@@ -540,8 +556,10 @@ def write_report(findings_path=OUT / "findings.csv", run_path=OUT / "run.json", 
         "the NMOS frame, so PMOS steps are steps of the threshold magnitude.",
         "",
         f"Made by `{run_record['command']}` on {run_record['date']}, ngspice {run_record['ngspice']}, kit "
-        f"{run_record['kit']}, {run_record['corner']}, {run_record['temp']:g} C. The run covers the full set: "
-        f"all {edge_count} shared edges and {bin_count} bins of {len(summary)} models, {device_count} devices, "
+        f"{run_record['kit']}, {run_record['corner']}, {run_record['temp']:g} C. "
+        + ("The run covers the full set: all " if run_record.get("plan", PLAN) == PLAN else
+           "The run covers CI's sample, the bins that start at each model's least L and the edges they share: ")
+        + f"{edge_count} shared edges and {bin_count} bins of {len(summary)} models, {device_count} devices, "
         f"{parse_count} library parses and {sweep_count} DC sweeps (a model served from the cache takes "
         f"neither), {run_record['seconds']:.0f} s on {run_record['cores']} workers. "
         "Generated by kavth.device.binning from build/binning/findings.csv.",

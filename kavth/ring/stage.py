@@ -106,6 +106,9 @@ def ring_figures(ring, arcs, direct, pair_shifts, knots):
                               "percent_per_mv": 100 * ratio(measured["shifted"], measured["nominal"]) / PLANTED_MV}
 
     # body really biased: how much of its change the threshold alone explains
+    if "body" not in measured:
+        found["body"] = None
+        return found
     body_change = ratio(measured["body"], measured["nominal"])
     predicted_change = ratio(guess["pair"], guess["nominal"])
     direct_change = ratio(measured["pair"], measured["nominal"])
@@ -118,7 +121,7 @@ def ring_figures(ring, arcs, direct, pair_shifts, knots):
 
 def run(library=LIBRARY, char_dir="build/char", bridge_dir=bridge.OUT, extracted_dir=EXTRACTED,
         netlist_dir=scenario.NETLISTS, shifts_dir=scenario.SHIFTS, cache_dir="build/cache", out_dir=OUT,
-        command="", version=""):
+        command="", version="", body_study=True):
     started, parent_cpu = time.time(), time.process_time()
     cells = sorted({cell for ring in RINGS.values() for cell in ring.cells})
     bridged = bridged_arcs(cells, char_dir, bridge_dir)
@@ -141,6 +144,8 @@ def run(library=LIBRARY, char_dir="build/char", bridge_dir=bridge.OUT, extracted
                                predict.uniform(loop_of(ring), PLANTED_MV), None),
                    "pair": (netlists(Path(netlist_dir) / f"{BODY}_direct", ring.cells, ".sp"), pair, None),
                    "body": (netlists(extracted_dir, ring.cells, ".spice"), {}, {"VNB": -0.3})}
+        if not body_study:
+            del sources["body"]
         for label, (paths, shifts, body) in sources.items():
             expected = predicted(ring, arcs, shifts)["period_s"]
             requests.append({"ring": name, "netlists": paths, "label": RUN_NAMES[label], "expected_period_s": expected,
@@ -313,11 +318,15 @@ def write_report(result, out):
               f"Each ring is also run with VNB really 0.3 V below VGND and no gate sources. That moves junction "
               "capacitance as well as Vth, so the share of its change that the Vth-only prediction explains (the "
               f"{BODY} change predicted through the bridge over the body-biased run's change) is a study, not a "
-              "gate. The share of the Vth-only direct run is given beside it.", "",
+              "gate. The share of the Vth-only direct run is given beside it. CI's `kavth all` leaves the study "
+              "out to keep its time, and `kavth ring --body-study` or `kavth all --full` runs it.", "",
               "| ring | body biased | Vth only, predicted | Vth only, direct | share explained, predicted | "
               "share, direct |", "|---|---|---|---|---|---|"]
     for name, figures in result["rings"].items():
         body = figures["body"]
+        if body is None:
+            lines.append(f"| {name} | not run | | | | |")
+            continue
         shares = [f"{body[key]:.2f}" if body[key] is not None else "none" for key in ("share_predicted", "share_direct")]
         lines.append(f"| {name} | {body['direct_change']:+.3%} | {body['vth_only_predicted']:+.3%} | "
                      f"{body['vth_only_direct']:+.3%} | {' | '.join(shares)} |")

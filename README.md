@@ -44,13 +44,13 @@ can be run alone. A scenario is a name from kavth/plans/scenarios.toml.
 | `extract` | the four Vth definitions into build/extract/vth.csv |
 | `fit [--full]` | CI's refit of the least L bins and its gate, or the whole card from the full sweep |
 | `shift` | the gate shift against delvto, one device per model |
-| `binning [--out FILE]` | Vth steps at the kit's bin edges and the curvature inside each bin |
+| `binning [--full] [--out FILE]` | Vth steps at the kit's bin edges and the curvature inside each bin, on CI's sample of the least L bins or on every bin |
 | `netlists [CELLS] [--scenario NAME]` | shifted cell netlists into build/netlists/SCENARIO, and each transistor's shift into build/scenarios/SCENARIO.json |
 | `characterise [CELLS] [--scenario NAME]` | tables of the cells (the ring cells by default, `all` for every cell) into build/char/SCENARIO |
 | `liberty [CELLS] [--scenario NAME] [--out FILE] [--carry]` | the Liberty of those cells; `--carry` copies every other cell from liberty/ |
 | `bridge [CELLS] [--out FILE]` | delay and slew over the NMOS axis, the PMOS axis and their diagonal, with its gates |
 | `scenario [NAME] [--out FILE] [--card FILE]` | the body-bias scenario tt_vnb_m300 from the fit card, with its checks |
-| `ring [--out FILE] [--write-case FILE]` | both rings predicted and run directly, the planted shift recovered, the dead-state benches |
+| `ring [--out FILE] [--write-case FILE] [--body-study]` | both rings predicted and run directly, the planted shift recovered, the dead-state benches, and with `--body-study` (or `all --full`) both rings with VNB at -0.3 V |
 | `chains [--out FILE] [--samples DIR]` | the rings cut open, timed by OpenSTA against a transient, their SDF read back |
 | `mapping [--out FILE]` | the register bank of synth/ mapped by Yosys onto both libraries, checked and timed |
 | `all [--full] [CELLS]` | the stages above in order, the mapping last; `all all` builds every cell at both scenarios and makes the committed libraries |

@@ -25,5 +25,9 @@ evaluates the equation with binunit 1 (um) or 2 (m) and refuses any other settin
 
 Steps and departures are findings, not failures. The stage fails when a card's size range or VTH0
 terms are missing or do not evaluate, or when the thresholds it cannot take differ from the extract
-rows of plan binning in signoff/pending. `kavth binning --out reports/binning.md` refreshes the
-committed report, which names its run and gives the findings.
+rows of its plan in signoff/pending. `kavth binning --full --out reports/binning.md` runs every edge
+and bin (plan binning, 8054 devices) and refreshes the committed report, which names its run and
+gives the findings. `kavth binning` and CI's `kavth all` run a fixed sample instead (plan
+binning-ci): the bins that start at each model's least L, which are the cells' bins, and every edge
+one of them shares, 1182 devices. The sample keeps CI's time, and its own misses are compared with
+rows of plan binning-ci, of which there are none today.

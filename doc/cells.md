@@ -92,6 +92,12 @@ ring cells to the committed ones within 1%, and signoff judges the committed tab
 against its own fresh runs at both corners. After a change that moves a flop's tables, run the full
 build and commit both libraries.
 
+An arc whose model misses stands on signoff/pending as arc:CELL/SCENARIO/RELATED->PIN/TIMING_TYPE,
+and the liberty stage leaves it out of that scenario's library and says so. Today that is sdfxtp_4's
+SCE setup_rising in both libraries. At tt a batch deck 1 ps outside kavth's setup finds CLK to Q
+0.1 ps past the pushout limit. The tt_dvth_p30 search starts from the tt value, so that arc is left
+out with it although it was not measured.
+
 Both libraries carry the kit's full cell names, pg_pin groups, an ff group on every flop, a latch
 group on dlxtp_1, the clock_gating_integrated_cell attribute (latch_posedge) and a statetable on
 dlclkp_2, and timing_type and timing_sense on every arc. reports/cells.md gives each cell's worst

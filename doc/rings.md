@@ -78,7 +78,9 @@ another label costs nothing. A failed run is never cached.
 `body = {"VNB": -0.3}` runs the ring with VNB 0.3 V below VGND. Each entry is a body's offset from
 its own rail (VNB from VGND, VPB from VPWR). A body run takes the nominal netlists, and a netlist
 carrying gate shifts is refused, since the study compares a real body bias with the shift it stands
-for.
+for. The study is reported, not gated, so CI's `kavth all` leaves these two runs out to keep its
+time. `kavth ring --body-study` and `kavth all --full` run them, and the committed report comes from
+such a run.
 
 ## Dead-state bench
 
