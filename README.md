@@ -24,8 +24,8 @@ pyproject.toml).
 
 | command | what it does | time on 2 cores (reports/ci.md) |
 |---|---|---|
-| `./kavth.sh main` | `signoff extract signoff/kavth.toml`, then `kavth all`: every stage on CI's plan and the four ring cells, with the flops carried from liberty/ | 1668 s |
-| `./kavth.sh test` | the unit tests (pytest); arguments go to pytest | 411 s, with the install |
+| `./kavth.sh main` | `signoff extract signoff/kavth.toml`, then `kavth all`: every stage on CI's plan and the four ring cells, with the flops carried from liberty/ | 2417 s |
+| `./kavth.sh test` | the unit tests (pytest); arguments go to pytest | 492 s, with the install |
 
 After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the nominal library and
 `signoff run signoff/kavth-shift.toml` the shifted one. CI (.ci/run) runs the tests, checks the key
@@ -53,7 +53,7 @@ can be run alone. A scenario is a name from kavth/plans/scenarios.toml.
 | `ring [--out FILE] [--write-case FILE] [--body-study]` | both rings predicted and run directly, the planted shift recovered, the dead-state benches, and with `--body-study` (or `all --full`) both rings with VNB at -0.3 V |
 | `chains [--out FILE] [--samples DIR]` | the rings cut open, timed by OpenSTA against a transient, their SDF read back |
 | `mapping [--out FILE]` | the register bank of synth/ mapped by Yosys onto both libraries, checked and timed |
-| `all [--full] [CELLS]` | the stages above in order, the mapping last; `all all` builds every cell at both scenarios and makes the committed libraries |
+| `all [--full] [CELLS]` | the stages above in order, the mapping last; `--full` sweeps and fits the full plan, checks every bin edge and runs the body-bias study; `all all` builds every cell at both scenarios and makes the committed libraries |
 | `report cells`, `report devices`, `report fit`, `report performance` | regenerate reports/cells.md, vth_definitions.md, fit.md and performance.md from build/ |
 | `report plots [--out FOLDER]` | the error histograms of the fit, both libraries and the bridge, into reports/plots |
 | `pending` | fails when a row of signoff/pending has a key of no known class |

@@ -7,7 +7,7 @@ Made by `kavth characterise all` and `kavth liberty all` at both scenarios, `sig
 | figure | value |
 |---|---|
 | median error of delays and slews (signoff reference, extracted) | 4.72% |
-| median error of constraints (noted by signoff, not judged) | 14.7% |
+| median error of constraints (noted by signoff, not judged) | 14.9% |
 
 ## Worst arc per cell against signoff's own runs
 
