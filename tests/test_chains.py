@@ -241,10 +241,10 @@ def test_one_stage_against_a_hand_lookup(timings):
     slews, loads, values = table("cell_fall")
     # off the grid in both axes, so the lookup is a real interpolation
     assert INPUT_SLEW_NS not in slews and load not in loads
-    by_hand = bilinear(slews, loads, values, INPUT_SLEW_NS, load)
-    assert delay_ns == pytest.approx(by_hand, rel=1e-4)
+    interpolated = bilinear(slews, loads, values, INPUT_SLEW_NS, load)
+    assert delay_ns == pytest.approx(interpolated, rel=1e-4)
     other = bilinear(*table("cell_rise"), INPUT_SLEW_NS, load)
-    assert abs(other / by_hand - 1) > 0.2
+    assert abs(other / interpolated - 1) > 0.2
 
 
 def test_garbled_sdf_fails(timings, tmp_path):

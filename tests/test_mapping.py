@@ -73,11 +73,11 @@ def test_output_arrival_against_the_table_by_hand(mapped):
     assert fanout
     timing = next(group for group in pin("sky130_fd_sc_hd__edfxtp_1", "Q").get_groups("timing")
                   if group["related_pin"] == "CLK")
-    by_hand = []
+    interpolated = []
     for table, capacitance in (("cell_rise", "rise_capacitance"), ("cell_fall", "fall_capacitance")):
         load = 0.005 + sum(float(pin(cell, name)[capacitance]) for cell, name in fanout)
-        by_hand.append(bilinear(timing.get_group(table), 0.1, load))
-    assert record["timing"]["arrival_ns"]["enable_bank[0]"] == pytest.approx(max(by_hand), abs=1e-5)
+        interpolated.append(bilinear(timing.get_group(table), 0.1, load))
+    assert record["timing"]["arrival_ns"]["enable_bank[0]"] == pytest.approx(max(interpolated), abs=1e-5)
 
 
 def test_a_cell_from_outside_the_library_fails(tmp_path, monkeypatch):

@@ -86,7 +86,7 @@ clock_gate_tt_dvth_p30.sdf) are copies of a run's files, made with `kavth chains
 sta/sdf`. tests/test_chains.py reads each back with the committed libraries.
 
 The tests hold xinv's OpenSTA fall delay for a rising input to a bilinear lookup of inv_1's
-cell_fall table by hand, at the 40 ps input slew and the and2_1 A pin's fall capacitance (both off
+cell_fall table coded in the test, at the 40 ps input slew and the and2_1 A pin's fall capacitance (both off
 the table's grid). They agree within 1e-4, and cell_rise at the same point is 72% larger, so a
 swapped edge or a factor of 2 fails. An SDF with one arc made 50 ps slower moves the read-back delay
 by exactly 50 ps, which shows that the read-back times the annotated values and not the library's.

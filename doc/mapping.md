@@ -56,7 +56,8 @@ design needs none.
 OpenSTA times the bank with a 10 ns clock on clk, propagated through the clock gate, 1 ns of input
 and output delay, 0.1 ns input edges and 5 fF on every output. The report gives the worst setup and
 hold slack of each library and the arrival at the status flop's D. A test holds the arrival at
-enable_bank[0] to edfxtp_1's CLK to Q table interpolated by hand at that slew and load. Both
+enable_bank[0] to edfxtp_1's CLK to Q table, interpolated bilinearly by the test itself at that
+slew and load. Both
 libraries leave out sdfxtp_4's SCE setup arc while it stands on signoff/pending, so the scan enable's
 setup is not timed.
 
