@@ -15,6 +15,10 @@ setup() {
     .venv/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
     export MPLCONFIGDIR="$PWD/build/.matplotlib"
     mkdir -p "$MPLCONFIGDIR"
+    # OpenBLAS picks its kernels by CPU, and the scope F refit's K1 lies on a flat optimum that moves
+    # with them (0.490 on an AVX-512 host's own kernels, 0.524 on Haswell's), so every host runs the
+    # Haswell kernels on one thread
+    export OPENBLAS_CORETYPE=Haswell OPENBLAS_NUM_THREADS=1
 }
 
 case "${1:-}" in
