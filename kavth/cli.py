@@ -237,20 +237,23 @@ def write_netlists(cells, scenario=None):
         print(f"wrote {len(cells)} netlists into {scenario_plan.NETLISTS / name} and {record}")
 
 
-def characterise(cells, scenario, out_dir):
+def characterise(cells, scenario, out_dir, carried=None):
     if not cells:
         raise StageError("characterise: no cells named")
     scenario_plan.definition(scenario)
-    for record in char_module.characterise_cells(cells, scenario, out_dir=out_dir):
+    for record in char_module.characterise_cells(cells, scenario, out_dir=out_dir, carried=carried):
         cell = record["cell"]
         cost = record["cost"]
         print(f"characterised {cell} at {scenario} in {cost['wall_seconds']:.0f} s: {cost['jobs']} jobs on "
               f"{cost['workers']} workers, {cost['parses']} library parses, {cost['analyses']} analyses", flush=True)
 
 
-def characterise_with_cost(cells, scenario, char_dir):
+def characterise_with_cost(cells, scenario, char_dir, carry=False):
+    """The cells' records and their cost. With `carry`, the constraint tables come from the committed
+    library of the scenario, searched afresh at the kit's index points only."""
     start, cpu = time.time(), time.process_time()
-    characterise(cells, scenario, char_dir)
+    carried = COMMITTED / f"{library_name(scenario)}.lib" if carry else None
+    characterise(cells, scenario, char_dir, carried)
     jobs = []
     for cell in cells:
         record = json.loads((Path(char_dir) / scenario / f"{cell}.json").read_text())
@@ -259,6 +262,20 @@ def characterise_with_cost(cells, scenario, char_dir):
                       cells=len(cells))
     print(f"characterised {len(cells)} cells at {scenario} in {cost['wall_seconds']:.0f} s on "
           f"{cost['cores']} cores", flush=True)
+
+
+def check_carried(cells, scenario, char_dir):
+    """The carried constraint tables of CI's cells against their fresh searches at the kit's index points."""
+    problems = []
+    for cell in cells:
+        record = char_module.load_record(Path(char_dir) / scenario / f"{cell}.json", cell, scenario)
+        problems += char_module.check_carried(record)
+    if problems:
+        raise StageError(f"characterise: {len(problems)} points of the carried constraint tables at {scenario} miss "
+                         f"{100 * char_module.CARRIED_SHARE:g}% and {char_module.CARRIED_FLOOR / 1e-12:g} ps:\n  "
+                         + "\n  ".join(problems))
+    print(f"characterise: the carried constraint tables of {len(cells)} cells at {scenario} hold at the kit's "
+          "index points", flush=True)
 
 
 def run_scenario(name, char_dir, out, card=scenario_module.CARD):
@@ -597,6 +614,10 @@ def make_parser():
             stage.add_argument("--out", help="default: build/liberty/LIBRARY.lib, named by the scenario")
             stage.add_argument("--carry", action="store_true",
                                help="copy every other library cell from the committed liberty/LIBRARY.lib")
+        else:
+            stage.add_argument("--carry", action="store_true",
+                               help="take the constraint tables from the committed liberty/LIBRARY.lib and search "
+                                    "only the kit's index points afresh (kavth all holds the two together)")
     report = sub.add_parser("report")
     report.add_argument("which", choices=("cells", "devices", "performance", "fit", "plots"))
     report.add_argument("--out", help="the report, or for plots the folder of the figures (default reports/plots)")
@@ -661,7 +682,7 @@ def main(argv=None):
         if args.stage == "netlists":
             write_netlists(args.cells, args.scenario)
         if args.stage == "characterise":
-            characterise_with_cost(args.cells, args.scenario, args.char_dir)
+            characterise_with_cost(args.cells, args.scenario, args.char_dir, args.carry)
         if args.stage == "liberty":
             write_liberty(args.cells, args.scenario, args.char_dir, args.out, args.carry)
         if args.stage == "all":
@@ -670,7 +691,9 @@ def main(argv=None):
             for scenario in SCENARIOS:
                 if scenario_plan.definition(scenario)["form"] != "nominal":
                     write_netlists(ALL_CELLS, scenario)
-                characterise_with_cost(args.cells, scenario, args.char_dir)
+                characterise_with_cost(args.cells, scenario, args.char_dir, carry)
+                if carry:
+                    check_carried(args.cells, scenario, args.char_dir)
                 write_liberty(args.cells, scenario, args.char_dir, None, carry)
             run_bridge(args.cells, args.char_dir, None)
             for name in BODY_BIAS:

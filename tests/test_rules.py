@@ -244,7 +244,7 @@ def test_refinement_limit(miss_pct, added):
     probe = (2e-11, 1e-15)
     found[probe] = {name: 100e-12 * (1 + miss_pct / 100) for name in
                     ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    add_slews, add_loads, worst = characterise._misses_between(found, {probe: found[probe]}, slews, loads)
+    add_slews, add_loads, worst, _ = characterise._misses_between(found, {probe: found[probe]}, slews, loads)
     assert (2e-11 in add_slews) is added
     assert not add_loads
     assert worst == pytest.approx(miss_pct / (1 + miss_pct / 100), rel=1e-6)
@@ -257,7 +257,7 @@ def test_refinement_floor(miss_ps, added):
     found, slews, loads = _grid([probed - miss_ps * 1e-12] * 4)
     probe = (1e-11, 2e-15)
     found[probe] = _delays(probed)
-    add_slews, add_loads, worst = characterise._misses_between(found, {probe: found[probe]}, slews, loads)
+    add_slews, add_loads, worst, _ = characterise._misses_between(found, {probe: found[probe]}, slews, loads)
     assert (2e-15 in add_loads) is added
     assert not add_slews
     assert worst == (pytest.approx(3.0, rel=1e-6) if added else 0.0)
@@ -278,7 +278,7 @@ def test_worst_miss_between_points(order):
         probes.reverse()
     probes = dict(probes)
     found.update(probes)
-    add_slews, add_loads, worst = characterise._misses_between(found, probes, slews, loads)
+    add_slews, add_loads, worst, _ = characterise._misses_between(found, probes, slews, loads)
     assert worst == pytest.approx(5.0, rel=1e-6)
     assert add_slews == {2e-11} and add_loads == {2e-15}
 
@@ -656,6 +656,9 @@ def test_slowest_side_state_of_garbled_states(states, says):
 
 # constraint tables: a select pin's entry is the worse of its two stored levels
 
+POINT = (0.01 * NS, 0.01 * NS)
+
+
 def select_results(first, second):
     """Results in search_entries' order for a 1 by 1 table: rise storing 1 and 0, then fall."""
     return [({"value": value}, {}) for value in (first, second, 0.5 * NS, 0.2 * NS)]
@@ -663,33 +666,31 @@ def select_results(first, second):
 
 @pytest.mark.parametrize("first, second", [(0.3 * NS, 0.1 * NS), (0.1 * NS, 0.3 * NS)])
 def test_select_table_takes_the_worse_stored_level(first, second):
-    tables = characterise.check_tables(SCE, [0.01 * NS], [0.01 * NS], select_results(first, second))
-    assert tables == {"rise_constraint": [[0.3 * NS]], "fall_constraint": [[0.5 * NS]]}
+    found = characterise.worst_by_point(SCE, [POINT], select_results(first, second))
+    assert found == {POINT: {"rise_constraint": 0.3 * NS, "fall_constraint": 0.5 * NS}}
 
 
 def test_select_table_with_a_missing_result_fails():
     with pytest.raises(characterise.CharacteriseError, match="3 results for 4 searches"):
-        characterise.check_tables(SCE, [0.01 * NS], [0.01 * NS], select_results(1e-10, 1e-10)[:3])
+        characterise.worst_by_point(SCE, [POINT], select_results(1e-10, 1e-10)[:3])
 
 
 def test_search_entries_of_a_select_pin_and_a_recovery():
-    entries = characterise.search_entries(SCE, [1e-11, 2e-11], [3e-11])
-    assert [(table, level, stored) for table, level, stored, _, _ in entries] == [
+    points = [(1e-11, 3e-11), (2e-11, 3e-11)]
+    entries = characterise.search_entries(SCE, points)
+    assert [(table, level, stored) for table, level, stored, _ in entries] == [
         ("rise_constraint", 1, 1), ("rise_constraint", 1, 1), ("rise_constraint", 1, 0), ("rise_constraint", 1, 0),
         ("fall_constraint", 0, 1), ("fall_constraint", 0, 1), ("fall_constraint", 0, 0), ("fall_constraint", 0, 0)]
     recovery = recipes.Check("RESET_B", "CLK", "recovery_rising", "recovery", ("rise_constraint",))
-    assert len(characterise.search_entries(recovery, [1e-11, 2e-11], [3e-11])) == 2
+    assert len(characterise.search_entries(recovery, points)) == 2
 
 
-def test_pulse_tables_of_one_clock_merge():
-    timings = []
-    base = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "related_output_pin": "Q",
-            "index_1": [0.01, 0.5]}
-    characterise._add_timing(timings, dict(base, rise_constraint=[0.1, 0.2]))
-    characterise._add_timing(timings, dict(base, fall_constraint=[0.3, 0.4]))
-    assert timings == [dict(base, rise_constraint=[0.1, 0.2], fall_constraint=[0.3, 0.4])]
-    with pytest.raises(characterise.CharacteriseError, match="found twice"):
-        characterise._add_timing(timings, dict(base, fall_constraint=[0.3, 0.4]))
+def test_a_clocks_high_and_low_pulse_widths_share_one_group():
+    groups = characterise.constraint_groups("sky130_fd_sc_hd__dfrtp_1")
+    pulses = [[check.tables for check in group] for group in groups
+              if group[0].timing_type == "min_pulse_width" and group[0].pin == "CLK"]
+    assert pulses == [[("rise_constraint",), ("fall_constraint",)]]
+    assert sum(len(group) for group in groups) == len(characterise.CHECKS["sky130_fd_sc_hd__dfrtp_1"])
 
 
 # flop leakage states

@@ -60,6 +60,14 @@ def test_first_trials_are_either_side_of_the_start():
     assert found["widened"] == 0
 
 
+def test_a_narrower_bracket_starts_nearer():
+    # searches between index points start 5 ps either side of the interpolated table
+    rule = Rule(START + 3 * PS)
+    found = characterise.search_from(rule, START, TIGHT, RELAXED, bracket=characterise.GUESS_BRACKET)
+    assert rule.tried[:2] == [START + characterise.GUESS_BRACKET, START - characterise.GUESS_BRACKET]
+    assert found["value"] - found["fail"] <= SEARCH_RESOLUTION and found["widened"] == 0
+
+
 @pytest.mark.parametrize("offset, widened", [
     (SHIFTED_BRACKET - 0.1 * PS, 0), (SHIFTED_BRACKET + 0.1 * PS, 1),
     (-SHIFTED_BRACKET + 0.1 * PS, 0), (-SHIFTED_BRACKET - 0.1 * PS, 1),
@@ -172,39 +180,64 @@ def nominal_record():
     ]}
 
 
+KIT_SETUP = ([0.01, 0.5], [0.01, 0.5, 1.5])
+KIT_PULSE = ([0.01, 0.5], None)
+
+
 def test_starts_follow_the_job_order():
-    starts = characterise.nominal_starts(nominal_record(), LATCH_SETUP, [0.01, 0.5], [0.01, 0.5, 1.5])
-    assert starts == pytest.approx([v * NS for v in (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, -0.1, -0.2, -0.3, -0.4, -0.5, -0.6)])
-    jobs = characterise.check_jobs({}, LATCH_SETUP, [0.01 * NS, 0.5 * NS], [0.01 * NS, 0.5 * NS, 1.5 * NS], PF, starts)
+    index_1, index_2, starts = characterise.nominal_grid(nominal_record(), [LATCH_SETUP], KIT_SETUP)
+    assert (index_1, index_2) == KIT_SETUP
+    points = characterise.grid_points([v * NS for v in index_1], [v * NS for v in index_2])
+    ordered = [starts[(table, point)] for table, _, _, point in characterise.search_entries(LATCH_SETUP, points)]
+    assert ordered == pytest.approx([v * NS for v in (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, -0.1, -0.2, -0.3, -0.4, -0.5, -0.6)])
+    jobs = characterise.check_jobs({}, LATCH_SETUP, points, PF, ordered)
     assert [(args[2], args[3], args[4], args[6]) for _, args in jobs][5] == (1, 0.5 * NS, 1.5 * NS, 0.6 * NS)
     assert [args[2] for _, args in jobs][6:] == [0] * 6
 
 
 def test_pulse_width_starts_both_levels_at_the_table():
-    starts = characterise.nominal_starts(nominal_record(), LATCH_PULSE, [0.01, 0.5], None)
-    assert starts == pytest.approx([0.25 * NS, 0.35 * NS, 0.25 * NS, 0.35 * NS])
+    index_1, index_2, starts = characterise.nominal_grid(nominal_record(), [LATCH_PULSE], KIT_PULSE)
+    assert index_2 is None
+    points = characterise.grid_points([v * NS for v in index_1], None)
+    ordered = [starts[(table, point)] for table, _, _, point in characterise.search_entries(LATCH_PULSE, points)]
+    assert ordered == pytest.approx([0.25 * NS, 0.35 * NS, 0.25 * NS, 0.35 * NS])
+    jobs = characterise.check_jobs({}, LATCH_PULSE, points, PF, ordered)
+    assert {args[4] for _, args in jobs} == {characterise.PULSE_DATA_SLEW}
+
+
+def test_refined_nominal_index_starts_the_shifted_grid():
+    record = nominal_record()
+    record["timing"][0].update(index_1=[0.01, 0.255, 0.5], rise_constraint=[[0.1, 0.2, 0.3], [0.2, 0.3, 0.4],
+                                                                            [0.4, 0.5, 0.6]],
+                               fall_constraint=[[-0.1, -0.2, -0.3], [-0.2, -0.3, -0.4], [-0.4, -0.5, -0.6]])
+    index_1, _, starts = characterise.nominal_grid(record, [LATCH_SETUP], KIT_SETUP)
+    assert index_1 == [0.01, 0.255, 0.5]
+    assert starts[("fall_constraint", (0.255 * NS, 1.5 * NS))] == pytest.approx(-0.4 * NS)
 
 
 @pytest.mark.parametrize("change, says", [
     (lambda record: record["timing"].pop(0), "0 entries in the record"),
     (lambda record: record["timing"].append(dict(record["timing"][0])), "2 entries in the record"),
-    (lambda record: record["timing"][0].update(index_2=[0.01, 0.6, 1.5]), "index_2 .* is not the kit's"),
-    (lambda record: record["timing"][0].update(index_1=[0.01]), "index_1 .* is not the kit's"),
+    (lambda record: record["timing"][0].update(index_2=[0.01, 0.6, 1.5]), "index_2 .* does not hold the kit's"),
+    (lambda record: record["timing"][0].update(index_1=[0.01]), "index_1 .* does not hold the kit's"),
+    (lambda record: record["timing"][0].update(index_1=[0.5, 0.01]), "index_1 .* does not hold the kit's"),
+    (lambda record: record["timing"][0].pop("index_2"), "index_2 None does not hold the kit's"),
     (lambda record: record["timing"][0]["fall_constraint"].pop(), "fall_constraint of shape"),
     (lambda record: record["timing"][0].pop("rise_constraint"), "rise_constraint of shape"),
     (lambda record: record["timing"][0]["rise_constraint"][1].__setitem__(2, math.nan), "not finite"),
-], ids=["missing", "twice", "other index", "short index", "short table", "no table", "nan"])
+], ids=["missing", "twice", "other index", "short index", "falling index", "no index", "short table", "no table",
+        "nan"])
 def test_record_that_does_not_fit_fails(change, says):
     record = nominal_record()
     change(record)
     with pytest.raises(CharacteriseError, match=says):
-        characterise.nominal_starts(record, LATCH_SETUP, [0.01, 0.5], [0.01, 0.5, 1.5])
+        characterise.nominal_grid(record, [LATCH_SETUP], KIT_SETUP)
 
 
 def test_start_count_must_match_the_searches():
+    points = characterise.grid_points([0.01 * NS, 0.5 * NS], [0.01 * NS, 0.5 * NS, 1.5 * NS])
     with pytest.raises(CharacteriseError, match="3 starts for 12 searches"):
-        characterise.check_jobs({}, LATCH_SETUP, [0.01 * NS, 0.5 * NS], [0.01 * NS, 0.5 * NS, 1.5 * NS], PF,
-                                [0.0] * 3)
+        characterise.check_jobs({}, LATCH_SETUP, points, PF, [0.0] * 3)
 
 
 # one constraint in ngspice, nominal against +30 mV

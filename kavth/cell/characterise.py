@@ -28,12 +28,19 @@ REFINE_PCT = 2.5
 REFINE_PS = 1.0
 REFINE_ROUNDS = 3
 
+# A constraint table gains index points by the same rule. The pushout rule makes a flop's setup fall
+# steeply and convexly with the clock slew (dfrtp_1 D: 76, 37, 19, 8 and 2 ps from 0.01 to 0.5 ns), so
+# its intervals take more rounds of halving than a delay table's.
+CHECK_REFINE_ROUNDS = 6
+
 # search limits
 SEARCH_STEPS = 20
 SEARCH_RESOLUTION = 0.5e-12
 
-# a shifted scenario's search starts this far either side of the nominal result
+# a shifted scenario's search starts this far either side of the nominal result, and a search
+# between index points this far either side of the table found so far
 SHIFTED_BRACKET = 20e-12
+GUESS_BRACKET = 5e-12
 
 # Leakage currents are picoamperes: the runs take a far smaller abstol, and gmin = 1e-15 because
 # the default 1e-12 S on every node adds about as much current as the cell leaks. Stored nodes
@@ -538,8 +545,7 @@ def bilinear(x_index, y_index, table, x, y):
     if table.shape != (x_index.size, y_index.size):
         raise ValueError("table does not match its indices")
     for name, index in (("index_1", x_index), ("index_2", y_index)):
-        if index.size < 2 or not np.all(np.isfinite(index)) or np.any(np.diff(index) <= 0):
-            raise ValueError(f"{name} must hold two or more finite, rising values: {index.tolist()}")
+        _check_index(name, index)
     if not np.all(np.isfinite(table)):
         raise ValueError("table holds a value that is not finite")
     if not (x_index[0] <= x <= x_index[-1] and y_index[0] <= y <= y_index[-1]):
@@ -552,8 +558,44 @@ def bilinear(x_index, y_index, table, x, y):
                  + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
 
 
-def _tables(found, slews, loads, names):
-    return {name: [[found[(s, c)][name] for c in loads] for s in slews] for name in names}
+def _check_index(name, index):
+    if index.size < 2 or not np.all(np.isfinite(index)) or np.any(np.diff(index) <= 0):
+        raise ValueError(f"{name} must hold two or more finite, rising values: {index.tolist()}")
+
+
+def interpolate(index_1, index_2, table, x, y=None):
+    """Liberty's lookup of a table with two indices, or of a table with index_1 alone (y None)."""
+    if index_2 is not None:
+        return bilinear(index_1, index_2, table, x, y)
+    index_1 = np.asarray(index_1, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if table.shape != index_1.shape:
+        raise ValueError("table does not match its index")
+    _check_index("index_1", index_1)
+    if not np.all(np.isfinite(table)):
+        raise ValueError("table holds a value that is not finite")
+    if not index_1[0] <= x <= index_1[-1]:
+        raise ValueError(f"point {x} lies outside the table")
+    return float(np.interp(x, index_1, table))
+
+
+def _tables(found, index_1, index_2, names):
+    """{name: table} of found[(x, y)][name]; a table with index_1 alone has its points at (x, None)."""
+    if index_2 is None:
+        return {name: [found[(x, None)][name] for x in index_1] for name in names}
+    return {name: [[found[(x, y)][name] for y in index_2] for x in index_1] for name in names}
+
+
+def grid_points(index_1, index_2):
+    return [(x, None) for x in index_1] if index_2 is None else [(x, y) for x in index_1 for y in index_2]
+
+
+def midpoints(index_1, index_2):
+    """Points halfway between neighbouring index points of each axis, on every point of the other."""
+    points = [((a + b) / 2, y) for a, b in zip(index_1, index_1[1:]) for y in index_2 or [None]]
+    if index_2 is not None:
+        points += [(x, (a + b) / 2) for x in index_1 for a, b in zip(index_2, index_2[1:])]
+    return points
 
 
 def delay_names(found, names=("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
@@ -562,26 +604,28 @@ def delay_names(found, names=("cell_rise", "cell_fall", "rise_transition", "fall
     return [name for name in names if name in first]
 
 
-def _misses_between(found, probes, slews, loads):
-    """Index points to add: midpoints whose simulated value misses the interpolated one."""
-    add_slews, add_loads = set(), set()
-    worst = 0.0
-    tables = _tables(found, slews, loads, delay_names(found))
-    for (slew, load), value in probes.items():
+def _misses_between(found, probes, index_1, index_2, names=None):
+    """Index points to add where a probe's simulated value misses the interpolated one by more than
+    REFINE_PCT and REFINE_PS, with the worst miss over the floor in % and the worst miss in s."""
+    add_1, add_2 = set(), set()
+    worst_pct = worst = 0.0
+    tables = _tables(found, index_1, index_2, names or delay_names(found))
+    for (x, y), value in probes.items():
         for name, table in tables.items():
-            guess = bilinear(slews, loads, table, slew, load)
+            guess = interpolate(index_1, index_2, table, x, y)
             if not math.isfinite(value[name]):
-                raise CharacteriseError(f"{name} at slew {slew:.4g} s, load {load:.4g} F is not finite")
+                raise CharacteriseError(f"{name} at ({x:.4g}, {y}) is not finite")
             error = abs(guess - value[name])
-            share = error / abs(value[name]) * 100
+            share = error / abs(value[name]) * 100 if value[name] else math.inf
+            worst = max(worst, error)
             if error > REFINE_PS * 1e-12:
-                worst = max(worst, share)
+                worst_pct = max(worst_pct, share)
             if share > REFINE_PCT and error > REFINE_PS * 1e-12:
-                if slew not in slews:
-                    add_slews.add(slew)
-                if load not in loads:
-                    add_loads.add(load)
-    return add_slews, add_loads, worst
+                if x not in index_1:
+                    add_1.add(x)
+                if y not in (index_2 or [None]):
+                    add_2.add(y)
+    return add_1, add_2, worst_pct, worst
 
 
 def characterise_arc(setup, arc, slews, loads, workers=None):
@@ -591,14 +635,12 @@ def characterise_arc(setup, arc, slews, loads, workers=None):
     found, costs = _run_points(setup, arc, [(s, c) for s in slews for c in loads], workers)
     history = []
     for _round in range(REFINE_ROUNDS):
-        probes_points = [((a + b) / 2, c) for a, b in zip(slews, slews[1:]) for c in loads]
-        probes_points += [(s, (a + b) / 2) for s in slews for a, b in zip(loads, loads[1:])]
-        probes_points = [p for p in probes_points if p not in found]
+        probes_points = [p for p in midpoints(slews, loads) if p not in found]
         probed, more = _run_points(setup, arc, probes_points, workers)
         costs += more
         found.update(probed)
         probes = {p: found[p] for p in probes_points}
-        add_slews, add_loads, worst = _misses_between(found, probes, slews, loads)
+        add_slews, add_loads, worst, _ = _misses_between(found, probes, slews, loads)
         history.append({"probes": len(probes), "worst_pct": worst,
                         "added_slews": sorted(add_slews), "added_loads": sorted(add_loads)})
         if not add_slews and not add_loads:
@@ -626,7 +668,7 @@ def _bracket(check, clock_slew, data_slew, thresholds):
     return -relaxed, relaxed
 
 
-def search(bench, check, level, clock_slew, data_slew, load, start=None, stored=None):
+def search(bench, check, level, clock_slew, data_slew, load, start=None, stored=None, bracket=SHIFTED_BRACKET):
     """Least passing value, by bisection over the whole bracket or by regula falsi about `start`.
 
     `start` is the nominal scenario's result for the same entry. Both ends are confirmed first,
@@ -660,7 +702,7 @@ def search(bench, check, level, clock_slew, data_slew, load, start=None, stored=
             passed, delay = trial(x, reference)
             return passed, pushout_margin(delay, reference)
 
-        found = search_from(judged, start, tight, relaxed_end, label)
+        found = search_from(judged, start, tight, relaxed_end, label, bracket)
         return dict(found, reference_delay=reference, trials=found["trials"] + 1)
 
     passed, _ = trial(tight, reference)
@@ -686,11 +728,11 @@ def pushout_margin(delay, reference):
     return (1 + recipes.PUSHOUT) * reference - delay
 
 
-def search_from(trial, start, tight, relaxed, label="search"):
+def search_from(trial, start, tight, relaxed, label="search", bracket=SHIFTED_BRACKET):
     """Least passing x about `start`, for trial(x) -> (passed, margin), with relaxed already passed.
 
     margin is positive on a pass and negative on a fail where the rule gives one, else None.
-    Each end starts SHIFTED_BRACKET from `start` and moves out by as much until it holds, at
+    Each end starts `bracket` from `start` and moves out by as much until it holds, at
     most SEARCH_STEPS times, then goes to the full bracket's end. Regula falsi then narrows the
     bracket to SEARCH_RESOLUTION in SEARCH_STEPS trials at most.
     """
@@ -701,7 +743,7 @@ def search_from(trial, start, tight, relaxed, label="search"):
     low = f_low = None
 
     # relaxed end; a fail on the way is already the tight end
-    x = min(start + SHIFTED_BRACKET, relaxed)
+    x = min(start + bracket, relaxed)
     moves = 0
     while True:
         passed, margin = trial(x)
@@ -712,13 +754,13 @@ def search_from(trial, start, tight, relaxed, label="search"):
         if x >= relaxed:
             raise CharacteriseError(f"{label}: relaxed end {relaxed / NS:.3f} ns fails")
         low, f_low = x, margin
-        x = min(x + SHIFTED_BRACKET, relaxed) if moves < SEARCH_STEPS else relaxed
+        x = min(x + bracket, relaxed) if moves < SEARCH_STEPS else relaxed
         moves += 1
     widened = moves
 
     # tight end; a pass on the way is the new relaxed end
     if low is None:
-        x = max(start - SHIFTED_BRACKET, tight)
+        x = max(start - bracket, tight)
         moves = 0
         while True:
             passed, margin = trial(x)
@@ -729,7 +771,7 @@ def search_from(trial, start, tight, relaxed, label="search"):
             if x <= tight:
                 raise CharacteriseError(f"{label}: tight end {tight / NS:.3f} ns passes")
             high, f_high = x, margin
-            x = max(x - SHIFTED_BRACKET, tight) if moves < SEARCH_STEPS else tight
+            x = max(x - bracket, tight) if moves < SEARCH_STEPS else tight
             moves += 1
         widened += moves
 
@@ -770,51 +812,170 @@ def search_from(trial, start, tight, relaxed, label="search"):
     return {"value": high, "fail": low, "steps": steps, "widened": widened, "trials": trials, "start": start}
 
 
-def check_job(session, setup, check, level, clock_slew, data_slew, load, start=None, stored=None):
+def check_job(session, setup, check, level, clock_slew, data_slew, load, start=None, stored=None,
+              bracket=SHIFTED_BRACKET):
     bench = _bench(session, setup)
-    return search(bench, Check(**check), level, clock_slew, data_slew, load, start, stored)
+    return search(bench, Check(**check), level, clock_slew, data_slew, load, start, stored, bracket)
 
 
 LEVELS = {"rise_constraint": 1, "fall_constraint": 0}
 
-
-def check_entries(check, clock_slews, data_slews):
-    if check.timing_type == "min_pulse_width":
-        return [(s, 0.05 * NS) for s in clock_slews]
-    return [(c, d) for c in clock_slews for d in data_slews]
+# the data edges of a pulse-width bench, whose table has the clock slew as its one index
+PULSE_DATA_SLEW = 0.05 * NS
 
 
-def search_entries(check, clock_slews, data_slews):
-    """Every search of a check in job order, as (table, level, stored, clock slew, data slew).
+def search_entries(check, points):
+    """Every search of a check at `points` in job order, as (table, level, stored, point).
 
-    A pulse width is searched at both levels of the data (or of the clock, for a clear pulse) for
-    its one table, and a select pin at both stored levels. The worse of each is written.
+    A point is (clock slew, data slew), with None for a pulse width's data slew. A pulse width is
+    searched at both levels of the data (or of the clock, for a clear pulse) for its one table, and
+    a select pin at both stored levels. The worse of each is written.
     """
     if check.timing_type == "min_pulse_width":
-        return [(check.tables[0], level, None, clock_slew, data_slew) for level in LEVELS.values()
-                for clock_slew, data_slew in check_entries(check, clock_slews, data_slews)]
-    return [(table, LEVELS[table], stored, clock_slew, data_slew) for table in check.tables
-            for stored in check.stores or (None,)
-            for clock_slew, data_slew in check_entries(check, clock_slews, data_slews)]
+        return [(check.tables[0], level, None, point) for level in LEVELS.values() for point in points]
+    return [(table, LEVELS[table], stored, point) for table in check.tables
+            for stored in check.stores or (None,) for point in points]
 
 
-def check_jobs(setup, check, clock_slews, data_slews, load, starts=None):
-    """One search a job, in search_entries' order, from `starts` (s, in this order) when given."""
-    entries = search_entries(check, clock_slews, data_slews)
+def check_jobs(setup, check, points, load, starts=None, bracket=SHIFTED_BRACKET):
+    """One search a job, in search_entries' order, from `starts` (s, in this order; None bisects)."""
+    entries = search_entries(check, points)
     starts = starts or [None] * len(entries)
     if len(starts) != len(entries):
         raise CharacteriseError(f"{check.timing_type} {check.pin}/{check.related_pin}: {len(starts)} starts "
                                 f"for {len(entries)} searches")
-    return [(check_job, (setup, asdict(check), level, clock_slew, data_slew, load, start, stored))
-            for (_, level, stored, clock_slew, data_slew), start in zip(entries, starts)]
+    return [(check_job, (setup, asdict(check), level, clock_slew,
+                         PULSE_DATA_SLEW if data_slew is None else data_slew, load, start, stored, bracket))
+            for (_, level, stored, (clock_slew, data_slew)), start in zip(entries, starts)]
 
 
-def nominal_starts(record, check, clock_slews, data_slews):
-    """The nominal record's result for every search of `check`, s, in check_jobs' order.
+def worst_by_point(check, points, results):
+    """{point: {table: value}} from check_jobs' results, each value the worst over the levels searched."""
+    entries = search_entries(check, points)
+    if len(results) != len(entries):
+        raise CharacteriseError(f"{check.timing_type} {check.pin}/{check.related_pin}: {len(results)} results "
+                                f"for {len(entries)} searches")
+    grouped = {}
+    for (table, _, _, point), (result, _) in zip(entries, results):
+        grouped.setdefault(point, {}).setdefault(table, []).append(result["value"])
+    return {point: {table: measure.worst(values) for table, values in tables.items()}
+            for point, tables in grouped.items()}
 
-    The nominal record keeps only the worse level of a pulse width or a select pin, so every
-    level starts there.
+
+def _inside(check, point, start, thresholds):
+    """`start` where it lies inside the search's full bracket, else None (a bisection)."""
+    if start is None:
+        return None
+    clock_slew, data_slew = point
+    tight, relaxed = _bracket(check, clock_slew, PULSE_DATA_SLEW if data_slew is None else data_slew, thresholds)
+    return start if tight < start < relaxed else None
+
+
+def _search_points(setup, checks, points, load, workers, start_of=None, bracket=SHIFTED_BRACKET):
+    """Every check of a timing group at `points`: ({point: {table: value}}, job costs, search counts).
+
+    start_of(table, point) gives the value a search starts from, `bracket` either side, or None to
+    bisect the full bracket.
     """
+    found = {point: {} for point in points}
+    costs, counts = [], {"searches": 0, "steps": 0, "trials": 0}
+    for check in checks:
+        entries = search_entries(check, points)
+        starts = [_inside(check, point, start_of(table, point), setup["thresholds"]) if start_of else None
+                  for table, _, _, point in entries]
+        results = _runner(workers)(check_jobs(setup, check, points, load, starts, bracket))
+        costs += [stats for _, stats in results]
+        counts["searches"] += len(results)
+        counts["steps"] += sum(result["steps"] for result, _ in results)
+        counts["trials"] += sum(result["trials"] for result, _ in results)
+        for point, tables in worst_by_point(check, points, results).items():
+            found[point].update(tables)
+    return found, costs, counts
+
+
+def _interpolator(found, index_1, index_2, names):
+    tables = _tables(found, index_1, index_2, names)
+    return lambda table, point: interpolate(index_1, index_2, tables[table], *point)
+
+
+def characterise_constraint(setup, checks, index_1, index_2, load, workers=None, starts=None):
+    """The tables of one constraint group on its first index points, then midpoints added where
+    interpolation would miss, as the delay tables gain them.
+
+    checks share one timing group and so one index (a clock's high and low pulse widths, or a check
+    with its rise and fall tables). index_1 holds clock slews and index_2 data slews, in s (None for a
+    pulse width). starts maps (table, point) of the first grid to the nominal scenario's value there,
+    which its searches start from; a search anywhere else starts from the tables found so far.
+    Returns index_1, index_2, {table: values}, the rounds, the job costs and the search counts.
+    """
+    label = f"{setup['cell']} {checks[0].timing_type} {checks[0].pin}/{checks[0].related_pin}"
+    names = [table for check in checks for table in check.tables]
+    index_1 = sorted(index_1)
+    index_2 = None if index_2 is None else sorted(index_2)
+    found, costs, counts = _search_points(setup, checks, grid_points(index_1, index_2), load, workers,
+                                          (lambda table, point: starts.get((table, point))) if starts else None)
+    history = []
+
+    def more(points, start_of):
+        probed, more_costs, more_counts = _search_points(setup, checks, points, load, workers, start_of,
+                                                         GUESS_BRACKET)
+        found.update(probed)
+        costs.extend(more_costs)
+        for key, value in more_counts.items():
+            counts[key] += value
+
+    for _round in range(CHECK_REFINE_ROUNDS):
+        guess = _interpolator(found, index_1, index_2, names)
+        probes = [point for point in midpoints(index_1, index_2) if point not in found]
+        more(probes, guess)
+        add_1, add_2, worst_pct, worst = _misses_between(found, {point: found[point] for point in probes},
+                                                         index_1, index_2, names)
+        history.append({"probes": len(probes), "worst_pct": worst_pct, "worst_ps": worst / 1e-12,
+                        "added_index_1": sorted(add_1), "added_index_2": sorted(add_2)})
+        if not add_1 and not add_2:
+            break
+        index_1 = sorted(set(index_1) | add_1)
+        index_2 = None if index_2 is None else sorted(set(index_2) | add_2)
+        more([point for point in grid_points(index_1, index_2) if point not in found], guess)
+    else:
+        raise CharacteriseError(f"{label}: interpolation still misses by {worst / 1e-12:.2f} ps after "
+                                f"{CHECK_REFINE_ROUNDS} rounds")
+    return index_1, index_2, _tables(found, index_1, index_2, names), history, costs, counts
+
+
+def constraint_groups(cell):
+    """The cell's checks grouped by timing group: pin, related pin, timing_type and related output pin."""
+    groups = {}
+    for check in CHECKS[cell]:
+        key = (check.pin, check.related_pin, check.timing_type, check.related_output_pin)
+        groups.setdefault(key, []).append(check)
+    return list(groups.values())
+
+
+def kit_grid(cell, checks):
+    """The kit's index points of a group (ns), the same for every table it names."""
+    found = []
+    for check in checks:
+        for table in check.tables:
+            index = kitindex.index(cell, check.pin, check.related_pin, check.timing_type, table)
+            if index not in found:
+                found.append(index)
+    if len(found) != 1:
+        raise CharacteriseError(f"{cell} {checks[0].timing_type} {checks[0].pin}/{checks[0].related_pin}: the kit's "
+                                f"tables of one group have different indices {found}")
+    index_1, index_2 = found[0]
+    if checks[0].timing_type == "min_pulse_width":
+        index_2 = None
+    return index_1, index_2
+
+
+def nominal_grid(record, checks, kit_index):
+    """Index points (ns) and starts of a group from the nominal record: {(table, point): value} in s.
+
+    The nominal record keeps only the worse level of a pulse width or a select pin, so every level
+    starts there. Its index points must hold the kit's, because they only ever gain points.
+    """
+    check = checks[0]
     key = (check.pin, check.related_pin, check.timing_type)
     found = [timing for timing in record["timing"]
              if (timing["pin"], timing["related_pin"], timing["timing_type"]) == key]
@@ -823,42 +984,108 @@ def nominal_starts(record, check, clock_slews, data_slews):
         raise CharacteriseError(f"{label}: {len(found)} entries in the record, not one")
     timing = found[0]
     pulse = check.timing_type == "min_pulse_width"
-    for name, ours in (("index_1", clock_slews), ("index_2", None if pulse else data_slews)):
+    index = {}
+    for name, kit in zip(("index_1", "index_2"), kit_index):
         theirs = timing.get(name)
-        if ours is None:
+        if kit is None:
             continue
-        if theirs is None or len(theirs) != len(ours) or not all(
-                math.isclose(a, b, rel_tol=1e-9) for a, b in zip(theirs, ours)):
-            raise CharacteriseError(f"{label}: {name} {theirs} is not the kit's {list(ours)}")
-    shape = (len(clock_slews),) if pulse else (len(clock_slews), len(data_slews))
-    starts = []
-    # one run of the table's entries for each level searched
-    runs = [check.tables[0]] * len(LEVELS) if pulse else [
-        table for table in check.tables for _ in check.stores or (None,)]
-    for table in runs:
+        if (not isinstance(theirs, list) or len(theirs) < 2
+                or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in theirs)
+                or any(b <= a for a, b in zip(theirs, theirs[1:]))
+                or not all(any(math.isclose(point, value, rel_tol=1e-9) for value in theirs) for point in kit)):
+            raise CharacteriseError(f"{label}: {name} {theirs} does not hold the kit's {list(kit)}")
+        index[name] = theirs
+    index_1, index_2 = index["index_1"], None if pulse else index["index_2"]
+    shape = (len(index_1),) if pulse else (len(index_1), len(index_2))
+    points = grid_points([v * NS for v in index_1], None if pulse else [v * NS for v in index_2])
+    starts = {}
+    for table in [table for check in checks for table in check.tables]:
         values = np.asarray(timing.get(table, []), dtype=float)
         if values.shape != shape:
             raise CharacteriseError(f"{label}: {table} of shape {values.shape} does not fit its indices")
         if not np.all(np.isfinite(values)):
             raise CharacteriseError(f"{label}: {table} holds a value that is not finite")
-        starts += (values.ravel() * NS).tolist()
-    return starts
+        starts.update({(table, point): value * NS for point, value in zip(points, values.ravel())})
+    return index_1, index_2, starts
 
 
-def check_tables(check, clock_slews, data_slews, results):
-    """The constraint tables from check_jobs' results, each entry the worst over the levels searched."""
-    entries = search_entries(check, clock_slews, data_slews)
-    if len(results) != len(entries):
-        raise CharacteriseError(f"{check.timing_type} {check.pin}/{check.related_pin}: {len(results)} results "
-                                f"for {len(entries)} searches")
-    grouped = {}
-    for (table, _, _, clock_slew, data_slew), (result, _) in zip(entries, results):
-        grouped.setdefault(table, {}).setdefault((clock_slew, data_slew), []).append(result["value"])
-    tables = {table: [measure.worst(values) for values in points.values()] for table, points in grouped.items()}
-    if check.timing_type == "min_pulse_width":
-        return tables
-    return {table: np.reshape(values, (len(clock_slews), len(data_slews))).tolist()
-            for table, values in tables.items()}
+# CI's carried constraint tables: the committed library's, held at the kit's index points to fresh
+# searches within the rebuilt tolerance of signoff's [[rebuilt]] check
+CARRIED_SHARE = 0.01
+CARRIED_FLOOR = 0.5e-12
+
+
+def committed_constraints(path, cell, groups):
+    """The timing entries of `groups` from the cell's group in a library kavth wrote, in record form (ns)."""
+    from kavth.cell.liberty import read_library
+
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no committed library at {path} to carry {cell}'s constraint tables from")
+    cells = [group for group in read_library(path).get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if len(cells) != 1:
+        raise CharacteriseError(f"{path} holds {len(cells)} groups of cell {cell}, not one")
+    entries = []
+    for checks in groups:
+        check = checks[0]
+        label = f"{path}: {cell} {check.timing_type} {check.pin}/{check.related_pin}"
+        found = [timing for pin in cells[0].get_groups("pin") if str(pin.args[0]).strip('"') == check.pin
+                 for timing in pin.get_groups("timing")
+                 if str(timing["related_pin"]).strip('"') == check.related_pin
+                 and str(timing["timing_type"]).strip('"') == check.timing_type]
+        if len(found) != 1:
+            raise CharacteriseError(f"{label}: {len(found)} timing groups, not one")
+        entry = {"pin": check.pin, "related_pin": check.related_pin, "timing_type": check.timing_type}
+        if check.timing_type == "min_pulse_width":
+            entry["related_output_pin"] = check.related_output_pin
+        for table in [table for check in checks for table in check.tables]:
+            groups_found = found[0].get_groups(table)
+            if len(groups_found) != 1:
+                raise CharacteriseError(f"{label}: {len(groups_found)} {table} tables, not one")
+            values = np.asarray(groups_found[0].get_array("values"), dtype=float)
+            index_1 = groups_found[0].get_array("index_1").ravel().tolist()
+            index_2 = None
+            if check.timing_type != "min_pulse_width":
+                index_2 = groups_found[0].get_array("index_2").ravel().tolist()
+            shape = (len(index_1),) if index_2 is None else (len(index_1), len(index_2))
+            if values.size != np.prod(shape) or not np.all(np.isfinite(values)):
+                raise CharacteriseError(f"{label}: {table} holds {values.size} finite values or fewer, "
+                                        f"not a table of shape {shape}")
+            values = values.reshape(shape)
+            if entry.setdefault("index_1", index_1) != index_1 or entry.setdefault("index_2", index_2) != index_2:
+                raise CharacteriseError(f"{label}: its tables have different indices")
+            entry[table] = values.tolist()
+        if entry["index_2"] is None:
+            del entry["index_2"]
+        entries.append(entry)
+    return entries
+
+
+def check_carried(record):
+    """Each carried constraint table against the record's fresh searches at the kit's index points: a
+    line for every point further apart than CARRIED_SHARE and CARRIED_FLOOR."""
+    problems = []
+    for search in record["searches"]:
+        if "carried" not in search:
+            continue
+        kind, pins = search["check"].split(" ", 1)
+        pin, related = pins.split("/")
+        timing = [entry for entry in record["timing"]
+                  if (entry["pin"], entry["related_pin"], entry["timing_type"]) == (pin, related, kind)]
+        if len(timing) != 1:
+            raise CharacteriseError(f"{record['cell']} {search['check']}: {len(timing)} carried entries, not one")
+        index_1, index_2 = timing[0]["index_1"], timing[0].get("index_2")
+        for table, values in search["kit_points"].items():
+            if table not in timing[0]:
+                raise CharacteriseError(f"{record['cell']} {search['check']}: no carried {table}")
+            for (x, y), fresh in zip(grid_points(search["kit_index_1"], search.get("kit_index_2")),
+                                     np.ravel(values)):
+                carried = interpolate(index_1, index_2, timing[0][table], x, y)
+                if not abs(carried - fresh) * NS <= max(CARRIED_SHARE * abs(carried) * NS, CARRIED_FLOOR):
+                    where = f"{x:g} ns" + ("" if y is None else f", {y:g} ns")
+                    problems.append(f"{record['cell']} {search['check']} {table} at {where}: carried "
+                                    f"{carried * 1e3:.2f} ps, searched {fresh * 1e3:.2f} ps")
+    return problems
 
 
 # capacitance, input energy and leakage
@@ -928,10 +1155,14 @@ def _when(levels, outputs, inputs):
 
 
 def characterise(cell, scenario="tt", netlist=None, out_dir="build/char", cache_dir="build/cache",
-                 executor=None, workers=None):
-    """Every table of one cell at one scenario, on workers that each load the cell's circuit once."""
+                 executor=None, workers=None, carried=None):
+    """Every table of one cell at one scenario, on workers that each load the cell's circuit once.
+
+    With `carried` (a committed library), the constraint tables are taken from it and searched afresh
+    at the kit's index points only, for check_carried.
+    """
     with pool.Workers(workers=workers, executor=executor) as running:
-        return _characterise(cell, scenario, netlist, out_dir, cache_dir, running)
+        return _characterise(cell, scenario, netlist, out_dir, cache_dir, running, carried)
 
 
 def worker_shares(cells, cores):
@@ -946,17 +1177,18 @@ def worker_shares(cells, cores):
     return {cell: max(1, base + (index < extra)) for index, cell in enumerate(cells)}
 
 
-def characterise_cells(cells, scenario="tt", out_dir="build/char", cache_dir="build/cache"):
+def characterise_cells(cells, scenario="tt", out_dir="build/char", cache_dir="build/cache", carried=None):
     """Cells side by side, at most one cell a core at once, each on its own share of the workers."""
     cores = pool.cores()
     shares = worker_shares(cells, cores)
     with ThreadPoolExecutor(max_workers=min(len(cells), cores)) as threads:
-        futures = [threads.submit(characterise, cell, scenario, None, out_dir, cache_dir, None, shares[cell])
+        futures = [threads.submit(characterise, cell, scenario, None, out_dir, cache_dir, None, shares[cell],
+                                  carried)
                    for cell in cells]
         return [future.result() for future in futures]
 
 
-def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
+def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers, carried=None):
     started, parent_cpu = time.time(), time.process_time()
     definition = scenario_plan.definition(scenario)
     netlist = netlist or scenario_plan.netlist(scenario, cell)
@@ -969,20 +1201,39 @@ def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
               "internal_power": [], "leakage": [], "refinement": [], "searches": [], "jobs": []}
 
     # The constraint searches and the input benches are the long jobs, so they go to the workers
-    # first and run while the delay arcs refine.
+    # first and run while the delay arcs refine. Each constraint group refines in its own thread.
     first_slews, first_loads = kitindex.index(cell, *_any_delay(cell), "cell_rise")
     nominal = None
     if definition["form"] != "nominal" and CHECKS[cell]:
         base = scenario_plan.nominal_of(scenario)
         nominal = load_record(Path(out_dir) / base / f"{cell}.json", cell, base)
+    groups = constraint_groups(cell)
+    threads = ThreadPoolExecutor(max_workers=max(len(groups), 1))
     searches = []
-    for check in CHECKS[cell]:
-        clock_slews, data_slews = kitindex.index(cell, check.pin, check.related_pin, check.timing_type,
-                                                 check.tables[0])
-        clock_s, data_s = [v * NS for v in clock_slews], [v * NS for v in (data_slews or [])]
-        starts = nominal_starts(nominal, check, clock_slews, data_slews) if nominal else None
-        batch = workers.submit(check_jobs(setup, check, clock_s, data_s, first_loads[1] * PF, starts))
-        searches.append((check, clock_slews, data_slews, clock_s, data_s, batch))
+    committed = committed_constraints(carried, cell, groups) if carried else None
+    for checks in groups:
+        kit = kit_grid(cell, checks)
+        index_1, index_2 = kit
+        starts = None
+        if nominal:
+            index_1, index_2, starts = nominal_grid(nominal, checks, kit)
+        index_1 = [v * NS for v in index_1]
+        index_2 = None if index_2 is None else [v * NS for v in index_2]
+        load = first_loads[1] * PF
+        if carried:
+            # the kit's index points alone, each from the nominal table where there is one
+            points = grid_points([v * NS for v in kit[0]], None if kit[1] is None else [v * NS for v in kit[1]])
+            guess = None
+            if starts:
+                names = [table for check in checks for table in check.tables]
+                start_grid = {}
+                for (table, point), value in starts.items():
+                    start_grid.setdefault(point, {})[table] = value
+                guess = _interpolator(start_grid, index_1, index_2, names)
+            future = threads.submit(_search_points, setup, checks, points, load, workers, guess)
+        else:
+            future = threads.submit(characterise_constraint, setup, checks, index_1, index_2, load, workers, starts)
+        searches.append((checks, kit, future))
     slews = first_slews
     first_load = first_loads[0] * PF
     jobs = [(quiet_job, (setup, pin, QUIET_STATES[cell][pin], [s * NS for s in slews], first_load))
@@ -1011,24 +1262,34 @@ def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
         loads_used[arc.pin] = _largest_load(loads_used, arc.pin, loads_f)
 
     # constraints
-    for check, clock_slews, data_slews, clock_s, data_s, batch in searches:
-        results = batch.results()
-        record["jobs"] += [stats for _, stats in results]
-        record["searches"].append({"check": f"{check.timing_type} {check.pin}/{check.related_pin}",
-                                   "tables": list(check.tables),
-                                   "steps": sum(result["steps"] for result, _ in results),
-                                   "trials": sum(result["trials"] for result, _ in results),
-                                   "searches": len(results)})
-        tables = check_tables(check, clock_s, data_s, results)
-        timing = {"pin": check.pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
-                  "index_1": clock_slews}
-        if check.timing_type == "min_pulse_width":
-            timing["related_output_pin"] = check.related_output_pin
+    for position, (checks, kit, future) in enumerate(searches):
+        check = checks[0]
+        label = f"{check.timing_type} {check.pin}/{check.related_pin}"
+        if carried:
+            found, costs, counts = future.result()
+            names = [table for check in checks for table in check.tables]
+            kit_s = [[v * NS for v in index] if index is not None else None for index in kit]
+            fresh = _tables(found, *kit_s, names)
+            search = dict(counts, check=label, tables=names, carried=str(carried), kit_index_1=kit[0],
+                          kit_points={name: (np.asarray(values) / NS).tolist() for name, values in fresh.items()})
+            if kit[1] is not None:
+                search["kit_index_2"] = kit[1]
+            timing = committed[position]
         else:
-            timing["index_2"] = data_slews
-        for name, values in tables.items():
-            timing[name] = (np.asarray(values) / NS).tolist()
-        _add_timing(record["timing"], timing)
+            index_1, index_2, tables, history, costs, counts = future.result()
+            search = dict(counts, check=label, tables=list(tables), rounds=history)
+            timing = {"pin": check.pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
+                      "index_1": [v / NS for v in index_1]}
+            if index_2 is None:
+                timing["related_output_pin"] = check.related_output_pin
+            else:
+                timing["index_2"] = [v / NS for v in index_2]
+            for name, values in tables.items():
+                timing[name] = (np.asarray(values) / NS).tolist()
+        record["jobs"] += costs
+        record["searches"].append(search)
+        record["timing"].append(timing)
+    threads.shutdown()
 
     # pins, input energy
     slews = first_slews
@@ -1066,21 +1327,6 @@ def _characterise(cell, scenario, netlist, out_dir, cache_dir, workers):
     out.parent.mkdir(parents=True, exist_ok=True)
     files.write_text(out, json.dumps(record, indent=1))
     return record
-
-
-def _add_timing(timings, timing):
-    """A timing entry, or its tables into the entry of the same pin, kind and related pins (a clock's
-    high and low pulse widths are searched apart and written as one group)."""
-    key = ("pin", "related_pin", "timing_type", "related_output_pin", "index_1", "index_2")
-    for entry in timings:
-        if all(entry.get(name) == timing.get(name) for name in key):
-            clash = [name for name in timing if name not in key and name in entry]
-            if clash:
-                raise CharacteriseError(f"{timing['timing_type']} {timing['pin']}/{timing['related_pin']}: "
-                                        f"{clash} found twice")
-            entry.update(timing)
-            return
-    timings.append(timing)
 
 
 def load_record(path, cell, scenario):

@@ -24,7 +24,7 @@ pyproject.toml).
 
 | command | what it does | time on 2 cores (reports/ci.md) |
 |---|---|---|
-| `./kavth.sh main` | `signoff extract signoff/kavth.toml`, then `kavth all`: every stage on CI's plan and the four ring cells, with the flops carried from liberty/ | 2417 s |
+| `./kavth.sh main` | `signoff extract signoff/kavth.toml`, then `kavth all`: every stage on CI's plan and the four ring cells, with the flops and the ring cells' constraint tables carried from liberty/ | 2417 s |
 | `./kavth.sh test` | the unit tests (pytest); arguments go to pytest | 492 s, with the install |
 
 After `./kavth.sh main`, `signoff run signoff/kavth.toml` judges the nominal library and
@@ -46,7 +46,7 @@ can be run alone. A scenario is a name from kavth/plans/scenarios.toml.
 | `shift` | the gate shift against delvto, one device per model |
 | `binning [--full] [--out FILE]` | Vth steps at the kit's bin edges and the curvature inside each bin, on CI's sample of the least L bins or on every bin |
 | `netlists [CELLS] [--scenario NAME]` | shifted cell netlists into build/netlists/SCENARIO, and each transistor's shift into build/scenarios/SCENARIO.json |
-| `characterise [CELLS] [--scenario NAME]` | tables of the cells (the ring cells by default, `all` for every cell) into build/char/SCENARIO |
+| `characterise [CELLS] [--scenario NAME] [--carry]` | tables of the cells (the ring cells by default, `all` for every cell) into build/char/SCENARIO; `--carry` takes the constraint tables from liberty/ and searches only the kit's index points afresh |
 | `liberty [CELLS] [--scenario NAME] [--out FILE] [--carry]` | the Liberty of those cells; `--carry` copies every other cell from liberty/ |
 | `bridge [CELLS] [--out FILE]` | delay and slew over the NMOS axis, the PMOS axis and their diagonal, with its gates |
 | `scenario [NAME] [--out FILE] [--card FILE]` | the body-bias scenario tt_vnb_m300 from the fit card, with its checks |
