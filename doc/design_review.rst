@@ -362,7 +362,7 @@ figures come from those runs, except where the last column names a run of this p
        and bridge to kavth.plans.scenarios, and test_device_imports_nothing_from_cell reads every
        module under kavth/device with ast and finds no import of kavth.cell.
 
-Found while building (B1 to B4)
+Found while building (B1 to B5)
 -------------------------------
 
 These cases were met while the parts were built, not in a reading of the plan. Where no run is
@@ -422,3 +422,9 @@ named, the run that showed the case is not recorded in the repository.
        once the cards meet within it.
      - tests/test_binning.py (the strict xfail, and test_kit_vth0_step_by_hand, which computes the
        same step from the two cards' printed terms).
+   * - B5
+     - Constraint tables held the kit's three slews only. dfrtp_1 D setup interpolated 40.0 ps at
+       CLK 0.25 ns, where the search finds 19.2 ps.
+     - serious
+     - Midpoints added by the delay tables' rule.
+     - tests/test_between_points.py, tests/test_constraint_tables.py

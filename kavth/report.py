@@ -172,9 +172,10 @@ def cells_report(cells, scenario="tt", char_dir="build/char", signoff_report="bu
                 raise ValueError(f"{record['cell']} {search['check']} at {record['scenario']}: its tables were "
                                  f"carried from {search.get('carried')}, not searched")
             last = search["rounds"][-1]
+            share = f"{last['worst_pct']:.2f}" if last["worst_pct"] else "none over 1 ps"
             lines.append(f"| {record['cell']} | {record['scenario']} | {search['check']} | {len(timing['index_1'])} | "
                          f"{len(timing.get('index_2') or [])} | {search['searches']} | {len(search['rounds'])} | "
-                         f"{last['worst_ps']:.2f} | {last['worst_pct']:.2f} |")
+                         f"{last['worst_ps']:.2f} | {share} |")
 
     lines += ["", "## Constraints at the sharpest slews (ps)", "",
               "| cell | pin | related pin | timing_type | rise_constraint | fall_constraint |",
@@ -311,11 +312,15 @@ def cell_cost_rows(build_dir, scenarios=("tt", "tt_dvth_p30")):
     for scenario in scenarios:
         stage = folder / "cost" / f"characterise-{scenario}.json"
         records = sorted((folder / "char" / scenario).glob("*.json"))
-        if not stage.is_file() or not records:
+        if not records:
             raise FileNotFoundError(f"no characterisation of {scenario} in {folder} (cost/ and char/)")
-        run = json.loads(stage.read_text())
         for path in records:
             record = json.loads(path.read_text())
+            # a cell characterised alone has its own stage record beside the scenario's
+            own = folder / "cost" / f"characterise-{scenario}-{record['cell']}.json"
+            if not own.is_file() and not stage.is_file():
+                raise FileNotFoundError(f"no characterisation of {scenario} in {folder} (cost/ and char/)")
+            run = json.loads((own if own.is_file() else stage).read_text())
             cost = record["cost"]
             searches = record["searches"]
             rows.append({"cell": record["cell"], "scenario": scenario, "cores": run["cores"],
@@ -392,14 +397,24 @@ def performance(cost_dirs=("build/cost",), out="reports/performance.md", stages=
                          f"{cost['startup_cpu_seconds']:.1f} | {total:.1f} | {cost['wall_seconds']:.0f} | {ratio} |")
     for rows in cells:
         cores = sorted({row["cores"] for row in rows})
-        scenarios = {}
-        for row in rows:
-            scenarios.setdefault(row["scenario"], row)
-        records = [(name, {key: row[key] for key in ("command", "date", "commit", "cores")})
-                   for name, row in scenarios.items()]
+        dates = sorted(row["date"] for row in rows if row.get("date"))
+        commits = sorted({row["commit"] for row in rows if row.get("commit")})
+        alone = len(dates) == len(rows) and commits and all(
+            row["command"] == f"kavth characterise {row['cell']} --scenario {row['scenario']}" for row in rows)
+        if alone:
+            said = (f"Each cell ran alone at each scenario, as `kavth characterise CELL --scenario SCENARIO` on "
+                    f"{' and '.join(map(str, cores))} cores with every worker on that cell: records written from "
+                    f"{dates[0]} to {dates[-1]}, commit {', '.join(commits)}.")
+        else:
+            scenarios = {}
+            for row in rows:
+                scenarios.setdefault(row["scenario"], row)
+            records = [(name, {key: row[key] for key in ("command", "date", "commit", "cores")})
+                       for name, row in scenarios.items()]
+            said = run_line(records, ("scenario", "scenarios")) + " The cells of one scenario run side by side on " \
+                                                                  "shares of the workers."
         lines += ["", f"## Cells on {' and '.join(map(str, cores))} cores", "",
-                  run_line(records, ("scenario", "scenarios")) + " The cells of one scenario run side by side on shares of "
-                  "the workers. A search run is one transient of a constraint search; the analyses are every "
+                  said + " A search run is one transient of a constraint search; the analyses are every "
                   "transient of the cell.", "",
                   "| cell | scenario | searches | search runs | analyses | jobs | workers | wall (s) |",
                   "|---|---|---|---|---|---|---|---|"]

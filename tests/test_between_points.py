@@ -19,13 +19,15 @@ PS = 1e-12
 BOUND_SHARE = 0.05
 BOUND_FLOOR = 2 * PS
 
-# (cell, pin, timing_type, table, clock slew in ns, data slew in ns or None for a pulse width)
+# (cell, pin, timing_type, table, clock slew in ns, data slew in ns or None for a pulse width); each sat
+# 8 to 21 ps off when the tables held the kit's three slews only
 POINTS = {
-    "dfrtp_1 D setup, CLK between": pytest.param(
-        "sky130_fd_sc_hd__dfrtp_1", "D", "setup_rising", "rise_constraint", 0.25, 0.01,
-        marks=pytest.mark.xfail(strict=True, reason="pending arc:sky130_fd_sc_hd__dfrtp_1/tt/CLK->D/setup_rising: "
-                                                    "the committed table interpolates 40.0 ps where the search "
-                                                    "finds 19.2 ps")),
+    "dfrtp_1 D setup, CLK between": ("sky130_fd_sc_hd__dfrtp_1", "D", "setup_rising", "rise_constraint", 0.25, 0.01),
+    "dlxtp_1 D hold, GATE between": ("sky130_fd_sc_hd__dlxtp_1", "D", "hold_falling", "rise_constraint", 0.25, 0.01),
+    "dlclkp_2 GATE setup, both between": ("sky130_fd_sc_hd__dlclkp_2", "GATE", "setup_rising", "fall_constraint",
+                                          0.25, 0.25),
+    "dfrtp_1 CLK high pulse, last interval": ("sky130_fd_sc_hd__dfrtp_1", "CLK", "min_pulse_width",
+                                              "rise_constraint", 0.9, None),
 }
 
 

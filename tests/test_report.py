@@ -103,6 +103,42 @@ def test_cell_table_names_its_own_characterise_runs(tmp_path):
     assert "kavth all`" not in cells
 
 
+def cells_alone(tmp_path, cells=("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dlxtp_1")):
+    """Each cell characterised alone at each scenario, with its own stage record."""
+    (tmp_path / "cost").mkdir(exist_ok=True)
+    for number, cell in enumerate(cells):
+        for scenario in ("tt", "tt_dvth_p30"):
+            write_cost(tmp_path / "cost", f"characterise-{scenario}-{cell}", cores=7,
+                       command=f"kavth characterise {cell} --scenario {scenario}", date=f"2026-12-24 1{number}:00",
+                       commit="0123abc with uncommitted changes")
+            (tmp_path / "char" / scenario).mkdir(parents=True, exist_ok=True)
+            record = {"cell": cell, "searches": [{"searches": 2 + number, "trials": 30}],
+                      "cost": dict(pool.totals([job(1)]), wall_seconds=3.0)}
+            (tmp_path / "char" / scenario / f"{cell}.json").write_text(json.dumps(record))
+
+
+def test_cells_run_alone_take_their_own_stage_records(tmp_path):
+    cells_alone(tmp_path)
+    rows = report.cell_cost_rows(tmp_path)
+    assert [(row["cell"][17:], row["scenario"], row["date"], row["searches"]) for row in rows] == [
+        ("dfrtp_1", "tt", "2026-12-24 10:00", 2), ("dlxtp_1", "tt", "2026-12-24 11:00", 3),
+        ("dfrtp_1", "tt_dvth_p30", "2026-12-24 10:00", 2), ("dlxtp_1", "tt_dvth_p30", "2026-12-24 11:00", 3)]
+    for stage in report.STAGES:
+        write_cost(tmp_path, stage, command="kavth all", date="2026-12-23 07:10")
+    text = report.performance([tmp_path], out=tmp_path / "performance.md", cell_runs=[tmp_path]).read_text()
+    cells = text[text.index("## Cells on 7 cores"):]
+    assert ("Each cell ran alone at each scenario, as `kavth characterise CELL --scenario SCENARIO` on 7 cores with "
+            "every worker on that cell: records written from 2026-12-24 10:00 to 2026-12-24 11:00, commit 0123abc "
+            "with uncommitted changes.") in cells
+
+
+def test_a_cell_without_any_stage_record_fails(tmp_path):
+    cells_alone(tmp_path)
+    (tmp_path / "cost" / "characterise-tt_dvth_p30-sky130_fd_sc_hd__dlxtp_1.json").unlink()
+    with pytest.raises(FileNotFoundError, match="no characterisation of tt_dvth_p30"):
+        report.cell_cost_rows(tmp_path)
+
+
 # the device of the four-definition table
 
 WANTED = [("cc", 0.05), ("sqrt_sat", 1.8)]

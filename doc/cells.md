@@ -10,10 +10,19 @@ writer refuses a record whose netlist has changed since.
 ## Tables
 
 Delay and slew thresholds are read from the header of the kit's tt Liberty (50% for delay, 20% and
-80% for slew, derate 1.0). Input edges are straight ramps, which is also what signoff drives. The
-tables start from the kit's own index points. Midpoints between index points are then simulated, and
+80% for slew, derate 1.0). Input edges are straight ramps, which is also what signoff drives. Every
+table starts from the kit's own index points. Midpoints between index points are then simulated, and
 a point is added where bilinear interpolation misses by more than 2.5% and 1 ps. That is half the
-arc bound, because signoff's point between grid points can sit where the errors of both axes add.
+bound of 5% or 2 ps, because a point between grid points can sit where the errors of both axes add.
+Delay, slew and energy tables refine for three rounds at most.
+
+Setup, hold, recovery, removal and pulse-width tables gain points by the same rule, for six rounds at
+most, because the pushout rule makes a flop's setup fall steeply and convexly with the clock slew.
+On dfrtp_1 D (rise) it falls from 76 ps at 0.01 ns to 2 ps at 0.5 ns, and one interval cannot follow
+that curve. A search between index points starts from the table
+found so far, 5 ps either side, and the kit's own points are bisected over the whole bracket. The
+tables of one timing group share their index, so a clock's high and low pulse widths are refined
+together. reports/cells.md gives each table's points and its last round.
 
 | figure | bench |
 |---|---|
@@ -92,11 +101,20 @@ ring cells to the committed ones within 1%, and signoff judges the committed tab
 against its own fresh runs at both corners. After a change that moves a flop's tables, run the full
 build and commit both libraries.
 
+The ring cells' constraint tables are carried as well. Refining those of dlxtp_1 and dlclkp_2 took
+8,393 CPU seconds at both scenarios in the full build of reports/performance.md, about 70 minutes on
+CI's two cores. CI searches them afresh at the kit's index points alone (`kavth characterise
+--carry`), starting from the carried nominal table at the shifted scenario as the full build does,
+and `kavth all` holds every such point to the committed table within 1% or 0.5 ps, the tolerance of
+[[rebuilt]].
+
 An arc whose model misses stands on signoff/pending as arc:CELL/SCENARIO/RELATED->PIN/TIMING_TYPE,
 and the liberty stage leaves it out of that scenario's library and says so. Today that is sdfxtp_4's
 SCE setup_rising in both libraries. At tt a batch deck 1 ps outside kavth's setup finds CLK to Q
 0.1 ps past the pushout limit. The tt_dvth_p30 search starts from the tt value, so that arc is left
-out with it although it was not measured.
+out with it although it was not measured. Between index points every other constraint table of both
+libraries met the refinement rule at each probe of its last round, and tests/test_between_points.py
+holds four points between index points to 5% or 2 ps against a fresh search.
 
 Both libraries carry the kit's full cell names, pg_pin groups, an ff group on every flop, a latch
 group on dlxtp_1, the clock_gating_integrated_cell attribute (latch_posedge) and a statetable on
