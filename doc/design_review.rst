@@ -362,7 +362,7 @@ figures come from those runs, except where the last column names a run of this p
        and bridge to kavth.plans.scenarios, and test_device_imports_nothing_from_cell reads every
        module under kavth/device with ast and finds no import of kavth.cell.
 
-Found while building (B1 to B5)
+Found while building (B1 to B6)
 -------------------------------
 
 These cases were met while the parts were built, not in a reading of the plan. Where no run is
@@ -428,3 +428,9 @@ named, the run that showed the case is not recorded in the repository.
      - serious
      - Midpoints added by the delay tables' rule.
      - tests/test_between_points.py, tests/test_constraint_tables.py
+   * - B6
+     - Documents omitted START's power-up order, the card's expression, SCD's SCE level and the
+       constraint load; another reading gave a dead ring or missed bound.
+     - moderate
+     - Each stated.
+     - The written expression against kavth.device.fit.predict, 22 records, within 1.4e-12 mV.

@@ -27,7 +27,7 @@ together. reports/cells.md gives each table's points and its last round.
 | figure | bench |
 |---|---|
 | delay and transition | the related pin toggles twice with the other inputs held; dlxtp_1 GATE to Q sets D while GATE is low |
-| setup and hold | bisection (20 steps at most, stopping at 0.5 ps); the relaxed end must pass and the tight end fail before it starts |
+| setup and hold | bisection (20 steps at most, stopping at 0.5 ps); the relaxed end must pass and the tight end fail before it starts; the output carries the kit's second load index of the cell's first delay table |
 | pulse width | the same search on the pulse's 50% width; a pulse narrower than its ramps is a runt with the same 50% crossings |
 | capacitance | charge from the pin's source over the swing, at the kit's second slew point |
 | leakage | supply current of each state after 200 us with gmin = 1e-15, read twice to show it has settled |
@@ -85,9 +85,9 @@ run.
 
 The leakage states of a flop are every level of its inputs with either value stored (RESET_B low
 allows 0 only): 12 states on dfrtp_1, 32 on sdfxtp_4, 8 on dfxbp_1 and 16 on edfxtp_1. Capacitance
-and input energy are taken with 0 stored and CLK low, so the output holds. A flop input's energy
-window stays open 6 ns after its ramp, because a node that settles through a device in subthreshold
-draws a current that falls only as 1/t.
+and input energy are taken with 0 stored, CLK low and, on sdfxtp_4, SCE low, so the output holds. A
+flop input's energy window stays open 6 ns after its ramp, because a node that settles through a
+device in subthreshold draws a current that falls only as 1/t.
 
 ## Committed libraries and CI's sample
 

@@ -1,9 +1,9 @@
 # Threshold fit
 
 kavth.device.fit fits the threshold expression of the BSIM3v3 chapter (section 3.4) to every model
-and definition of the device sweeps, in the chapter's voltage frame. The expression has the body
-effect with K1 and K2, lateral doping NLX, the narrow-width terms K3, K3B and W0, roll-off, and DIBL
-linear in Vds. The result is the fit card models/fitcard.json, which the body-bias scenario reads
+and definition of the device sweeps, in the chapter's voltage frame. The chapter's expression has the
+body effect with K1 and K2, lateral doping NLX, the narrow-width terms K3, K3B and W0, roll-off, and
+DIBL linear in Vds, and the higher scopes add terms beyond the chapter. The result is the fit card models/fitcard.json, which the body-bias scenario reads
 for the dV of every transistor.
 
 ## Parameters
@@ -46,6 +46,76 @@ record's scope and marks every term that goes beyond the chapter.
 Every figure of the card is computed from the card as written and read back, so a slip in writing or
 reading a parameter shows up as an error in Vth. reports/fit.md gives the worst gate and selection
 error of every scope for every model and definition, the published fits and what is left out.
+
+## Expression
+
+A record of models/fitcard.json gives Vth by one expression in the chapter's NMOS frame (Chapter 3,
+Threshold Voltage Model, section 3.4). Vbs is body minus source, negative under reverse bias, and Vds
+is positive. PMOS curves are mirrored before extraction, so a PMOS record takes the same signs and
+its Vth is abs(Vth). Voltages are in V and sizes in um, and each key's suffix gives its unit
+(V_per_V is V/V, um2 is um^2, none is a pure number).
+
+L and W are the instance's drawn sizes. The record shortens L by its own fitted dl_um, not by the
+kit's, and has no width offset. Every binned term P follows Eq. 3.5.5 with an extra 1/Leff^2 term
+where the scope has one.
+
+```
+Leff = L - dl_um        Weff = W
+P    = P0 + PL/Leff + PW/Weff + PP/(Leff Weff) + PL2/Leff^2
+
+Vth  = VTH0 + K1 (sqrt(Phis - Vbs) - sqrt(Phis)) - K2 Vbs
+     + K1 (sqrt(1 + NLX/Leff) - 1) sqrt(Phis)
+     + (K3 + K3B Vbs) TOX/(Weff + W0) Phis
+     - DVT0_VBI (exp(-DVT1 Leff/(2 lt)) + 2 exp(-DVT1 Leff/lt))
+     - (ETA0 + ETAB Vbs) (exp(-DSUB Leff/(2 lt0)) + 2 exp(-DSUB Leff/lt0)) Vds
+     - ETA2 Vds^2
+     + CC vt ln(1/(1 - exp(-Vds/vt)))
+
+lt   = sqrt(3 TOX Xdep) (1 + DVT2 Vbs)      Xdep  = sqrt(2 eps_si (Phis - Vbs)/(q NDEP))
+lt0  = sqrt(3 TOX Xdep0)                    Xdep0 = sqrt(2 eps_si Phis/(q NDEP))
+eps_si = 11.7 eps_0, vt = kT/q at 25 C (25.693 mV), TOX and Xdep in um
+```
+
+DVT0_VBI is DVT0 (Vbi - Phis) fitted as one number, so neither DVT0 nor Vbi is known alone. Phis is
+taken as written in the record. The binned K1 multiplies the NLX term as well as the body term, and
+the 1/Leff^2 term of ETA0 sits inside the DIBL exponentials like the rest of ETA0. ETA2 multiplies
+Vds^2 alone, without the exponentials, and is subtracted. CC stands where the cc definition's
+subthreshold term has n. We hold Phis - Vbs at 0.01 V or more and 1 + DVT2 Vbs at 0.05 or more,
+which no Vbs from 0 to -1.2 V reaches.
+
+| scope | binned by Eq. 3.5.5 | with a 1/Leff^2 term |
+|---|---|---|
+| A | none | none |
+| B | VTH0 | none |
+| C, D | VTH0, K1, K2, ETA0, ETAB | VTH0 |
+| E | as C, and ETA2 | VTH0 |
+| F | as E | VTH0, K1, K2, ETA0 |
+
+NLX, DVT1, DVT2, DSUB, dl, W0, K3, K3B and DVT0_VBI are global to the record, and so is CC, which a
+cc record has from scope D on (the other definitions go from C to E). A global term is P0 alone.
+
+A record picks its bin by the drawn L and W, not by Leff. It takes the first of its bins with
+lmin <= L < lmax and wmin <= W < wmax (edges from the bin's l_um and w_um, less 1e-9 um), so a size
+on a shared edge belongs to the bin that starts there, and the record's greatest L and W are open.
+The record holds only the kit bins that had training points, and a size outside them is refused.
+The coefficients are in um (binunit 1), while the kit's cards set binunit 2.
+
+| key | where it enters |
+|---|---|
+| constants.tox_nm | TOX (nm, so TOX = tox_nm/1000 um) |
+| constants.ndep_per_cm3 | NDEP |
+| constants.phis_V | Phis |
+| dl_um, nlx_um, w0_um | Leff, NLX, W0 |
+| dvt1_none, dvt2_per_V, dsub_none | DVT1, DVT2, DSUB |
+| dvt0_vbi_V | DVT0_VBI |
+| k3_V_per_V, k3b_per_V | K3, K3B |
+| cc_vds_V_per_V | CC |
+| vth0_V, k1_sqrt_V, k2_V_per_V, eta0_V_per_V, etab_per_V, eta2_per_V | P0 of VTH0, K1, K2, ETA0, ETAB, ETA2 |
+| lP_um_U, wP_um_U, pP_um2_U, P_l2_um2_U (for P_U above) | PL, PW, PP and PL2 of P |
+
+Global parameters sit under global and binned ones under each bin's parameters, each with a value
+and a standard error, and only the value enters Vth. For example VTH0 of a bin at scope F is vth0_V
++ lvth0_um_V/Leff + wvth0_um_V/Weff + pvth0_um2_V/(Leff Weff) + vth0_l2_um2_V/Leff^2.
 
 ## Full fit and CI's refit
 

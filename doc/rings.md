@@ -5,7 +5,9 @@ We build two ring oscillators from the cell netlists and run them directly in ng
 stage 1 whose B input is the start signal START. The latch ring's stage is dlxtp_1 (D to Q, GATE
 tied to VPWR, so the latch is a buffer), and the clock-gate ring's stage is dlclkp_2 (CLK to GCLK,
 GATE tied to VPWR). The wires carry only the pins' capacitance, as in the extracted cells, so each
-net's load is exactly the input pin of the next instance.
+net's load is exactly the input pin of the next instance. On silicon START must be held low until the
+supply has settled and then raised. With START tied high, the clock-gate ring can power up in its
+dead state and stay there.
 
 | ring | stage | stage input, output | tied | nominal period (extracted netlists) |
 |---|---|---|---|---|
