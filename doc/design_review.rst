@@ -362,6 +362,61 @@ figures come from those runs, except where the last column names a run of this p
        and bridge to kavth.plans.scenarios, and test_device_imports_nothing_from_cell reads every
        module under kavth/device with ast and finds no import of kavth.cell.
 
+Review of the corners plan (V1 to V5)
+-------------------------------------
+
+These cases come from a reading of the plan for the next release (kit profiles, the ss and ff
+corners and the ihp-sg13g2 kit with PSP), checked with sg13g2 devices loaded through kavth's own
+session, the hv devices swept to 3.3 V and pfet_01v8_hvt swept at ss. Those runs are not recorded in
+the repository. None of these parts is built yet, so each row points at the part's row on
+signoff/pending, and its fix stands in the kavth architecture (section Corners and the second kit)
+until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - An sg13g2 deck with only psp103.osdi loaded prints "Unknown model type pspnqs103va", which
+       the session treats as a failure, so every sg13g2 job stops.
+     - blocks the kit
+     - Load the four compiled models that signoff loads (psp103, psp103_nqs, mosvar, r3_cmc) and
+       hash each into the cache key.
+     - Not built: kit:sg13g2 on signoff/pending.
+   * - V2
+     - PSP has no W bins, so the sweep plan's width list is empty and the sg13g2 card has no
+       training point.
+     - blocks the kit's card
+     - A band, an L by W rectangle that the profile cuts, plays a bin's part in the plan and the fit.
+     - Not built: kit:sg13g2 on signoff/pending.
+   * - V3
+     - The ff nominal library misses the kit median and is left out, so the ff timed chains have
+       no Liberty to read.
+     - blocks a corner
+     - Every corner's nominal library is written to build/liberty for the rings and chains, and
+       withheld only from liberty/ and its signoff configuration.
+     - Not built: corner:hvt-ff on signoff/pending.
+   * - V4
+     - At a 1.2 V stop the long sg13_hv_nmos has its gm peak above the sweep (1.31 V at L = 5 um),
+       so gm_ext has no value.
+     - loses a figure
+     - Each swept device has its own stop in the profile (3.3 V for the hv devices).
+     - Not built: kit:sg13g2 on signoff/pending.
+   * - V5
+     - The listed savings give back at most 665 of the 908 s that the tt sample must lose, and the
+       new samples pass their budgets, so CI would take about 66 minutes.
+     - fails the 60-minute limit
+     - CI's bridge computes only the table cells that hold gate points and the rings' operating
+       points, CI's sweep covers the cells' three models, and the sg13g2 bridge, rings and chains
+       run in the full run.
+     - Not built: corner:hvt-ss, corner:hvt-ff and kit:sg13g2 on signoff/pending. reports/ci.md
+       gives the tt sample's measured time on two cores.
+
 Found while building (B1 to B6)
 -------------------------------
 
