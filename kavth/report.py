@@ -71,18 +71,16 @@ def worst_arcs(signoff_report):
 def cells_report(cells, scenario="tt", char_dir="build/char", signoff_report="build/signoff/kavth/report.json",
                  shifted_scenario="tt_dvth_p30",
                  shifted_report="build/signoff/kavth-shift/report.json", version="", out="reports/cells.md"):
-    records = []
-    for cell in cells:
-        path = Path(char_dir) / scenario / f"{cell}.json"
-        if not path.is_file():
-            raise FileNotFoundError(f"no characterisation of {cell} at {path}")
-        records.append(json.loads(path.read_text()))
-    shifted_records = []
-    for cell in cells:
-        path = Path(char_dir) / shifted_scenario / f"{cell}.json"
-        if not path.is_file():
-            raise FileNotFoundError(f"no characterisation of {cell} at {path}")
-        shifted_records.append(json.loads(path.read_text()))
+    def read_records(name):
+        found = []
+        for cell in cells:
+            path = Path(char_dir) / name / f"{cell}.json"
+            if not path.is_file():
+                raise FileNotFoundError(f"no characterisation of {cell} at {path}")
+            found.append(json.loads(path.read_text()))
+        return found
+
+    records, shifted_records = read_records(scenario), read_records(shifted_scenario)
     report_path = Path(signoff_report)
     if not report_path.is_file():
         raise FileNotFoundError(f"no signoff report at {report_path}; run signoff run signoff/kavth.toml")
