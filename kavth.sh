@@ -15,10 +15,10 @@ setup() {
     .venv/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
     export MPLCONFIGDIR="$PWD/build/.matplotlib"
     mkdir -p "$MPLCONFIGDIR"
-    # OpenBLAS picks its kernels by CPU, and the scope F refit's K1 lies on a flat optimum that moves
-    # with them (0.490 on an AVX-512 host's own kernels, 0.524 on Haswell's), so every host runs the
-    # Haswell kernels on one thread
-    export OPENBLAS_CORETYPE=Haswell OPENBLAS_NUM_THREADS=1
+    # OpenBLAS and NumPy pick their kernels by CPU, and the refit lies on flat optima that move with
+    # the last bit (K1 of the pfet_01v8_hvt cc refit is 0.490 on an AVX-512 host's own kernels and
+    # 0.525 on AVX2's, the committed card's), so every host runs the AVX2 kernels on one thread
+    export OPENBLAS_CORETYPE=Haswell OPENBLAS_NUM_THREADS=1 NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL AVX512_SPR"
 }
 
 case "${1:-}" in

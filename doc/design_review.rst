@@ -273,9 +273,8 @@ except where the last column names one.
      - The vbs_sign and dibl_units faults of signoff/kavth.toml run the refit test on patched
        copies, and .ci/run runs the refit in its main job. Every check of a published cc fit gates.
        With Phis held at the surface potential and the sweep split by count alone, the refit gives
-       the same card on one and on two workers, and K1 moves by 4.6% under 1e-10 V of round-off on
-       the OpenBLAS kernels kavth.sh selects (tests/test_fit.py, model:pfet_01v8_hvt on
-       signoff/pending). A free Phis had let it move from 0.68 to 0.11 under the same round-off,
+       the same card on one and on two workers, and K1 moves by 0.36% under 1e-10 V of round-off
+       (tests/test_fit.py). A free Phis had let it move from 0.68 to 0.11 under the same round-off,
        in a run whose record is not in the repository.
    * - T2
      - The unequal-pair ring row takes dV from the card on both sides, so a card whose body effect

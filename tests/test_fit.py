@@ -494,15 +494,13 @@ def k1_plain_and_moved(tmp_path):
             for table, name in ((frame, "plain.json"), (moved, "moved.json"))]
 
 
-@pytest.mark.xfail(strict=True, reason="pending model:pfet_01v8_hvt: K1 of the scope F refit moves by 4.6% "
-                                       "under 1e-10 V of round-off")
 def test_refit_k1_holds_under_round_off(tmp_path):
     # the factor-1.5 check needs K1 steady to far less than 1%
     plain, moved = k1_plain_and_moved(tmp_path)
     assert moved == pytest.approx(plain, rel=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="pending model:pfet_01v8_hvt: K1 of the scope F refit moves by 4.6% "
+@pytest.mark.xfail(strict=True, reason="pending model:pfet_01v8_hvt: K1 of the scope F refit moves by 0.36% "
                                        "under 1e-10 V of round-off")
 def test_refit_k1_holds_under_round_off_to_a_tenth_of_a_percent(tmp_path):
     plain, moved = k1_plain_and_moved(tmp_path)
